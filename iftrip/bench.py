@@ -1,0 +1,278 @@
+"""Short-form differential step bench: closed-loop gain, bandwidth and supply power.
+
+For each corner of the specification's CI short form (spec/amplifier.yaml,
+``corners.ci_short``) and one netlist (the schematic, or the extracted
+layout), this
+
+1. runs the trip-point operating point of the Muller input pair
+   (benches/templates/trip.sp.j2): the trip voltage sets the initial state
+   (outputs and OTA inputs there, zero differential output) and its current
+   I_CM sets the estimated oscillation period
+   ``T0_est = (C_MUL + CD/2) * VDD / I_CM``;
+2. renders benches/templates/step.sp.j2 with windows of
+   ``pre_periods``/``post_periods`` times T0_est (benches/settings.yaml), the
+   kit's corner sections, the spec's supply and load, and runs ngspice in its
+   own run folder with one thread;
+3. decides completion strictly (exit code, no "Timestep too small", no
+   aborted analysis, the data reaching the stop time) and measures the
+   figures with iftrip.measure (whole-period windows, settling checked).
+
+A run that stops early, does not settle or cannot be read is a failure of
+its corner, never a skipped row. Results go to ``<out>`` (JSON) with every
+run's settings, wall time and command.
+
+Command line::
+
+    python -m iftrip.bench --netlist build/netlist/iftrip_amp.spice --source schematic \\
+        --out build/sim/schematic.json [--corners ci_short] [--jobs 2] [--settings production]
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import yaml
+
+from . import kit, measure, models, netlist as nl
+from .spec import load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_DIR = ROOT / "benches" / "templates"
+SETTINGS = ROOT / "benches" / "settings.yaml"
+SPEC = ROOT / "spec" / "amplifier.yaml"
+MIM_F_PER_UM2 = 1.5e-15      # cap_cmim area capacitance (Toolchain notes, "Models and corners")
+FAIL_PATTERNS = (r"timestep too small", r"simulation\(s\) aborted", r"\berror\b",
+                 r"could not find", r"no such vector", r"singular matrix")
+
+
+class BenchError(RuntimeError):
+    """A bench that did not complete or whose result cannot be decided."""
+
+
+def load_settings(path=SETTINGS) -> dict:
+    data = yaml.safe_load(Path(path).read_text(encoding="utf-8"))
+    for key in ("step", "production", "reference"):
+        if key not in data:
+            raise BenchError(f"{path}: missing section {key!r}")
+    return data
+
+
+def subckt_ports(netlist_path) -> tuple[str, list[str]]:
+    """Cell name and port order of the first .SUBCKT line (extracted netlists reorder them)."""
+    text = Path(netlist_path).read_text(encoding="utf-8", errors="replace")
+    m = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise BenchError(f"{netlist_path}: no .SUBCKT line")
+    return m.group(1), m.group(2).split()
+
+
+def render(template: str, **kw) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCH_DIR)),
+                             undefined=jinja2.StrictUndefined)
+    return env.get_template(template).render(**kw)
+
+
+def run_ngspice(folder: Path, deck: str, env: dict, timeout_s: float) -> tuple[str, float]:
+    """Run ``ngspice -b deck`` in ``folder``; return its log text and wall time."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    t0 = time.time()
+    try:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True,
+                           text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{folder}/{deck}: ngspice did not finish within {timeout_s} s") from None
+    wall = time.time() - t0
+    log = r.stdout + r.stderr
+    # drop ngspice's progress lines, which are long and say nothing
+    log = re.sub(r"Reference value :\s*\S+\s*", "", log)
+    (folder / (Path(deck).stem + ".log")).write_text(log, encoding="utf-8")
+    if r.returncode != 0:
+        raise BenchError(f"{folder}/{deck}: ngspice exited with {r.returncode}")
+    for pat in FAIL_PATTERNS:
+        m = re.search(pat, log, re.I)
+        if m:
+            line = log[max(0, log.rfind("\n", 0, m.start()) + 1):log.find("\n", m.end())]
+            raise BenchError(f"{folder}/{deck}: ngspice reported: {line.strip()}")
+    return log, wall
+
+
+@dataclass
+class Corner:
+    name: str
+    mos: str
+    cap: str
+    temp_c: float
+
+    @property
+    def id(self) -> str:
+        return f"{self.mos}/{self.cap}/{self.temp_c:g}C"
+
+
+def trip_point(folder: Path, corner: Corner, params: dict, vdd: float, env: dict) -> tuple[float, float]:
+    m = params["mul_in"]
+    deck = render("trip.sp.j2", title=f"trip point {corner.id}", mos=corner.mos, temp=corner.temp_c,
+                  vdd=vdd, wn=m["wn"], ln=m["ln"], wp=m["wp"], lp=m["lp"])
+    (folder / "trip.sp").write_text(deck, encoding="utf-8")
+    log, _ = run_ngspice(folder, "trip.sp", env, 300)
+    mm = re.search(r"trip: v=(\S+) ids=(\S+)", log)
+    if not mm:
+        raise BenchError(f"{folder}/trip.sp: no trip-point line in the log")
+    v, i = float(mm.group(1)), float(mm.group(2))
+    if not (0 < v < vdd and i > 0 and math.isfinite(i)):
+        raise BenchError(f"{folder}/trip.sp: implausible trip point v={v} ids={i}")
+    return v, i
+
+
+def t0_estimate(params: dict, vdd: float, i_cm: float) -> float:
+    c_mul = params["cmul"] ** 2 * MIM_F_PER_UM2
+    c_d = params["cd"] ** 2 * MIM_F_PER_UM2
+    return (c_mul + c_d / 2) * vdd / i_cm
+
+
+def read_wrdata(path: Path, n_vec: int) -> np.ndarray:
+    try:
+        d = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{path}: cannot read the waveform file: {e}") from None
+    if d.ndim != 2 or d.shape[1] != 2 * n_vec or d.shape[0] < 10:
+        raise BenchError(f"{path}: waveform file has shape {d.shape}, expected (N, {2 * n_vec})")
+    return d
+
+
+def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
+             settings=None, spec_path=SPEC, params_path=nl.DEFAULT_PARAMS, osdi=None) -> dict:
+    """One step-bench run at one corner; returns a result dict (raises BenchError on a failure)."""
+    settings = load_settings() if settings is None else settings
+    st = settings["step"]
+    mode = settings[settings_name]
+    spec = load_spec(spec_path)
+    params = nl.load_params(params_path)
+    vdd = float(spec.block["supply_v"])
+    cload_pf = float(spec.block["load_pf_each_output"])
+    kit.check_corner(mos=corner.mos, cap=corner.cap)
+    netlist_path = Path(netlist_path).resolve()
+    if not netlist_path.is_file():
+        raise BenchError(f"netlist not found: {netlist_path}")
+    cell, ports = subckt_ports(netlist_path)
+    if sorted(ports) != sorted(spec.block["pins"]):
+        raise BenchError(f"{netlist_path}: ports {ports} are not the block's pins {spec.block['pins']}")
+    folder = Path(run_root) / f"step_{source}_{settings_name}_{corner.mos}_{corner.cap}_{corner.temp_c:g}C"
+    if folder.exists():
+        shutil.rmtree(folder)
+    if mode["model"] == "limited":
+        osdi = osdi or models.build()
+        env = kit.prepare_run_folder(folder, psp_osdi=osdi)
+    elif mode["model"] == "kit":
+        env = kit.prepare_run_folder(folder)
+    else:
+        raise BenchError(f"unknown model build {mode['model']!r}")
+    vic, i_cm = trip_point(folder, corner, params, vdd, env)
+    t0 = t0_estimate(params, vdd, i_cm)
+    tstep = float(f"{st['pre_periods'] * t0:.6e}")
+    tstop = tstep + st["post_periods"] * t0
+    maxstep = t0 / st["maxstep_per_period"] / float(mode.get("maxstep_divisor", 1.0))
+    deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
+                  mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source=source,
+                  netlist=str(netlist_path), options=mode["options"], vdd=vdd,
+                  vin_cm=st["vin_cm_v"], vstep=st["vstep_v"], tstep=tstep,
+                  trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p",
+                  vic=f"{vic:.6f}", tprint=f"{t0 / st['tprint_per_period']:.4e}",
+                  tstop=f"{tstop:.6e}", maxstep=f"{maxstep:.4e}", outfile="step.dat")
+    (folder / "step.sp").write_text(deck, encoding="utf-8")
+    _, wall = run_ngspice(folder, "step.sp", env, st["timeout_s"])
+    d = read_wrdata(folder / "step.dat", 4)
+    t = d[:, 0]
+    if t[-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"{folder}: the run stopped at {t[-1]:.6g} s before its end {tstop:.6g} s")
+    fig = measure.step_figures(t, d[:, 1], d[:, 3], d[:, 5], d[:, 7], vdd, tstep,
+                               st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"])
+    res = {
+        "source": source, "corner": corner.id, "corner_name": corner.name,
+        "settings": settings_name, "model": mode["model"], "options": mode["options"],
+        "netlist": str(netlist_path), "run_folder": str(folder),
+        "vdd": vdd, "cload_pf": cload_pf, "trip_v": vic, "i_cm_a": i_cm,
+        "t0_est_s": t0, "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep,
+        "points": int(len(t)), "wall_s": round(wall, 1),
+        "figures": asdict(fig),
+    }
+    (folder / "result.json").write_text(json.dumps(res, indent=1), encoding="utf-8")
+    return res
+
+
+def ci_corners(spec_path=SPEC, which="ci_short") -> list[Corner]:
+    spec = load_spec(spec_path)
+    if which == "ci_short":
+        return [Corner(c.name, c.mos, c.cap, float(c.temp_c)) for c in spec.ci_corners()]
+    raise BenchError(f"unknown corner set {which!r}")
+
+
+def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name="production") -> dict:
+    settings = load_settings()
+    osdi = models.build() if settings[settings_name]["model"] == "limited" else None
+    runs, failures = [], []
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(run_step, netlist_path, source, c, run_root, settings_name, settings,
+                          osdi=osdi): c for c in corners}
+        for f in cf.as_completed(futs):
+            c = futs[f]
+            try:
+                runs.append(f.result())
+            except (BenchError, measure.MeasureError, kit.KitError, nl.NetlistError) as e:
+                failures.append({"corner": c.id, "error": str(e)})
+    runs.sort(key=lambda r: r["corner"])
+    data = {"source": source, "netlist": str(Path(netlist_path).resolve()), "settings": settings_name,
+            "command": " ".join(shlex.quote(a) for a in sys.argv) if sys.argv else "",
+            "runs": runs, "failures": failures}
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(out.suffix + ".part")
+    tmp.write_text(json.dumps(data, indent=1), encoding="utf-8")
+    os.replace(tmp, out)
+    return data
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Short-form differential step bench")
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--source", required=True, choices=("schematic", "extracted"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--run-root", default=str(ROOT / "build" / "runs"))
+    ap.add_argument("--corners", default="ci_short")
+    ap.add_argument("--only", default=None, help="run only this corner name (e.g. typical)")
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--settings", default="production", choices=("production", "reference"))
+    a = ap.parse_args(argv)
+    corners = ci_corners(which=a.corners)
+    if a.only:
+        corners = [c for c in corners if c.name == a.only]
+        if not corners:
+            print(f"bench: ERROR: no corner named {a.only!r}", file=sys.stderr)
+            return 1
+    data = run_all(a.netlist, a.source, a.out, a.run_root, corners, a.jobs, a.settings)
+    for r in data["runs"]:
+        f = r["figures"]
+        print(f"bench: {a.source} {r['corner']}: gain {f['gain_db']:.3f} dB, f3dB {f['f3db_hz']:.0f} Hz, "
+              f"power {f['power_nw']:.2f} nW (pre {f['power_pre_nw']:.2f}, post {f['power_post_nw']:.2f}), "
+              f"f0 {f['f0_hz'] / 1e3:.1f} kHz (est {1e-3 / r['t0_est_s']:.1f}), wall {r['wall_s']} s")
+    for fl in data["failures"]:
+        print(f"bench: {a.source} {fl['corner']}: FAILED: {fl['error']}", file=sys.stderr)
+    return 1 if data["failures"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+"""Figures from the differential step bench, and worst-of helpers.
+
+All averages are taken over whole periods of the core's internal oscillation
+(rising edges of PD), inside one circuit state, as the Toolchain notes ask
+(section "Long transients of a self-oscillating gate-level circuit": power
+depends on the state; average over whole periods inside one state; settle
+before measuring):
+
+- ``pre``: the last ``n_avg`` whole periods before the step (differential
+  output near zero: the sense inverters sit near their trip points, the
+  worst state for power);
+- ``post``: the last ``n_avg`` whole periods before the end (under signal).
+
+Figures:
+
+- gain: ``(post - pre) / vstep`` of the differential output, in dB; a
+  negative or zero response is a failure (wrong sense), not a figure;
+- bandwidth: single-pole estimate ``0.35 / t_rise`` from the 10-90 % rise of
+  the per-period averages of the differential output after the step;
+- power: ``VDD * mean(-I(VDD))`` in the pre and post windows; the figure is
+  the greater of the two.
+
+A bench that is not settled is undecided and raises :class:`MeasureError`:
+the last two ``n_avg``-period windows of each state must agree within
+``settle_tol`` of the step response, and each window must hold ``n_avg``
+whole periods.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform from which a figure cannot be decided."""
+
+
+def rising_edges(t, y, thr):
+    """Times at which ``y`` crosses ``thr`` upwards (linear interpolation)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    i = np.nonzero((y[:-1] < thr) & (y[1:] >= thr))[0]
+    return t[i] + (thr - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def mean_between(t, y, a, b):
+    """Time average of ``y`` over [a, b] (trapezoid on the simulator's points)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if not (t[0] <= a < b <= t[-1]):
+        raise MeasureError(f"window [{a:.4g}, {b:.4g}] s is outside the waveform [{t[0]:.4g}, {t[-1]:.4g}] s")
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
+    return float(np.trapezoid(yy, tt) / (b - a))
+
+
+def last_periods(edges, before, n):
+    """The last ``n`` whole periods (edge pairs) ending at or before ``before``."""
+    e = np.asarray(edges)[np.asarray(edges) <= before]
+    if len(e) < n + 1:
+        raise MeasureError(f"only {max(len(e) - 1, 0)} whole oscillation periods before "
+                           f"t = {before:.4g} s, {n} needed")
+    return float(e[-n - 1]), float(e[-1])
+
+
+@dataclass
+class StepFigures:
+    gain_db: float
+    gain_lin: float
+    f3db_hz: float
+    t_rise_s: float
+    power_pre_nw: float
+    power_post_nw: float
+    power_nw: float
+    f0_hz: float
+    pre_diff_v: float
+    post_diff_v: float
+    cm_post_v: float
+    settle: dict = field(default_factory=dict)
+
+
+def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol=0.005,
+                 pd_thr=None) -> StepFigures:
+    t = np.asarray(t, float)
+    if len(t) < 10 or not np.all(np.diff(t) > 0):
+        raise MeasureError("waveform has too few points or a non-increasing time axis")
+    for name, v in (("outp", outp), ("outn", outn), ("pd", pd), ("ivdd", ivdd)):
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise MeasureError(f"waveform {name} is missing, of the wrong length or not finite")
+    if not vstep > 0:
+        raise MeasureError("the input step must be positive")
+    diff = np.asarray(outp, float) - np.asarray(outn, float)
+    cm = (np.asarray(outp, float) + np.asarray(outn, float)) / 2
+    edges = rising_edges(t, pd, vdd / 2 if pd_thr is None else pd_thr)
+    tend = float(t[-1])
+    # pre window and the window before it (settling check before the step)
+    a1, b1 = last_periods(edges, tstep, n_avg)
+    a0, b0 = last_periods(edges, a1, n_avg)
+    a3, b3 = last_periods(edges, tend, n_avg)
+    a2, b2 = last_periods(edges, a3, n_avg)
+    if a2 < tstep:
+        raise MeasureError("the bench ends too soon after the step for two settled windows")
+    pre0, pre = mean_between(t, diff, a0, b0), mean_between(t, diff, a1, b1)
+    post0, post = mean_between(t, diff, a2, b2), mean_between(t, diff, a3, b3)
+    resp = post - pre
+    if not resp > 0:
+        raise MeasureError(f"the differential output moved by {resp * 1e3:.4g} mV for a positive "
+                           "input step: wrong sense or no response")
+    settle = {"pre_drift": abs(pre - pre0) / resp, "post_drift": abs(post - post0) / resp,
+              "tol": settle_tol}
+    if settle["pre_drift"] > settle_tol or settle["post_drift"] > settle_tol:
+        raise MeasureError(f"not settled: pre-step drift {settle['pre_drift']:.3%}, post-step drift "
+                           f"{settle['post_drift']:.3%} of the step response (limit {settle_tol:.3%})")
+    gain = resp / vstep
+    # per-period averages after the step for the rise time
+    e = edges[(edges >= tstep)]
+    if len(e) < 4:
+        raise MeasureError("too few oscillation periods after the step for a rise time")
+    tc, yc = [], []
+    for x, y in zip(e[:-1], e[1:]):
+        tc.append((x + y) / 2)
+        yc.append((mean_between(t, diff, x, y) - pre) / resp)
+    tc, yc = np.array(tc), np.array(yc)
+    # prepend the step instant at zero response
+    tc = np.concatenate(([tstep], tc))
+    yc = np.concatenate(([0.0], yc))
+
+    def cross(level):
+        i = np.nonzero(yc >= level)[0]
+        if len(i) == 0:
+            raise MeasureError(f"the response never reaches {level:.0%} of its final value")
+        k = int(i[0])
+        if k == 0:
+            return float(tc[0])
+        return float(tc[k - 1] + (level - yc[k - 1]) * (tc[k] - tc[k - 1]) / (yc[k] - yc[k - 1]))
+
+    t10, t90 = cross(0.1), cross(0.9)
+    tr = t90 - t10
+    if not tr > 0:
+        raise MeasureError("rise time is not positive")
+    i_pre = mean_between(t, ivdd, a1, b1)
+    i_post = mean_between(t, ivdd, a3, b3)
+    p_pre, p_post = -i_pre * vdd * 1e9, -i_post * vdd * 1e9
+    return StepFigures(
+        gain_db=20 * math.log10(gain), gain_lin=gain, f3db_hz=0.35 / tr, t_rise_s=tr,
+        power_pre_nw=p_pre, power_post_nw=p_post, power_nw=greatest([p_pre, p_post]),
+        f0_hz=(n_avg / (b3 - a3)), pre_diff_v=pre, post_diff_v=post,
+        cm_post_v=mean_between(t, cm, a3, b3), settle=settle)
+
+
+def greatest(values):
+    """The greatest of a non-empty list of finite numbers."""
+    v = list(values)
+    if not v or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in v):
+        raise MeasureError(f"cannot take the greatest of {v!r}")
+    return max(v)
+
+
+def least(values):
+    """The least of a non-empty list of finite numbers."""
+    v = list(values)
+    if not v or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in v):
+        raise MeasureError(f"cannot take the least of {v!r}")
+    return min(v)

@@ -1,0 +1,2 @@
+# expect: (top): expected a mapping
+# deliberately bad spec file (empty file): loading it must raise a clear error

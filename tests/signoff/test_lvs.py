@@ -1,0 +1,274 @@
+"""LVS gate: the clean cell passes; W just past the deck's tolerance, a port swap in
+the .SUBCKT line, a Metal1 short and every garbled input fail."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from iftrip.signoff.lvs import main as lvs_main
+from iftrip.signoff.lvs import parse_lvs_run, run_lvs
+from signoff_helpers import PINS, TOP, copy_run
+
+
+def test_clean_cell_passes(lvs_clean):
+    r = lvs_clean
+    assert r.passed, r.errors
+    assert r.deck_verdict == "match" and r.exit_code == 0
+    assert r.expected_devices == {"cap_cmim": 1, "sg13_lv_nmos": 1, "sg13_lv_pmos": 1}
+    assert r.extracted_devices == r.expected_devices
+    assert r.schematic_ports == PINS
+    assert sorted(r.layout_ports) == sorted(PINS)
+    assert r.mismatches == [] and r.lvsdb_messages == []
+
+
+def test_width_one_nm_past_tolerance_fails(lvs_wide):
+    """0.5u drawn, 0.501u in the schematic: the deck sets no MOS tolerance."""
+    r = lvs_wide
+    assert not r.passed
+    assert r.deck_verdict == "mismatch"
+    assert any("parameter mismatch" in m for m in r.mismatches), r.mismatches
+    assert any("total W of sg13_lv_nmos" in e for e in r.errors)
+
+
+def test_port_swap_in_subckt_line_fails(lvs_swap):
+    """The deck pairs pins by name and passes this; the port-order check fails it."""
+    r = lvs_swap
+    assert r.deck_verdict == "match"          # what the deck alone says
+    assert not r.passed
+    assert r.schematic_ports[:2] == ["Y", "A"]
+    assert any("port order" in e for e in r.errors)
+    assert len(r.errors) == 1, r.errors       # nothing else is wrong with this copy
+
+
+def test_metal1_short_fails(lvs_short):
+    r = lvs_short
+    assert not r.passed
+    assert r.deck_verdict == "mismatch"
+    # the copy of the layout still holds every device: only the short is new
+    assert r.extracted_devices == r.expected_devices
+    log = (Path(r.run_dir) / f"{TOP}.log").read_text()
+    assert "Netlists don't match" in log
+
+
+# ---- garbled inputs: each must fail -----------------------------------------
+
+@pytest.fixture
+def clean_copy(lvs_clean, tmp_path):
+    return (copy_run(Path(lvs_clean.run_dir), tmp_path / "run"), Path(lvs_clean.gds),
+            Path(lvs_clean.cdl))
+
+
+def _reparse(run, gds, cdl, pins=PINS):
+    return parse_lvs_run(run, gds, cdl, TOP, pins)
+
+
+def test_reparse_of_clean_copy_passes(clean_copy):
+    assert _reparse(*clean_copy).passed
+
+
+def _edit(path: Path, fn):
+    path.write_text(fn(path.read_text()))
+
+
+def test_log_without_verdict_line_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.log", lambda t: t.replace("Congratulations! Netlists match.", "done"))
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and r.deck_verdict is None
+
+
+def test_log_with_both_verdicts_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.log", lambda t: t + "ERROR : Netlists don't match\n")
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and r.deck_verdict is None
+
+
+def test_truncated_log_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.log", lambda t: t[: t.index("LVS Total Run time")])
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("truncated" in e for e in r.errors)
+
+
+def test_missing_log_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    (run / f"{TOP}.log").unlink()
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_runner_status_disagreeing_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    (log,) = run.glob("lvs_run_*.log")
+    _edit(log, lambda t: t.replace("| PASS ", "| FAIL "))
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_missing_lvsdb_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    (run / f"{TOP}.lvsdb").unlink()
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_truncated_lvsdb_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    p = run / f"{TOP}.lvsdb"
+    t = p.read_text()
+    p.write_text(t[: len(t) // 2])
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_lvsdb_without_cross_reference_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    p = run / f"{TOP}.lvsdb"
+    t = p.read_text()
+    p.write_text(t[: t.index("\nZ(\n")] + "\n")
+    assert not _reparse(run, gds, cdl).passed
+
+
+def _add_xref_message(text: str, message: str) -> str:
+    head = " X(inv_mim INV_MIM 1\n"
+    assert text.count(head) == 1
+    return text.replace(head, head + "  L(\n   " + message + "\n  )\n")
+
+
+def test_port_name_message_in_lvsdb_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.lvsdb",
+          lambda t: _add_xref_message(t, "M(E B('Port mismatch \\'A\\' vs. \\'AX\\''))"))
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("Port mismatch 'A' vs. 'AX'" in m for m in r.lvsdb_messages)
+
+
+def test_unparsable_lvsdb_message_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.lvsdb", lambda t: _add_xref_message(t, "M(E garbage)"))
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("not parsed" in e or "cannot read" in e for e in r.errors), r.errors
+
+
+def test_device_mismatch_in_lvsdb_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    # device pair status '1' (match) -> 'W' (match with warning: parameter mismatch)
+    _edit(run / f"{TOP}.lvsdb", lambda t: t.replace("   D(3 1 1)\n", "   D(3 1 W)\n"))
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("parameter mismatch" in m for m in r.mismatches)
+
+
+def test_empty_extracted_netlist_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    (run / f"{TOP}_extracted.cir").write_text(
+        f".SUBCKT {TOP} A VSS VDD Y CB CT\n.ENDS {TOP}\n")
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("holds no device" in e for e in r.errors)
+
+
+def test_extracted_netlist_missing_a_device_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    p = run / f"{TOP}_extracted.cir"
+    _edit(p, lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("C$")) + "\n")
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("device count per model" in e for e in r.errors)
+
+
+def test_unparsable_line_in_extracted_netlist_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    p = run / f"{TOP}_extracted.cir"
+    _edit(p, lambda t: t.replace(".ENDS", "Q$9 a b c npn13G2\n.ENDS"))
+    r = _reparse(run, gds, cdl)
+    assert not r.passed and any("unsupported element" in e for e in r.errors)
+
+
+def test_missing_extracted_netlist_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    (run / f"{TOP}_extracted.cir").unlink()
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_nonzero_exit_code_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    rec = json.loads((run / "iftrip_lvs.json").read_text())
+    rec["exit_code"] = 1
+    (run / "iftrip_lvs.json").write_text(json.dumps(rec))
+    assert not _reparse(run, gds, cdl).passed
+
+
+def test_declared_pin_order_differs_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    r = _reparse(run, gds, cdl, pins=["A", "Y", "VSS", "VDD", "CT", "CB"])
+    assert not r.passed and any("port order" in e for e in r.errors)
+
+
+def test_declared_pin_missing_from_layout_fails(clean_copy, tmp_path):
+    run, gds, cdl = clean_copy
+    cdl2 = tmp_path / "extra.cdl"
+    cdl2.write_text(cdl.read_text().replace("CT CB\n", "CT CB EXTRA\n", 1))
+    r = _reparse(run, gds, cdl2, pins=PINS + ["EXTRA"])
+    assert not r.passed and any("layout pins" in e for e in r.errors)
+
+
+def test_garbled_schematic_fails(clean_copy, tmp_path):
+    run, gds, cdl = clean_copy
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(cdl.read_text().replace("MP1 Y A VDD VDD", "MP1 Y A VDD"))
+    r = _reparse(run, gds, bad)
+    assert not r.passed and any("schematic" in e for e in r.errors)
+
+
+def test_schematic_with_m2_expects_twice_the_width(clean_copy, tmp_path):
+    """m= honoured: an m=2 MOS needs twice the drawn W."""
+    run, gds, cdl = clean_copy
+    m2 = tmp_path / "m2.cdl"
+    m2.write_text(cdl.read_text().replace("W=1u L=0.13u", "W=1u L=0.13u m=2"))
+    r = _reparse(run, gds, m2)
+    assert not r.passed
+    assert r.expected_width_um["sg13_lv_pmos"] == pytest.approx(2.0)
+    assert any("total W of sg13_lv_pmos" in e for e in r.errors)
+
+
+# ---- the gate cannot run: fails -----------------------------------------------
+
+def test_unknown_kit_fails(inv_gds, inv_cdl, tmp_path):
+    r = run_lvs(inv_gds, inv_cdl, tmp_path / "run", PINS, kit="nokit")
+    assert not r.passed and any("nokit" in e for e in r.errors)
+
+
+def test_missing_schematic_fails(inv_gds, tmp_path):
+    r = run_lvs(inv_gds, tmp_path / "none.cdl", tmp_path / "run", PINS)
+    assert not r.passed
+
+
+def test_cli_exits_nonzero_on_miss(tmp_path):
+    assert lvs_main([str(tmp_path / "none.gds"), str(tmp_path / "none.cdl"), str(tmp_path / "run"),
+                     "--pins", ",".join(PINS), "--topcell", TOP]) == 1
+
+
+# ---- the compare rule the deck leaves in place ------------------------------------
+
+def _one_mos_netlist(w_um):
+    import klayout.db as kdb
+    nl = kdb.Netlist()
+    dc = kdb.DeviceClassMOS4Transistor()
+    dc.name = "sg13_lv_nmos"
+    nl.add(dc)
+    c = kdb.Circuit()
+    c.name = "T"
+    nl.add(c)
+    d = c.create_device(dc, "M1")
+    for t in ("D", "G", "S", "B"):
+        net = c.create_net(t)
+        c.connect_pin(c.create_pin(t), net)
+        d.connect_terminal(t, net)
+    d.set_parameter("W", w_um)
+    d.set_parameter("L", 0.13)
+    return nl
+
+
+@pytest.mark.parametrize("rel,match", [(0.0, True), (1e-6, True), (1.5e-6, False), (2e-3, False)])
+def test_builtin_mos_compare_without_tolerance(rel, match):
+    """The deck gives MOS4 classes no EqualDeviceParameters: KLayout's built-in rule
+    (klayout.db module here) accepts a relative W difference of 1e-6, not 1.5e-6."""
+    import klayout.db as kdb
+    assert kdb.NetlistComparer().compare(_one_mos_netlist(0.5), _one_mos_netlist(0.5 * (1 + rel))) is match

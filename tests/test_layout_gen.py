@@ -1,0 +1,388 @@
+"""Layout generator: render netlists, run the kit's KLayout DRC (default rule set plus
+antenna, density excluded) and LVS, Magic extraction and the guard-ring rule, and check
+that each gate fails on a damaged input.
+
+Runs the generator, the kit's run_drc.py / run_lvs.py and the guard-ring script under
+$PYTHON_EXE (the Python that has the klayout module the kit's scripts need) and Magic
+with the kit's rcfile.  A missing tool, kit or report is a failure, not a skip.
+Measured on 2 cores: about 2 minutes for the whole module (three DRC runs dominate).
+"""
+
+import glob
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GEN = os.path.join(ROOT, "layout", "gen_layout.py")
+RING = os.path.join(ROOT, "layout", "check_guard_ring.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+SMALL = os.path.join(CASES, "layout", "small_mix.cdl")
+DRAFT = os.path.join(CASES, "amp_draft.cdl")
+TIMEOUT = 600   # a hung tool fails the test
+
+
+# --------------------------------------------------------------------------------------
+# tool wrappers (each raises on anything it cannot decide)
+# --------------------------------------------------------------------------------------
+def python_exe():
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not os.path.isfile(exe):
+        raise RuntimeError("PYTHON_EXE is not set to a Python with the klayout module")
+    return exe
+
+
+def kit_tech():
+    root = os.environ.get("PDK_ROOT")
+    d = os.path.join(root or "", "ihp-sg13g2", "libs.tech")
+    if not root or not os.path.isdir(d):
+        raise RuntimeError("PDK_ROOT does not hold ihp-sg13g2")
+    return d
+
+
+def env():
+    e = dict(os.environ)
+    e["PDK"] = "ihp-sg13g2"
+    return e
+
+
+def run(cmd, cwd=None):
+    return subprocess.run(cmd, cwd=cwd, env=env(), capture_output=True, text=True,
+                          timeout=TIMEOUT)
+
+
+def generate(cdl, cell, outdir, params=None):
+    gds = os.path.join(outdir, cell + ".gds")
+    cmd = [python_exe(), GEN, "--netlist", cdl, "--cell", cell, "--out", gds]
+    if params:
+        cmd += ["--params", params]
+    p = run(cmd)
+    return p, gds
+
+
+def run_drc(gds, rundir):
+    """Kit DRC, default rule set plus antenna, no density.  Returns {rule: count}."""
+    os.makedirs(rundir, exist_ok=True)
+    p = run([python_exe(), os.path.join(kit_tech(), "klayout", "tech", "drc", "run_drc.py"),
+             "--path=" + gds, "--run_dir=" + rundir, "--antenna", "--no_density",
+             "--density_thr=1"])
+    with open(os.path.join(rundir, "run.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    return drc_counts(rundir, p.returncode, p.stdout + p.stderr)
+
+
+def drc_counts(rundir, rc, log):
+    import klayout.rdb as rdb
+    reports = sorted(glob.glob(os.path.join(rundir, "*.lyrdb")))
+    if not reports:
+        raise RuntimeError("DRC wrote no .lyrdb report in %s" % rundir)
+    for deck in ("antenna", "main", "sg13g2_maximal"):
+        if not glob.glob(os.path.join(rundir, "*_%s.log" % deck)):
+            raise RuntimeError("DRC deck %s did not run (no log)" % deck)
+    counts = {}
+    for f in reports:
+        r = rdb.ReportDatabase("")
+        r.load(f)
+        for c in r.each_category():
+            if c.num_items():
+                counts[c.name()] = counts.get(c.name(), 0) + c.num_items()
+    passed = "KLayout DRC Check Passed" in log
+    violated = re.search(r"Violated rules are : \{(.*)\}", log)
+    if counts and (rc != 1 or not violated):
+        raise RuntimeError("DRC report has items but the run said otherwise (rc=%s)" % rc)
+    if not counts and (rc != 0 or not passed):
+        raise RuntimeError("DRC report is empty but the run did not pass (rc=%s)" % rc)
+    return counts
+
+
+def run_lvs(gds, cdl, rundir):
+    os.makedirs(rundir, exist_ok=True)
+    p = run([python_exe(), os.path.join(kit_tech(), "klayout", "tech", "lvs", "run_lvs.py"),
+             "--layout=" + gds, "--netlist=" + cdl, "--run_dir=" + rundir,
+             "--run_mode=deep"])
+    if p.returncode != 0:
+        raise RuntimeError("run_lvs.py exited %s" % p.returncode)
+    return lvs_result(rundir)
+
+
+def lvs_result(rundir):
+    """(match, extracted netlist text).  run_lvs.py exits 0 on a mismatch: decide from
+    the log, and require the verdict line to be there."""
+    logs = [f for f in glob.glob(os.path.join(rundir, "*.log"))]
+    text = "".join(open(f, errors="replace").read() for f in logs)
+    ok = "Congratulations! Netlists match." in text
+    bad = "Netlists don't match" in text
+    if ok == bad:
+        raise RuntimeError("LVS log in %s has no single verdict" % rundir)
+    cirs = glob.glob(os.path.join(rundir, "*_extracted.cir"))
+    if len(cirs) != 1:
+        raise RuntimeError("LVS wrote no extracted netlist in %s" % rundir)
+    return ok, open(cirs[0]).read()
+
+
+def spice_devices(text):
+    """Counts of (model, total m) in a SPICE/CDL text, and the first .SUBCKT ports."""
+    lines, cur = [], ""
+    for ln in text.splitlines():
+        if ln.startswith("+"):
+            cur += " " + ln[1:]
+        else:
+            if cur:
+                lines.append(cur)
+            cur = ln
+    lines.append(cur)
+    counts, ports = {}, None
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt" and ports is None:
+            ports = sorted(tok[2:])
+            continue
+        if tok[0][0] in "MmCcXx":
+            model = [t for t in tok if re.match(r"(sg13_lv_[np]mos|cap_cmim)$", t)]
+            if not model:
+                continue
+            m = 1
+            for t in tok:
+                if t.lower().startswith("m="):
+                    m = int(float(t[2:]))
+            counts[model[0]] = counts.get(model[0], 0) + m
+    return counts, ports
+
+
+def run_magic(gds, cell, rundir):
+    os.makedirs(rundir, exist_ok=True)
+    tcl = os.path.join(rundir, "ext.tcl")
+    out = os.path.join(rundir, cell + "_magic.spice")
+    with open(tcl, "w") as f:
+        f.write("gds read %s\nload %s\nselect top cell\nextract style ngspice()\n"
+                "extract all\next2spice lvs\next2spice cthresh 0\n"
+                "ext2spice format ngspice\next2spice hierarchy off\n"
+                "ext2spice subcircuit top on\next2spice -o %s\nquit -noprompt\n"
+                % (gds, cell, out))
+    magic = shutil.which("magic")
+    if not magic:
+        raise RuntimeError("magic is not on PATH")
+    rc = os.path.join(kit_tech(), "magic", "ihp-sg13g2.magicrc")
+    p = run([magic, "-dnull", "-noconsole", "-rcfile", rc, tcl], cwd=rundir)
+    if p.returncode != 0 or not os.path.isfile(out):
+        raise RuntimeError("Magic extraction failed: %s" % p.stderr[-500:])
+    return open(out).read()
+
+
+def ring_check(gds, net="VSS"):
+    return run([python_exe(), RING, gds, "--net", net])
+
+
+# --------------------------------------------------------------------------------------
+# builds (one generator + DRC + LVS run per netlist, shared by the tests)
+# --------------------------------------------------------------------------------------
+BUILDS = {"small": (SMALL, "small_mix"), "draft": (DRAFT, "iftrip_amp")}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = {}
+    for key, (cdl, cell) in BUILDS.items():
+        d = str(tmp_path_factory.mktemp("layout_" + key))
+        p, gds = generate(cdl, cell, d)
+        assert p.returncode == 0, p.stdout + p.stderr
+        res = {"dir": d, "gds": gds, "cdl": cdl, "cell": cell,
+               "summary": json.load(open(gds + ".json"))}
+        res["drc"] = run_drc(gds, os.path.join(d, "drc"))
+        res["lvs"] = run_lvs(gds, cdl, os.path.join(d, "lvs"))
+        out[key] = res
+    return out
+
+
+@pytest.mark.parametrize("key", sorted(BUILDS))
+def test_drc_clean(built, key):
+    assert built[key]["drc"] == {}, built[key]["drc"]
+
+
+@pytest.mark.parametrize("key", sorted(BUILDS))
+def test_lvs_match_with_all_devices_and_ports(built, key):
+    b = built[key]
+    ok, extracted = b["lvs"]
+    assert ok, "LVS mismatch in %s" % b["dir"]
+    want, want_ports = spice_devices(open(b["cdl"]).read())
+    got, got_ports = spice_devices(extracted)
+    assert got == want
+    assert got_ports == want_ports
+
+
+def test_area_and_summary(built):
+    s = built["draft"]["summary"]
+    # the specification's limit for the whole amplifier is 15000 um2; the draft must
+    # stay well below it
+    assert 0 < s["area_um2"] < 0.6 * 15000, s["area_um2"]
+    assert s["devices"] == {"nmos": 42, "pmos": 46, "cap_cmim_units": 45,
+                            "cap_cmim_lines": 7}
+    assert set(s["pins"]) == {"INP", "INN", "OUTP", "OUTN"}
+
+
+def test_magic_extracts_same_devices(built):
+    b = built["draft"]
+    text = run_magic(b["gds"], b["cell"], os.path.join(b["dir"], "magic"))
+    got, ports = spice_devices(text)
+    want, want_ports = spice_devices(open(b["cdl"]).read())
+    assert got == want
+    assert ports == want_ports
+
+
+@pytest.mark.parametrize("key", sorted(BUILDS))
+def test_guard_ring_passes(built, key):
+    p = ring_check(built[key]["gds"])
+    assert p.returncode == 0 and p.stdout.startswith("PASS"), p.stdout + p.stderr
+
+
+def _edit(src, dst, fn):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(src)
+    fn(ly, ly.top_cell())
+    ly.write(dst)
+
+
+def test_guard_ring_deleted_fails(built, tmp_path):
+    import klayout.db as db
+    b = built["small"]
+
+    def delete_ring(ly, top):
+        pr = db.Region(top.shapes(ly.layer(189, 0))).bbox()
+        band = db.Region(pr) - db.Region(pr.enlarged(-700, -700))
+        for ld in ((1, 0), (14, 0), (6, 0)):
+            sh = top.shapes(ly.layer(*ld))
+            for s in list(sh.each()):
+                if (db.Region(s.polygon) - band).is_empty():
+                    sh.erase(s)
+    dst = str(tmp_path / "no_ring.gds")
+    _edit(b["gds"], dst, delete_ring)
+    p = ring_check(dst)
+    assert p.returncode == 1, p.stdout
+    assert "FAIL: guard ring" in p.stdout and "ring" in p.stdout
+
+
+def test_guard_ring_unreadable_input_fails(tmp_path):
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage")
+    p = ring_check(str(bad))
+    assert p.returncode != 0 and "FAIL" in p.stdout
+
+
+def test_drc_catches_spacing_cut(built, tmp_path):
+    """Two Metal1 pieces 0.1 um apart in free space inside the ring: M1.b must fire."""
+    import klayout.db as db
+    b = built["small"]
+
+    def plant(ly, top):
+        m1 = db.Region(top.begin_shapes_rec(ly.layer(8, 0)))
+        pr = db.Region(top.shapes(ly.layer(189, 0))).bbox()
+        for y in range(pr.bottom + 2000, pr.top - 2000, 500):
+            for x in range(pr.left + 2000, pr.right - 2000, 500):
+                a = db.Box(x, y, x + 300, y + 500)
+                c = db.Box(x, y + 600, x + 300, y + 1100)
+                keep = db.Region(db.Box(x, y, x + 300, y + 1100)).sized(400)
+                if (m1 & keep).is_empty():
+                    top.shapes(ly.layer(8, 0)).insert(a)
+                    top.shapes(ly.layer(8, 0)).insert(c)
+                    return
+        raise RuntimeError("no free spot for the planted spacing fault")
+    dst = str(tmp_path / "cut.gds")
+    _edit(b["gds"], dst, plant)
+    counts = run_drc(dst, str(tmp_path / "drc"))
+    assert counts.get("M1.b", 0) >= 1, counts
+
+
+def test_lvs_catches_short(built, tmp_path):
+    """A Metal3 bar joining the pins of Y and Z must make LVS fail."""
+    import klayout.db as db
+    b = built["small"]
+
+    def short(ly, top):
+        pins = {}
+        for s in top.shapes(ly.layer(30, 25)).each():
+            if s.is_text():
+                pins[s.text_string] = s.text.trans.disp
+        ya, yb = pins["Y"].y, pins["Z"].y
+        pr = db.Region(top.shapes(ly.layer(189, 0))).bbox()
+        xs = [pins["Y"].x, pins["Z"].x]
+        top.shapes(ly.layer(30, 0)).insert(db.Box(min(xs) - 100, min(ya, yb) - 100,
+                                                  max(xs) + 100, max(ya, yb) + 100))
+        del pr
+    dst = str(tmp_path / "short.gds")
+    _edit(b["gds"], dst, short)
+    ok, _ = run_lvs(dst, b["cdl"], str(tmp_path / "lvs"))
+    assert not ok
+
+
+def test_drc_reader_fails_on_missing_report(tmp_path):
+    with pytest.raises(RuntimeError):
+        drc_counts(str(tmp_path), 0, "KLayout DRC Check Passed")
+
+
+def test_lvs_reader_fails_on_truncated_log(built, tmp_path):
+    src = os.path.join(built["small"]["dir"], "lvs")
+    dst = tmp_path / "lvs"
+    shutil.copytree(src, dst)
+    for f in glob.glob(str(dst / "*.log")):
+        text = open(f).read()
+        open(f, "w").write(text[: len(text) // 3])
+    with pytest.raises(RuntimeError):
+        lvs_result(str(dst))
+
+
+@pytest.mark.parametrize("body, msg", [
+    ("M1 D G S VSS sg13_lv_nmos W=0.1u L=0.13u", "outside the generator's range"),
+    ("M1 D G S VSS sg13_lv_nmos W=0.5u L=30u", "outside the generator's range"),
+    ("M1 D G S VSS sg13_hv_nmos W=0.5u L=0.45u", "unsupported MOS model"),
+    ("M1 D G S VSS nokit_nmos W=0.5u L=0.13u", "unsupported MOS model"),
+    ("M1 D G S VDD sg13_lv_nmos W=0.5u L=0.13u\nM2 D G VDD VSS sg13_lv_nmos W=0.5u L=0.13u",
+     "NMOS bulks on several nets"),
+    ("M1 D G S VSS sg13_lv_nmos W=0.5u L=0.13u m=2", "not supported"),
+    ("C1 D S cap_cmim w=1u l=1u m=1", "not supported"),
+    ("C1 D S cap_cmim w=5u l=5u m=1.5", "positive integer"),
+    ("R1 D S 1k", "unsupported device kind"),
+    ("M1 D G S VSS sg13_lv_nmos W=0.5u", "W and L are required"),
+])
+def test_bad_netlists_are_refused(tmp_path, body, msg):
+    cdl = tmp_path / "bad.cdl"
+    cdl.write_text(".SUBCKT bad D G S VDD VSS\n%s\n.ENDS\n" % body)
+    p, gds = generate(str(cdl), "bad", str(tmp_path))
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert msg in p.stderr, p.stderr
+    assert not os.path.exists(gds)
+
+
+def test_missing_subckt_and_file_are_refused(tmp_path):
+    p, gds = generate(SMALL, "no_such_cell", str(tmp_path))
+    assert p.returncode == 2 and "not found" in p.stderr
+    p, gds = generate(str(tmp_path / "none.cdl"), "x", str(tmp_path))
+    assert p.returncode == 2 and "not found" in p.stderr
+    assert not os.path.exists(gds)
+
+
+def test_generator_is_deterministic(built, tmp_path):
+    import klayout.db as db
+    b = built["small"]
+    p, gds = generate(b["cdl"], b["cell"], str(tmp_path))
+    assert p.returncode == 0
+
+    def geometry(path):
+        ly = db.Layout()
+        ly.read(path)
+        t = ly.top_cell()
+        return {str(ly.get_info(li)): sorted(str(x) for x in
+                                            db.Region(t.begin_shapes_rec(li)).merged().each())
+                for li in ly.layer_indexes()}
+    assert geometry(gds) == geometry(b["gds"])
+
+
+if __name__ == "__main__":  # pragma: no cover
+    sys.exit(pytest.main([__file__, "-v"]))

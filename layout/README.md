@@ -1,0 +1,153 @@
+# Layout generator (`layout/`)
+
+`gen_layout.py` draws a whole analog block on IHP SG13G2 from a CDL netlist of one
+subcircuit: every device from the kit's PCells (library `SG13_dev`: `nmos`, `pmos`,
+`cmim`), all nets routed, tap strips, a p+ guard ring tied to VSS, pins on the block edge
+and a prBoundary.  `check_guard_ring.py` is a layout rule script that fails unless a
+closed p+ guard ring encloses every device.  The tests are in `tests/test_layout_gen.py`
+with their small inputs in `tests/cases/layout/`.
+
+## Running it
+
+Either form works and gives the same geometry (both were run on the draft netlist):
+
+```sh
+export PDK=ihp-sg13g2
+# inside KLayout (the kit's PCells load through KLAYOUT_PATH)
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gen_layout.py \
+    -rd netlist=tests/cases/amp_draft.cdl -rd cell=iftrip_amp -rd out=build/amp.gds \
+    [-rd params=P.yaml]
+# or with the Python that has the klayout module (the script loads SG13_dev itself)
+$PYTHON_EXE layout/gen_layout.py --netlist tests/cases/amp_draft.cdl --cell iftrip_amp \
+    --out build/amp.gds [--params P.yaml]
+```
+
+Output: the GDS and `<out>.json` (area, slices, pins, antenna diodes, run time).  On any
+input it cannot handle the generator prints `gen_layout: error: ...`, exits 2 and writes
+nothing.  Optional parameters (YAML mapping): `vdd`, `vss` (net names; default: the
+PMOS and NMOS bulk nets), `width_limits` (list of row-width limits in nm to try),
+`max_aspect` (default 2), `antenna_diodes` (`auto` or `off`).
+
+Sign-off commands used by the tests (outputs in a run folder outside the repository):
+
+```sh
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=X.gds \
+    --run_dir=DIR --antenna --no_density --density_thr=1
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=X.gds \
+    --netlist=X.cdl --run_dir=DIR --run_mode=deep
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ext.tcl
+$PYTHON_EXE layout/check_guard_ring.py X.gds --net VSS
+```
+
+`--density_thr` sets the thread count of every deck of `run_drc.py`, not only density; its
+default is all cores.  With 1 thread the draft took 30 to 40 s, with the default (8 here)
+35 s.  `run_lvs.py` exits 0 on a mismatch: the tests decide from the log's verdict line
+and also count the extracted devices and compare the port names.
+
+## Input it accepts
+
+One `.SUBCKT` with only
+`M<name> D G S B sg13_lv_nmos|sg13_lv_pmos W=.. L=..` (B of every NMOS on one net, the
+ground; B of every PMOS on one net, the supply) and
+`C<name> TOP BOT cap_cmim w=.. l=.. m=k` (TOP on TopMetal1, BOT on Metal5).
+Continuation lines and comments are read.  Refused with a message: other device kinds or
+models, MOS `m` or `ng` other than 1, W outside 0.15–10 um, L outside 0.13–20 um, sizes
+off the 5 nm grid, cap w or l below 2.5 um or unit area above 5625 um² (MIM.g), a port
+connected to nothing.
+
+## How it places and routes
+
+All coordinates are integers in nm on the 5 nm grid.
+
+* **Bands.** From bottom to top: mirrored slices
+  `VSS strip | NMOS row | channel | PMOS row | VDD strip | PMOS row | channel | NMOS row |
+  VSS strip | ...`, then for the capacitors `channel | cap row | channel | cap row ...`.
+  Devices keep netlist order and are cut into rows at a width limit; the limit (20 to
+  160 um in 5 um steps) and the cap-array orientation are chosen to give the smallest
+  bounding box with an aspect ratio up to 2.
+* **Devices.** One PCell instance each, no diffusion sharing, all aligned on the Activ
+  edge that faces the channel.  The gate gets a poly pad with a contact and Metal1 on the
+  channel side.  A source/drain on the row's own supply (VDD in PMOS rows, VSS in NMOS
+  rows) goes straight to the rail on Metal1; every other terminal gets a Via1 on a Metal1
+  pad and a **Metal2 column** to the channel.  Columns sit on a 0.44 um slot grid; the
+  row below a channel uses even slots and the row above uses odd slots, so columns from
+  the two sides never meet.
+* **Channels.** Each net has one **Metal3 track** per channel it reaches; nets whose
+  extents do not overlap share a track (left-edge assignment).  Nets in several channels
+  get a **Metal4 trunk** at a free slot near their columns; a trunk that has to pass a
+  cap row runs in a corridor left of the cap rows, so no trunk passes under a capacitor.
+* **Power.** Tap strips (p+ with pSD for VSS, n+ in the NWell for VDD) with a Metal1 rail
+  run along every row.  VDD rails end on a Metal2 strap at the left, VSS rails run into
+  the guard ring and onto a Metal2 strap at the right; both straps reach the top edge
+  with pins.  A supply net that reaches a channel (a gate tied to a supply, a cap plate
+  on VSS, a source follower's drain) gets a track that runs to its strap.  One NWell
+  covers each VDD strip and its two PMOS rows.
+* **Capacitors.** A `cap_cmim` line with `m=k` becomes an array of k unit PCells with one
+  Metal5 sheet (MIM gap 0.6 um) and one TopMetal1 sheet bridging the plates, filled so
+  that no TopMetal1 edge faces a MIM edge (MIM.e).  Each array has two via stacks below
+  it: the top plate through a TopMetal1 tab, TopVia1, a Metal5 island and Via4/3/2; the
+  bottom plate through a Metal5 tab.  From there a Metal2 column goes to the channel.
+  The generator runs its own TM1.a, TM1.b, MIM.e and M5.b checks on every array and stops
+  with an error if one fails.
+* **Guard ring and pins.** A p+ ring (Activ 0.3 um, pSD, a contact every 0.5 um, Metal1)
+  1 um outside everything, tied to VSS; the prBoundary is its outer edge.  Each signal
+  port's track runs to the left or right block edge with a pin rectangle and the port
+  name as text on Metal3 (30/2, 30/25); VDD and VSS are texts on the Metal2 straps
+  (10/25).
+* **Antenna.** A net that drives gates and has at most 0.2 um² of source/drain diffusion
+  (the deck counts a net as protected above 0.16 um²) gets a 0.48 × 0.48 um n+ diffusion
+  with a contact in an NMOS row (no device for LVS or Magic).  In the draft these are the
+  two OTA input nodes XP and XN, whose TopMetal1 cap plates broke Ant.b_TopMetal1 without
+  them.  Such a diode adds junction leakage to that node.
+
+## Results (draft netlist `amp_draft.cdl`, 88 MOS, 7 cap lines = 45 unit caps)
+
+* Area of the prBoundary: 89.9 × 67.9 um = 6105 um² (the specification's limit for the
+  whole amplifier is 15000 um²).  2 slices, 21 trunks, caps in two rows.
+* DRC (default set plus antenna, no density): 0 items.  LVS: "Congratulations! Netlists
+  match.", 88 MOS and 45 MIM units extracted (each array comes out as one device with
+  `m=20`), port names equal to the netlist's.  Magic: 42 `sg13_lv_nmos`, 46
+  `sg13_lv_pmos`, 45 `cap_cmim`.  Guard-ring check: PASS on net VSS.
+* Measured wall times on this machine (8 cores, shared with other work, load 2–3):
+  generator 1.4 s under `$PYTHON_EXE`, 4.6 s under `klayout -zz` (application start
+  included); DRC 30–40 s with `--density_thr=1`; LVS 7–10 s; Magic extraction 2.6 s;
+  guard-ring check 0.3 s; `tests/test_layout_gen.py` about 2 minutes (26 tests).
+* Also run through DRC and LVS with the final code, all with 0 DRC items and an LVS
+  match: `tests/cases/layout/small_mix.cdl`, `tests/cases/layout/corners.cdl`, one
+  netlist of 10 um wide and 20 um long devices with a 70 × 70 um cap, and 14 random
+  netlists of 40–80 devices (the random and wide ones are not kept in the repository).
+  Earlier versions failed on the random ones: TM1.b between two cap rows, MIM.e at
+  partly filled arrays and where the PCell plate overhangs the MIM, TM1.a where the tab
+  did not line up with the PCell plate, M1.c1 at an added contact, an LVS mismatch from
+  the PCell fault below, and a landing too wide for a single 2.5 um cap.  Each was fixed
+  in the generator.
+
+## Kit behaviour the generator works around
+
+* The `nmos`/`pmos` PCells draw **no source/drain contacts** for W = 0.155, 0.165 ...
+  0.205 and 0.295 um (odd multiples of 5 nm below 0.3 um); LVS then sees floating
+  diffusions.  The generator adds one contact with Metal1 endcaps in each strip for such
+  widths, or refuses if there is no room.
+* For small `cmim` sizes the PCell's TopMetal1 plate overhangs the MIM by 10–20 nm
+  instead of sitting 0.35 um inside; the array fill takes the plate from the PCell.
+* Loading `SG13_dev` writes `<tempdir>/<module>_pre.py` files and deletes them: two
+  processes loading the library at once crashed (`FileNotFoundError`).  The standalone
+  form loads it with a private temp folder; under `klayout -zz` the library loads before
+  the script, so parallel KLayout runs need their own `TMPDIR`.
+* `run_drc.py` uses all cores unless `--density_thr` is given.
+
+## Limits and what was not done
+
+* No common-centroid placement, no dummies, no matching-aware ordering: devices go in
+  netlist order.  The brief's layout row asks for common-centroid input inverters and
+  dummies; this generator does not provide them.
+* No diffusion sharing, one finger per device, MOS `m` and `ng` refused.
+* Several NWell islands (one per VDD strip), all tied to VDD.
+* Cap arrays sit only above the device rows; small caps can leave empty width in a cap
+  row.  TopMetal1 over the gaps of an array adds a small parasitic capacitance between
+  the plates of that array (not computed).
+* The extracted netlist's `.SUBCKT` port order is KLayout's, not the schematic's; the
+  kit's LVS pairs ports by name.
+* Not run here: density and fill (chip-level), klayout-pex or any RC extraction,
+  re-simulation of the extracted netlist, LEF.  The antenna-diode choice uses diffusion
+  area only, not an estimate of each net's metal ratio.
