@@ -40,7 +40,7 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 import jinja2
@@ -48,7 +48,7 @@ import numpy as np
 import yaml
 
 from . import kit, measure, models, netlist as nl
-from .spec import load_spec
+from .spec import Corner, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "benches" / "templates"
@@ -111,18 +111,6 @@ def run_ngspice(folder: Path, deck: str, env: dict, timeout_s: float) -> tuple[s
     return log, wall
 
 
-@dataclass
-class Corner:
-    name: str
-    mos: str
-    cap: str
-    temp_c: float
-
-    @property
-    def id(self) -> str:
-        return f"{self.mos}/{self.cap}/{self.temp_c:g}C"
-
-
 def trip_point(folder: Path, corner: Corner, params: dict, vdd: float, env: dict) -> tuple[float, float]:
     m = params["mul_in"]
     deck = render("trip.sp.j2", title=f"trip point {corner.id}", mos=corner.mos, temp=corner.temp_c,
@@ -183,19 +171,40 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         raise BenchError(f"unknown model build {mode['model']!r}")
     vic, i_cm = trip_point(folder, corner, params, vdd, env)
     t0 = t0_estimate(params, vdd, i_cm)
-    tstep = float(f"{st['pre_periods'] * t0:.6e}")
-    tstop = tstep + st["post_periods"] * t0
-    maxstep = t0 / st["maxstep_per_period"] / float(mode.get("maxstep_divisor", 1.0))
+    common = dict(mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source=source,
+                  netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st["vin_cm_v"],
+                  trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p", vic=round(vic, 6))
+    div = float(mode.get("maxstep_divisor", 1.0))
+
+    # probe run: no step, from zero offset; gives the oscillation period and the OTA's input offset
+    tprobe = st["probe_periods"] * t0
+    deck = render("step.sp.j2", title=f"probe run {source} {corner.id} {settings_name}", vstep=0.0,
+                  tstep=float(f"{tprobe:.6e}"), vos=0.0, tprint=f"{t0 / st['tprint_per_period']:.4e}",
+                  tstop=f"{tprobe:.6e}", maxstep=f"{t0 / st['maxstep_per_period'] / div:.4e}",
+                  outfile="probe.dat", **common)
+    (folder / "probe.sp").write_text(deck, encoding="utf-8")
+    _, wall_probe = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
+    d = read_wrdata(folder / "probe.dat", 7)
+    if d[-1, 0] < tprobe * (1 - 1e-6):
+        raise BenchError(f"{folder}: the probe run stopped at {d[-1, 0]:.6g} s before its end {tprobe:.6g} s")
+    probe = measure.probe_figures(d[:, 0], d[:, 5], d[:, 11], d[:, 13], vdd, n_avg=st["n_avg"])
+    period = probe["period_s"]
+    vos = probe["vos_v"]
+    if abs(vos) > st["max_offset_v"]:
+        raise BenchError(f"{folder}: OTA input offset {vos * 1e3:.3f} mV beyond the bench's range "
+                         f"{st['max_offset_v'] * 1e3:g} mV")
+
+    # step run: from the DC state with that offset, windows in measured periods
+    tstep = float(f"{st['pre_periods'] * period:.6e}")
+    tstop = tstep + st["post_periods"] * period
+    maxstep = period / st["maxstep_per_period"] / div
     deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
-                  mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source=source,
-                  netlist=str(netlist_path), options=mode["options"], vdd=vdd,
-                  vin_cm=st["vin_cm_v"], vstep=st["vstep_v"], tstep=tstep,
-                  trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p",
-                  vic=f"{vic:.6f}", tprint=f"{t0 / st['tprint_per_period']:.4e}",
-                  tstop=f"{tstop:.6e}", maxstep=f"{maxstep:.4e}", outfile="step.dat")
+                  vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7),
+                  tprint=f"{period / st['tprint_per_period']:.4e}", tstop=f"{tstop:.6e}",
+                  maxstep=f"{maxstep:.4e}", outfile="step.dat", **common)
     (folder / "step.sp").write_text(deck, encoding="utf-8")
     _, wall = run_ngspice(folder, "step.sp", env, st["timeout_s"])
-    d = read_wrdata(folder / "step.dat", 4)
+    d = read_wrdata(folder / "step.dat", 7)
     t = d[:, 0]
     if t[-1] < tstop * (1 - 1e-6):
         raise BenchError(f"{folder}: the run stopped at {t[-1]:.6g} s before its end {tstop:.6g} s")
@@ -206,8 +215,9 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         "settings": settings_name, "model": mode["model"], "options": mode["options"],
         "netlist": str(netlist_path), "run_folder": str(folder),
         "vdd": vdd, "cload_pf": cload_pf, "trip_v": vic, "i_cm_a": i_cm,
-        "t0_est_s": t0, "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep,
-        "points": int(len(t)), "wall_s": round(wall, 1),
+        "t0_est_s": t0, "period_probe_s": period, "vos_probe_v": vos, "probe_wall_s": round(wall_probe, 1),
+        "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep,
+        "points": int(len(t)), "wall_s": round(wall + wall_probe, 1),
         "figures": asdict(fig),
     }
     (folder / "result.json").write_text(json.dumps(res, indent=1), encoding="utf-8")
@@ -217,7 +227,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
 def ci_corners(spec_path=SPEC, which="ci_short") -> list[Corner]:
     spec = load_spec(spec_path)
     if which == "ci_short":
-        return [Corner(c.name, c.mos, c.cap, float(c.temp_c)) for c in spec.ci_corners()]
+        return spec.ci_corners()
     raise BenchError(f"unknown corner set {which!r}")
 
 

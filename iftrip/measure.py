@@ -152,6 +152,20 @@ def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol
         cm_post_v=mean_between(t, cm, a3, b3), settle=settle)
 
 
+def probe_figures(t, pd, xp, xn, vdd, n_avg=4, pd_thr=None) -> dict:
+    """Oscillation period and OTA input offset (mean XP - XN) over the last ``n_avg`` periods."""
+    t = np.asarray(t, float)
+    if len(t) < 10 or not np.all(np.diff(t) > 0):
+        raise MeasureError("probe waveform has too few points or a non-increasing time axis")
+    for name, v in (("pd", pd), ("xp", xp), ("xn", xn)):
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise MeasureError(f"probe waveform {name} is missing, of the wrong length or not finite")
+    edges = rising_edges(t, pd, vdd / 2 if pd_thr is None else pd_thr)
+    a, b = last_periods(edges, float(t[-1]), n_avg)
+    vos = mean_between(t, np.asarray(xp, float) - np.asarray(xn, float), a, b)
+    return {"period_s": (b - a) / n_avg, "vos_v": vos}
+
+
 def greatest(values):
     """The greatest of a non-empty list of finite numbers."""
     v = list(values)

@@ -82,6 +82,7 @@ TV1 = 420
 CAP_TY = -1300     # via-stack centre of a cap terminal, relative to the MIM bottom edge
 CAP_CHAN_GAP = 600  # last track to the cap via stacks
 BLOCK_GAP = 400    # Metal5 gap between cap blocks (M5.e 0.24 plus margin)
+CAP_SHIELD_GAP = 3 * TM1_W   # TopMetal1 plate gap that holds a grounded shield strip
 CAP_BX_MIN = 4 * P  # bottom-plate stack at least this far right of the top-plate stack
 
 LIMITS = {"w_min": 150, "w_max": 10000, "l_min": 130, "l_max": 20000}
@@ -90,6 +91,7 @@ LIMITS = {"w_min": 150, "w_max": 10000, "l_min": 130, "l_max": 20000}
 X_VDD = -1300      # VDD strap centre (device rows start at x = 0)
 X_VSS_OFF = 1300   # VSS strap centre beyond the right end of the rows
 TRACK_GAP = 300    # Metal3 end-to-end gap between two nets sharing a track
+ORDER_PASSES = 20  # bound on the improvement passes of the track order
 
 
 def wire_extent(x0, x1):
@@ -563,6 +565,7 @@ class CapBlock:
         over = max(0, self.tx_local + CAP_BX_MIN + 400 - self.m5_right)
         self.width = self.m5_right + over - self.m5_left
         self.tm1_top = (self.ny - 1) * self.py + tmpl.tm1[3]
+        self.plate_right = (self.nx - 1) * self.px + tmpl.tm1[2]
 
 
 # --------------------------------------------------------------------------------------
@@ -741,7 +744,8 @@ class Generator:
             allb = bands + cbands
             chan_nets = self._channel_nets(allb)
             crossing = self._crossing_nets(allb, chan_nets)
-            need = (len(crossing) * P + 2 * P) if crossing else 0
+            # trunks on even slots with a VSS shield on each odd slot beside them
+            need = ((2 * len(crossing) + 2) * P) if crossing else 0
             if need <= corridor:
                 break
             corridor = need
@@ -773,6 +777,7 @@ class Generator:
             side = "L" if sum(xs) / float(len(xs)) <= mid else "R"
             pl.pin_choice[p] = (js[0], side)
         big = 1 << 40
+        cols = self._channel_columns(pl.bands)
         for j, nets in sorted(pl.chan_nets.items()):
             ivs = []
             for n, xs in nets.items():
@@ -803,8 +808,95 @@ class Generator:
                 else:
                     ends.append(b)
                     idx[n] = len(ends) - 1
-            pl.bands[j]["track_idx"] = idx
-            pl.bands[j]["ntracks"] = len(ends)
+            rank = self._order_tracks(idx, len(ends), cols.get(j, {}))
+            idx = {n: rank[k] for n, k in idx.items()}
+            pos, shields = self._shield_tracks(idx, len(ends), pl.bands[j].get("cap", False))
+            pl.bands[j]["track_idx"] = {n: pos[k] for n, k in idx.items()}
+            pl.bands[j]["shield_idx"] = shields
+            pl.bands[j]["ntracks"] = len(pos) + len(shields)
+
+    def _channel_columns(self, bands):
+        """{channel band: {"lo"/"hi": {slot: net}}}: the Metal2 columns that reach each
+        channel from the band below it (lo) and from the band above it (hi)."""
+        out = {}
+        for i, b in enumerate(bands):
+            j = self._band_channel(bands, i)
+            if j is None:
+                continue
+            side = out.setdefault(j, {}).setdefault("lo" if i < j else "hi", {})
+            for net, x in self._terms_of_band(b):
+                side[x // P] = net
+        return out
+
+    def _order_tracks(self, idx, ntr, cols):
+        """Order of a channel's tracks (returns {left-edge track: rank}, rank 0 next to
+        the band below).  A column coming up from below at slot s and a column coming
+        down from above at slot s +- 1 run side by side on Metal2 over the stretch
+        between their tracks when the lower column's track lies above the upper one's.
+        The order is chosen to keep the sum of those stretches (in track pitches) small:
+        a start from the balance of wanted-below and wanted-above pairs, then single
+        moves of one track while the sum falls (at most ORDER_PASSES passes)."""
+        lo, hi = cols.get("lo", {}), cols.get("hi", {})
+        want = {}   # (track a, track b): count of pairs that want a below b
+        for s, a in lo.items():
+            for s2 in (s - 1, s + 1):
+                b = hi.get(s2)
+                if b is None or b == a or a not in idx or b not in idx:
+                    continue
+                ta, tb = idx[a], idx[b]
+                if ta != tb:
+                    want[(ta, tb)] = want.get((ta, tb), 0) + 1
+        if not want:
+            return {k: k for k in range(ntr)}
+        bal = [0] * ntr
+        for (ta, tb), w in want.items():
+            bal[ta] += w
+            bal[tb] -= w
+        order = sorted(range(ntr), key=lambda k: (-bal[k], k))
+
+        def cost(o):
+            r = {k: i for i, k in enumerate(o)}
+            return sum(w * max(0, r[a] - r[b]) for (a, b), w in want.items())
+        best = cost(order)
+        for _ in range(ORDER_PASSES):
+            moved = False
+            for k in list(order):
+                rest = [t for t in order if t != k]
+                for i in range(ntr):
+                    cand = rest[:i] + [k] + rest[i:]
+                    c = cost(cand)
+                    if c < best:
+                        order, best, moved = cand, c, True
+                        break
+            if not moved or best == 0:
+                break
+        return {k: i for i, k in enumerate(order)}
+
+    def _shield_tracks(self, idx, ntr, cap_channel=False):
+        """Positions of a channel's tracks with VSS shield tracks put in: one between
+        every two neighbouring tracks that both carry a signal net (a track that holds
+        only supply nets is a shield itself), and one after the last track unless that
+        one holds only the ground net (so that every Metal4 shield beside a trunk that
+        leaves this channel upwards crosses a ground track it can tie to).  A channel
+        below a cap row always ends with a shield: the cap-array shields tie to it.
+        Returns ({track: position}, [shield positions])."""
+        sig = [False] * ntr
+        gnd_only = [True] * ntr
+        for n, k in idx.items():
+            if not self.is_power(n):
+                sig[k] = True
+            if n != self.vss:
+                gnd_only[k] = False
+        pos, shields, at = {}, [], 0
+        for k in range(ntr):
+            if k and sig[k] and sig[k - 1]:
+                shields.append(at)
+                at += 1
+            pos[k] = at
+            at += 1
+        if ntr and (cap_channel or not gnd_only[ntr - 1]):
+            shields.append(at)
+        return pos, shields
 
     def _pack_caps(self, blocks, corridor, dev_right):
         order = sorted(blocks, key=lambda b: (-(b.top - CAP_TY), -b.width, b.dev.name))
@@ -814,9 +906,16 @@ class Generator:
         x = x0
         for b in order:
             w = b.width
+            shield = False
+            if cur and self._cap_shield(cur[-1]["block"].dev, b.dev):
+                # room for a grounded TopMetal1 strip between the two plates
+                prev = cur[-1]
+                p_right = prev["ox"] + prev["block"].plate_right
+                x = max(x, p_right + CAP_SHIELD_GAP + b.m5_left - b.t.tm1[0])
+                shield = True
             if cur and x + w > limit:
                 rows.append(cur)
-                cur, x = [], x0
+                cur, x, shield = [], x0, False
             # align the top-plate stack to an even slot
             tx_abs = x - b.m5_left + b.tx_local
             tx_slot = int(math.ceil(tx_abs / float(P)))
@@ -831,12 +930,23 @@ class Generator:
             if bx_slot * P - 400 > ox + b.m5_right - 300:
                 raise GenError("%s: array too narrow for its landing" % b.dev.name)
             x1 = max(ox + b.m5_right, bx_slot * P + 400)
-            rec = {"block": b, "ox": ox, "x1": x1, "tx": tx_slot * P, "bx": bx_slot * P}
+            rec = {"block": b, "ox": ox, "x1": x1, "tx": tx_slot * P, "bx": bx_slot * P,
+                   "shield": shield}
             cur.append(rec)
             x = x1 + BLOCK_GAP
         if cur:
             rows.append(cur)
         return rows
+
+    def _cap_shield(self, a, b):
+        """True if two neighbouring cap arrays get a grounded shield between them: their
+        top plates (TopMetal1) or bottom plates (Metal5) are different nets of which
+        neither is a supply."""
+        for k in ("TOP", "BOT"):
+            na, nb = a.terms[k], b.terms[k]
+            if na != nb and not self.is_power(na) and not self.is_power(nb):
+                return True
+        return False
 
     def _terms_of_band(self, b):
         """(net, x) of every column that ends in the band's channel."""
@@ -951,6 +1061,7 @@ class Generator:
                     lo = prev["top"] + 300 + 200 if prev["type"] == "strip" else prev["top"] + 300
                     lo = snap(lo)
                     b["tracks"] = {net: lo + k * P for net, k in idx.items()}
+                    b["shields"] = [lo + k * P for k in b.get("shield_idx", [])]
                     last = lo + (n - 1) * P if n else lo
                     b["ty"] = last + CAP_CHAN_GAP
                     if prev["type"] == "caprow":
@@ -964,6 +1075,7 @@ class Generator:
                     gap = max(CHAN_MIN, 2 * VIA_OFF + max(n - 1, 0) * P)
                     lo = below["ch_edge"] + VIA_OFF
                     b["tracks"] = {net: lo + k * P for net, k in idx.items()}
+                    b["shields"] = [lo + k * P for k in b.get("shield_idx", [])]
                     b["ch_top_edge"] = below["ch_edge"] + gap
                     b["top"] = b["ch_top_edge"]
             elif t == "caprow":
@@ -995,11 +1107,13 @@ class Generator:
             jlo, jhi = js[0], js[-1]
             allx = [x for _, xs in chans for x in xs]
             want = sum(allx) / float(len(allx))
+            # even slots only: the odd slots beside a trunk hold its VSS shields
             if n in pl.crossing:
-                smin, smax = 1, int(pl.corridor // P) - 1
+                smin, smax = 2, int(pl.corridor // P) - 2
             else:
                 smin, smax = 0, int(pl.x_right // P)
-            cand = sorted(range(smin, smax + 1), key=lambda s: (abs(s * P - want), s))
+            cand = sorted((s for s in range(smin, smax + 1) if s % 2 == 0),
+                          key=lambda s: (abs(s * P - want), s))
             ok = None
             for s in cand:
                 if not any(s2 == s and not (b < jlo or jhi < a) for (s2, a, b) in used):
@@ -1020,6 +1134,7 @@ class Drawer:
         self.g, self.pl, self.ly, self.top = gen, pl, ly, top
         self.li = {k: ly.layer(*v) for k, v in L.items()}
         self.net_area = {}   # net -> layer -> um2 (routing drawn here)
+        self.cap_shield_x = {}   # channel band -> x of the cap-array shields tied to it
 
     def rect(self, layer, b, net=None):
         b = tuple(int(v) for v in b)
@@ -1208,6 +1323,48 @@ class Drawer:
                                          ty + PADX // 2), net)
                     self.cols.append((x, ty, j, net))
 
+    def draw_cap_shields(self):
+        """A grounded strip between two neighbouring cap arrays marked by the planner:
+        TopMetal1 (TM1.a wide, TM1.b from both plates) over a Metal5 strip, both over
+        the arrays' height, with a stack TopVia1 / Via4 / Via3 at the via-stack row and
+        a Metal3 stub down to the channel's last track, a VSS shield."""
+        pl, g = self.pl, self.g
+        for i, b in enumerate(pl.bands):
+            if b["type"] != "caprow":
+                continue
+            chan = pl.bands[i - 1]
+            if chan["type"] != "chan" or not chan.get("shields"):
+                raise GenError("internal: cap row %d has no shielded channel below" % i)
+            last = max(list(chan["tracks"].values()) + chan["shields"])
+            if last not in chan["shields"]:
+                raise GenError("internal: the last track below cap row %d is no shield" % i)
+            oy = b["oy"]
+            ty = oy + CAP_TY
+            for left, right in zip(b["blocks"], b["blocks"][1:]):
+                if not right["shield"]:
+                    continue
+                p0 = left["ox"] + left["block"].plate_right
+                p1 = right["ox"] + right["block"].t.tm1[0]
+                if p1 - p0 < CAP_SHIELD_GAP:
+                    raise GenError("internal: no room for the shield between %s and %s"
+                                   % (left["block"].dev.name, right["block"].dev.name))
+                xg = snap((p0 + p1) / 2.0)
+                top_tm1 = oy + max(left["block"].tm1_top, right["block"].tm1_top)
+                top_m5 = oy + max(left["block"].top, right["block"].top)
+                self.rect("TopMetal1", (xg - TM1_W // 2, ty - TM1_W // 2, xg + TM1_W // 2,
+                                        top_tm1), g.vss)
+                self.rect("Metal5", (xg - 400, ty - 400, xg + 400, top_m5), g.vss)
+                self.rect("TopVia1", (xg - TV1 // 2, ty - TV1 // 2, xg + TV1 // 2,
+                                      ty + TV1 // 2), g.vss)
+                self.via("Via4", xg, ty, g.vss)
+                self.rect("Metal4", (xg - PADX // 2, ty - PADX // 2, xg + PADX // 2,
+                                     ty + PADX // 2), g.vss)
+                self.via("Via3", xg, ty, g.vss)
+                self.rect("Metal3", (xg - PADX // 2, ty - PADX // 2, xg + PADX // 2,
+                                     ty + PADX // 2), g.vss)
+                self.rect("Metal3", (xg - WIRE // 2, last - WIRE // 2, xg + WIRE // 2, ty), g.vss)
+                self.cap_shield_x.setdefault(i - 1, []).append(xg)
+
     @staticmethod
     def _check_cap_block(blk, tm1, mim, m5):
         """Own check of the rules that the array construction could break; a violation
@@ -1260,6 +1417,49 @@ class Drawer:
             self.vwire("Metal4", x, min(ys), max(ys), net)
             for j in chans:
                 self.via("Via3", x, pl.bands[j]["tracks"][net], net)
+        self.draw_shields()
+
+    def draw_shields(self):
+        """VSS shields: a Metal3 track at each shield position of a channel, from the
+        channel's leftmost wire (or the VDD strap) to the VSS strap, tied there by a
+        Via2; a Metal4 wire on each odd slot beside a trunk over the trunk's length,
+        tied by a Via3 wherever it crosses a ground track on Metal3."""
+        pl, g = self.pl, self.g
+        gnd = []    # (y, x0, x1) of Metal3 ground wires (drawn extent)
+        for j, b in enumerate(pl.bands):
+            if b["type"] != "chan" or not b.get("shields"):
+                continue
+            xs = [v[0] for (jj, _), v in self.track_ext.items() if jj == j]
+            xs += self.cap_shield_x.get(j, [])
+            x0 = max(min(xs) - 2 * P, self.x_vdd) if xs else self.x_vdd
+            for y in b["shields"]:
+                a, c = self.hwire("Metal3", y, x0, self.x_vss, g.vss)
+                self.via("Via2", self.x_vss, y, g.vss)
+                gnd.append((y, a, c))
+        for (j, net), (x0, x1, ty) in self.track_ext.items():
+            if net == g.vss:
+                a, c = wire_extent(x0, x1)
+                gnd.append((ty, a, c))
+        m4 = db.Region()
+        for net, (x, chans) in sorted(pl.trunks.items()):
+            ys = [pl.bands[j]["tracks"][net] for j in chans]
+            a, c = wire_extent(min(ys), max(ys))
+            for sx in (x - P, x + P):
+                m4.insert(db.Box(sx - WIRE // 2, a, sx + WIRE // 2, c))
+        m4.merge()
+        for poly in m4.each():
+            bx = poly.bbox()
+            if not poly.is_box():
+                raise GenError("internal: Metal4 shield at x=%d is not a straight wire" % bx.left)
+            x = (bx.left + bx.right) // 2
+            self.rect("Metal4", (bx.left, bx.bottom, bx.right, bx.top), g.vss)
+            ties = [y for (y, a, c) in gnd
+                    if bx.bottom + HV + ENDCAP <= y <= bx.top - HV - ENDCAP and
+                    a + HV + ENDCAP <= x <= c - HV - ENDCAP]
+            if not ties:
+                raise GenError("internal: Metal4 shield at x=%d crosses no ground track" % x)
+            for y in sorted(set(ties)):
+                self.via("Via3", x, y, g.vss)
 
     def draw_tracks(self, pin_side):
         labelled = set(self.g.c.ports)
@@ -1276,7 +1476,7 @@ class Drawer:
             # the schematic's net names (benches set initial conditions and probe them)
             if net not in labelled:
                 labelled.add(net)
-                self.text("Metal3.text", net, snap((x0 + x1) // 2), ty)
+                self.text("Metal3.pin", net, snap((x0 + x1) // 2), ty)
 
     # ---- power straps, ring, pins ------------------------------------------------------
     def content_bbox(self):
@@ -1438,6 +1638,7 @@ def generate(netlist, cell, out, params_path=None):
     dr.draw_rows()
     dr.draw_strips()
     dr.draw_caps()
+    dr.draw_cap_shields()
     dr.draw_routing()
     dr.draw_power()
     dr.ring_bounds()

@@ -378,18 +378,6 @@ not_built:
     brief: Acceptance
     reason: needs the sequencer
     issue: a later one; not in issue 2
-  - id: fault_guard_ring_deleted
-    kind: fault
-    item: planted fault "guard ring deleted" must fail a layout rule script
-    brief: Acceptance
-    reason: no guard-ring rule script yet
-    issue: a later one; not in issue 2
-  - id: fault_net_opened
-    kind: fault
-    item: planted fault "a net opened in the layout" must fail LVS
-    brief: CI paragraph
-    reason: not among the faults of issue 2
-    issue: a later one; not in issue 2
   - id: untrimmed_vs_trimmed
     kind: report
     item: untrimmed offset printed next to trimmed offset

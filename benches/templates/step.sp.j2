@@ -14,12 +14,14 @@ VINN INN 0 PWL(0 {{ vin_cm }} {{ tstep }} {{ vin_cm }} {{ tstep + trise }} {{ vi
 XA {{ ports | join(" ") }} {{ cell }}
 CLP OUTP 0 {{ cload }}
 CLN OUTN 0 {{ cload }}
-* initial state: outputs and OTA inputs at the Muller pair's trip point, zero differential;
+* initial state: outputs and OTA inputs at the Muller pair's trip point, split by the
+* differential offset vos found by the probe run ({{ vos }} V), which is the DC state that the
+* pseudo-resistors settle to (OTA inputs apart by the offset, outputs apart by the same);
 * the loop starts in its pull-up phase (MUL low, PD low)
-.ic v(OUTP)={{ vic }} v(OUTN)={{ vic }} v(XA.XP)={{ vic }} v(XA.XN)={{ vic }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+.ic v(OUTP)={{ vic + vos / 2 }} v(OUTN)={{ vic - vos / 2 }} v(XA.XP)={{ vic + vos / 2 }} v(XA.XN)={{ vic - vos / 2 }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
 .control
-save v(OUTP) v(OUTN) v(XA.PD) i(VDD)
+save v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}
-wrdata {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD)
+wrdata {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
 .endc
 .end

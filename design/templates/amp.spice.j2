@@ -96,22 +96,24 @@ X{{ name }} {{ top }} {{ bot }} cap_cmim w={{ side }}u l={{ side }}u m={{ m }}
 {{ pmos("MPNA1", "CUB", "OLPB", "VDD", p.cm_gate.wp, p.cm_gate.lp) }}
 {{ pmos("MPNA2", "CUB", "OLNB", "VDD", p.cm_gate.wp, p.cm_gate.lp) }}
 {#- Output drivers. OUT+: pull-down MAJ(SPB, SM, ACM), pull-up MAJ(SP, SMB, both-low) with PMOS
-    gates SPB, SM, CUB. OUT-: pull-down MAJ(SP, SMB, ACM), pull-up with PMOS gates SP, SMB, CUB. #}
+    gates SPB, SM, CUB. OUT-: pull-down MAJ(SP, SMB, ACM), pull-up with PMOS gates SP, SMB, CUB.
+    The current devices sit at the output and the switch networks at the rails, so that the
+    switches' internal nodes share no charge with the output when they turn on. #}
 {% for o, out, a, b in [("P", "OUTP", "SPB", "SM"), ("N", "OUTN", "SP", "SMB")] %}
 * three-state majority driver of {{ out }}
-{{ nmos("MI" ~ o ~ "NA", "D" ~ o ~ "NS", "XP", "VSS", p.drv_cur.wn, p.drv_cur.ln) }}
-{{ nmos("MI" ~ o ~ "NB", "D" ~ o ~ "NS", "XN", "VSS", p.drv_cur.wn, p.drv_cur.ln) }}
-{{ pmos("MI" ~ o ~ "PA", "D" ~ o ~ "PS", "XP", "VDD", p.drv_cur.wp, p.drv_cur.lp) }}
-{{ pmos("MI" ~ o ~ "PB", "D" ~ o ~ "PS", "XN", "VDD", p.drv_cur.wp, p.drv_cur.lp) }}
-{{ nmos("MD" ~ o ~ "N1", out, a, "D" ~ o ~ "X1", p.drv_sw.wn, p.drv_sw.l) }}
-{{ nmos("MD" ~ o ~ "N2", "D" ~ o ~ "X1", b, "D" ~ o ~ "NS", p.drv_sw.wn, p.drv_sw.l) }}
-{{ nmos("MD" ~ o ~ "N3", out, "ACM", "D" ~ o ~ "X2", p.drv_sw.wn, p.drv_sw.l) }}
-{{ nmos("MD" ~ o ~ "N4", "D" ~ o ~ "X2", a, "D" ~ o ~ "NS", p.drv_sw.wn, p.drv_sw.l) }}
-{{ nmos("MD" ~ o ~ "N5", "D" ~ o ~ "X2", b, "D" ~ o ~ "NS", p.drv_sw.wn, p.drv_sw.l) }}
-{{ pmos("MD" ~ o ~ "P1", out, a, "D" ~ o ~ "Y1", p.drv_sw.wp, p.drv_sw.l) }}
-{{ pmos("MD" ~ o ~ "P2", "D" ~ o ~ "Y1", b, "D" ~ o ~ "PS", p.drv_sw.wp, p.drv_sw.l) }}
-{{ pmos("MD" ~ o ~ "P3", out, "CUB", "D" ~ o ~ "Y2", p.drv_sw.wp, p.drv_sw.l) }}
-{{ pmos("MD" ~ o ~ "P4", "D" ~ o ~ "Y2", a, "D" ~ o ~ "PS", p.drv_sw.wp, p.drv_sw.l) }}
-{{ pmos("MD" ~ o ~ "P5", "D" ~ o ~ "Y2", b, "D" ~ o ~ "PS", p.drv_sw.wp, p.drv_sw.l) }}
+{{ nmos("MI" ~ o ~ "NA", out, "XP", "D" ~ o ~ "NS", p.drv_cur.wn, p.drv_cur.ln) }}
+{{ nmos("MI" ~ o ~ "NB", out, "XN", "D" ~ o ~ "NS", p.drv_cur.wn, p.drv_cur.ln) }}
+{{ pmos("MI" ~ o ~ "PA", out, "XP", "D" ~ o ~ "PS", p.drv_cur.wp, p.drv_cur.lp) }}
+{{ pmos("MI" ~ o ~ "PB", out, "XN", "D" ~ o ~ "PS", p.drv_cur.wp, p.drv_cur.lp) }}
+{{ nmos("MD" ~ o ~ "N1", "D" ~ o ~ "NS", a, "D" ~ o ~ "X1", p.drv_sw.wn, p.drv_sw.l) }}
+{{ nmos("MD" ~ o ~ "N2", "D" ~ o ~ "X1", b, "VSS", p.drv_sw.wn, p.drv_sw.l) }}
+{{ nmos("MD" ~ o ~ "N3", "D" ~ o ~ "NS", "ACM", "D" ~ o ~ "X2", p.drv_sw.wn, p.drv_sw.l) }}
+{{ nmos("MD" ~ o ~ "N4", "D" ~ o ~ "X2", a, "VSS", p.drv_sw.wn, p.drv_sw.l) }}
+{{ nmos("MD" ~ o ~ "N5", "D" ~ o ~ "X2", b, "VSS", p.drv_sw.wn, p.drv_sw.l) }}
+{{ pmos("MD" ~ o ~ "P1", "D" ~ o ~ "PS", a, "D" ~ o ~ "Y1", p.drv_sw.wp, p.drv_sw.l) }}
+{{ pmos("MD" ~ o ~ "P2", "D" ~ o ~ "Y1", b, "VDD", p.drv_sw.wp, p.drv_sw.l) }}
+{{ pmos("MD" ~ o ~ "P3", "D" ~ o ~ "PS", "CUB", "D" ~ o ~ "Y2", p.drv_sw.wp, p.drv_sw.l) }}
+{{ pmos("MD" ~ o ~ "P4", "D" ~ o ~ "Y2", a, "VDD", p.drv_sw.wp, p.drv_sw.l) }}
+{{ pmos("MD" ~ o ~ "P5", "D" ~ o ~ "Y2", b, "VDD", p.drv_sw.wp, p.drv_sw.l) }}
 {%- endfor %}
 .ENDS {{ p.cell }}

@@ -82,6 +82,7 @@ class PexResult:
     ngspice_ok: bool = False
     port_voltages: dict[str, float] = field(default_factory=dict)
     rewritten: bool = False
+    demoted_ports: list[str] = field(default_factory=list)
     errors: list[str] = field(default_factory=list)
 
 
@@ -185,6 +186,8 @@ def parse_pex_run(run_dir, gds, topcell: str, cdl=None, declared_pins=None) -> P
         if not spice.is_file():
             raise SignoffError(f"extracted netlist {spice.name} missing")
         res.spice = str(spice)
+        if declared_pins is not None and cdl is not None:
+            _demote_internal_labels(spice, topcell, declared_pins, Path(cdl), res)
         try:
             nl = parse_netlist(spice.read_text(errors="replace"))
             sub = nl.subckt(topcell)
@@ -228,6 +231,45 @@ def parse_pex_run(run_dir, gds, topcell: str, cdl=None, declared_pins=None) -> P
     except OSError as exc:
         errs.append(f"cannot read Magic output: {exc}")
     return res
+
+
+def _demote_internal_labels(spice: Path, topcell: str, declared_pins, cdl: Path, res: PexResult) -> None:
+    """Drop internal net names from Magic's ``.subckt`` port list.
+
+    The layout generator names every internal net by a text on the Metal3 pin
+    purpose (30/2), which the kit's KLayout LVS does not read as a pin, so
+    that extracted netlists keep the schematic's net names (benches set
+    initial conditions on them and probe them). Magic reads such texts as
+    ports. Here every port that is not a declared pin is taken off the
+    ``.subckt`` line (it stays the same net inside), but only if it is a net
+    name of the schematic; any other extra port is left, and then fails the
+    port check below. Magic's own file is kept as ``<top>_pex_magic.spice``.
+    """
+    text = spice.read_text(errors="replace")
+    m = re.search(r"^(\.subckt\s+" + re.escape(topcell) + r")((?:[ \t]+[^\n]*)?(?:\n\+[^\n]*)*)$",
+                  text, re.M | re.I)
+    if not m:
+        return
+    ports = m.group(2).replace("\n+", " ").split()
+    extra = [p for p in ports if p not in declared_pins]
+    if not extra:
+        return
+    try:
+        sch = parse_netlist(cdl.read_text())
+        sch_nets = set()
+        for e in sch.subckt(topcell).elements:
+            sch_nets.update(e.nets)
+    except (OSError, NetlistError) as exc:
+        raise SignoffError(f"schematic {cdl}: {exc}") from exc
+    demote = [p for p in extra if p in sch_nets]
+    if not demote:
+        return
+    keep = [p for p in ports if p not in demote]
+    shutil.copyfile(spice, spice.with_name(f"{topcell}_pex_magic.spice"))
+    new = text[:m.start()] + m.group(1) + " " + " ".join(keep) + text[m.end():]
+    spice.write_text(new)
+    res.rewritten = True
+    res.demoted_ports = sorted(demote)
 
 
 def _node(port: str) -> str:

@@ -1,0 +1,23 @@
+* {{ title }}
+* differential sine bench: an independent check of the step bench's bandwidth and power.
+* Rendered by tests/test_figures.py. Ideal sources and loads live here only.
+.lib cornerMOSlv.lib mos_{{ mos }}
+.lib cornerCAP.lib {{ cap }}
+.include {{ netlist }}
+.temp {{ temp }}
+.options {{ options }}
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+* differential sine of {{ vamp }} V peak per input side at {{ freq }} Hz
+VINP INP 0 SIN({{ vin_cm }} {{ vamp }} {{ freq }} 0 0 0)
+VINN INN 0 SIN({{ vin_cm }} {{ vamp }} {{ freq }} 0 0 180)
+XA {{ ports | join(" ") }} {{ cell }}
+CLP OUTP 0 {{ cload }}
+CLN OUTN 0 {{ cload }}
+.ic v(OUTP)={{ vic }} v(OUTN)={{ vic }} v(XA.XP)={{ vic }} v(XA.XN)={{ vic }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+.control
+save v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
+tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}
+wrdata {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
+.endc
+.end

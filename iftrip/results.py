@@ -1,0 +1,128 @@
+"""Collect the main job's figures into build/results.json (the unmet list's input).
+
+Reads, strictly (a missing file, a failed run or an absent figure is an error,
+never a zero):
+
+- build/sim/schematic.json and build/sim/extracted.json (iftrip.bench):
+  gain, bandwidth and power per CI corner, for each source;
+- build/signoff/area.json (iftrip.signoff.area): the layout's area;
+- build/signoff/drc.json, lvs.json, pex.json and guardring.txt: the gates'
+  verdicts, kept in ``meta`` for the report (the gates themselves fail the
+  make target that runs them).
+
+Each row entry carries its ``per_corner`` figures, the worst of them (least
+margin against the specification's limit, iftrip.spec.worst) and the command
+that made it. The format is the one iftrip.unmet documents.
+
+Command line: ``python -m iftrip.results [--build build] --out build/results.json``.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from .spec import load_spec, worst
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "amplifier.yaml"
+FIGURES = {"gain": "gain_db", "bandwidth": "f3db_hz", "power": "power_nw"}
+COMMANDS = {"schematic": "make sim", "extracted": "make postsim"}
+
+
+class ResultsBuildError(RuntimeError):
+    pass
+
+
+def _load(path: Path) -> dict:
+    if not path.is_file():
+        raise ResultsBuildError(f"missing input {path}")
+    try:
+        return json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, json.JSONDecodeError) as e:
+        raise ResultsBuildError(f"{path}: cannot read: {e}") from None
+
+
+def sim_rows(spec, sim: dict, path: Path) -> dict:
+    """Row entries (gain, bandwidth, power) of one source's bench results."""
+    source = sim.get("source")
+    if source not in COMMANDS:
+        raise ResultsBuildError(f"{path}: unknown source {source!r}")
+    if sim.get("failures"):
+        raise ResultsBuildError(f"{path}: failed runs: {sim['failures']}")
+    want = spec.corner_ids("ci_short")
+    runs = {r["corner"]: r for r in sim.get("runs", [])}
+    missing = [c for c in want if c not in runs]
+    if missing:
+        raise ResultsBuildError(f"{path}: no run for corners {missing}")
+    out = {}
+    for row_id, key in FIGURES.items():
+        row = spec.row(row_id)
+        per = {}
+        for c in want:
+            v = runs[c]["figures"].get(key)
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                raise ResultsBuildError(f"{path}: corner {c} has no figure {key}")
+            per[c] = float(v)
+        wc, wv = worst(row, per)
+        out[row_id] = {"source": source, "unit": row.unit, "value": wv, "worst_corner": wc,
+                       "per_corner": per, "command": COMMANDS[source],
+                       "wall_time_s": round(sum(runs[c]["wall_s"] for c in want), 1)}
+    return out
+
+
+def collect(build: Path, spec_path=SPEC) -> dict:
+    spec = load_spec(spec_path)
+    build = Path(build)
+    rows: dict[str, list] = {}
+    meta = {"runs": {}}
+    for src in ("schematic", "extracted"):
+        p = build / "sim" / f"{src}.json"
+        sim = _load(p)
+        for rid, entry in sim_rows(spec, sim, p).items():
+            rows.setdefault(rid, []).append(entry)
+        meta["runs"][src] = sim["runs"]
+    area = _load(build / "signoff" / "area.json")
+    if not area.get("passed") and area.get("errors") and not isinstance(area.get("area_mm2"), float):
+        raise ResultsBuildError(f"area gate could not run: {area.get('errors')}")
+    if not isinstance(area.get("area_mm2"), (int, float)):
+        raise ResultsBuildError("area.json has no area_mm2")
+    rows["area"] = [{"source": "layout", "unit": spec.row("area").unit, "value": float(area["area_mm2"]),
+                     "command": "make area",
+                     "notes": f"{area.get('source')} of the top cell, "
+                              f"{area.get('width_um'):.2f} x {area.get('height_um'):.2f} um"}]
+    for gate in ("drc", "lvs", "pex"):
+        d = _load(build / "signoff" / f"{gate}.json")
+        if d.get("passed") is not True:
+            raise ResultsBuildError(f"{gate} gate did not pass: {d.get('errors')}")
+        meta[gate] = d
+    gr = build / "signoff" / "guardring.txt"
+    if not gr.is_file() or not gr.read_text(encoding="utf-8").startswith("PASS"):
+        raise ResultsBuildError(f"{gr}: the guard-ring rule did not pass")
+    meta["guardring"] = gr.read_text(encoding="utf-8").strip()
+    return {"schema": 1, "meta": meta, "rows": rows}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Collect the main job's figures into one results file")
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    try:
+        data = collect(Path(a.build))
+    except ResultsBuildError as e:
+        print(f"results: ERROR: {e}", file=sys.stderr)
+        return 1
+    out = Path(a.out)
+    tmp = out.with_suffix(".part")
+    tmp.write_text(json.dumps(data, indent=1), encoding="utf-8")
+    os.replace(tmp, out)
+    print(f"results: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+# A parameter file that is a list, not a mapping.
+- cell
+- iftrip_amp

@@ -1,0 +1,567 @@
+"""Planted faults: each patch in tests/faults/ is applied to a copy of the repository,
+and the gate that must catch it is run on that copy.
+
+The Amplifier brief (CI paragraph) asks CI to plant faults and to fail unless the
+specification, LVS and DRC checks catch them; a planted bug is a patch applied to a
+copy, never a switch in the product, and each patch says in its first lines that it
+is a deliberate test bug. The list of faults below is fixed: it does not depend on
+the commit.
+
+  fault (patch)           what it damages                        gate that must fail
+  cf_doubled              Cf m=1 -> m=2 (template)               gain row (iftrip.unmet --check)
+  drc_spacing_cut         VDD Metal1 rail 0.16 um from the ring  DRC gate, rule M1.b
+  lvs_out_short           Metal3 bridge OUTP-OUTN (generator)    LVS gate
+  lvs_net_open            one Via2 of net PD left out            LVS gate
+  guard_ring_deleted      guard ring not drawn                   layout/check_guard_ring.py
+  lvs_w_past_tolerance    CDL W of MNBP 0.15u -> 0.151u          LVS gate (device parameter)
+  lvs_ports_swapped       OUTP/OUTN swapped on the CDL .SUBCKT   LVS gate (port order; the
+                                                                 kit's deck says match)
+
+How each runs (all in a copy made from ``git ls-files`` of this repository, tracked
+and untracked-but-not-ignored files, so build/ is not copied):
+
+* cf_doubled: the ngspice netlist is rendered in the copy, the step bench runs at
+  the typical corner only (``iftrip.bench --only typical``) with its run folders
+  inside the copy; the main job's build/results.json is copied, its schematic gain
+  entry gets the faulted typical figure (value and worst corner recomputed with
+  iftrip.spec.worst), and ``iftrip.unmet --check`` must exit 1 naming the gain row.
+  The same check on the unchanged copy of the results must report no gain miss.
+  The faulted gain must be within 1.5 dB of 20*log10(Cin/(2*Cf)) = 20 dB.
+* layout faults: the CDL is rendered in the copy, the patched generator draws the
+  layout, and the gate runs on it. That the same gates pass without the fault is
+  read from the main job's verdict files (build/signoff/drc.json, lvs.json,
+  guardring.txt), which the main job writes from the unpatched generator.
+* CDL faults: the main job's GDS (build/layout/) is copied unchanged and LVS runs
+  against the CDL rendered from the patched copy. The ports-swapped CDL is refused
+  by the netlist writer's own pin check (iftrip.netlist.write); that refusal is
+  asserted, and the CDL for LVS is then rendered with iftrip.netlist.render, the
+  template step without that check, so that LVS alone is tested on it.
+
+The fault jobs run in a module-scoped pool of two workers (subprocesses do the
+work; ngspice, the DRC deck with one thread and the LVS deck each use one core).
+A patch that does not apply, a missing tool or main-job output, a time-out or an
+unreadable result raises FaultError: the test fails, it is never skipped.
+
+Measured on this machine (shared, December 2026): the whole module took 70 s of
+wall time; per fault, the typical-corner bench 56 s, DRC 36 s, each LVS 7 to 9 s,
+the generator 1 to 2 s, the guard-ring script 0.2 s.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULT_DIR = ROOT / "tests" / "faults"
+MAIN_BUILD = ROOT / "build"
+SPEC = "spec/amplifier.yaml"
+CELL = "iftrip_amp"
+HEADER_WORDS = "deliberate test bug"
+
+# The fixed list of planted faults, in the order the pool starts them (longest first).
+FAULTS = (
+    "cf_doubled",
+    "drc_spacing_cut",
+    "lvs_out_short",
+    "lvs_net_open",
+    "lvs_w_past_tolerance",
+    "lvs_ports_swapped",
+    "guard_ring_deleted",
+)
+
+# Same defaults as the Makefile; a path that does not exist fails the job.
+KIT_ENV = {"PDK": "ihp-sg13g2"}
+ENV_DEFAULTS = {"PDK_ROOT": "/opt/pdk", "PYTHON_EXE": "/opt/eda/bin/python3"}
+
+TIMEOUT = {"netlist": 120, "gen": 300, "bench": 1800, "unmet": 120, "drc": 1800,
+           "lvs": 900, "guardring": 300}
+POOL_WAIT_S = 3600
+
+
+class FaultError(RuntimeError):
+    """A fault job that could not run or whose result cannot be read: never a pass."""
+
+
+# --------------------------------------------------------------------------------------
+# runner pieces
+
+
+def tool_env() -> dict:
+    env = dict(os.environ)
+    for k, v in ENV_DEFAULTS.items():
+        env.setdefault(k, v)
+    env.update(KIT_ENV)
+    env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    env.pop("PYTHONPATH", None)      # the copy's own iftrip package, nothing else
+    kit = Path(env["PDK_ROOT"]) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise FaultError(f"kit folder {kit} not found")
+    exe = env["PYTHON_EXE"]
+    if not (os.path.isfile(exe) and os.access(exe, os.X_OK)):
+        raise FaultError(f"PYTHON_EXE {exe!r} is not an executable file")
+    return env
+
+
+def copy_repo(dest: Path, root: Path = ROOT) -> Path:
+    """Copy the repository's files (``git ls-files``: tracked, and untracked files that
+    are not ignored; so no build/ and no .venv/) into the new folder ``dest``."""
+    if shutil.which("git") is None:
+        raise FaultError("git is not on PATH: cannot list the repository's files")
+    r = subprocess.run(["git", "-C", str(root), "ls-files", "-z", "--cached", "--others",
+                        "--exclude-standard"], capture_output=True, timeout=120)
+    if r.returncode != 0:
+        raise FaultError(f"git ls-files failed in {root}: {r.stderr.decode(errors='replace')}")
+    files = sorted({f for f in r.stdout.decode().split("\0") if f})
+    if not files:
+        raise FaultError(f"git ls-files lists no file in {root}")
+    dest = Path(dest)
+    if dest.exists() and any(dest.iterdir()):
+        raise FaultError(f"copy folder {dest} is not empty")
+    n = 0
+    for f in files:
+        src = root / f
+        if not src.is_file():      # tracked but deleted in the working tree
+            continue
+        out = dest / f
+        out.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(src, out)
+        n += 1
+    for need in ("iftrip/__init__.py", SPEC, "design/templates/amp.spice.j2",
+                 "layout/gen_layout.py"):
+        if not (dest / need).is_file():
+            raise FaultError(f"the copy lacks {need}")
+    return dest
+
+
+def patch_header(patch: Path) -> str:
+    """Free text before the first ``---`` line (``patch`` ignores it)."""
+    lines = []
+    for ln in patch.read_text(encoding="utf-8").splitlines():
+        if ln.startswith("--- "):
+            break
+        lines.append(ln)
+    return "\n".join(lines)
+
+
+def apply_patch(copy: Path, patch: Path) -> str:
+    """Apply ``patch`` with ``patch -p1`` at the copy's root; raise FaultError unless
+    every hunk applies exactly (no fuzz)."""
+    patch = Path(patch)
+    if shutil.which("patch") is None:
+        raise FaultError("patch is not on PATH")
+    if not patch.is_file():
+        raise FaultError(f"patch file {patch} not found")
+    if HEADER_WORDS not in patch_header(patch).lower():
+        raise FaultError(f"{patch.name}: its first lines do not say it is a {HEADER_WORDS}")
+    r = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0",
+                        "--no-backup-if-mismatch", "--reject-file=-", "-i", str(patch)],
+                       cwd=copy, capture_output=True, text=True, timeout=60)
+    out = r.stdout + r.stderr
+    if r.returncode != 0:
+        raise FaultError(f"{patch.name} did not apply to the copy (exit {r.returncode}):\n{out}")
+    if "patching file" not in out:
+        raise FaultError(f"{patch.name}: patch changed no file:\n{out}")
+    return out
+
+
+def run(cmd: list[str], cwd: Path, timeout: float, env: dict, log: dict, step: str):
+    """Run one step; record its wall time in ``log``; return (exit code, output)."""
+    t0 = time.monotonic()
+    try:
+        r = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FaultError(f"{step}: no result within {timeout} s: {' '.join(cmd)}") from None
+    except OSError as exc:
+        raise FaultError(f"{step}: could not start {cmd[0]}: {exc}") from None
+    log[step] = round(time.monotonic() - t0, 1)
+    return r.returncode, r.stdout + r.stderr, r.stdout
+
+
+def need_main(rel: str) -> Path:
+    p = MAIN_BUILD / rel
+    if not p.is_file():
+        raise FaultError(f"main job output {p} is missing: run the main job (make) first")
+    return p
+
+
+def read_json(text_or_path, what: str) -> dict:
+    try:
+        if isinstance(text_or_path, Path):
+            return json.loads(text_or_path.read_text(encoding="utf-8"))
+        return json.loads(text_or_path)
+    except (OSError, ValueError) as exc:
+        raise FaultError(f"{what}: not readable as JSON: {exc}") from None
+
+
+def render_netlist(copy: Path, mode: str, env: dict, times: dict) -> Path:
+    out = copy / "build" / "netlist" / f"{CELL}.{'spice' if mode == 'sim' else 'cdl'}"
+    rc, text, _ = run([sys.executable, "-m", "iftrip.netlist", "--mode", mode, "--out", str(out)],
+                      copy, TIMEOUT["netlist"], env, times, f"netlist {mode}")
+    if rc != 0 or not out.is_file():
+        raise FaultError(f"netlist {mode} in the copy failed (exit {rc}):\n{text}")
+    return out
+
+
+def declared_pins(copy: Path, env: dict) -> list[str]:
+    code = ("import json; from iftrip.spec import load_spec; "
+            f"print(json.dumps(load_spec({SPEC!r}).block['pins']))")
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
+                       timeout=60, env=env)
+    if r.returncode != 0:
+        raise FaultError(f"cannot read the block's pins from the spec: {r.stderr}")
+    pins = json.loads(r.stdout)
+    if not pins:
+        raise FaultError("the spec declares no pins")
+    return pins
+
+
+def run_gate(gate: str, copy: Path, gds: Path, cdl: Path | None, env: dict, times: dict) -> dict:
+    """Run one sign-off gate in the copy; return its exit code, output and parsed verdict."""
+    run_dir = copy / "build" / "signoff" / gate
+    if gate == "drc":
+        cmd = [sys.executable, "-m", "iftrip.signoff.drc", str(gds), str(run_dir)]
+    elif gate == "lvs":
+        cmd = [sys.executable, "-m", "iftrip.signoff.lvs", str(gds), str(cdl), str(run_dir),
+               "--pins", ",".join(declared_pins(copy, env))]
+    elif gate == "guardring":
+        cmd = [env["PYTHON_EXE"], "layout/check_guard_ring.py", str(gds), "--net", "VSS"]
+    else:
+        raise FaultError(f"unknown gate {gate!r}")
+    rc, text, stdout = run(cmd, copy, TIMEOUT[gate], env, times, gate)
+    res = {"gate": gate, "exit_code": rc, "output": text}
+    if gate in ("drc", "lvs"):
+        res["verdict"] = read_json(stdout, f"{gate} gate output")
+    return res
+
+
+def layout_in_copy(copy: Path, env: dict, times: dict) -> tuple[Path, Path]:
+    cdl = render_netlist(copy, "cdl", env, times)
+    gds = copy / "build" / "layout" / f"{CELL}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    rc, text, _ = run([env["PYTHON_EXE"], "layout/gen_layout.py", "--netlist", str(cdl),
+                       "--cell", CELL, "--out", str(gds)], copy, TIMEOUT["gen"], env, times,
+                      "generator")
+    if rc != 0 or not gds.is_file():
+        raise FaultError(f"the patched layout generator failed (exit {rc}):\n{text}")
+    return cdl, gds
+
+
+def main_gds_in_copy(copy: Path) -> Path:
+    gds = copy / "build" / "layout" / f"{CELL}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(need_main(f"layout/{CELL}.gds"), gds)
+    return gds
+
+
+# --------------------------------------------------------------------------------------
+# the fault jobs
+
+
+def _job_cf_doubled(copy: Path, env: dict, times: dict) -> dict:
+    if shutil.which("ngspice") is None:
+        raise FaultError("ngspice is not on PATH")
+    results_main = need_main("results.json")
+    net = render_netlist(copy, "sim", env, times)
+    # The voltage-limited PSP build of the main job is reused when it exists (same
+    # patch, same kit source); iftrip.models keeps it because it is newer than its
+    # inputs in the copy. Without it the bench builds it in the copy.
+    osdi = MAIN_BUILD / "models" / "psp103_lim.osdi"
+    if osdi.is_file():
+        (copy / "build" / "models").mkdir(parents=True, exist_ok=True)
+        shutil.copy(osdi, copy / "build" / "models" / osdi.name)
+    out = copy / "build" / "sim" / "fault.json"
+    rc, text, _ = run([sys.executable, "-m", "iftrip.bench", "--netlist", str(net),
+                       "--source", "schematic", "--out", str(out), "--run-root",
+                       str(copy / "build" / "runs"), "--only", "typical", "--jobs", "1"],
+                      copy, TIMEOUT["bench"], env, times, "bench typical")
+    if rc != 0 or not out.is_file():
+        raise FaultError(f"the step bench on the faulted netlist failed (exit {rc}):\n{text}")
+    sim = read_json(out, "bench output")
+    if sim.get("failures") or len(sim.get("runs", [])) != 1:
+        raise FaultError(f"bench output: expected one typical run, got {sim.get('runs')!r} "
+                         f"failures {sim.get('failures')!r}")
+    run1 = sim["runs"][0]
+    corner, gain = run1["corner"], run1["figures"]["gain_db"]
+    if not (isinstance(gain, (int, float)) and math.isfinite(gain)):
+        raise FaultError(f"bench output: gain {gain!r} is not a figure")
+
+    # results file with the faulted typical gain in place of the main job's
+    data = read_json(results_main, "main job results.json")
+    entries = data.get("rows", {}).get("gain")
+    if isinstance(entries, dict):
+        entries = [entries]
+    sch = [e for e in (entries or []) if e.get("source") == "schematic"]
+    if len(sch) != 1 or corner not in (sch[0].get("per_corner") or {}):
+        raise FaultError(f"main job results.json has no schematic gain figure at {corner}")
+    e = sch[0]
+    e["per_corner"][corner] = float(gain)
+    code = ("import json,sys; from iftrip.spec import load_spec, worst; "
+            f"s=load_spec({SPEC!r}); pc=json.loads(sys.stdin.read()); "
+            "print(json.dumps(worst(s.row('gain'), pc)))")
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy, input=json.dumps(e["per_corner"]),
+                       capture_output=True, text=True, timeout=60, env=env)
+    if r.returncode != 0:
+        raise FaultError(f"cannot pick the worst gain corner: {r.stderr}")
+    e["worst_corner"], e["value"] = json.loads(r.stdout)
+    e["notes"] = f"planted fault cf_doubled: {corner} figure from the faulted netlist"
+    faulted = copy / "build" / "results_faulted.json"
+    faulted.write_text(json.dumps(data, indent=1), encoding="utf-8")
+    original = copy / "build" / "results_main.json"
+    shutil.copy(results_main, original)
+
+    out_checks = {}
+    for key, path in (("faulted", faulted), ("original", original)):
+        rc, text, _ = run([sys.executable, "-m", "iftrip.unmet", "--spec", SPEC, "--results",
+                           str(path), "--check"], copy, TIMEOUT["unmet"], env, times,
+                          f"unmet --check {key}")
+        out_checks[key] = {"exit_code": rc, "output": text}
+    return {"gain_db": float(gain), "corner": corner, "bench_wall_s": run1.get("wall_s"),
+            "check": out_checks}
+
+
+def _job_layout(gate: str):
+    def job(copy: Path, env: dict, times: dict) -> dict:
+        cdl, gds = layout_in_copy(copy, env, times)
+        return run_gate(gate, copy, gds, cdl, env, times)
+    return job
+
+
+def _job_lvs_w(copy: Path, env: dict, times: dict) -> dict:
+    cdl = render_netlist(copy, "cdl", env, times)
+    res = run_gate("lvs", copy, main_gds_in_copy(copy), cdl, env, times)
+    res["cdl_text"] = cdl.read_text(encoding="utf-8")
+    return res
+
+
+def _job_lvs_ports(copy: Path, env: dict, times: dict) -> dict:
+    cdl = copy / "build" / "netlist" / f"{CELL}.cdl"
+    # the netlist writer's own pin check refuses the swapped .SUBCKT line
+    rc_w, text_w, _ = run([sys.executable, "-m", "iftrip.netlist", "--mode", "cdl", "--out",
+                           str(cdl)], copy, TIMEOUT["netlist"], env, times, "netlist cdl (writer)")
+    if cdl.exists():
+        raise FaultError("the netlist writer left a CDL although it reported an error")
+    # the template step alone, so that LVS gets the damaged CDL
+    code = ("import sys; from iftrip import netlist as nl; "
+            "sys.stdout.write(nl.render(nl.load_params(), 'cdl'))")
+    rc, text, stdout = run([sys.executable, "-c", code], copy, TIMEOUT["netlist"], env, times,
+                           "netlist cdl (render)")
+    if rc != 0 or ".SUBCKT" not in stdout:
+        raise FaultError(f"rendering the CDL form failed (exit {rc}):\n{text}")
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(stdout, encoding="utf-8")
+    res = run_gate("lvs", copy, main_gds_in_copy(copy), cdl, env, times)
+    res["writer"] = {"exit_code": rc_w, "output": text_w}
+    res["subckt_line"] = next(ln for ln in stdout.splitlines() if ln.upper().startswith(".SUBCKT"))
+    res["declared_pins"] = declared_pins(copy, env)
+    return res
+
+
+JOBS = {
+    "cf_doubled": _job_cf_doubled,
+    "drc_spacing_cut": _job_layout("drc"),
+    "lvs_out_short": _job_layout("lvs"),
+    "lvs_net_open": _job_layout("lvs"),
+    "guard_ring_deleted": _job_layout("guardring"),
+    "lvs_w_past_tolerance": _job_lvs_w,
+    "lvs_ports_swapped": _job_lvs_ports,
+}
+
+
+def run_fault(name: str, work: Path, patch_dir: Path = FAULT_DIR) -> dict:
+    """Copy the repository into ``work/repo``, apply the fault's patch, run its job."""
+    t0 = time.monotonic()
+    env = tool_env()
+    times: dict = {}
+    copy = copy_repo(Path(work) / "repo")
+    times["copy"] = round(time.monotonic() - t0, 1)
+    apply_patch(copy, patch_dir / f"{name}.patch")
+    res = JOBS[name](copy, env, times)
+    times["total"] = round(time.monotonic() - t0, 1)
+    res["times"] = times
+    res["copy"] = str(copy)
+    return res
+
+
+# --------------------------------------------------------------------------------------
+# fixtures
+
+
+@pytest.fixture(scope="module")
+def fault_runs(tmp_path_factory):
+    """Start every fault job at once on two workers; tests wait for their own."""
+    base = tmp_path_factory.mktemp("faults")
+    ex = cf.ThreadPoolExecutor(max_workers=2)
+    futs = {name: ex.submit(run_fault, name, base / name) for name in FAULTS}
+    yield futs
+    ex.shutdown(wait=True)
+    times = {n: f.result().get("times") for n, f in futs.items()
+             if f.done() and f.exception() is None}
+    print("\nplanted-fault run times (s): " + json.dumps(times))
+
+
+def result_of(fault_runs, name: str) -> dict:
+    res = fault_runs[name].result(timeout=POOL_WAIT_S)   # a FaultError fails the test here
+    print(f"{name}: times {res['times']}")
+    return res
+
+
+# --------------------------------------------------------------------------------------
+# the list and the patch files
+
+
+def test_patch_files_equal_the_fixed_list():
+    on_disk = sorted(p.name for p in FAULT_DIR.iterdir())
+    assert on_disk == sorted(f"{n}.patch" for n in FAULTS), (
+        f"tests/faults/ holds {on_disk}; the fixed list is {sorted(FAULTS)}: "
+        f"no fault may be dropped or added without this list")
+    assert set(JOBS) == set(FAULTS)
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_patch_says_it_is_a_deliberate_test_bug(name):
+    patch = FAULT_DIR / f"{name}.patch"
+    head = patch_header(patch)
+    first = "\n".join(head.strip().splitlines()[:2]).lower()
+    assert HEADER_WORDS in first, f"{patch.name}: first lines {first!r}"
+    assert "--- a/" in patch.read_text(encoding="utf-8")
+
+
+def _garble(src: Path, dst: Path) -> None:
+    """Change one context line of every hunk so that no hunk can apply."""
+    out = []
+    for ln in src.read_text(encoding="utf-8").splitlines(keepends=True):
+        if ln.startswith(" ") and ln.strip():
+            ln = " GARBLED " + ln[1:]
+        out.append(ln)
+    dst.write_text("".join(out), encoding="utf-8")
+
+
+def test_a_patch_that_does_not_apply_fails_the_runner(tmp_path):
+    bad_dir = tmp_path / "faults"
+    bad_dir.mkdir()
+    _garble(FAULT_DIR / "lvs_net_open.patch", bad_dir / "lvs_net_open.patch")
+    with pytest.raises(FaultError, match="did not apply"):
+        run_fault("lvs_net_open", tmp_path / "work", patch_dir=bad_dir)
+
+
+def test_a_patch_without_the_header_fails_the_runner(tmp_path):
+    text = (FAULT_DIR / "cf_doubled.patch").read_text(encoding="utf-8")
+    body = text[text.index("--- a/"):]
+    p = tmp_path / "cf_doubled.patch"
+    p.write_text(body, encoding="utf-8")
+    copy = copy_repo(tmp_path / "repo")
+    with pytest.raises(FaultError, match="deliberate test bug"):
+        apply_patch(copy, p)
+
+
+def test_a_missing_patch_fails_the_runner(tmp_path):
+    with pytest.raises(FaultError, match="not found"):
+        run_fault("cf_doubled", tmp_path / "work", patch_dir=tmp_path / "nothing")
+
+
+def test_copy_holds_the_repository_without_build(tmp_path):
+    copy = copy_repo(tmp_path / "repo")
+    assert not (copy / "build").exists()
+    assert not (copy / ".venv").exists()
+    assert (copy / "tests" / "faults" / "cf_doubled.patch").is_file()
+
+
+# --------------------------------------------------------------------------------------
+# without the faults the gates pass (the main job's verdicts, unpatched generator)
+
+
+def test_main_job_gates_pass_without_faults():
+    drc = read_json(need_main("signoff/drc.json"), "main job drc.json")
+    lvs = read_json(need_main("signoff/lvs.json"), "main job lvs.json")
+    gr = need_main("signoff/guardring.txt").read_text(encoding="utf-8")
+    assert drc.get("passed") is True and drc.get("total_items") == 0, drc.get("errors")
+    assert lvs.get("passed") is True and lvs.get("deck_verdict") == "match", lvs.get("errors")
+    assert gr.startswith("PASS"), gr
+
+
+# --------------------------------------------------------------------------------------
+# each fault and its gate
+
+
+def test_cf_doubled_fails_the_gain_row(fault_runs):
+    res = result_of(fault_runs, "cf_doubled")
+    gain = res["gain_db"]
+    nin = yaml.safe_load((ROOT / "design" / "params.yaml").read_text(encoding="utf-8"))["nin"]
+    expected = 20 * math.log10(nin / 2)     # Cin = nin unit MIMs, Cf doubled to 2 units
+    assert abs(gain - expected) <= 1.5, f"faulted gain {gain:.3f} dB, expected {expected:.1f} dB"
+    fa, orig = res["check"]["faulted"], res["check"]["original"]
+    assert fa["exit_code"] == 1, fa["output"]
+    failed = fa["output"].split("CHECK FAILED", 1)
+    assert len(failed) == 2, fa["output"]
+    miss = re.compile(r"^\s*gain: missed: .* at " + re.escape(res["corner"]) + r" \[schematic\]")
+    assert any(miss.match(ln) for ln in failed[1].splitlines()), fa["output"]
+    # the unchanged results do not fail on the gain row's figures
+    orig_failed = orig["output"].split("CHECK FAILED", 1)
+    assert len(orig_failed) == 1 or not any(
+        re.match(r"^\s*gain: missed:", ln) for ln in orig_failed[1].splitlines()), orig["output"]
+
+
+def test_drc_spacing_cut_fails_drc_on_m1b(fault_runs):
+    res = result_of(fault_runs, "drc_spacing_cut")
+    v = res["verdict"]
+    assert res["exit_code"] == 1 and v["passed"] is False, res["output"][-2000:]
+    assert v["items_per_category"].get("M1.b", 0) > 0, v["items_per_category"]
+    assert "M1.b" in (v.get("violated_rules_logged") or []), v
+
+
+def test_lvs_out_short_fails_lvs(fault_runs):
+    res = result_of(fault_runs, "lvs_out_short")
+    v = res["verdict"]
+    assert res["exit_code"] == 1 and v["passed"] is False
+    assert v["deck_verdict"] == "mismatch", v["errors"]
+    joined = [m for m in v["mismatches"] if re.search(r"\bOUTN,OUTP\b|\bOUTP,OUTN\b", m)]
+    assert joined, f"no mismatch names the joined OUTP/OUTN net: {v['mismatches']}"
+
+
+def test_lvs_net_open_fails_lvs(fault_runs):
+    res = result_of(fault_runs, "lvs_net_open")
+    v = res["verdict"]
+    assert res["exit_code"] == 1 and v["passed"] is False
+    assert v["deck_verdict"] == "mismatch", v["errors"]
+    assert any(re.search(r"net \S+ / PD: Mismatch", m) for m in v["mismatches"]), v["mismatches"]
+
+
+def test_guard_ring_deleted_fails_the_ring_rule(fault_runs):
+    res = result_of(fault_runs, "guard_ring_deleted")
+    assert res["exit_code"] == 1, res["output"]
+    assert res["output"].startswith("FAIL: guard ring:"), res["output"]
+
+
+def test_lvs_w_past_tolerance_fails_lvs_on_a_device_parameter(fault_runs):
+    res = result_of(fault_runs, "lvs_w_past_tolerance")
+    assert re.search(r"^MNBP .* W=0\.151u ", res["cdl_text"], re.M), "the CDL is not damaged"
+    v = res["verdict"]
+    assert res["exit_code"] == 1 and v["passed"] is False
+    assert v["deck_verdict"] == "mismatch", v["errors"]
+    assert any(re.search(r"device \S+ / M?NBP: parameter mismatch", m, re.I)
+               for m in v["mismatches"]), v["mismatches"]
+
+
+def test_lvs_ports_swapped_fails_lvs_on_port_order(fault_runs):
+    res = result_of(fault_runs, "lvs_ports_swapped")
+    assert res["writer"]["exit_code"] == 1 and "differs from the declared" in res["writer"]["output"]
+    want = list(res["declared_pins"])
+    i, j = want.index("OUTP"), want.index("OUTN")
+    want[i], want[j] = want[j], want[i]
+    assert res["subckt_line"].split()[2:] == want, res["subckt_line"]
+    v = res["verdict"]
+    assert v["deck_verdict"] == "match", "the kit's deck was expected to pair pins by name"
+    assert res["exit_code"] == 1 and v["passed"] is False
+    assert any("port order" in e for e in v["errors"]), v["errors"]

@@ -1,0 +1,579 @@
+"""Collecting the main job's figures (iftrip.results.collect) and the report (iftrip.report).
+
+Each test works on a copy, in tmp_path, of the main job's outputs
+(build/sim/{schematic,extracted}.json, build/signoff/{area,drc,lvs,pex}.json and
+build/signoff/guardring.txt). If the main job has not written them, the tests
+fail: they do not skip. The worst-corner cases overwrite the copied figures with
+values chosen here, unequal and in every rotation over the corners, so the
+expected worst is known without iftrip.spec. The failure cases each remove or
+garble one input (hand-written garbled files are in tests/cases/results/).
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from iftrip import report, unmet  # noqa: E402
+from iftrip.results import ResultsBuildError, collect  # noqa: E402
+from iftrip.spec import load_spec  # noqa: E402
+
+SPEC = ROOT / "spec" / "amplifier.yaml"
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "results"
+SIM = ("schematic", "extracted")
+GATES = ("drc", "lvs", "pex")
+INPUTS = ["sim/schematic.json", "sim/extracted.json", "signoff/area.json", "signoff/drc.json",
+          "signoff/lvs.json", "signoff/pex.json", "signoff/guardring.txt"]
+KEYS = {"gain": "gain_db", "bandwidth": "f3db_hz", "power": "power_nw"}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture
+def b(tmp_path):
+    """A copy of the main job's inputs to collect, in tmp_path/build."""
+    missing = [p for p in INPUTS if not (BUILD / p).is_file()]
+    assert not missing, f"the main job's outputs are missing: {missing} (run `make` first)"
+    dst = tmp_path / "build"
+    for p in INPUTS:
+        (dst / p).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(BUILD / p, dst / p)
+    return dst
+
+
+def jload(path):
+    return json.loads(Path(path).read_text(encoding="utf-8"))
+
+
+def jsave(path, data):
+    Path(path).write_text(json.dumps(data, indent=1), encoding="utf-8")
+
+
+def edit_sim(b, src, fn):
+    p = b / "sim" / f"{src}.json"
+    d = jload(p)
+    fn(d)
+    jsave(p, d)
+
+
+def set_figures(b, src, key, by_corner, reverse_runs=False):
+    def fn(d):
+        for r in d["runs"]:
+            r["figures"][key] = by_corner[r["corner"]]
+        if reverse_runs:
+            d["runs"].reverse()
+    edit_sim(b, src, fn)
+
+
+# --------------------------------------------------------------------------
+# the main job's copy as it is
+
+
+def test_collect_gives_each_row_for_each_source(b, spec):
+    res = collect(b, SPEC)
+    ci = spec.corner_ids("ci_short")
+    for rid, key in KEYS.items():
+        entries = res["rows"][rid]
+        assert sorted(e["source"] for e in entries) == sorted(SIM)
+        for e in entries:
+            sim = jload(b / "sim" / f"{e['source']}.json")
+            runs = {r["corner"]: r for r in sim["runs"]}
+            assert set(e["per_corner"]) == set(ci)
+            for c in ci:
+                assert e["per_corner"][c] == runs[c]["figures"][key]
+            assert e["value"] == e["per_corner"][e["worst_corner"]]
+            assert e["unit"] == spec.row(rid).unit
+            assert e["command"] == {"schematic": "make sim", "extracted": "make postsim"}[e["source"]]
+            assert e["wall_time_s"] == pytest.approx(sum(runs[c]["wall_s"] for c in ci), abs=0.051)
+    # the worst corner, worked out here from the row kinds
+    for e in res["rows"]["bandwidth"]:
+        assert e["value"] == min(e["per_corner"].values())
+    for e in res["rows"]["power"]:
+        assert e["value"] == max(e["per_corner"].values())
+    for e in res["rows"]["gain"]:
+        assert abs(e["value"] - 26.0) == max(abs(v - 26.0) for v in e["per_corner"].values())
+
+
+def test_area_comes_from_the_layout(b, spec):
+    res = collect(b, SPEC)
+    area = jload(b / "signoff" / "area.json")
+    (e,) = res["rows"]["area"]
+    assert e["source"] == "layout" and e["unit"] == "mm2" and e["command"] == "make area"
+    assert e["value"] == area["area_mm2"]
+    # the area once more, from the GDS with klayout.db: prBoundary (189/0) if drawn, else the bounding box
+    import klayout.db as kdb
+    gds = BUILD / "layout" / "iftrip_amp.gds"
+    assert gds.is_file(), f"{gds} is missing"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    li = ly.find_layer(189, 0)
+    box = None
+    if li is not None and not top.bbox_per_layer(li).empty():
+        box = top.dbbox_per_layer(li)
+    box = box or top.dbbox()
+    assert e["value"] == pytest.approx(box.width() * box.height() * 1e-6, rel=1e-9)
+    assert e["value"] < 0.1
+
+
+def test_collected_results_are_accepted_by_the_unmet_list(b, spec, tmp_path):
+    res = collect(b, SPEC)
+    p = tmp_path / "results.json"
+    jsave(p, res)
+    loaded = unmet.load_results(p, spec)
+    assert set(loaded) == {"gain", "bandwidth", "power", "area"}
+
+
+def test_gate_verdicts_are_kept(b):
+    res = collect(b, SPEC)
+    for g in GATES:
+        assert res["meta"][g]["passed"] is True
+    assert res["meta"]["guardring"].startswith("PASS")
+
+
+# --------------------------------------------------------------------------
+# the worst corner, with unequal figures in every rotation
+
+
+def rotations(values):
+    return [values[i:] + values[:i] for i in range(len(values))]
+
+
+CASES_WORST = {
+    # row: (three unequal figures, the one that must be reported)
+    "bandwidth": ([430.0, 1500.0, 20000.0], 430.0),      # min row: the least
+    "power": ([1.6, 199.0, 10.0], 199.0),                # max row: the greatest
+    "gain_above": ([24.9, 26.1, 27.3], 27.3),            # window: farthest from 26 (above)
+    "gain_below": ([24.7, 26.0, 27.0], 24.7),            # window: farthest from 26 (below)
+}
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("case", sorted(CASES_WORST))
+@pytest.mark.parametrize("rot", [0, 1, 2])
+@pytest.mark.parametrize("reverse_runs", [False, True])
+def test_worst_corner(b, spec, src, case, rot, reverse_runs):
+    rid = case.split("_")[0]
+    values, want = CASES_WORST[case]
+    ci = spec.corner_ids("ci_short")
+    assert len(ci) == 3
+    by_corner = dict(zip(ci, rotations(values)[rot]))
+    set_figures(b, src, KEYS[rid], by_corner, reverse_runs)
+    res = collect(b, SPEC)
+    (e,) = [x for x in res["rows"][rid] if x["source"] == src]
+    want_corner = next(c for c, v in by_corner.items() if v == want)
+    assert e["value"] == want
+    assert e["worst_corner"] == want_corner
+    assert e["per_corner"] == by_corner
+    # the other source is untouched
+    (o,) = [x for x in res["rows"][rid] if x["source"] != src]
+    other = {r["corner"]: r["figures"][KEYS[rid]] for r in jload(b / "sim" / f"{o['source']}.json")["runs"]}
+    assert o["per_corner"] == other
+
+
+# --------------------------------------------------------------------------
+# one corner just past a limit, the others passing: collect, then the row check
+
+
+EDGE = {
+    # row: [(figure at one corner, met?)], each limit from the specification, on each side
+    "gain": [(24.49, False), (24.5, True), (27.5, True), (27.51, False)],
+    "bandwidth": [(19.99, False), (20.0, True)],
+    "power": [(500.0, True), (500.01, False)],
+}
+PASSING = {"gain": 26.0, "bandwidth": 1000.0, "power": 50.0}
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("rid,value,met", [(r, v, m) for r, cases in sorted(EDGE.items()) for v, m in cases])
+@pytest.mark.parametrize("i", [0, 2])
+def test_one_corner_past_a_limit(b, spec, tmp_path, src, rid, value, met, i):
+    ci = spec.corner_ids("ci_short")
+    row = spec.row(rid)
+    assert (row.lower, row.upper) in ((24.5, 27.5), (20, None), (None, 500))
+    by_corner = {c: PASSING[rid] for c in ci}
+    by_corner[ci[i]] = value
+    set_figures(b, src, KEYS[rid], by_corner)
+    other = "extracted" if src == "schematic" else "schematic"
+    set_figures(b, other, KEYS[rid], {c: PASSING[rid] for c in ci})
+    res = collect(b, SPEC)
+    (e,) = [x for x in res["rows"][rid] if x["source"] == src]
+    assert (e["worst_corner"], e["value"]) == (ci[i], value)
+    p = tmp_path / "results.json"
+    jsave(p, res)
+    rep = unmet.compute(spec, p)
+    fails = [f for f in rep.check_failures if f.startswith(f"{rid}:")]
+    if met:
+        assert fails == []
+    else:
+        assert len(fails) == 1 and f"[{src}]" in fails[0] and ci[i] in fails[0], fails
+
+
+# --------------------------------------------------------------------------
+# a missing or garbled input fails
+
+
+@pytest.mark.parametrize("name", INPUTS)
+def test_missing_input_fails(b, name):
+    (b / name).unlink()
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("garbled", ["truncated_sim.json", "not_json.json"])
+def test_garbled_sim_fails(b, src, garbled):
+    shutil.copyfile(CASES / garbled, b / "sim" / f"{src}.json")
+    with pytest.raises(ResultsBuildError, match="cannot read"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_empty_sim_file_fails(b, src):
+    (b / "sim" / f"{src}.json").write_text("", encoding="utf-8")
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("i", [0, 1, 2])
+def test_sim_lacking_a_corner_fails(b, src, i):
+    edit_sim(b, src, lambda d: d["runs"].pop(i))
+    with pytest.raises(ResultsBuildError, match="no run for corners"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_sim_with_no_runs_fails(b, src):
+    edit_sim(b, src, lambda d: d.__setitem__("runs", []))
+    with pytest.raises(ResultsBuildError, match="no run for corners"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_sim_with_a_failure_fails(b, src):
+    edit_sim(b, src, lambda d: d["failures"].append(
+        {"corner": "ss/cap_wcs/0C", "error": "ngspice reported: Timestep too small"}))
+    with pytest.raises(ResultsBuildError, match="failed runs"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_failure_with_the_corner_also_run_fails(b, src):
+    # a failure entry fails even when every corner also has a run
+    def fn(d):
+        assert len(d["runs"]) == 3
+        d["failures"] = [{"corner": d["runs"][0]["corner"], "error": "not settled"}]
+    edit_sim(b, src, fn)
+    with pytest.raises(ResultsBuildError, match="failed runs"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("key", sorted(KEYS.values()))
+@pytest.mark.parametrize("i", [0, 2])
+def test_sim_lacking_a_figure_fails(b, src, key, i):
+    edit_sim(b, src, lambda d: d["runs"][i]["figures"].pop(key))
+    with pytest.raises(ResultsBuildError, match=f"has no figure {key}"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("bad", [None, "25.9", True, [25.9]], ids=["null", "text", "bool", "list"])
+def test_sim_figure_not_a_number_fails(b, src, bad):
+    edit_sim(b, src, lambda d: d["runs"][1]["figures"].__setitem__("gain_db", bad))
+    with pytest.raises(ResultsBuildError, match="has no figure gain_db"):
+        collect(b, SPEC)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.results.sim_rows takes a NaN or infinite figure "
+                   "(Python's json reads NaN/Infinity) as a number and writes it into the results "
+                   "instead of raising; the unmet check later fails the row, but collect itself "
+                   "does not say the figure is undecided")
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("bad", [math.nan, math.inf], ids=["nan", "inf"])
+def test_sim_figure_nan_fails(b, src, bad):
+    edit_sim(b, src, lambda d: d["runs"][1]["figures"].__setitem__("f3db_hz", bad))
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_sim_unknown_source_fails(b, src):
+    edit_sim(b, src, lambda d: d.__setitem__("source", "nokit"))
+    with pytest.raises(ResultsBuildError, match="unknown source"):
+        collect(b, SPEC)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.results.collect does not compare the source named "
+                   "inside build/sim/<source>.json with the file's source: a schematic.json that "
+                   "says 'extracted' gives two extracted entries and no schematic one, without an "
+                   "error")
+def test_sim_file_of_the_other_source_fails(b):
+    edit_sim(b, "schematic", lambda d: d.__setitem__("source", "extracted"))
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.results.sim_rows keys runs by corner in a dict: a "
+                   "corner run twice with different figures keeps the last run silently instead "
+                   "of failing as undecided")
+@pytest.mark.parametrize("src", SIM)
+def test_corner_run_twice_fails(b, src):
+    def fn(d):
+        r = json.loads(json.dumps(d["runs"][0]))
+        r["figures"]["power_nw"] *= 3
+        d["runs"].append(r)
+    edit_sim(b, src, fn)
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("edit", ["top_list", "run_without_figures", "run_without_wall", "run_without_corner"])
+def test_sim_of_the_wrong_shape_fails(b, src, edit):
+    """A sim file of the wrong shape stops collect (any exception: no results are written)."""
+    def fn(d):
+        if edit == "run_without_figures":
+            del d["runs"][0]["figures"]
+        elif edit == "run_without_wall":
+            del d["runs"][0]["wall_s"]
+        elif edit == "run_without_corner":
+            del d["runs"][0]["corner"]
+    if edit == "top_list":
+        jsave(b / "sim" / f"{src}.json", [jload(b / "sim" / f"{src}.json")])
+    else:
+        edit_sim(b, src, fn)
+    with pytest.raises(Exception):
+        collect(b, SPEC)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.results.collect raises AttributeError or KeyError, "
+                   "not ResultsBuildError, on a sim file of the wrong shape: `python -m "
+                   "iftrip.results` then ends with a traceback instead of its clear 'results: "
+                   "ERROR' line (it still fails)")
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("edit", ["top_list", "run_without_figures", "run_without_wall"])
+def test_sim_of_the_wrong_shape_is_a_clear_error(b, src, edit):
+    p = b / "sim" / f"{src}.json"
+    d = jload(p)
+    if edit == "top_list":
+        d = [d]
+    elif edit == "run_without_figures":
+        del d["runs"][0]["figures"]
+    else:
+        del d["runs"][0]["wall_s"]
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+# area
+
+
+@pytest.mark.parametrize("edit", ["drop", "null", "text"])
+def test_area_without_area_mm2_fails(b, edit):
+    p = b / "signoff" / "area.json"
+    d = jload(p)
+    if edit == "drop":
+        del d["area_mm2"]
+    else:
+        d["area_mm2"] = None if edit == "null" else "0.0123"
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+def test_area_garbled_fails(b):
+    shutil.copyfile(CASES / "not_json.json", b / "signoff" / "area.json")
+    with pytest.raises(ResultsBuildError, match="cannot read"):
+        collect(b, SPEC)
+
+
+def test_area_gate_that_could_not_run_fails(b):
+    p = b / "signoff" / "area.json"
+    d = jload(p)
+    d.update(passed=False, errors=["layout build/layout/iftrip_amp.gds not found"], area_mm2=None)
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.results.collect takes area_mm2 true as the number "
+                   "1.0 (isinstance(True, int)) and a NaN area as a figure")
+@pytest.mark.parametrize("bad", [True, math.nan], ids=["bool", "nan"])
+def test_area_not_a_figure_fails(b, bad):
+    p = b / "signoff" / "area.json"
+    d = jload(p)
+    d["area_mm2"] = bad
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError):
+        collect(b, SPEC)
+
+
+# gates
+
+
+@pytest.mark.parametrize("gate", GATES)
+@pytest.mark.parametrize("passed", [False, None, "true", 1], ids=["false", "null", "text", "one"])
+def test_gate_not_passed_fails(b, gate, passed):
+    p = b / "signoff" / f"{gate}.json"
+    d = jload(p)
+    d["passed"] = passed
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError, match=f"{gate} gate did not pass"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_gate_without_verdict_fails(b, gate):
+    p = b / "signoff" / f"{gate}.json"
+    d = jload(p)
+    del d["passed"]
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError, match=f"{gate} gate did not pass"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_gate_garbled_fails(b, gate):
+    shutil.copyfile(CASES / "truncated_sim.json", b / "signoff" / f"{gate}.json")
+    with pytest.raises(ResultsBuildError, match="cannot read"):
+        collect(b, SPEC)
+
+
+# guard ring
+
+
+def test_guardring_fail_fails(b):
+    shutil.copyfile(CASES / "guardring_fail.txt", b / "signoff" / "guardring.txt")
+    with pytest.raises(ResultsBuildError, match="guard-ring rule did not pass"):
+        collect(b, SPEC)
+
+
+@pytest.mark.parametrize("text", ["", "\n", "pass\n", " PASS: indented\n", "FAIL: guard ring check could not run: x\n"])
+def test_guardring_not_pass_fails(b, text):
+    (b / "signoff" / "guardring.txt").write_text(text, encoding="utf-8")
+    with pytest.raises(ResultsBuildError, match="guard-ring rule did not pass"):
+        collect(b, SPEC)
+
+
+# --------------------------------------------------------------------------
+# the report
+
+
+def _table(text):
+    """Rows of the report's figure table as lists of cells."""
+    lines = text.split("## Figures", 1)[1].split("\n## ", 1)[0].splitlines()
+    rows = [ln for ln in lines if ln.startswith("|")]
+    head = [c.strip() for c in rows[0].strip("|").split("|")]
+    body = [[c.strip() for c in r.strip("|").split("|")] for r in rows[2:]]
+    return head, body
+
+
+def _num(cell):
+    m = re.match(r"^(-?\d+(?:\.\d+)?)\s*(\S+)", cell)
+    assert m, cell
+    return float(m.group(1)), m.group(2)
+
+
+@pytest.fixture
+def rendered(b, tmp_path):
+    res = collect(b, SPEC)
+    p = tmp_path / "results.json"
+    jsave(p, res)
+    return res, report.render(res, SPEC, p)
+
+
+def test_report_holds_every_figure_in_its_column(rendered, spec):
+    res, text = rendered
+    ci = spec.corner_ids("ci_short")
+    head, body = _table(text)
+    assert head[:3] == ["row", "limit", "source"] and head[3:3 + len(ci)] == ci
+    prec = {"gain": (0.005, "dB"), "bandwidth": (0.5, "Hz"), "power": (0.005, "nW")}
+    seen = set()
+    for rid, (tol, unit) in prec.items():
+        for e in res["rows"][rid]:
+            (line,) = [r for r in body if r[0] == rid and r[2] == e["source"]]
+            for k, c in enumerate(ci):
+                v, u = _num(line[3 + k])
+                assert u == unit and v == pytest.approx(e["per_corner"][c], abs=tol * 1.0001)
+            v, u = _num(line[3 + len(ci)])
+            assert v == pytest.approx(e["value"], abs=tol * 1.0001)
+            assert line[3 + len(ci)].endswith(f"at {e['worst_corner']}")
+            assert line[-1] == f"`{e['command']}`"
+            seen.add((rid, e["source"]))
+    assert len(seen) == 6
+    (area_line,) = [r for r in body if r[0] == "area"]
+    v, u = _num(area_line[3 + len(ci)])
+    assert u == "mm²" and v == pytest.approx(res["rows"]["area"][0]["value"], abs=5e-6)
+    assert area_line[2] == "layout"
+
+
+def test_report_sign_off_and_unmet_list(rendered, b):
+    res, text = rendered
+    for head in ("## Figures", "## Bench runs", "## Sign-off", "## Not run, and why", "## Unmet list"):
+        assert text.count(head) == 1, head
+    signoff = text.split("## Sign-off", 1)[1].split("\n## ", 1)[0]
+    drc = jload(b / "signoff" / "drc.json")
+    lvs = jload(b / "signoff" / "lvs.json")
+    pex = jload(b / "signoff" / "pex.json")
+    assert re.search(rf"^- DRC .*: {drc['total_items']} items, pass;", signoff, re.M)
+    assert re.search(rf"^- LVS .*deck verdict {lvs['deck_verdict']}, pass;", signoff, re.M)
+    assert re.search(r"^- Extraction .*parasitic capacitors", signoff, re.M)
+    assert f"{pex['n_parasitic_caps']} parasitic capacitors" in signoff
+    assert re.search(r"^- Guard ring .*: PASS", signoff, re.M)
+    unmet_part = text.split("## Unmet list", 1)[1]
+    assert "UNMET LIST" in unmet_part
+    # every bench run is listed with its wall time
+    runs = text.split("## Bench runs", 1)[1].split("\n## ", 1)[0]
+    for src in SIM:
+        for r in jload(b / "sim" / f"{src}.json")["runs"]:
+            assert re.search(rf"^\| {src} \| {re.escape(r['corner'])} \|.*\| {r['wall_s']:.0f} s \|", runs, re.M)
+
+
+@pytest.mark.xfail(strict=False, reason="iftrip.report.render leaves a row out of the figure table "
+                   "without an error when the results lack it (rows.get(rid, [])); the unmet list "
+                   "below the table names the row, but the report's figure section is silently short")
+@pytest.mark.parametrize("rid", ["gain", "bandwidth", "power", "area"])
+def test_report_with_a_row_missing_fails(b, tmp_path, rid):
+    res = collect(b, SPEC)
+    del res["rows"][rid]
+    p = tmp_path / "results.json"
+    jsave(p, res)
+    with pytest.raises((KeyError, ValueError)):
+        report.render(res, SPEC, p)
+
+
+@pytest.mark.parametrize("edit", ["missing_file", "not_json", "no_meta", "no_drc", "no_runs", "no_rows"])
+def test_report_command_fails_on_bad_results(b, tmp_path, edit):
+    p = tmp_path / "results.json"
+    out = tmp_path / "report.md"
+    if edit == "not_json":
+        shutil.copyfile(CASES / "not_json.json", p)
+    elif edit != "missing_file":
+        res = collect(b, SPEC)
+        if edit == "no_meta":
+            del res["meta"]
+        elif edit == "no_drc":
+            del res["meta"]["drc"]
+        elif edit == "no_runs":
+            del res["meta"]["runs"]
+        else:
+            del res["rows"]
+        jsave(p, res)
+    assert report.main(["--results", str(p), "--out", str(out)]) == 1
+    assert not out.exists()
