@@ -132,14 +132,38 @@ def t0_estimate(params: dict, vdd: float, i_cm: float) -> float:
     return (c_mul + c_d / 2) * vdd / i_cm
 
 
-def read_wrdata(path: Path, n_vec: int) -> np.ndarray:
+def read_raw(path: Path, names) -> dict:
+    """Read an ngspice binary raw file with spicelib; returns {"time": t, name: wave, ...}.
+
+    Every requested vector must be present, finite and as long as the time axis,
+    and the time axis must increase, else BenchError.
+    """
+    from spicelib import RawRead
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no waveform file")
     try:
-        d = np.loadtxt(path)
-    except (OSError, ValueError) as e:
+        raw = RawRead(str(path), verbose=False)
+        have = [n.lower() for n in raw.get_trace_names()]
+        out = {"time": np.asarray(raw.get_trace("time").get_wave(), float)}
+        for n in names:
+            if n.lower() not in have:
+                raise BenchError(f"{path}: vector {n} missing (have {have})")
+            out[n] = np.asarray(raw.get_trace(n.lower()).get_wave(), float)
+    except BenchError:
+        raise
+    except Exception as e:      # spicelib raises several kinds on a truncated or garbled file
         raise BenchError(f"{path}: cannot read the waveform file: {e}") from None
-    if d.ndim != 2 or d.shape[1] != 2 * n_vec or d.shape[0] < 10:
-        raise BenchError(f"{path}: waveform file has shape {d.shape}, expected (N, {2 * n_vec})")
-    return d
+    t = out["time"]
+    if len(t) < 10 or not np.all(np.diff(t) > 0):
+        raise BenchError(f"{path}: time axis has {len(t)} points or does not increase")
+    for n, v in out.items():
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise BenchError(f"{path}: vector {n} has the wrong length or a non-finite value")
+    return out
+
+
+STEP_VECTORS = ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "i(vss)", "v(xa.xp)", "v(xa.xn)")
 
 
 def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
@@ -181,13 +205,13 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     deck = render("step.sp.j2", title=f"probe run {source} {corner.id} {settings_name}", vstep=0.0,
                   tstep=float(f"{tprobe:.6e}"), vos=0.0, tprint=f"{t0 / st['tprint_per_period']:.4e}",
                   tstop=f"{tprobe:.6e}", maxstep=f"{t0 / st['maxstep_per_period'] / div:.4e}",
-                  outfile="probe.dat", **common)
+                  outfile="probe.raw", **common)
     (folder / "probe.sp").write_text(deck, encoding="utf-8")
     _, wall_probe = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
-    d = read_wrdata(folder / "probe.dat", 7)
-    if d[-1, 0] < tprobe * (1 - 1e-6):
-        raise BenchError(f"{folder}: the probe run stopped at {d[-1, 0]:.6g} s before its end {tprobe:.6g} s")
-    probe = measure.probe_figures(d[:, 0], d[:, 5], d[:, 11], d[:, 13], vdd, n_avg=st["n_avg"])
+    w = read_raw(folder / "probe.raw", STEP_VECTORS)
+    if w["time"][-1] < tprobe * (1 - 1e-6):
+        raise BenchError(f"{folder}: the probe run stopped at {w['time'][-1]:.6g} s before its end {tprobe:.6g} s")
+    probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd, n_avg=st["n_avg"])
     period = probe["period_s"]
     vos = probe["vos_v"]
     if abs(vos) > st["max_offset_v"]:
@@ -201,14 +225,14 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
                   vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7),
                   tprint=f"{period / st['tprint_per_period']:.4e}", tstop=f"{tstop:.6e}",
-                  maxstep=f"{maxstep:.4e}", outfile="step.dat", **common)
+                  maxstep=f"{maxstep:.4e}", outfile="step.raw", **common)
     (folder / "step.sp").write_text(deck, encoding="utf-8")
     _, wall = run_ngspice(folder, "step.sp", env, st["timeout_s"])
-    d = read_wrdata(folder / "step.dat", 7)
-    t = d[:, 0]
+    w = read_raw(folder / "step.raw", STEP_VECTORS)
+    t = w["time"]
     if t[-1] < tstop * (1 - 1e-6):
         raise BenchError(f"{folder}: the run stopped at {t[-1]:.6g} s before its end {tstop:.6g} s")
-    fig = measure.step_figures(t, d[:, 1], d[:, 3], d[:, 5], d[:, 7], vdd, tstep,
+    fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
                                st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"])
     res = {
         "source": source, "corner": corner.id, "corner_name": corner.name,

@@ -169,7 +169,8 @@ def probe_figures(t, pd, xp, xn, vdd, n_avg=4, pd_thr=None) -> dict:
 def greatest(values):
     """The greatest of a non-empty list of finite numbers."""
     v = list(values)
-    if not v or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in v):
+    if not v or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                        for x in v):
         raise MeasureError(f"cannot take the greatest of {v!r}")
     return max(v)
 
@@ -177,6 +178,7 @@ def greatest(values):
 def least(values):
     """The least of a non-empty list of finite numbers."""
     v = list(values)
-    if not v or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in v):
+    if not v or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                        for x in v):
         raise MeasureError(f"cannot take the least of {v!r}")
     return min(v)

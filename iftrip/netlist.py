@@ -154,6 +154,17 @@ def check_sizes(devices, ranges=None) -> None:
                 raise NetlistError(f"device {d.name}: m = {d.m} must be at least 1")
 
 
+SPEC = ROOT / "spec" / "amplifier.yaml"
+
+
+def _spec_pins() -> list[str]:
+    from .spec import SpecError, load_spec
+    try:
+        return list(load_spec(SPEC).block["pins"])
+    except (SpecError, OSError) as e:
+        raise NetlistError(f"cannot read the block's pins from {SPEC}: {e}") from None
+
+
 def render(params: dict, mode: str) -> str:
     if mode not in MODES:
         raise NetlistError(f"unknown netlist mode {mode!r}: one of {', '.join(MODES)}")
@@ -176,6 +187,10 @@ def write(params_path, mode: str, out, ranges=None) -> list[Device]:
     if cell != params["cell"] or pins != list(params["pins"]):
         raise NetlistError(f"rendered .SUBCKT {cell} {pins} differs from the declared "
                            f"{params['cell']} {params['pins']}")
+    spec_pins = _spec_pins()
+    if pins != spec_pins:
+        raise NetlistError(f"rendered .SUBCKT pins {pins} differ from the specification's block pins "
+                           f"{spec_pins} ({SPEC})")
     check_sizes(devices, ranges=ranges)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

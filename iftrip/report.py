@@ -60,6 +60,9 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     lines += ["## Figures", "",
               "| row | limit | source | " + " | ".join(spec.corner_ids("ci_short")) + " | worst | command |",
               "|---|---|---|" + "---|" * len(spec.corner_ids("ci_short")) + "---|---|"]
+    for rid in ("gain", "bandwidth", "power", "area"):
+        if not rows.get(rid):
+            raise ValueError(f"the results hold no {rid} row")
     for rid in ("gain", "bandwidth", "power"):
         row = spec.row(rid)
         for e in rows.get(rid, []):

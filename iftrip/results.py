@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -46,15 +47,30 @@ def _load(path: Path) -> dict:
         raise ResultsBuildError(f"{path}: cannot read: {e}") from None
 
 
-def sim_rows(spec, sim: dict, path: Path) -> dict:
+def _finite(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def sim_rows(spec, sim: dict, path: Path, expect_source: str | None = None) -> dict:
     """Row entries (gain, bandwidth, power) of one source's bench results."""
+    if not isinstance(sim, dict) or not isinstance(sim.get("runs"), list):
+        raise ResultsBuildError(f"{path}: not a bench results file (no list of runs)")
     source = sim.get("source")
     if source not in COMMANDS:
         raise ResultsBuildError(f"{path}: unknown source {source!r}")
+    if expect_source is not None and source != expect_source:
+        raise ResultsBuildError(f"{path}: holds {source!r} results, {expect_source!r} expected")
     if sim.get("failures"):
         raise ResultsBuildError(f"{path}: failed runs: {sim['failures']}")
     want = spec.corner_ids("ci_short")
-    runs = {r["corner"]: r for r in sim.get("runs", [])}
+    runs = {}
+    for r in sim["runs"]:
+        if not isinstance(r, dict) or not isinstance(r.get("corner"), str) \
+                or not isinstance(r.get("figures"), dict):
+            raise ResultsBuildError(f"{path}: a run without a corner or figures: {r!r}"[:300])
+        if r["corner"] in runs:
+            raise ResultsBuildError(f"{path}: corner {r['corner']} was run twice")
+        runs[r["corner"]] = r
     missing = [c for c in want if c not in runs]
     if missing:
         raise ResultsBuildError(f"{path}: no run for corners {missing}")
@@ -64,13 +80,16 @@ def sim_rows(spec, sim: dict, path: Path) -> dict:
         per = {}
         for c in want:
             v = runs[c]["figures"].get(key)
-            if not isinstance(v, (int, float)) or isinstance(v, bool):
-                raise ResultsBuildError(f"{path}: corner {c} has no figure {key}")
+            if not _finite(v):
+                raise ResultsBuildError(f"{path}: corner {c} has no figure {key} (a finite number is needed, got {v!r})")
             per[c] = float(v)
         wc, wv = worst(row, per)
+        walls = [runs[c].get("wall_s") for c in want]
+        if not all(_finite(w) for w in walls):
+            raise ResultsBuildError(f"{path}: a run without its wall time")
         out[row_id] = {"source": source, "unit": row.unit, "value": wv, "worst_corner": wc,
                        "per_corner": per, "command": COMMANDS[source],
-                       "wall_time_s": round(sum(runs[c]["wall_s"] for c in want), 1)}
+                       "wall_time_s": round(sum(walls), 1)}
     return out
 
 
@@ -82,21 +101,19 @@ def collect(build: Path, spec_path=SPEC) -> dict:
     for src in ("schematic", "extracted"):
         p = build / "sim" / f"{src}.json"
         sim = _load(p)
-        for rid, entry in sim_rows(spec, sim, p).items():
+        for rid, entry in sim_rows(spec, sim, p, expect_source=src).items():
             rows.setdefault(rid, []).append(entry)
         meta["runs"][src] = sim["runs"]
     area = _load(build / "signoff" / "area.json")
-    if not area.get("passed") and area.get("errors") and not isinstance(area.get("area_mm2"), float):
-        raise ResultsBuildError(f"area gate could not run: {area.get('errors')}")
-    if not isinstance(area.get("area_mm2"), (int, float)):
-        raise ResultsBuildError("area.json has no area_mm2")
+    if not isinstance(area, dict) or not _finite(area.get("area_mm2")) or area["area_mm2"] <= 0:
+        raise ResultsBuildError(f"area.json has no positive finite area_mm2: {area!r}"[:300])
     rows["area"] = [{"source": "layout", "unit": spec.row("area").unit, "value": float(area["area_mm2"]),
                      "command": "make area",
                      "notes": f"{area.get('source')} of the top cell, "
                               f"{area.get('width_um'):.2f} x {area.get('height_um'):.2f} um"}]
     for gate in ("drc", "lvs", "pex"):
         d = _load(build / "signoff" / f"{gate}.json")
-        if d.get("passed") is not True:
+        if not isinstance(d, dict) or d.get("passed") is not True:
             raise ResultsBuildError(f"{gate} gate did not pass: {d.get('errors')}")
         meta[gate] = d
     gr = build / "signoff" / "guardring.txt"

@@ -5,8 +5,10 @@ Reads one subcircuit of a CDL netlist that holds only sg13_lv_nmos, sg13_lv_pmos
 cap_cmim devices and draws the whole block with the kit's PCells (library SG13_dev):
 devices in mirrored PMOS/NMOS row pairs around routing channels, MIM unit-cap arrays in
 rows above them, every terminal on a Metal2 column to a Metal3 track owned by its net,
-Metal4 trunks between channels, VDD/VSS rails and straps, a p+ guard ring, pins and a
-prBoundary.  See the README beside this file for the scheme and its limits.
+Metal4 trunks between channels, grounded (VSS) shields between neighbouring signal
+tracks, beside every trunk and between cap arrays, VDD/VSS rails and straps, a p+ guard
+ring, pins and a prBoundary.  See the README beside this file for the scheme and its
+limits.
 
 Two ways to run it (both were run during development):
 
@@ -680,7 +682,7 @@ class Generator:
         return max(hi - lo + 250, (smax - smin + 2) * P)
 
     # ---- the plan ------------------------------------------------------------------
-    def plan(self, width_limit, diodes, cap_wide=True):
+    def plan(self, width_limit, diodes, cap_wide=True, order_tracks=True):
         pl = Plan()
         pl.width_limit = width_limit
         ndev = [d for d in self.c.devices if d.kind == "nmos"]
@@ -756,11 +758,11 @@ class Generator:
         pl.dev_right = dev_right
         pl.x_right = max(dev_right, max([r[-1]["x1"] for r in cap_rows if r] or [0]))
         self.assign_trunks(pl)
-        self._assign_tracks(pl)
+        self._assign_tracks(pl, order_tracks)
         self._stack_y(pl)
         return pl
 
-    def _assign_tracks(self, pl):
+    def _assign_tracks(self, pl, order_tracks=True):
         """Left-edge track assignment per channel: nets whose Metal3 extents (with the
         minimum spacing) do not overlap share a track.  Port nets get a pin on the block
         edge: their track in the lowest channel that holds them runs to that edge."""
@@ -808,9 +810,11 @@ class Generator:
                 else:
                     ends.append(b)
                     idx[n] = len(ends) - 1
-            rank = self._order_tracks(idx, len(ends), cols.get(j, {}))
-            idx = {n: rank[k] for n, k in idx.items()}
-            pos, shields = self._shield_tracks(idx, len(ends), pl.bands[j].get("cap", False))
+            if order_tracks:
+                rank = self._order_tracks(idx, len(ends), cols.get(j, {}))
+                idx = {n: rank[k] for n, k in idx.items()}
+            pos, shields = self._shield_tracks(idx, len(ends), pl.bands[j].get("cap", False),
+                                               pl.bands[j - 1]["type"] == "caprow")
             pl.bands[j]["track_idx"] = {n: pos[k] for n, k in idx.items()}
             pl.bands[j]["shield_idx"] = shields
             pl.bands[j]["ntracks"] = len(pos) + len(shields)
@@ -830,33 +834,58 @@ class Generator:
 
     def _order_tracks(self, idx, ntr, cols):
         """Order of a channel's tracks (returns {left-edge track: rank}, rank 0 next to
-        the band below).  A column coming up from below at slot s and a column coming
-        down from above at slot s +- 1 run side by side on Metal2 over the stretch
-        between their tracks when the lower column's track lies above the upper one's.
-        The order is chosen to keep the sum of those stretches (in track pitches) small:
-        a start from the balance of wanted-below and wanted-above pairs, then single
-        moves of one track while the sum falls (at most ORDER_PASSES passes)."""
+        the band below), chosen to shorten the stretches where Metal2 columns of two
+        different nets run side by side:
+          * a column coming up from below at slot s and one coming down from above at
+            slot s +- 1 (0.24 um apart) run together between their tracks when the
+            lower column's track lies above the upper one's: that overlap in ranks;
+          * two columns from the same side at slots s and s + 2 (0.68 um apart) run
+            together up to the nearer of their tracks: that track's rank counted from
+            their side, at a third of the weight (Metal2 sidewall capacitance per
+            length falls about threefold from 0.24 to 0.68 um).
+        The stretches are summed per pair of nets and the cost is the sum of the
+        squares, so that no single pair of nets collects a long coupling.  A start
+        from the balance of wanted-below and wanted-above pairs, then moves of one
+        track while the cost falls (at most ORDER_PASSES passes)."""
         lo, hi = cols.get("lo", {}), cols.get("hi", {})
-        want = {}   # (track a, track b): count of pairs that want a below b
-        for s, a in lo.items():
+        opp, same = [], []   # (pair index, track a, track b, weight)
+        pairs = {}
+
+        def pair(a, b):
+            return pairs.setdefault((min(a, b), max(a, b)), len(pairs))
+        for s, a in sorted(lo.items()):
             for s2 in (s - 1, s + 1):
                 b = hi.get(s2)
                 if b is None or b == a or a not in idx or b not in idx:
                     continue
-                ta, tb = idx[a], idx[b]
-                if ta != tb:
-                    want[(ta, tb)] = want.get((ta, tb), 0) + 1
-        if not want:
+                if idx[a] != idx[b]:
+                    opp.append((pair(a, b), idx[a], idx[b], 3))
+        for side, cs in ((0, lo), (1, hi)):
+            for s, a in sorted(cs.items()):
+                b = cs.get(s + 2)
+                if b is None or b == a or a not in idx or b not in idx:
+                    continue
+                same.append((pair(a, b), side, idx[a], idx[b], 1))
+        if not opp and not same:
             return {k: k for k in range(ntr)}
         bal = [0] * ntr
-        for (ta, tb), w in want.items():
+        for _, ta, tb, w in opp:
             bal[ta] += w
             bal[tb] -= w
         order = sorted(range(ntr), key=lambda k: (-bal[k], k))
+        top = ntr - 1
 
         def cost(o):
-            r = {k: i for i, k in enumerate(o)}
-            return sum(w * max(0, r[a] - r[b]) for (a, b), w in want.items())
+            r = [0] * ntr
+            for i, k in enumerate(o):
+                r[k] = i
+            acc = [0] * len(pairs)
+            for p, ta, tb, w in opp:
+                if r[ta] > r[tb]:
+                    acc[p] += w * (r[ta] - r[tb])
+            for p, side, ta, tb, w in same:
+                acc[p] += w * (1 + (min(r[ta], r[tb]) if side == 0 else top - max(r[ta], r[tb])))
+            return sum(v * v for v in acc)
         best = cost(order)
         for _ in range(ORDER_PASSES):
             moved = False
@@ -868,18 +897,20 @@ class Generator:
                     if c < best:
                         order, best, moved = cand, c, True
                         break
-            if not moved or best == 0:
+            if not moved:
                 break
         return {k: i for i, k in enumerate(order)}
 
-    def _shield_tracks(self, idx, ntr, cap_channel=False):
+    def _shield_tracks(self, idx, ntr, cap_channel=False, over_caps=False):
         """Positions of a channel's tracks with VSS shield tracks put in: one between
         every two neighbouring tracks that both carry a signal net (a track that holds
         only supply nets is a shield itself), and one after the last track unless that
         one holds only the ground net (so that every Metal4 shield beside a trunk that
         leaves this channel upwards crosses a ground track it can tie to).  A channel
-        below a cap row always ends with a shield: the cap-array shields tie to it.
-        Returns ({track: position}, [shield positions])."""
+        below a cap row always ends with a shield: the cap-array shields tie to it;
+        one above a cap row also starts with one, between its tracks and the edge of
+        the bottom plates (Metal5) below.  Returns ({track: position}, [shield
+        positions])."""
         sig = [False] * ntr
         gnd_only = [True] * ntr
         for n, k in idx.items():
@@ -888,6 +919,9 @@ class Generator:
             if n != self.vss:
                 gnd_only[k] = False
         pos, shields, at = {}, [], 0
+        if over_caps and ntr and not gnd_only[0]:
+            shields.append(at)
+            at += 1
         for k in range(ntr):
             if k and sig[k] and sig[k - 1]:
                 shields.append(at)
@@ -947,6 +981,12 @@ class Generator:
             if na != nb and not self.is_power(na) and not self.is_power(nb):
                 return True
         return False
+
+    def _rows_shield(self, lower, upper):
+        """True if a cap row faces the row below it with a plate pair that needs a
+        grounded shield between them (see _cap_shield)."""
+        return any(self._cap_shield(a["block"].dev, b["block"].dev)
+                   for a in lower for b in upper)
 
     def _terms_of_band(self, b):
         """(net, x) of every column that ends in the band's channel."""
@@ -1069,6 +1109,16 @@ class Generator:
                         # plates of the cap row below; the Metal5 islands keep M5.b
                         b["ty"] = max(b["ty"], prev["tm1_top"] + TM1_W + TM1_W // 2 + 20,
                                       prev["top"] + 700)
+                        if self._rows_shield(prev["blocks"], bands[i + 1]["blocks"]):
+                            # a grounded TopMetal1 strip centred on the last track (a
+                            # shield) between the plates below and the tabs above, each
+                            # TM1.b away
+                            sh = max(last, snap(prev["tm1_top"] + TM1_W + TM1_W // 2))
+                            if b["shields"][-1] != last:
+                                raise GenError("internal: cap channel %d ends in no shield" % i)
+                            b["shields"][-1] = last = sh
+                            b["hshield"] = True
+                            b["ty"] = max(b["ty"], last + 2 * TM1_W)
                     b["top"] = b["ty"]
                 else:
                     below = prev
@@ -1135,6 +1185,8 @@ class Drawer:
         self.li = {k: ly.layer(*v) for k, v in L.items()}
         self.net_area = {}   # net -> layer -> um2 (routing drawn here)
         self.cap_shield_x = {}   # channel band -> x of the cap-array shields tied to it
+        self.shield_count = {"metal3_tracks": 0, "metal4_wires": 0, "cap_between_arrays": 0,
+                             "cap_between_rows": 0, "cap_row_tie_stacks": 0}
 
     def rect(self, layer, b, net=None):
         b = tuple(int(v) for v in b)
@@ -1324,10 +1376,14 @@ class Drawer:
                     self.cols.append((x, ty, j, net))
 
     def draw_cap_shields(self):
-        """A grounded strip between two neighbouring cap arrays marked by the planner:
-        TopMetal1 (TM1.a wide, TM1.b from both plates) over a Metal5 strip, both over
-        the arrays' height, with a stack TopVia1 / Via4 / Via3 at the via-stack row and
-        a Metal3 stub down to the channel's last track, a VSS shield."""
+        """Grounded shields of the cap arrays, where the planner asked for them.
+        Between two neighbouring arrays of a row: a TopMetal1 strip (TM1.a wide, TM1.b
+        from both plates) over a Metal5 strip, over the arrays' height, with a stack
+        TopVia1 / Via4 / Via3 in the via-stack row and a Metal3 stub down to the last
+        track of the channel below, a VSS shield.  Between two cap rows: a TopMetal1
+        strip over a Metal5 strip centred on that last track across both rows' plates,
+        joined to the vertical strips of the row above, and tied down to the track by
+        a TopVia1 / Via4 / Via3 stack where no vertical strip does it."""
         pl, g = self.pl, self.g
         for i, b in enumerate(pl.bands):
             if b["type"] != "caprow":
@@ -1340,6 +1396,10 @@ class Drawer:
                 raise GenError("internal: the last track below cap row %d is no shield" % i)
             oy = b["oy"]
             ty = oy + CAP_TY
+            hs = chan.get("hshield", False)
+            y_tm1 = last - TM1_W // 2 if hs else ty - TM1_W // 2
+            y_m5 = last - 400 if hs else ty - 400
+            nvert = 0
             for left, right in zip(b["blocks"], b["blocks"][1:]):
                 if not right["shield"]:
                     continue
@@ -1351,19 +1411,45 @@ class Drawer:
                 xg = snap((p0 + p1) / 2.0)
                 top_tm1 = oy + max(left["block"].tm1_top, right["block"].tm1_top)
                 top_m5 = oy + max(left["block"].top, right["block"].top)
-                self.rect("TopMetal1", (xg - TM1_W // 2, ty - TM1_W // 2, xg + TM1_W // 2,
-                                        top_tm1), g.vss)
-                self.rect("Metal5", (xg - 400, ty - 400, xg + 400, top_m5), g.vss)
-                self.rect("TopVia1", (xg - TV1 // 2, ty - TV1 // 2, xg + TV1 // 2,
-                                      ty + TV1 // 2), g.vss)
-                self.via("Via4", xg, ty, g.vss)
-                self.rect("Metal4", (xg - PADX // 2, ty - PADX // 2, xg + PADX // 2,
-                                     ty + PADX // 2), g.vss)
-                self.via("Via3", xg, ty, g.vss)
+                self.rect("TopMetal1", (xg - TM1_W // 2, y_tm1, xg + TM1_W // 2, top_tm1),
+                          g.vss)
+                self.rect("Metal5", (xg - 400, y_m5, xg + 400, top_m5), g.vss)
+                self._tie_stack(xg, ty)
                 self.rect("Metal3", (xg - PADX // 2, ty - PADX // 2, xg + PADX // 2,
                                      ty + PADX // 2), g.vss)
                 self.rect("Metal3", (xg - WIRE // 2, last - WIRE // 2, xg + WIRE // 2, ty), g.vss)
                 self.cap_shield_x.setdefault(i - 1, []).append(xg)
+                self.shield_count["cap_between_arrays"] += 1
+                nvert += 1
+            if not hs:
+                continue
+            lower = pl.bands[i - 2]
+            recs = lower["blocks"] + b["blocks"]
+            xa = min(r["ox"] + r["block"].t.tm1[0] for r in recs)
+            xb = max(r["ox"] + r["block"].plate_right for r in recs)
+            self.rect("TopMetal1", (xa, last - TM1_W // 2, xb, last + TM1_W // 2), g.vss)
+            self.rect("Metal5", (xa, last - 400, xb, last + 400), g.vss)
+            self.shield_count["cap_between_rows"] += 1
+            if nvert:
+                continue
+            # a tie stack on the last track, away from every trunk and its shields
+            trunk_x = [x for x, _ in pl.trunks.values()]
+            for x in range(snap((xa + xb) / 2.0, P), xb - TM1_W, P):
+                if all(abs(x - t) >= 3 * P for t in trunk_x):
+                    break
+            else:
+                raise GenError("internal: no place to tie the shield above cap row %d" % (i - 2))
+            self._tie_stack(x, last)
+            self.cap_shield_x.setdefault(i - 1, []).append(x)
+            self.shield_count["cap_row_tie_stacks"] += 1
+
+    def _tie_stack(self, x, y):
+        """TopVia1 / Via4 / Via3 with a Metal4 pad: TopMetal1 + Metal5 shield to Metal3."""
+        g = self.g
+        self.rect("TopVia1", (x - TV1 // 2, y - TV1 // 2, x + TV1 // 2, y + TV1 // 2), g.vss)
+        self.via("Via4", x, y, g.vss)
+        self.rect("Metal4", (x - PADX // 2, y - PADX // 2, x + PADX // 2, y + PADX // 2), g.vss)
+        self.via("Via3", x, y, g.vss)
 
     @staticmethod
     def _check_cap_block(blk, tm1, mim, m5):
@@ -1436,6 +1522,7 @@ class Drawer:
                 a, c = self.hwire("Metal3", y, x0, self.x_vss, g.vss)
                 self.via("Via2", self.x_vss, y, g.vss)
                 gnd.append((y, a, c))
+                self.shield_count["metal3_tracks"] += 1
         for (j, net), (x0, x1, ty) in self.track_ext.items():
             if net == g.vss:
                 a, c = wire_extent(x0, x1)
@@ -1460,6 +1547,7 @@ class Drawer:
                 raise GenError("internal: Metal4 shield at x=%d crosses no ground track" % x)
             for y in sorted(set(ties)):
                 self.via("Via3", x, y, g.vss)
+            self.shield_count["metal4_wires"] += 1
 
     def draw_tracks(self, pin_side):
         labelled = set(self.g.c.ports)
@@ -1618,7 +1706,9 @@ def generate(netlist, cell, out, params_path=None):
     for wide in (True, False):
         for wl in limits:
             try:
-                pl = gen.plan(int(wl), diodes, wide)
+                # the track order is left out while searching (it costs time and
+                # moves no more than a shield track per channel)
+                pl = gen.plan(int(wl), diodes, wide, order_tracks=False)
             except GenError as e:
                 last_err = e
                 continue
@@ -1672,6 +1762,7 @@ def generate(netlist, cell, out, params_path=None):
         "width_um": um(x1 - x0), "height_um": um(y1 - y0),
         "area_um2": round(um(x1 - x0) * um(y1 - y0), 2),
         "trunks": len(pl.trunks), "corridor_um": um(pl.corridor),
+        "shields": dict(dr.shield_count),
         "ports": list(circuit.ports),
         "pins": {p: s[0] for p, s in dr.pins.items()},
         "vdd": gen.vdd, "vss": gen.vss,

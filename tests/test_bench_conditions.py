@@ -1,7 +1,8 @@
 """The corners, temperatures, loads and supply that the benches actually run,
 against the specification (spec/amplifier.yaml).
 
-The rendered decks of the main job (build/runs/step_<source>_<settings>_*/step.sp)
+The rendered decks of the main job (build/runs/step_<source>_<settings>_*/: the
+step run step.sp, the probe run probe.sp and the trip-point deck trip.sp)
 are read line by line here, independently of iftrip.bench, and compared with
 the specification's CI short form (corners.ci_short), block.supply_v and
 block.load_pf_each_output. The comparison is one function,
@@ -46,10 +47,21 @@ def number(tok: str) -> float:
     return float(m.group(1)) * (_SUFFIX[m.group(2).lower()] if m.group(2) else 1.0)
 
 
-def deck_conditions(text: str) -> dict:
-    """The conditions a step deck sets; DeckError on a missing, repeated or unread statement."""
-    found: dict[str, list] = {k: [] for k in ("mos", "cap", "temp", "vdd", "vss", "clp", "cln",
-                                              "include", "xa")}
+STEP_KEYS = ("mos", "cap", "temp", "vdd", "vss", "clp", "cln", "include", "xa")
+TRIP_KEYS = ("mos", "temp", "vdd")
+# elements a deck may hold besides the ones whose values are read above
+OTHER_ELEMENTS = {"step": ("VINP", "VINN"), "trip": ("XN", "XP")}
+
+
+def deck_conditions(text: str, kind: str = "step") -> dict:
+    """The conditions a deck sets; DeckError on a missing, repeated or unread statement.
+
+    ``kind`` "step" is a deck rendered from the step template (the probe run
+    and the step run); "trip" is the trip-point deck (MOS corner, temperature
+    and supply only: it holds no capacitor library and no load).
+    """
+    keys = STEP_KEYS if kind == "step" else TRIP_KEYS
+    found: dict[str, list] = {k: [] for k in STEP_KEYS}
     control = False
     for n, raw in enumerate(text.splitlines(), 1):
         s = raw.strip()
@@ -99,14 +111,18 @@ def deck_conditions(text: str) -> dict:
             if len(f) != 4 or f[2] != "0":
                 raise DeckError(f"line {n}: unread load line {s!r}")
             found[f[0].lower()].append((f[1], number(f[3])))
-        elif f[0].upper() == "XA":
+        elif f[0].upper() == "XA" and kind == "step":
             found["xa"].append((f[1:-1], f[-1]))
-        elif f[0][0].upper() in "CRLVIEGFHBX":
-            # any other element in the bench is a condition nobody checks
-            if f[0].upper() not in ("VINP", "VINN"):
-                raise DeckError(f"line {n}: element {f[0]!r} is not a known part of the step bench")
+        elif f[0][0].isalpha():
+            # any other element is a condition nobody checks
+            if f[0].upper() not in OTHER_ELEMENTS[kind]:
+                raise DeckError(f"line {n}: element {f[0]!r} is not a known part of the {kind} deck")
     out = {}
     for k, v in found.items():
+        if k not in keys:
+            if v:
+                raise DeckError(f"{len(v)} {k} statements in a {kind} deck (none expected)")
+            continue
         if len(v) != 1:
             raise DeckError(f"{len(v)} {k} statements (one expected)")
         out[k] = v[0]
@@ -124,16 +140,22 @@ def subckt_ports(path: Path) -> tuple[str, list[str]]:
     return m.group(1), m.group(2).split()
 
 
-def compare_decks(decks: dict[str, list[tuple[str, str]]], spec) -> list[str]:
+def compare_decks(decks: dict[str, list[tuple[str, str]]], spec, kind: str = "step") -> list[str]:
     """Mismatches between the decks of each source and the specification.
 
     ``decks`` maps a source to its decks as (label, text). Each source must
     run exactly the spec's CI short-form corners (MOS section, CAP section
     and temperature together), at the spec's supply, with the spec's load on
     each output, the block connected pin by pin, and one netlist per source.
+    For ``kind`` "trip" (the trip-point deck, which holds the MOS corner, the
+    temperature and the supply only) the corners are (MOS section, temperature).
     """
     bad: list[str] = []
-    want = {(c.mos, c.cap, float(c.temp_c)) for c in spec.ci_short}
+    step = kind == "step"
+    if step:
+        want = {(c.mos, c.cap, float(c.temp_c)) for c in spec.ci_short}
+    else:
+        want = {(c.mos, float(c.temp_c)) for c in spec.ci_short}
     vdd = float(spec.block["supply_v"])
     cl = float(spec.block["load_pf_each_output"]) * 1e-12
     for src in decks:
@@ -148,14 +170,17 @@ def compare_decks(decks: dict[str, list[tuple[str, str]]], spec) -> list[str]:
         incs = set()
         for label, text in decks[src]:
             try:
-                d = deck_conditions(text)
+                d = deck_conditions(text, kind)
             except DeckError as e:
                 bad.append(f"{src} {label}: {e}")
                 continue
-            got.append((d["mos"], d["cap"], float(d["temp"])))
-            incs.add(d["include"])
             if abs(d["vdd"] - vdd) > 1e-12:
                 bad.append(f"{src} {label}: supply {d['vdd']} V, spec {vdd} V")
+            if not step:
+                got.append((d["mos"], float(d["temp"])))
+                continue
+            got.append((d["mos"], d["cap"], float(d["temp"])))
+            incs.add(d["include"])
             if d["vss"] != 0:
                 bad.append(f"{src} {label}: VSS at {d['vss']} V, not 0")
             for k, node in (("clp", "OUTP"), ("cln", "OUTN")):
@@ -182,9 +207,10 @@ def compare_decks(decks: dict[str, list[tuple[str, str]]], spec) -> list[str]:
             bad.append(f"{src}: spec corner {c} not run")
         for c in sorted(set(got) - want):
             bad.append(f"{src}: corner {c} run but not in the spec's CI short form")
-        if len(incs) != 1:
-            bad.append(f"{src}: decks include {len(incs)} different netlists: {sorted(incs)}")
-        includes[src] = incs
+        if step:
+            if len(incs) != 1:
+                bad.append(f"{src}: decks include {len(incs)} different netlists: {sorted(incs)}")
+            includes[src] = incs
     if len(includes) == 2 and includes["schematic"] & includes["extracted"]:
         bad.append(f"the schematic and extracted decks include the same netlist {includes['schematic']}")
     return bad
@@ -194,7 +220,14 @@ def compare_decks(decks: dict[str, list[tuple[str, str]]], spec) -> list[str]:
 # the main job's decks
 
 
-def main_job_decks(runs: Path, settings=FIGURE_SETTINGS) -> dict[str, list[tuple[str, str]]]:
+# Every run folder of the bench (iftrip.bench.run_step) holds three decks, each
+# run at the folder's corner: trip.sp (trip point of the Muller input pair),
+# probe.sp (the probe run, rendered from the step template without a step) and
+# step.sp (the step run that gives the figures).
+DECKS = {"step.sp": "step", "probe.sp": "step", "trip.sp": "trip"}
+
+
+def main_job_decks(runs: Path, name="step.sp", settings=FIGURE_SETTINGS) -> dict[str, list[tuple[str, str]]]:
     if not runs.is_dir():
         raise AssertionError(f"the main job's run folder {runs} is missing (run `make` first)")
     decks: dict[str, list] = {}
@@ -203,7 +236,7 @@ def main_job_decks(runs: Path, settings=FIGURE_SETTINGS) -> dict[str, list[tuple
         assert m, f"run folder name {d.name} not in the form step_<source>_<settings>_..."
         if m.group(2) != settings:
             continue
-        deck = d / "step.sp"
+        deck = d / name
         assert deck.is_file(), f"{deck} is missing"
         decks.setdefault(m.group(1), []).append((d.name, deck.read_text(encoding="utf-8")))
     return decks
@@ -214,15 +247,16 @@ def spec():
     return load_spec(SPEC)
 
 
-def test_main_job_runs_the_spec_conditions(spec):
-    decks = main_job_decks(BUILD / "runs")
+@pytest.mark.parametrize("name", sorted(DECKS))
+def test_main_job_runs_the_spec_conditions(spec, name):
+    decks = main_job_decks(BUILD / "runs", name)
     assert set(decks) == set(SOURCES), f"sources run: {sorted(decks)}"
-    assert compare_decks(decks, spec) == []
+    assert compare_decks(decks, spec, DECKS[name]) == []
 
 
 @pytest.mark.parametrize("src", SOURCES)
 def test_figures_carry_the_corner_their_deck_ran(spec, src):
-    """Each run in build/sim/<source>.json: its corner label equals what its deck ran."""
+    """Each run in build/sim/<source>.json: its corner label equals what its decks ran."""
     p = BUILD / "sim" / f"{src}.json"
     assert p.is_file(), f"{p} is missing (run `make` first)"
     data = json.loads(p.read_text(encoding="utf-8"))
@@ -230,12 +264,20 @@ def test_figures_carry_the_corner_their_deck_ran(spec, src):
     assert data["runs"], f"{p}: no runs"
     ids = set()
     for r in data["runs"]:
-        deck = Path(r["run_folder"]) / "step.sp"
-        d = deck_conditions(deck.read_text(encoding="utf-8"))
-        assert r["corner"] == f"{d['mos']}/{d['cap']}/{d['temp']:g}C", deck
-        assert r["vdd"] == d["vdd"] and r["cload_pf"] * 1e-12 == pytest.approx(d["clp"][1], rel=1e-9)
+        for name, kind in DECKS.items():
+            deck = Path(r["run_folder"]) / name
+            d = deck_conditions(deck.read_text(encoding="utf-8"), kind)
+            if kind == "step":
+                assert r["corner"] == f"{d['mos']}/{d['cap']}/{d['temp']:g}C", deck
+                assert r["cload_pf"] * 1e-12 == pytest.approx(d["clp"][1], rel=1e-9)
+                assert r["cload_pf"] * 1e-12 == pytest.approx(d["cln"][1], rel=1e-9)
+            else:
+                assert r["corner"].split("/")[0] == d["mos"], deck
+                assert r["corner"].split("/")[2] == f"{d['temp']:g}C", deck
+            assert r["vdd"] == d["vdd"], deck
         ids.add(r["corner"])
     assert ids == set(spec.corner_ids("ci_short"))
+    assert len(data["runs"]) == len(ids)
 
 
 # --------------------------------------------------------------------------
@@ -253,7 +295,7 @@ def render_deck(netlist: Path, ports, mos, cap, temp, vdd, cload_pf, source="sch
         "step.sp.j2", title=f"planted {source} {mos}/{cap}/{temp}", mos=mos, cap=cap, temp=temp,
         source=source, netlist=str(netlist), options="method=gear maxord=2", vdd=vdd, vin_cm=0.25,
         vstep=0.001, tstep=1e-4, trise=1e-6, ports=ports, cell="iftrip_amp", cload=f"{cload_pf:g}p",
-        vic="0.18", tprint="1e-8", tstop="3e-4", maxstep="2e-8", outfile="step.dat")
+        vic=0.18, vos=0.0, tprint="1e-8", tstop="3e-4", maxstep="2e-8", outfile="step.dat")
 
 
 @pytest.fixture
@@ -437,3 +479,61 @@ def test_source_missing(spec, planted, src):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(AssertionError, match="is missing"):
         main_job_decks(tmp_path / "runs")
+
+
+# --------------------------------------------------------------------------
+# planted trip-point decks
+
+
+def trip_decks(spec, edit=None):
+    """Trip-point decks of both sources from the bench template; ``edit(i, kw)`` changes one."""
+    out = {}
+    for src in SOURCES:
+        out[src] = []
+        for i, c in enumerate(spec.ci_short):
+            kw = dict(title=f"trip point {c.id}", mos=c.mos, temp=c.temp_c, vdd=spec.block["supply_v"],
+                      wn=0.3, ln=8, wp=1.2, lp=8)
+            if edit is not None and src == "extracted":
+                edit(i, kw)
+            out[src].append((f"{c.mos}_{c.temp_c}", bench.render("trip.sp.j2", **kw)))
+    return out
+
+
+def test_planted_trip_decks_match(spec):
+    assert compare_decks(trip_decks(spec), spec, "trip") == []
+
+
+@pytest.mark.parametrize("delta", [+1, -1], ids=["too hot", "too cold"])
+def test_trip_deck_temperature_wrong(spec, delta):
+    def edit(i, kw):
+        if i == 0:
+            kw["temp"] = kw["temp"] + delta
+    bad = compare_decks(trip_decks(spec, edit), spec, "trip")
+    c = spec.ci_short[0]
+    assert f"extracted: spec corner ('{c.mos}', {float(c.temp_c)}) not run" in bad
+    assert len(bad) == 2, bad
+
+
+def test_trip_deck_mos_wrong(spec):
+    def edit(i, kw):
+        if i == 1:
+            kw["mos"] = "fs"
+    bad = compare_decks(trip_decks(spec, edit), spec, "trip")
+    assert any("('fs'," in b and "not in the spec's CI short form" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("vdd", [0.45, 0.55])
+def test_trip_deck_supply_wrong(spec, vdd):
+    def edit(i, kw):
+        if i == 2:
+            kw["vdd"] = vdd
+    bad = compare_decks(trip_decks(spec, edit), spec, "trip")
+    assert len(bad) == 1 and f"supply {vdd} V" in bad[0], bad
+
+
+def test_step_deck_read_as_trip_deck_is_a_mismatch(spec, planted):
+    decks, _ = planted
+    bad = compare_decks(decks, spec, "trip")
+    n = len(spec.ci_short)
+    assert len([b for b in bad if "not a known part of the trip deck" in b]) == 2 * n, bad
+    assert len([b for b in bad if b.endswith(") not run")]) == 2 * n, bad

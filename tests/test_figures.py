@@ -27,6 +27,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.linalg
 
 from iftrip import bench, kit, measure, models, netlist as nl
 from iftrip.spec import load_spec
@@ -72,8 +73,8 @@ def uniform_mean(t, y, a, b, n=20001):
 @pytest.mark.parametrize("source", ["schematic", "extracted"])
 def test_power_against_return_current(source):
     for corner, r in sim_runs(source).items():
-        d = np.loadtxt(Path(r["run_folder"]) / "step.dat")
-        t, pd, ivss = d[:, 0], d[:, 5], d[:, 9]
+        w = bench.read_raw(Path(r["run_folder"]) / "step.raw", bench.STEP_VECTORS)
+        t, pd, ivss = w["time"], w["v(xa.pd)"], w["i(vss)"]
         edges = measure.rising_edges(t, pd, r["vdd"] / 2)
         n = bench.load_settings()["step"]["n_avg"]
         a1, b1 = measure.last_periods(edges, r["tstep_s"], n)
@@ -90,7 +91,7 @@ def fit_sine(t, y, f, a, b, n=40001):
     tt = np.linspace(a, b, n)
     yy = np.interp(tt, t, y)
     m = np.column_stack([np.sin(2 * np.pi * f * tt), np.cos(2 * np.pi * f * tt), np.ones_like(tt)])
-    (s, c, _), *_ = np.linalg.lstsq(m, yy, rcond=None)
+    (s, c, _), *_ = scipy.linalg.lstsq(m, yy)
     return math.hypot(s, c), math.atan2(c, s)
 
 
@@ -113,20 +114,20 @@ def sine_run(tmp_path_factory):
                         vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}", vin_cm=st["step"]["vin_cm_v"],
                         ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p", vic=step["trip_v"],
                         tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
-                        maxstep=f"{period / st['step']['maxstep_per_period']:.4e}", outfile="sine.dat")
+                        maxstep=f"{period / st['step']['maxstep_per_period']:.4e}", outfile="sine.raw")
     (folder / "sine.sp").write_text(deck)
     bench.run_ngspice(folder, "sine.sp", env, 3600)
-    d = bench.read_wrdata(folder / "sine.dat", 6)
-    assert d[-1, 0] >= tstop * (1 - 1e-6), "the sine run stopped early"
-    return {"d": d, "freq": freq, "tstop": tstop, "n_sine": n_sine, "step": step, "vamp": vamp}
+    w = bench.read_raw(folder / "sine.raw", ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "v(inp)", "v(inn)"))
+    assert w["time"][-1] >= tstop * (1 - 1e-6), "the sine run stopped early"
+    return {"w": w, "freq": freq, "tstop": tstop, "n_sine": n_sine, "step": step, "vamp": vamp}
 
 
 def test_bandwidth_against_sine_bench(sine_run):
-    d, f = sine_run["d"], sine_run["freq"]
-    t = d[:, 0]
+    w, f = sine_run["w"], sine_run["freq"]
+    t = w["time"]
     a, b = sine_run["tstop"] - sine_run["n_sine"] / f, sine_run["tstop"]
-    amp_out, ph_out = fit_sine(t, d[:, 1] - d[:, 3], f, a, b)
-    amp_in, ph_in = fit_sine(t, d[:, 9] - d[:, 11], f, a, b)
+    amp_out, ph_out = fit_sine(t, w["v(outp)"] - w["v(outn)"], f, a, b)
+    amp_in, ph_in = fit_sine(t, w["v(inp)"] - w["v(inn)"], f, a, b)
     assert abs(amp_in - 2 * sine_run["vamp"]) < 0.02 * amp_in
     g_lf = 10 ** (sine_run["step"]["figures"]["gain_db"] / 20)
     rel_db = 20 * math.log10(amp_out / amp_in / g_lf)
@@ -137,8 +138,8 @@ def test_bandwidth_against_sine_bench(sine_run):
 
 
 def test_power_of_sine_state_between_step_states(sine_run):
-    d = sine_run["d"]
-    t, pd, ivdd = d[:, 0], d[:, 5], d[:, 7]
+    w = sine_run["w"]
+    t, pd, ivdd = w["time"], w["v(xa.pd)"], w["i(vdd)"]
     edges = measure.rising_edges(t, pd, sine_run["step"]["vdd"] / 2)
     f = sine_run["freq"]
     a = sine_run["tstop"] - sine_run["n_sine"] / f

@@ -1,11 +1,13 @@
 """Layout generator: render netlists, run the kit's KLayout DRC (default rule set plus
 antenna, density excluded) and LVS, Magic extraction and the guard-ring rule, and check
-that each gate fails on a damaged input.
+that each gate fails on a damaged input.  From the Magic extraction of the draft
+amplifier, the coupling capacitance between every two signal nets that are not
+terminals of one device must stay below 1.5 fF (the shielded routing).
 
 Runs the generator, the kit's run_drc.py / run_lvs.py and the guard-ring script under
 $PYTHON_EXE (the Python that has the klayout module the kit's scripts need) and Magic
 with the kit's rcfile.  A missing tool, kit or report is a failure, not a skip.
-Measured on 2 cores: about 2 minutes for the whole module (three DRC runs dominate).
+Measured on 2 cores: about 2.5 minutes for the whole module (four DRC runs dominate).
 """
 
 import glob
@@ -24,7 +26,10 @@ RING = os.path.join(ROOT, "layout", "check_guard_ring.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 SMALL = os.path.join(CASES, "layout", "small_mix.cdl")
 DRAFT = os.path.join(CASES, "amp_draft.cdl")
+CAP_ROWS = os.path.join(CASES, "layout", "cap_rows.cdl")
+CAP_ROWS_PARAMS = os.path.join(CASES, "layout", "cap_rows.yaml")
 TIMEOUT = 600   # a hung tool fails the test
+COUPLING_LIMIT_F = 1.5e-15   # signal-to-signal routing coupling limit
 
 
 # --------------------------------------------------------------------------------------
@@ -183,15 +188,16 @@ def ring_check(gds, net="VSS"):
 # --------------------------------------------------------------------------------------
 # builds (one generator + DRC + LVS run per netlist, shared by the tests)
 # --------------------------------------------------------------------------------------
-BUILDS = {"small": (SMALL, "small_mix"), "draft": (DRAFT, "iftrip_amp")}
+BUILDS = {"small": (SMALL, "small_mix", None), "draft": (DRAFT, "iftrip_amp", None),
+          "cap_rows": (CAP_ROWS, "cap_rows", CAP_ROWS_PARAMS)}
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = {}
-    for key, (cdl, cell) in BUILDS.items():
+    for key, (cdl, cell, params) in BUILDS.items():
         d = str(tmp_path_factory.mktemp("layout_" + key))
-        p, gds = generate(cdl, cell, d)
+        p, gds = generate(cdl, cell, d, params)
         assert p.returncode == 0, p.stdout + p.stderr
         res = {"dir": d, "gds": gds, "cdl": cdl, "cell": cell,
                "summary": json.load(open(gds + ".json"))}
@@ -227,13 +233,125 @@ def test_area_and_summary(built):
     assert set(s["pins"]) == {"INP", "INN", "OUTP", "OUTN"}
 
 
-def test_magic_extracts_same_devices(built):
+@pytest.fixture(scope="module")
+def draft_magic(built):
     b = built["draft"]
-    text = run_magic(b["gds"], b["cell"], os.path.join(b["dir"], "magic"))
+    return run_magic(b["gds"], b["cell"], os.path.join(b["dir"], "magic"))
+
+
+def schematic_nets(cdl_text):
+    """Net names on the device lines of a CDL (D/G/S/B, TOP/BOT)."""
+    nets = set()
+    for ln in cdl_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "Mm":
+            nets.update(tok[1:5])
+        elif tok and tok[0][0] in "Cc":
+            nets.update(tok[1:3])
+    return nets
+
+
+def test_magic_extracts_same_devices(built, draft_magic):
+    """Same devices; the block's ports are Magic ports.  The generator names every
+    internal net by a text on the Metal3 pin purpose (30/2), which Magic also reads
+    as a port: every further port must be one of those internal net names, and all
+    of them must be there (the extracted netlist keeps the schematic's names)."""
+    b = built["draft"]
+    text = draft_magic
     got, ports = spice_devices(text)
-    want, want_ports = spice_devices(open(b["cdl"]).read())
+    cdl = open(b["cdl"]).read()
+    want, want_ports = spice_devices(cdl)
     assert got == want
-    assert ports == want_ports
+    internal = schematic_nets(cdl) - set(want_ports)
+    assert set(want_ports) <= set(ports), (want_ports, ports)
+    extra = set(ports) - set(want_ports)
+    assert extra == internal, sorted(extra ^ internal)
+
+
+# --------------------------------------------------------------------------------------
+# coupling between signal nets (Magic extraction of the draft)
+# --------------------------------------------------------------------------------------
+_CAP_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def couplings(spice_text):
+    """{frozenset((a, b)): farad} summed over the C lines of an ext2spice netlist (a
+    line to the same net on both sides is left out).  Every C line must read as
+    ``Cname A B value``; anything else raises, and so does a netlist without any."""
+    out, n = {}, 0
+    for ln in spice_text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0][0] not in "Cc":
+            continue
+        m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)",
+                         tok[3]) if len(tok) == 4 else None
+        if not m:
+            raise RuntimeError("unreadable capacitance line: %r" % ln)
+        n += 1
+        v = float(m.group(1)) * _CAP_SCALE[m.group(2)]
+        if tok[1] != tok[2]:
+            k = frozenset(tok[1:3])
+            out[k] = out.get(k, 0.0) + v
+    if n == 0:
+        raise RuntimeError("the extracted netlist holds no capacitance line")
+    return out
+
+
+def device_pairs(cdl_text, power):
+    """Pairs of signal nets that are terminals of one device (D/G/S, TOP/BOT)."""
+    pairs = set()
+    for ln in cdl_text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0][0] not in "MmCc":
+            continue
+        nets = [t for t in (tok[1:4] if tok[0][0] in "Mm" else tok[1:3]) if t not in power]
+        pairs.update(frozenset((a, b)) for a in nets for b in nets if a != b)
+    return pairs
+
+
+def routing_couplings(spice_text, cdl_text, power):
+    """Couplings between two signal nets that share no device, and the rest."""
+    dev = device_pairs(cdl_text, power)
+    routing, device = {}, {}
+    for k, v in couplings(spice_text).items():
+        if k & set(power):
+            continue
+        (device if k in dev else routing)[k] = v
+    return routing, device
+
+
+def test_signal_nets_couple_below_limit(built, draft_magic):
+    b = built["draft"]
+    power = (b["summary"]["vdd"], b["summary"]["vss"])
+    routing, device = routing_couplings(draft_magic, open(b["cdl"]).read(), power)
+    # the table is keyed by the schematic's net names (internal-net labels)
+    named = {n for k in routing for n in k}
+    assert {"XP", "XN", "MULP", "MULN", "PDA", "SP", "SM"} <= named, sorted(named)
+    assert len(routing) > 100 and device, (len(routing), len(device))
+    worst = sorted(((v, sorted(k)) for k, v in routing.items()), reverse=True)[:5]
+    print("largest signal-to-signal routing couplings (fF): %s"
+          % ", ".join("%s-%s %.2f" % (k[0], k[1], v * 1e15) for v, k in worst))
+    assert worst[0][0] < COUPLING_LIMIT_F, worst
+
+
+def test_coupling_reader_fails_on_bad_input():
+    with pytest.raises(RuntimeError, match="unreadable"):
+        couplings("C1 A B\n")
+    with pytest.raises(RuntimeError, match="unreadable"):
+        couplings("C1 A B 1.2q\n")
+    with pytest.raises(RuntimeError, match="no capacitance"):
+        couplings("X1 A B VSS VSS sg13_lv_nmos w=1u l=1u\n")
+    got = couplings("C1 A B 1.5f\nC2 B A 0.5f\nC3 A A 9f\n")
+    assert got == {frozenset(("A", "B")): pytest.approx(2e-15)}
+
+
+def test_cap_rows_get_a_tied_shield_between_rows(built):
+    """The narrow cap_rows case puts its two arrays in two rows: a grounded strip lies
+    between them, tied down by its own stack (DRC, LVS and the ring are checked by the
+    parametrized tests above)."""
+    sh = built["cap_rows"]["summary"]["shields"]
+    assert sh["cap_between_rows"] >= 1 and sh["cap_row_tie_stacks"] >= 1, sh
+    assert built["draft"]["summary"]["shields"]["metal3_tracks"] > 0
 
 
 @pytest.mark.parametrize("key", sorted(BUILDS))

@@ -429,3 +429,57 @@ def test_worst_nan_or_missing_is_worst(spec, rid):
 def test_worst_of_nothing_raises(spec):
     with pytest.raises(ValueError):
         worst(spec.row("power"), {})
+
+
+# --------------------------------------------------------------------------
+# the probe run: oscillation period and OTA input offset
+
+
+def _probe(vos=0.8e-3, n=None):
+    w = make_bench()
+    t = w["t"]
+    xp = 0.18 + vos / 2 + 3e-3 * np.sin(2 * np.pi * t / T0)       # ripple of zero mean per period
+    xn = 0.18 - vos / 2 - 1e-3 * np.cos(2 * np.pi * t / T0)
+    return t, w["pd"], xp, xn
+
+
+@pytest.mark.parametrize("vos", [0.8e-3, -0.8e-3, 0.0])
+def test_probe_period_and_offset(vos):
+    t, pd, xp, xn = _probe(vos)
+    p = measure.probe_figures(t, pd, xp, xn, VDD, n_avg=N_AVG)
+    assert p["period_s"] == pytest.approx(T0, rel=1e-9)
+    assert p["vos_v"] == pytest.approx(vos, abs=1e-8)
+
+
+def test_probe_offset_sense():
+    # XP above XN is a positive offset; swapping the inputs flips the sign
+    t, pd, xp, xn = _probe(1e-3)
+    a = measure.probe_figures(t, pd, xp, xn, VDD)["vos_v"]
+    b = measure.probe_figures(t, pd, xn, xp, VDD)["vos_v"]
+    assert a == pytest.approx(1e-3, abs=1e-8) and b == pytest.approx(-1e-3, abs=1e-8)
+
+
+@pytest.mark.parametrize("which", ["pd", "xp", "xn"])
+@pytest.mark.parametrize("how", ["nan", "short"])
+def test_probe_garbled_raises(which, how):
+    t, pd, xp, xn = _probe()
+    w = {"pd": pd.copy(), "xp": xp.copy(), "xn": xn.copy()}
+    if how == "nan":
+        w[which][200] = np.nan
+    else:
+        w[which] = w[which][:-3]
+    with pytest.raises(MeasureError, match=f"probe waveform {which}"):
+        measure.probe_figures(t, w["pd"], w["xp"], w["xn"], VDD)
+
+
+def test_probe_time_axis_and_periods_raise():
+    t, pd, xp, xn = _probe()
+    t2 = t.copy()
+    t2[100] = t2[99]
+    with pytest.raises(MeasureError, match="non-increasing"):
+        measure.probe_figures(t2, pd, xp, xn, VDD)
+    k = int(round(3.5 * T0 / DT))            # three whole periods, four needed
+    with pytest.raises(MeasureError, match="whole oscillation periods"):
+        measure.probe_figures(t[:k], pd[:k], xp[:k], xn[:k], VDD, n_avg=4)
+    with pytest.raises(MeasureError, match="whole oscillation periods"):
+        measure.probe_figures(t, np.zeros_like(pd), xp, xn, VDD)

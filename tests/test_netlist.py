@@ -308,11 +308,6 @@ def test_missing_or_bad_parameter_is_refused(tmp_path, edit, match):
     assert_refused(tmp_path, variant(tmp_path, edit), "sim", match)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.netlist.write compares the rendered .SUBCKT pins "
-                   "only with the parameter file's own pin list (which the template renders), not "
-                   "with the specification's block pins: a parameter file with a pin dropped or "
-                   "two pins swapped renders without an error (the bench compares the pins as a "
-                   "set, and the LVS gate compares the order with the Makefile's PINS)")
 @pytest.mark.parametrize("pins", [["INP", "INN", "OUTP", "OUTN", "VDD"],
                                   ["INN", "INP", "OUTP", "OUTN", "VDD", "VSS"]],
                          ids=["VSS dropped", "INP INN swapped"])
@@ -388,7 +383,10 @@ def test_spec_ci_corners_are_in_the_kit():
 
 def test_bench_refuses_a_corner_not_in_the_kit_before_running(tmp_path):
     run_root = tmp_path / "runs"
+    net = tmp_path / "amp.spice"
+    nl.write(PARAMS, "sim", net)
     with pytest.raises(KitError, match="no section mos_xx"):
-        bench.run_step(ROOT / "design" / "params.yaml", "schematic", Corner("bad", "xx", "cap_typ", 27.0),
-                       run_root)
+        bench.run_step(net, "schematic", Corner("bad", "xx", "cap_typ", 27.0), run_root)
+    with pytest.raises(KitError, match="no section cap_nokit"):
+        bench.run_step(net, "schematic", Corner("bad", "tt", "cap_nokit", 27.0), run_root)
     assert not run_root.exists() or list(run_root.iterdir()) == []

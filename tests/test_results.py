@@ -299,10 +299,6 @@ def test_sim_figure_not_a_number_fails(b, src, bad):
         collect(b, SPEC)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.results.sim_rows takes a NaN or infinite figure "
-                   "(Python's json reads NaN/Infinity) as a number and writes it into the results "
-                   "instead of raising; the unmet check later fails the row, but collect itself "
-                   "does not say the figure is undecided")
 @pytest.mark.parametrize("src", SIM)
 @pytest.mark.parametrize("bad", [math.nan, math.inf], ids=["nan", "inf"])
 def test_sim_figure_nan_fails(b, src, bad):
@@ -318,19 +314,12 @@ def test_sim_unknown_source_fails(b, src):
         collect(b, SPEC)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.results.collect does not compare the source named "
-                   "inside build/sim/<source>.json with the file's source: a schematic.json that "
-                   "says 'extracted' gives two extracted entries and no schematic one, without an "
-                   "error")
 def test_sim_file_of_the_other_source_fails(b):
     edit_sim(b, "schematic", lambda d: d.__setitem__("source", "extracted"))
     with pytest.raises(ResultsBuildError):
         collect(b, SPEC)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.results.sim_rows keys runs by corner in a dict: a "
-                   "corner run twice with different figures keeps the last run silently instead "
-                   "of failing as undecided")
 @pytest.mark.parametrize("src", SIM)
 def test_corner_run_twice_fails(b, src):
     def fn(d):
@@ -361,10 +350,6 @@ def test_sim_of_the_wrong_shape_fails(b, src, edit):
         collect(b, SPEC)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.results.collect raises AttributeError or KeyError, "
-                   "not ResultsBuildError, on a sim file of the wrong shape: `python -m "
-                   "iftrip.results` then ends with a traceback instead of its clear 'results: "
-                   "ERROR' line (it still fails)")
 @pytest.mark.parametrize("src", SIM)
 @pytest.mark.parametrize("edit", ["top_list", "run_without_figures", "run_without_wall"])
 def test_sim_of_the_wrong_shape_is_a_clear_error(b, src, edit):

@@ -9,8 +9,9 @@ outputs (0.05 V for 0, 0.45 V for 1, outside the sense band) -- holds the OTA
 inputs XP, XN at the Muller pair's trip point (the driver current devices' gate
 bias in operation) and PDA at mid-supply, runs one operating point per state
 and reads the drain current of the devices that connect to each output and to
-PDA. A network "conducts" above ON_A and "does not" below OFF_A; anything in
-between is undecided and fails the test.
+PDA. A network "conducts" above ON_REL and "does not" below OFF_REL times the
+Muller pair's trip-point current at that corner (the current the design's
+current devices are sized from); anything in between is undecided and fails.
 
 The Python table is written from the prose of the thesis "Digital-Based Analog
 Processing in Nanoscale CMOS ICs for IoT Applications", chapter 4, section
@@ -40,8 +41,11 @@ from iftrip.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "iftrip_amp.spice"
-ON_A = 5e-9
-OFF_A = 1e-10
+# conduction thresholds relative to the Muller pair's trip-point current at the same corner
+# (the driver and MCswap current devices are sized from it: an ON network carries about 2 to
+# 11 times it, an OFF one less than 0.005 times it at the CI corners)
+ON_REL = 0.5
+OFF_REL = 0.05
 VLOW, VHIGH = 0.05, 0.45
 COLUMNS = ("CM+", "CM-", "SP+", "SN+", "SP-", "SN-")
 
@@ -89,7 +93,7 @@ def run_states(corner, tmp_path, netlist=NETLIST):
     params = bench.nl.load_params()
     folder = tmp_path / f"truth16_{corner.mos}_{corner.temp_c:g}"
     env = kit.prepare_run_folder(folder)
-    vx, _ = bench.trip_point(folder, corner, params, vdd, env)
+    vx, i_cm = bench.trip_point(folder, corner, params, vdd, env)
     cell, ports = bench.subckt_ports(netlist)
     states = list(itertools.product((0, 1), repeat=4))
     deck = bench.render("truth16.sp.j2", mos=corner.mos, cap=corner.cap, temp=corner.temp_c,
@@ -106,26 +110,27 @@ def run_states(corner, tmp_path, netlist=NETLIST):
         v = rows["".join(map(str, s))]
         out[s] = {"SP+": v[0] + v[1], "SN+": v[2] + v[3], "SP-": v[4] + v[5], "SN-": v[6] + v[7],
                   "CM+": v[8], "CM-": v[9]}
-    return out
+    return out, i_cm
 
 
-def conducts(current, where):
-    if current >= ON_A:
+def conducts(current, i_ref, where):
+    if current >= ON_REL * i_ref:
         return True
-    if current <= OFF_A:
+    if current <= OFF_REL * i_ref:
         return False
-    pytest.fail(f"{where}: {current:.3g} A is between {OFF_A:g} and {ON_A:g} A: undecided")
+    pytest.fail(f"{where}: {current:.3g} A is between {OFF_REL:g} and {ON_REL:g} times the trip "
+                f"current {i_ref:.3g} A: undecided")
 
 
 @pytest.mark.parametrize("corner", load_spec(ROOT / "spec" / "amplifier.yaml").ci_corners(),
                          ids=lambda c: c.name)
 def test_sixteen_states(corner, tmp_path):
-    measured = run_states(corner, tmp_path)
+    measured, i_cm = run_states(corner, tmp_path)
     bad = []
     for s, cur in measured.items():
         exp = expected(*s)
         for col in COLUMNS:
-            got = conducts(cur[col], f"state {s} {col}")
+            got = conducts(cur[col], i_cm, f"state {s} {col}")
             if got != exp[col]:
                 bad.append(f"IN+={s[0]} IN-={s[1]} OUT+={s[2]} OUT-={s[3]}: {col} "
                            f"{'conducts' if got else 'off'} ({cur[col]:.3g} A), table says "

@@ -18,6 +18,7 @@ CLN OUTN 0 {{ cload }}
 .control
 save v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}
-wrdata {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
+set filetype=binary
+write {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
 .endc
 .end

@@ -22,6 +22,7 @@ CLN OUTN 0 {{ cload }}
 .control
 save v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}
-wrdata {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
+set filetype=binary
+write {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
 .endc
 .end

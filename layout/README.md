@@ -74,8 +74,38 @@ All coordinates are integers in nm on the 5 nm grid.
   the two sides never meet.
 * **Channels.** Each net has one **Metal3 track** per channel it reaches; nets whose
   extents do not overlap share a track (left-edge assignment).  Nets in several channels
-  get a **Metal4 trunk** at a free slot near their columns; a trunk that has to pass a
-  cap row runs in a corridor left of the cap rows, so no trunk passes under a capacitor.
+  get a **Metal4 trunk** at a free even slot near their columns; a trunk that has to pass
+  a cap row runs in a corridor left of the cap rows, so no trunk passes under a
+  capacitor.
+* **Track order.** The tracks of a channel are then ordered to shorten the stretches
+  where Metal2 columns of two different nets run side by side: a column coming up from
+  the row below and one coming down from the row above on the neighbouring slot (0.24 um
+  apart) run together between their two tracks when the lower column's track lies
+  higher; two columns from the same row two slots apart (0.68 um) run together up to the
+  nearer track.  The overlaps (in tracks, the first kind weighted 3, the second 1) are
+  summed per pair of nets and the sum of their squares is made small: a start sorted by
+  wanted-below minus wanted-above, then single-track moves while the cost falls (at most
+  20 passes).  This runs only on the chosen width limit, not during the width search.
+* **Shields (VSS).** Coupling between signal nets is cut by grounded wires:
+  * a **Metal3 shield track** between every two neighbouring tracks that both carry a
+    signal net (a track holding only VDD or VSS is a shield itself), one after the last
+    track of each channel, and one before the first track of a channel that lies above
+    a cap row (between the tracks and the bottom-plate edges below).  Each runs from
+    the channel's leftmost wire (at most to the VDD strap) to the VSS strap and is tied
+    there by a Via2;
+  * a **Metal4 shield wire** on the odd slot on each side of every trunk, over the
+    trunk's length (trunks sit on even slots only), tied by a Via3 wherever it crosses
+    a ground track on Metal3 (the generator stops with an error if one crosses none);
+  * between two neighbouring cap arrays of a row whose top or bottom plates are
+    different signal nets, a **TopMetal1 strip** (1.64 um wide, 1.64 um from both
+    plates, so the plates are pulled 4.92 um apart) over a Metal5 strip, over the
+    arrays' height, tied by a TopVia1 / Via4 / Via3 stack in the via-stack row and a
+    Metal3 stub down to the last (shield) track of the channel below;
+  * between two cap rows that hold such a pair, a horizontal TopMetal1 strip over a
+    Metal5 strip centred on that last track, 1.64 um from the plates below and from
+    the via-stack tabs above, joined to the strips between arrays of the row above or,
+    where the row has none, tied by its own stack at least three slots from any trunk.
+  The summary JSON counts them under `shields`.
 * **Power.** Tap strips (p+ with pSD for VSS, n+ in the NWell for VDD) with a Metal1 rail
   run along every row.  VDD rails end on a Metal2 strap at the left, VSS rails run into
   the guard ring and onto a Metal2 strap at the right; both straps reach the top edge
@@ -88,7 +118,8 @@ All coordinates are integers in nm on the 5 nm grid.
   it: the top plate through a TopMetal1 tab, TopVia1, a Metal5 island and Via4/3/2; the
   bottom plate through a Metal5 tab.  From there a Metal2 column goes to the channel.
   The generator runs its own TM1.a, TM1.b, MIM.e and M5.b checks on every array and stops
-  with an error if one fails.
+  with an error if one fails.  Arrays go into rows tallest first, left to right (next
+  fit); a grounded strip between arrays needs the wider gap given under Shields.
 * **Guard ring and pins.** A p+ ring (Activ 0.3 um, pSD, a contact every 0.5 um, Metal1)
   1 um outside everything, tied to VSS; the prBoundary is its outer edge.  Each signal
   port's track runs to the left or right block edge with a pin rectangle and the port
@@ -100,27 +131,57 @@ All coordinates are integers in nm on the 5 nm grid.
   two OTA input nodes XP and XN, whose TopMetal1 cap plates broke Ant.b_TopMetal1 without
   them.  Such a diode adds junction leakage to that node.
 
-## Results (draft netlist `amp_draft.cdl`, 88 MOS, 7 cap lines = 45 unit caps)
+## Results
 
-* Area of the prBoundary: 89.9 × 67.9 um = 6105 um² (the specification's limit for the
-  whole amplifier is 15000 um²).  2 slices, 21 trunks, caps in two rows.
-* DRC (default set plus antenna, no density): 0 items.  LVS: "Congratulations! Netlists
-  match.", 88 MOS and 45 MIM units extracted (each array comes out as one device with
-  `m=20`), port names equal to the netlist's.  Magic: 42 `sg13_lv_nmos`, 46
-  `sg13_lv_pmos`, 45 `cap_cmim`.  Guard-ring check: PASS on net VSS.
-* Measured wall times on this machine (8 cores, shared with other work, load 2–3):
-  generator 1.4 s under `$PYTHON_EXE`, 4.6 s under `klayout -zz` (application start
-  included); DRC 30–40 s with `--density_thr=1`; LVS 7–10 s; Magic extraction 2.6 s;
-  guard-ring check 0.3 s; `tests/test_layout_gen.py` about 2 minutes (26 tests).
-* Also run through DRC and LVS with the final code, all with 0 DRC items and an LVS
-  match: `tests/cases/layout/small_mix.cdl`, `tests/cases/layout/corners.cdl`, one
-  netlist of 10 um wide and 20 um long devices with a 70 × 70 um cap, and 14 random
-  netlists of 40–80 devices (the random and wide ones are not kept in the repository).
-  Earlier versions failed on the random ones: TM1.b between two cap rows, MIM.e at
-  partly filled arrays and where the PCell plate overhangs the MIM, TM1.a where the tab
-  did not line up with the PCell plate, M1.c1 at an added contact, an LVS mismatch from
-  the PCell fault below, and a landing too wide for a single 2.5 um cap.  Each was fixed
-  in the generator.
+Shielded version (this code), Magic coupling figures from the project's extraction
+(`iftrip.signoff.pex`: `ext2spice cthresh 0`, capacitances between nets as `C` lines).
+"Routing coupling" is the summed capacitance between two signal nets (not VDD/VSS) that
+are not terminals of one device; pairs that are (gate-drain of one MOS, the two plates
+of one cap) are counted apart.
+
+| netlist | area (prBoundary) | largest routing coupling | pairs >= 1.5 fF |
+|---|---|---|---|
+| draft `amp_draft.cdl` (88 MOS, 45 unit caps), previous version | 89.9 × 67.9 um = 6105 um² | 35.3 fF (OUTN-OUTP) | 36 |
+| same, shielded | 79.4 × 108.2 um = 8589 um² | 1.28 fF | 0 |
+| amplifier CDL of the main job (74 MOS, 7 cap lines, 45 unit caps), previous version | 85.1 × 102.7 um = 8742 um² | 41.6 fF (XN-XP) | 44 |
+| same, shielded | 80.2 × 148.4 um = 11912 um² | 0.72 fF | 0 |
+
+On the 74-MOS netlist (before → after, fF): XP-XN 41.6 → 0.43, OUTP-OUTN 36.7 → 0.15,
+MULP-XN 35.2 → 0.13, MULN-MULP 34.0 → 0.13, MULN-PDA 29.3 → 0.07, PDA-SP 12.2 → 0.07,
+SM-XP 11.6 → 0.14, SPB-XN 11.3 → 0.19, OHPB-OHNB 8.4 → 0.27.  The shields turn the coupling into capacitance to ground: the
+extracted wiring capacitance of MULP grows from 78.5 to 89.4 fF, of XP from 151 to
+181 fF, of PDA from 60 to 104 fF (most of it now to VSS).  The area grows by 36 % on the
+74-MOS netlist (shield tracks take about every second track position; the cap strips
+widen the cap rows).  The placement still follows netlist order, so the P and N halves
+are not mirror images and their couplings differ.  Of the couplings of MULP/MULN and
+XP/XN above 0.5 fF, two differ from their mirror by more than 20 %, both between
+terminals of one device: MULN-SM 0.61 against MULP-SP 0.40 fF and XN-DNPS 0.52 against
+XP-DPPS 0.25 fF.  Among routing couplings the largest such difference is XN-PD 0.50
+against XP-PD 0.23 fF.
+
+Run with this code, all with an LVS match ("Congratulations! Netlists match.", device
+counts and port names equal) and a guard-ring PASS: the draft, the 74-MOS amplifier
+netlist, `tests/cases/layout/small_mix.cdl`, `tests/cases/layout/corners.cdl`,
+`tests/cases/layout/cap_rows.cdl` (with `cap_rows.yaml`: two arrays in two rows, the
+strip between the rows tied by its own stack) and 10 random netlists of 40–80 devices
+(not kept).  DRC (default set plus antenna, no density): 0 items on all of them except
+two random netlists with one item each of Ant.e_Metal5, Ant.e_TopMetal1 and
+Ant.e_TopMetal2; the previous version of the generator gives the same three items on
+those two netlists (the antenna-diode choice looks at diffusion area only, see Limits).
+The netlist of 10 um wide, 20 um long devices of the earlier round was not run again.
+
+Earlier versions failed on random netlists: TM1.b between two cap rows, MIM.e at
+partly filled arrays and where the PCell plate overhangs the MIM, TM1.a where the tab
+did not line up with the PCell plate, M1.c1 at an added contact, an LVS mismatch from
+the PCell fault below, and a landing too wide for a single 2.5 um cap.  Each was fixed
+in the generator.
+
+Measured wall times on this machine (8 cores, shared with other work): generator
+0.7–1.4 s under `$PYTHON_EXE` (the track order adds about 0.3 s); DRC 30–40 s with
+`--density_thr=1`; LVS 7–10 s; Magic extraction with the ngspice load check of
+`iftrip.signoff.pex` about 8 s; guard-ring check 0.3 s; `tests/test_layout_gen.py`
+2 min 20 s to 2 min 50 s (32 tests, four DRC runs).  Both ways of running the
+generator were run on the draft with this code and gave the same geometry.
 
 ## Kit behaviour the generator works around
 
@@ -148,6 +209,11 @@ All coordinates are integers in nm on the 5 nm grid.
   the plates of that array (not computed).
 * The extracted netlist's `.SUBCKT` port order is KLayout's, not the schematic's; the
   kit's LVS pairs ports by name.
+* Shielding costs area (see Results) and adds capacitance to ground on every signal
+  net; the coupling limit is met on the netlists above, not proven for every input.
+  The track order is a heuristic; it does not make the P and N halves symmetric,
+  since placement is in netlist order.  Metal2 columns of neighbouring slots are not
+  shielded (the order only shortens their side-by-side stretches).
 * Not run here: density and fill (chip-level), klayout-pex or any RC extraction,
   re-simulation of the extracted netlist, LEF.  The antenna-diode choice uses diffusion
   area only, not an estimate of each net's metal ratio.
