@@ -363,8 +363,6 @@ def test_greatest_and_least_refuse_bad_input(bad):
         least(bad)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.measure.greatest/least accept a bool as a number "
-                   "(isinstance(True, int)); iftrip.spec treats a bool as no figure")
 def test_greatest_and_least_refuse_bool():
     with pytest.raises(MeasureError):
         greatest([True, 0.5])

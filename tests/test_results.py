@@ -397,8 +397,6 @@ def test_area_gate_that_could_not_run_fails(b):
         collect(b, SPEC)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.results.collect takes area_mm2 true as the number "
-                   "1.0 (isinstance(True, int)) and a NaN area as a figure")
 @pytest.mark.parametrize("bad", [True, math.nan], ids=["bool", "nan"])
 def test_area_not_a_figure_fails(b, bad):
     p = b / "signoff" / "area.json"
@@ -530,9 +528,6 @@ def test_report_sign_off_and_unmet_list(rendered, b):
             assert re.search(rf"^\| {src} \| {re.escape(r['corner'])} \|.*\| {r['wall_s']:.0f} s \|", runs, re.M)
 
 
-@pytest.mark.xfail(strict=False, reason="iftrip.report.render leaves a row out of the figure table "
-                   "without an error when the results lack it (rows.get(rid, [])); the unmet list "
-                   "below the table names the row, but the report's figure section is silently short")
 @pytest.mark.parametrize("rid", ["gain", "bandwidth", "power", "area"])
 def test_report_with_a_row_missing_fails(b, tmp_path, rid):
     res = collect(b, SPEC)
