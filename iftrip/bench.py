@@ -163,11 +163,18 @@ def read_raw(path: Path, names) -> dict:
     return out
 
 
+def check_complete(t, tstop: float, where: str) -> None:
+    """A run whose data ends before its stop time stopped early: a failure, never a skip."""
+    if len(t) == 0 or not t[-1] >= tstop * (1 - 1e-6):
+        end = t[-1] if len(t) else float("nan")
+        raise BenchError(f"{where}: the run stopped at {end:.6g} s before its end {tstop:.6g} s")
+
+
 STEP_VECTORS = ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "i(vss)", "v(xa.xp)", "v(xa.xn)")
 
 
 def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
-             settings=None, spec_path=SPEC, params_path=nl.DEFAULT_PARAMS, osdi=None) -> dict:
+             settings=None, spec_path=SPEC, params_path=nl.PARAMS_FILE, osdi=None) -> dict:
     """One step-bench run at one corner; returns a result dict (raises BenchError on a failure)."""
     settings = load_settings() if settings is None else settings
     st = settings["step"]
@@ -209,8 +216,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     (folder / "probe.sp").write_text(deck, encoding="utf-8")
     _, wall_probe = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
     w = read_raw(folder / "probe.raw", STEP_VECTORS)
-    if w["time"][-1] < tprobe * (1 - 1e-6):
-        raise BenchError(f"{folder}: the probe run stopped at {w['time'][-1]:.6g} s before its end {tprobe:.6g} s")
+    check_complete(w["time"], tprobe, f"{folder}/probe.sp")
     probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd, n_avg=st["n_avg"])
     period = probe["period_s"]
     vos = probe["vos_v"]
@@ -230,8 +236,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     _, wall = run_ngspice(folder, "step.sp", env, st["timeout_s"])
     w = read_raw(folder / "step.raw", STEP_VECTORS)
     t = w["time"]
-    if t[-1] < tstop * (1 - 1e-6):
-        raise BenchError(f"{folder}: the run stopped at {t[-1]:.6g} s before its end {tstop:.6g} s")
+    check_complete(t, tstop, f"{folder}/step.sp")
     fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
                                st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"])
     res = {

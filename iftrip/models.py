@@ -34,7 +34,7 @@ from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "models" / "psp103_limit.patch"
-DEFAULT_OUT = ROOT / "build" / "models"
+OUT_DIR = ROOT / "build" / "models"
 OSDI_NAME = "psp103_lim.osdi"
 
 
@@ -42,7 +42,7 @@ class ModelBuildError(RuntimeError):
     pass
 
 
-def build(out=DEFAULT_OUT, root: Path | None = None) -> Path:
+def build(out=OUT_DIR, root: Path | None = None) -> Path:
     """Build (or reuse, if newer than its inputs) build/models/psp103_lim.osdi."""
     root = kit.kit_root() if root is None else Path(root)
     src = root / "libs.tech" / "verilog-a" / "psp103"
@@ -81,7 +81,7 @@ def build(out=DEFAULT_OUT, root: Path | None = None) -> Path:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Build the voltage-limited PSP 103 OSDI model")
-    ap.add_argument("--out", default=str(DEFAULT_OUT))
+    ap.add_argument("--out", default=str(OUT_DIR))
     a = ap.parse_args(argv)
     try:
         p = build(a.out)

@@ -35,7 +35,7 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE_DIR = ROOT / "design" / "templates"
 TEMPLATE = "amp.spice.j2"
-DEFAULT_PARAMS = ROOT / "design" / "params.yaml"
+PARAMS_FILE = ROOT / "design" / "params.yaml"
 MODES = ("sim", "cdl")
 # MIM side bounds used by the project (the cmim PCell's own minimum is larger
 # than the DRC minimum; the layout generator draws squares of this side).
@@ -56,7 +56,7 @@ class Device:
     m: int
 
 
-def load_params(path=DEFAULT_PARAMS) -> dict:
+def load_params(path=PARAMS_FILE) -> dict:
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text(encoding="utf-8"))
@@ -208,7 +208,7 @@ def write(params_path, mode: str, out, ranges=None) -> list[Device]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--params", default=str(DEFAULT_PARAMS))
+    ap.add_argument("--params", default=str(PARAMS_FILE))
     ap.add_argument("--mode", choices=MODES, required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)

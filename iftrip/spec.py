@@ -344,7 +344,7 @@ def _construct_mapping(loader: _StrictLoader, node: yaml.MappingNode, deep: bool
 
 
 _StrictLoader.add_constructor(
-    yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+    "tag:yaml.org,2002:map", _construct_mapping)   # YAML mapping tag
 
 
 class _V:

@@ -73,12 +73,13 @@ thesis' prose, at the three CI corners.
 
 ## Benches and their cost
 
-The core oscillates at 4.5 kHz (ss, 0 °C) to 375 kHz (ff, 70 °C) while the figures live
-far below, so each bench is a transient of tens of oscillation periods. The short-form
+The core oscillates at a few kHz (slow, cold corner) to a few hundred kHz (fast, hot
+corner) while the figures live far below, so each bench is a transient of tens of
+oscillation periods (each run's measured frequency is in `build/report.md`). The short-form
 step bench (`iftrip/bench.py`) runs, per corner: the trip-point operating point of the
 Muller pair (initial state and period estimate), a probe run without a step (measured
 period and the OTA's input offset, which set the step run's windows and its initial DC
-state), and the step run (20 periods before a 1 mV differential step, 30 after). Gain,
+state), and the step run (20 periods before a 5 mV differential step, about 100 mV at the output, and 30 periods after). Gain,
 single-pole bandwidth and supply power are measured over whole oscillation periods, and
 the run fails if the response has not settled, if ngspice stops early, or if a file cannot
 be read.

@@ -133,6 +133,11 @@ All coordinates are integers in nm on the 5 nm grid.
 
 ## Results
 
+Every figure in this section was measured on 17 December 2026 with the commands of
+"Running it" above, on the generator as committed together with this file (`git log -1
+-- layout/gen_layout.py` names the commit); layout and extraction involve no corner and
+no random seed.
+
 Shielded version (this code), Magic coupling figures from the project's extraction
 (`iftrip.signoff.pex`: `ext2spice cthresh 0`, capacitances between nets as `C` lines).
 "Routing coupling" is the summed capacitance between two signal nets (not VDD/VSS) that
