@@ -15,8 +15,11 @@ Figures:
 
 - gain: ``(post - pre) / vstep`` of the differential output, in dB; a
   negative or zero response is a failure (wrong sense), not a figure;
-- bandwidth: single-pole estimate ``0.35 / t_rise`` from the 10-90 % rise of
-  the per-period averages of the differential output after the step;
+- bandwidth: the -3 dB frequency of |H(f)|, the Fourier transform of the
+  impulse response (the derivative of the per-period averaged, normalised
+  step response), searched up to half the oscillation frequency; the
+  single-pole estimate ``0.35 / t_rise`` from the 10-90 % rise is kept as
+  ``f3db_rise_hz`` for comparison (the closed loop is not single-pole);
 - power: ``VDD * mean(-I(VDD))`` in the pre and post windows; the figure is
   the greater of the two.
 
@@ -72,6 +75,7 @@ class StepFigures:
     gain_db: float
     gain_lin: float
     f3db_hz: float
+    f3db_rise_hz: float
     t_rise_s: float
     power_pre_nw: float
     power_post_nw: float
@@ -142,11 +146,13 @@ def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol
     tr = t90 - t10
     if not tr > 0:
         raise MeasureError("rise time is not positive")
+    period = float(np.mean(np.diff(e)))
+    f3db = minus3db_from_step(tc, yc, tstep, period)
     i_pre = mean_between(t, ivdd, a1, b1)
     i_post = mean_between(t, ivdd, a3, b3)
     p_pre, p_post = -i_pre * vdd * 1e9, -i_post * vdd * 1e9
     return StepFigures(
-        gain_db=20 * math.log10(gain), gain_lin=gain, f3db_hz=0.35 / tr, t_rise_s=tr,
+        gain_db=20 * math.log10(gain), gain_lin=gain, f3db_hz=f3db, f3db_rise_hz=0.35 / tr, t_rise_s=tr,
         power_pre_nw=p_pre, power_post_nw=p_post, power_nw=greatest([p_pre, p_post]),
         f0_hz=(n_avg / (b3 - a3)), pre_diff_v=pre, post_diff_v=post,
         cm_post_v=mean_between(t, cm, a3, b3), settle=settle)
@@ -164,6 +170,51 @@ def probe_figures(t, pd, xp, xn, vdd, n_avg=4, pd_thr=None) -> dict:
     a, b = last_periods(edges, float(t[-1]), n_avg)
     vos = mean_between(t, np.asarray(xp, float) - np.asarray(xn, float), a, b)
     return {"period_s": (b - a) / n_avg, "vos_v": vos}
+
+
+def step_to_frequency(tc, yc, tstep, period, f):
+    """|H(f)| of the normalised step response sampled as per-period averages.
+
+    H is the Fourier transform of the impulse response, the derivative of the
+    step response: H(f) = sum_k (y_k - y_(k-1)) exp(-j 2 pi f (t_k - tstep)),
+    which tends to 1 at low frequency when the response has settled to 1. Each
+    sample is an average over one oscillation period, a moving average whose
+    response sinc(f * period) is divided out.
+    """
+    dy = np.diff(np.asarray(yc, float))
+    tk = np.asarray(tc, float)[1:] - tstep
+    h = np.sum(dy * np.exp(-2j * np.pi * f * tk))
+    return abs(h) / abs(np.sinc(f * period))
+
+
+def minus3db_from_step(tc, yc, tstep, period, points_per_decade=200):
+    """Lowest frequency at which |H| falls to 1/sqrt(2), searched up to half the
+    oscillation frequency (beyond it the per-period samples say nothing)."""
+    fmax = 0.5 / period
+    span = np.asarray(tc, float)[-1] - tstep
+    if not span > 0:
+        raise MeasureError("no step response to transform")
+    fmin = 0.1 / span
+    if not fmax > fmin:
+        raise MeasureError("the step response is too short for its oscillation period")
+    fs = np.logspace(np.log10(fmin), np.log10(fmax), int(points_per_decade * np.log10(fmax / fmin)) + 2)
+    target = 1 / math.sqrt(2)
+    prev_f, prev_h = None, None
+    for fr in fs:
+        h = step_to_frequency(tc, yc, tstep, period, fr)
+        if h <= target:
+            if prev_f is None:
+                raise MeasureError("the response is already 3 dB down at the lowest frequency resolved")
+            lo, hi = prev_f, fr
+            for _ in range(60):                     # bisection, bounded by count
+                mid = math.sqrt(lo * hi)
+                if step_to_frequency(tc, yc, tstep, period, mid) > target:
+                    lo = mid
+                else:
+                    hi = mid
+            return math.sqrt(lo * hi)
+        prev_f, prev_h = fr, h
+    raise MeasureError(f"the response does not fall 3 dB below half the oscillation frequency ({fmax:.4g} Hz)")
 
 
 def greatest(values):

@@ -75,7 +75,8 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
                      + " | ".join("" for _ in spec.corner_ids("ci_short"))
                      + f" | {fmt(e['value'], row.unit)} ({e.get('notes', '')}) | `{e['command']}` |")
     lines += ["", "Gain is the settled differential step response over the input step; bandwidth is the "
-              "single-pole estimate 0.35 / t_rise (10-90 %) of the per-period averaged response; power is "
+              "-3 dB frequency of the transform of the per-period averaged step response (the single-pole "
+              "estimate 0.35 / t_rise is in the run files as f3db_rise_hz); power is "
               "VDD times the mean supply current over whole oscillation periods, the greater of the "
               "zero-differential state before the step (the worst state) and the state under signal after it.",
               ""]

@@ -58,7 +58,7 @@ rows:
       load_pf_each_output: 10
     gate:
       status: measured
-      by: short-form differential step bench (single-pole -3 dB frequency from the 10-90 % rise time)
+      by: short-form differential step bench (-3 dB frequency of the step response's transform, at the 100 mV output step)
       sources: [schematic, extracted]
       corners: ci_short
 

@@ -7,13 +7,14 @@ Tight enough to catch a factor of 2, a swapped edge or sense, and min for max:
   1 dB at every corner and for both sources (a factor of 2 is 6 dB); the
   bench itself refuses a response of the wrong sense.
 - bandwidth: an independent sine bench (benches/templates/sine.sp.j2) at the
-  typical corner drives a differential sine at the step bench's reported
+  typical corner drives a differential sine, of the step's amplitude (the
+  loop's speed depends on the signal level), at the step bench's reported
   -3 dB frequency; a least-squares fit over whole sine periods gives the gain
-  there relative to the reported low-frequency gain: it must lie between -5 and
-  -1.5 dB (-3 dB for a single pole; a bandwidth off by a factor of 2 either
-  way gives about -7 or -1 dB), and the phase lag between 20 and 160 degrees
-  (the closed loop is sampled and not single-pole: about 110 degrees were
-  measured where a single pole gives 45; a swapped sense shifts it by 180).
+  there relative to the reported low-frequency gain: it must lie between -4.5
+  and -1.5 dB (-3 dB if the report is right; a bandwidth off by a factor of 2
+  either way gives about -1 or -7 dB for one pole, -0.3 or -12 dB for two),
+  and the phase lag between 20 and 160 degrees (the closed loop is sampled and
+  not single-pole; a swapped sense shifts it by 180).
 - power: the same runs' return current through VSS, averaged here on a
   uniform time grid with numpy alone over the bench's windows, must equal the
   reported VDD power within 2 % (charge conservation), at every corner and for
@@ -108,7 +109,7 @@ def sine_run(tmp_path_factory):
     n_sine = 4
     tstop = 20 * period + n_sine / freq + 2 / freq
     cell, ports = bench.subckt_ports(NETLIST)
-    vamp = 0.25e-3        # per side: 0.5 mV peak differential, about 10 mV peak at the output
+    vamp = st["step"]["vstep_v"] / 2    # per side: the step's differential amplitude as the sine's peak
     deck = bench.render("sine.sp.j2", title="sine bench at the reported -3 dB frequency", mos=typ.mos,
                         cap=typ.cap, temp=typ.temp_c, netlist=str(NETLIST.resolve()), options=mode["options"],
                         vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}", vin_cm=st["step"]["vin_cm_v"],
@@ -132,7 +133,7 @@ def test_bandwidth_against_sine_bench(sine_run):
     g_lf = 10 ** (sine_run["step"]["figures"]["gain_db"] / 20)
     rel_db = 20 * math.log10(amp_out / amp_in / g_lf)
     lag = math.degrees((ph_in - ph_out + math.pi) % (2 * math.pi) - math.pi)
-    assert -5.0 <= rel_db <= -1.5, f"gain at the reported -3 dB frequency {f:.0f} Hz is {rel_db:.2f} dB"
+    assert -4.5 <= rel_db <= -1.5, f"gain at the reported -3 dB frequency {f:.0f} Hz is {rel_db:.2f} dB"
     print(f"sine bench at {f:.0f} Hz: {rel_db:.2f} dB, phase lag {lag:.1f} degrees")
     assert 20.0 <= lag <= 160.0, f"phase lag {lag:.1f} degrees at {f:.0f} Hz"
 

@@ -79,9 +79,10 @@ oscillation periods (each run's measured frequency is in `build/report.md`). The
 step bench (`iftrip/bench.py`) runs, per corner: the trip-point operating point of the
 Muller pair (initial state and period estimate), a probe run without a step (measured
 period and the OTA's input offset, which set the step run's windows and its initial DC
-state), and the step run (20 periods before a 5 mV differential step, about 100 mV at the output, and 30 periods after). Gain,
-single-pole bandwidth and supply power are measured over whole oscillation periods, and
-the run fails if the response has not settled, if ngspice stops early, or if a file cannot
+state), and the step run (20 periods before a 5 mV differential step, about 100 mV at
+the output, and 30 periods after). Gain, the -3 dB frequency (from the transform of the
+step response) and supply power are measured over whole oscillation periods, and the
+run fails if the response has not settled, if ngspice stops early, or if a file cannot
 be read.
 
 Simulator settings (`benches/settings.yaml`): gear-2, reltol 1e-3, abstol 1e-14,
