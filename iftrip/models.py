@@ -4,8 +4,13 @@ Why: ngspice evaluates OSDI devices at the previous Newton iterate, and the
 kit's PSP 103 build has no voltage limiting, so a diverged step of the
 self-oscillating core is not recovered at smaller steps and long transients
 stop with "Timestep too small" (Toolchain notes, section "Long transients of a
-self-oscillating gate-level circuit"). The fast-hot corner of this design
-stopped so with the kit build.
+self-oscillating gate-level circuit"). During this design's sizing, an
+earlier version of it stopped so at the fast-hot corner (ff, cap_bcs, 70 C)
+with the kit build; the present sizing completed there with the kit build
+too, in one run each of the schematic and the extracted netlist on
+17 December 2026. The limited build is kept as the production model so that
+a run does not stop on a convergence failure, and it is checked against the
+kit build by tests.
 
 What: the kit's own PSP 103 Verilog-A source (libs.tech/verilog-a/psp103) is
 copied into build/models/, models/psp103_limit.patch passes the gate-source,

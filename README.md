@@ -87,8 +87,9 @@ be read.
 
 Simulator settings (`benches/settings.yaml`): gear-2, reltol 1e-3, abstol 1e-14,
 chgtol 1e-18, max step = period / 250, with a voltage-limited build of the kit's PSP 103
-model (`iftrip/models.py`; the kit's build stopped with "Timestep too small" at the
-fast-hot corner). `tests/test_models.py` compares the two builds on operating points, DC
+model (`iftrip/models.py`; an earlier sizing of this design stopped with "Timestep too
+small" at the fast-hot corner on the kit's build, so the limited build guards every run
+against such a stop). `tests/test_models.py` compares the two builds on operating points, DC
 sweeps and a ring oscillator; `tests/test_bench_settings.py` compares the production
 settings with a reference run (the kit's build, reltol 2e-4, abstol 1e-15, chgtol 1e-19,
 max step 2.5 times smaller) of the same bench, with the tolerances stated there.
@@ -99,8 +100,10 @@ them so that none goes stale.
 
 ## CI
 
-`.ci/run` (what CI runs) takes about 25 minutes on 2 cores; the figure, its date and the
-commit are in the closing note of the issue that last measured it.
+`.ci/run` (what CI runs) took 17 min 20 s on 2 cores: `HOME=$(mktemp -d) CI=true taskset
+-c 0,1 bash .ci/run` on a clean clone of commit ba49edc, 17 December 2026, with `../shared`
+beside it (venv 52 s, main job about 5 min 40 s with `JOBS=2`, pytest 10 min 48 s for 950
+tests). The 60-minute limit of the brief leaves room for the benches still to come.
 
 ## What is not built, and why
 
