@@ -5,32 +5,62 @@
 #
 # Override: JOBS (parallel ngspice runs, default 2), PY (Python with the
 # project's packages; default .venv/bin/python, made from requirements.txt on
-# first use).
+# first use), SPEC (the specification file; every step that reads limits,
+# corners, supply, load or pins reads this one path), PDK_ROOT and PYTHON_EXE
+# (defaults below, printed when used).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
+.DEFAULT_GOAL := all
+
+# Machine defaults of the kit folder and of the Python that has the klayout
+# module (the kit's run_drc.py and run_lvs.py need it). .ci/run and the tests
+# read them from here (`make -s print-env`); where a default is used, it is said.
+ifeq ($(origin PDK_ROOT),undefined)
+PDK_ROOT := /opt/pdk
+$(info make: PDK_ROOT is not set; using the default PDK_ROOT=$(PDK_ROOT))
+endif
+ifeq ($(origin PYTHON_EXE),undefined)
+PYTHON_EXE := /opt/eda/bin/python3
+$(info make: PYTHON_EXE is not set; using the default PYTHON_EXE=$(PYTHON_EXE))
+endif
+export PDK_ROOT PYTHON_EXE
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 VENV    := .venv
 PY      ?= $(VENV)/bin/python
 JOBS    ?= 2
-export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
-export PYTHON_EXE ?= /opt/eda/bin/python3
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SPEC    ?= spec/amplifier.yaml
+# the venv is a prerequisite only where PY is the venv's own Python
+VENV_DEP := $(if $(filter $(VENV)/bin/python,$(PY)),$(VENV)/.installed)
 
 CELL    := iftrip_amp
-PINS    := INP,INN,OUTP,OUTN,VDD,VSS
 B       := build
 NET     := $(B)/netlist/$(CELL).spice
 CDL     := $(B)/netlist/$(CELL).cdl
 OSDI    := $(B)/models/psp103_lim.osdi
 GDS     := $(B)/layout/$(CELL).gds
 PEXNET  := $(B)/signoff/pex/magic/$(CELL)_pex.spice
-SPEC    := spec/amplifier.yaml
 DESIGN  := design/params.yaml design/templates/amp.spice.j2
 BENCH   := benches/settings.yaml benches/templates/step.sp.j2 benches/templates/trip.sp.j2 \
            iftrip/bench.py iftrip/measure.py
+# values of the specification, read from $(SPEC) when a recipe runs
+SPECGET  = $(PY) -m iftrip.spec $(SPEC)
+
+.PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
+        unmet check test mc300 clean print-env
+
+all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, report
+
+help: ## list the targets
+	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
+	@echo "variables: JOBS=$(JOBS) PY=$(PY) SPEC=$(SPEC) PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE)"
+
+print-env: ## print PDK_ROOT and PYTHON_EXE as this Makefile resolves them
+	@echo "PDK_ROOT=$(PDK_ROOT)"
+	@echo "PYTHON_EXE=$(PYTHON_EXE)"
 
 # the project's Python: made on first use from the pinned requirements
 $(VENV)/.installed: requirements.txt
@@ -39,86 +69,90 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 venv: $(VENV)/.installed ## make the Python venv (.venv) from requirements.txt
 
-.PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
-        unmet check test mc300 clean
-
-all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, report
-
-help: ## list the targets
-	@grep -E '^[a-z0-9]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
-	@echo "variables: JOBS=$(JOBS) PY=$(PY) PDK_ROOT=$(PDK_ROOT)"
+# Every step removes its own earlier result before it runs, so that a failed
+# run leaves no earlier pass behind (the .part file keeps the failed output).
 
 netlist: $(NET) $(CDL) ## render the transistor netlist (ngspice and CDL forms)
-$(NET): $(DESIGN) iftrip/netlist.py | $(VENV)/.installed
-	$(PY) -m iftrip.netlist --mode sim --out $@
-$(CDL): $(DESIGN) iftrip/netlist.py | $(VENV)/.installed
-	$(PY) -m iftrip.netlist --mode cdl --out $@
+$(NET): $(DESIGN) $(SPEC) iftrip/netlist.py | $(VENV_DEP)
+	rm -f $@
+	$(PY) -m iftrip.netlist --spec $(SPEC) --mode sim --out $@
+$(CDL): $(DESIGN) $(SPEC) iftrip/netlist.py | $(VENV_DEP)
+	rm -f $@
+	$(PY) -m iftrip.netlist --spec $(SPEC) --mode cdl --out $@
 
 models: $(OSDI) ## build the voltage-limited PSP 103 model (numerical aid, see iftrip/models.py)
-$(OSDI): models/psp103_limit.patch iftrip/models.py | $(VENV)/.installed
+$(OSDI): models/psp103_limit.patch iftrip/models.py | $(VENV_DEP)
 	$(PY) -m iftrip.models
 
 sim: $(B)/sim/schematic.json ## short-form step bench on the schematic at the CI corners
-$(B)/sim/schematic.json: $(NET) $(OSDI) $(SPEC) $(BENCH) | $(VENV)/.installed
-	$(PY) -m iftrip.bench --netlist $(NET) --source schematic --out $@ --jobs $(JOBS)
+$(B)/sim/schematic.json: $(NET) $(OSDI) $(SPEC) $(BENCH) | $(VENV_DEP)
+	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(NET) --source schematic --out $@ --jobs $(JOBS)
 
 layout: $(GDS) ## draw the whole block (klayout.db with the kit's PCells)
 $(GDS): $(CDL) layout/gen_layout.py
 	@mkdir -p $(dir $@)
+	rm -f $@
 	$(PYTHON_EXE) layout/gen_layout.py --netlist $(CDL) --cell $(CELL) --out $@
 
-drc: $(B)/signoff/drc.json ## kit DRC, default rules plus antenna (density is chip-level, not run)
-$(B)/signoff/drc.json: $(GDS) | $(VENV)/.installed
+drc: $(B)/signoff/drc.json ## kit DRC: main, antenna and maximal rule tables (density is chip-level, not run)
+$(B)/signoff/drc.json: $(GDS) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
-	rm -rf $(B)/signoff/drc
+	rm -rf $@ $@.part $(B)/signoff/drc
 	$(PY) -m iftrip.signoff.drc $(GDS) $(B)/signoff/drc > $@.part
 	mv $@.part $@
 
 lvs: $(B)/signoff/lvs.json ## kit LVS plus device count and port order
-$(B)/signoff/lvs.json: $(GDS) $(CDL) | $(VENV)/.installed
+$(B)/signoff/lvs.json: $(GDS) $(CDL) $(SPEC) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
-	rm -rf $(B)/signoff/lvs
-	$(PY) -m iftrip.signoff.lvs $(GDS) $(CDL) $(B)/signoff/lvs --pins $(PINS) > $@.part
+	rm -rf $@ $@.part $(B)/signoff/lvs
+	pins=$$($(SPECGET) pins); \
+	$(PY) -m iftrip.signoff.lvs $(GDS) $(CDL) $(B)/signoff/lvs --pins $$pins > $@.part
 	mv $@.part $@
 
 guardring: $(B)/signoff/guardring.txt ## layout rule script: closed p+ guard ring on VSS
 $(B)/signoff/guardring.txt: $(GDS) layout/check_guard_ring.py
 	@mkdir -p $(dir $@)
+	rm -f $@ $@.part
 	$(PYTHON_EXE) layout/check_guard_ring.py $(GDS) --net VSS > $@.part
 	mv $@.part $@
 
 pex: $(B)/signoff/pex.json ## Magic extraction (parasitic C) loaded by ngspice
-$(B)/signoff/pex.json: $(GDS) $(CDL) | $(VENV)/.installed
+$(B)/signoff/pex.json: $(GDS) $(CDL) $(SPEC) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
-	rm -rf $(B)/signoff/pex
-	$(PY) -m iftrip.signoff.pex $(GDS) $(B)/signoff/pex --cdl $(CDL) --pins $(PINS) --v VDD=0.5 > $@.part
+	rm -rf $@ $@.part $(B)/signoff/pex
+	pins=$$($(SPECGET) pins); vdd=$$($(SPECGET) supply_v); \
+	$(PY) -m iftrip.signoff.pex $(GDS) $(B)/signoff/pex --cdl $(CDL) --pins $$pins --v VDD=$$vdd > $@.part
 	mv $@.part $@
 
 postsim: $(B)/sim/extracted.json ## the same step bench on the extracted netlist, same corners
-$(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(BENCH) | $(VENV)/.installed
-	$(PY) -m iftrip.bench --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS)
+$(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(BENCH) | $(VENV_DEP)
+	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS)
 
-area: $(B)/signoff/area.json ## extracted layout area against the specification
-$(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV)/.installed
+area: $(B)/signoff/area.json ## layout area (bounding box of every drawn shape) against the specification
+$(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
-	$(PY) -m iftrip.signoff.area $(GDS) --limit-mm2 $$($(PY) -c "from iftrip.spec import load_spec; print(load_spec('$(SPEC)').row('area').limit)") > $@.part
+	rm -f $@ $@.part
+	limit=$$($(SPECGET) area_limit_mm2); \
+	$(PY) -m iftrip.signoff.area $(GDS) --limit-mm2 $$limit > $@.part
 	mv $@.part $@
 
 results: $(B)/results.json ## collect the figures into one results file
 $(B)/results.json: $(B)/sim/schematic.json $(B)/sim/extracted.json $(B)/signoff/area.json \
                    $(B)/signoff/drc.json $(B)/signoff/lvs.json $(B)/signoff/pex.json \
-                   $(B)/signoff/guardring.txt iftrip/results.py | $(VENV)/.installed
-	$(PY) -m iftrip.results --out $@
+                   $(B)/signoff/guardring.txt $(SPEC) iftrip/results.py | $(VENV_DEP)
+	rm -f $@
+	$(PY) -m iftrip.results --spec $(SPEC) --build $(B) --out $@
 
 report: $(B)/report.md ## write the report (figures, sources, corners, commands, sign-off, not run)
-$(B)/report.md: $(B)/results.json iftrip/report.py | $(VENV)/.installed
-	$(PY) -m iftrip.report --results $(B)/results.json --out $@
+$(B)/report.md: $(B)/results.json $(SPEC) iftrip/report.py | $(VENV_DEP)
+	rm -f $@
+	$(PY) -m iftrip.report --spec $(SPEC) --results $(B)/results.json --out $@
 	@echo "report: $@"
 
-check: $(B)/results.json | $(VENV)/.installed ## fail if a binding row in the results misses its limit
+check: $(B)/results.json | $(VENV_DEP) ## fail if a binding row in the results misses its limit
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json --check
 
-unmet: | $(VENV)/.installed ## print the unmet list
+unmet: | $(VENV_DEP) ## print the unmet list
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json
 
 test: all ## the tests: pytest, then the row check on the main job's results

@@ -39,6 +39,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -47,8 +48,8 @@ import jinja2
 import numpy as np
 import yaml
 
-from . import kit, measure, models, netlist as nl
-from .spec import Corner, load_spec
+from . import kit, measure, models, netlist as nl, provenance
+from .spec import Corner, SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "benches" / "templates"
@@ -117,13 +118,35 @@ def trip_point(folder: Path, corner: Corner, params: dict, vdd: float, env: dict
                   vdd=vdd, wn=m["wn"], ln=m["ln"], wp=m["wp"], lp=m["lp"])
     (folder / "trip.sp").write_text(deck, encoding="utf-8")
     log, _ = run_ngspice(folder, "trip.sp", env, 300)
-    mm = re.search(r"trip: v=(\S+) ids=(\S+)", log)
-    if not mm:
-        raise BenchError(f"{folder}/trip.sp: no trip-point line in the log")
-    v, i = float(mm.group(1)), float(mm.group(2))
-    if not (0 < v < vdd and i > 0 and math.isfinite(i)):
-        raise BenchError(f"{folder}/trip.sp: implausible trip point v={v} ids={i}")
+    return parse_trip(log, vdd, f"{folder}/trip.sp")
+
+
+def parse_trip(log: str, vdd: float, where: str = "trip.sp") -> tuple[float, float]:
+    """The trip voltage and current from the trip bench's log: exactly one
+    ``trip: v=... ids=...`` line, 0 < v < VDD and a positive finite current."""
+    lines = re.findall(r"^trip: v=(\S*) ids=(\S*)\s*$", log, re.M)
+    if len(lines) != 1:
+        raise BenchError(f"{where}: {len(lines)} trip-point lines in the log (one expected)")
+    try:
+        v, i = float(lines[0][0]), float(lines[0][1])
+    except ValueError:
+        raise BenchError(f"{where}: unparsed trip-point line v={lines[0][0]!r} ids={lines[0][1]!r}") from None
+    if not (math.isfinite(v) and 0 < v < vdd and math.isfinite(i) and i > 0):
+        raise BenchError(f"{where}: implausible trip point v={v} ids={i}")
     return v, i
+
+
+def check_ports(ports, pins, where: str) -> None:
+    """The netlist's .SUBCKT ports must be the specification's pins (any order)."""
+    if len(ports) != len(set(ports)) or sorted(ports) != sorted(pins):
+        raise BenchError(f"{where}: ports {list(ports)} are not the block's pins {list(pins)}")
+
+
+def check_offset(vos: float, bound: float, where: str) -> None:
+    """The probe run's OTA input offset must be finite and within the bench's range."""
+    if not math.isfinite(vos) or abs(vos) > bound:
+        raise BenchError(f"{where}: OTA input offset {vos * 1e3:.3f} mV beyond the bench's range "
+                         f"{bound * 1e3:g} mV")
 
 
 def t0_estimate(params: dict, vdd: float, i_cm: float) -> float:
@@ -170,6 +193,11 @@ def check_complete(t, tstop: float, where: str) -> None:
         raise BenchError(f"{where}: the run stopped at {end:.6g} s before its end {tstop:.6g} s")
 
 
+def run_folder(run_root, source: str, settings_name: str, corner: Corner) -> Path:
+    """The run folder of one step-bench run."""
+    return Path(run_root) / f"step_{source}_{settings_name}_{corner.mos}_{corner.cap}_{corner.temp_c:g}C"
+
+
 STEP_VECTORS = ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "i(vss)", "v(xa.xp)", "v(xa.xn)")
 
 
@@ -188,9 +216,8 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     if not netlist_path.is_file():
         raise BenchError(f"netlist not found: {netlist_path}")
     cell, ports = subckt_ports(netlist_path)
-    if sorted(ports) != sorted(spec.block["pins"]):
-        raise BenchError(f"{netlist_path}: ports {ports} are not the block's pins {spec.block['pins']}")
-    folder = Path(run_root) / f"step_{source}_{settings_name}_{corner.mos}_{corner.cap}_{corner.temp_c:g}C"
+    check_ports(ports, spec.block["pins"], str(netlist_path))
+    folder = run_folder(run_root, source, settings_name, corner)
     if folder.exists():
         shutil.rmtree(folder)
     if mode["model"] == "limited":
@@ -220,9 +247,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd, n_avg=st["n_avg"])
     period = probe["period_s"]
     vos = probe["vos_v"]
-    if abs(vos) > st["max_offset_v"]:
-        raise BenchError(f"{folder}: OTA input offset {vos * 1e3:.3f} mV beyond the bench's range "
-                         f"{st['max_offset_v'] * 1e3:g} mV")
+    check_offset(vos, st["max_offset_v"], str(folder))
 
     # step run: from the DC state with that offset, windows in measured periods
     tstep = float(f"{st['pre_periods'] * period:.6e}")
@@ -260,13 +285,66 @@ def ci_corners(spec_path=SPEC, which="ci_short") -> list[Corner]:
     raise BenchError(f"unknown corner set {which!r}")
 
 
-def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name="production") -> dict:
+_PROGRESS_LOCK = threading.Lock()
+
+
+def progress(msg: str) -> None:
+    """One line on stderr, at once (make shows it while the bench runs); one write
+    under a lock, so that lines of parallel runs do not mix."""
+    with _PROGRESS_LOCK:
+        sys.stderr.write(f"bench: {msg}\n")
+        sys.stderr.flush()
+
+
+FAILED_MARK = "BENCH_FAILED"
+
+
+def command_line() -> str:
+    """This bench's command as typed (``python -m iftrip.bench ...``), for the report."""
+    if sys.argv and sys.argv[0].endswith("bench.py"):
+        return " ".join(["python -m iftrip.bench", *(shlex.quote(a) for a in sys.argv[1:])])
+    return "iftrip.bench.run_all (called from Python: " + " ".join(shlex.quote(a) for a in sys.argv) + ")"
+
+
+def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name="production",
+            spec_path=SPEC) -> dict:
+    """Run the step bench at every corner; write ``out`` only when every corner passed.
+
+    Before any run: the earlier ``out`` is removed, and every corner is checked
+    against the kit's corner libraries (a missing one stops the bench at once).
+    Each run prints a line when it starts and when it ends (corner, source,
+    wall time, pass or fail). When a corner fails, no result file is written,
+    and every run folder of this call gets a ``BENCH_FAILED`` file that names
+    the failures, in place of its ``result.json``. Returns the data, with the
+    failures listed.
+    """
+    out = Path(out)
+    for stale in (out, out.with_suffix(out.suffix + ".part")):
+        if stale.exists():
+            stale.unlink()
+    for c in corners:
+        kit.check_corner(mos=c.mos, cap=c.cap)
     settings = load_settings()
     osdi = models.build() if settings[settings_name]["model"] == "limited" else None
-    runs, failures = [], []
+    runs, failures, folders = [], [], []
+
+    def one(c):
+        progress(f"start {source} {c.id} ({settings_name} settings)")
+        t0 = time.time()
+        folders.append(run_folder(run_root, source, settings_name, c))
+        try:
+            r = run_step(netlist_path, source, c, run_root, settings_name, settings,
+                         spec_path=spec_path, osdi=osdi)
+        except (BenchError, measure.MeasureError, kit.KitError, nl.NetlistError) as e:
+            progress(f"end {source} {c.id}: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
+            raise
+        f = r["figures"]
+        progress(f"end {source} {c.id}: pass after {time.time() - t0:.0f} s (gain {f['gain_db']:.2f} dB, "
+                 f"f3dB {f['f3db_hz']:.0f} Hz, power {f['power_nw']:.2f} nW)")
+        return r
+
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(run_step, netlist_path, source, c, run_root, settings_name, settings,
-                          osdi=osdi): c for c in corners}
+        futs = {ex.submit(one, c): c for c in corners}
         for f in cf.as_completed(futs):
             c = futs[f]
             try:
@@ -275,9 +353,17 @@ def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name=
                 failures.append({"corner": c.id, "error": str(e)})
     runs.sort(key=lambda r: r["corner"])
     data = {"source": source, "netlist": str(Path(netlist_path).resolve()), "settings": settings_name,
-            "command": " ".join(shlex.quote(a) for a in sys.argv) if sys.argv else "",
+            "spec": str(Path(spec_path)), "commit": provenance.commit(),
+            "command": command_line(),
             "runs": runs, "failures": failures}
-    out = Path(out)
+    if failures:
+        note = "the bench failed; no result file was written:\n" + "\n".join(
+            f"{x['corner']}: {x['error']}" for x in failures) + "\n"
+        for folder in folders:
+            if folder.is_dir():
+                (folder / "result.json").unlink(missing_ok=True)
+                (folder / FAILED_MARK).write_text(note, encoding="utf-8")
+        return data
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(out.suffix + ".part")
     tmp.write_text(json.dumps(data, indent=1), encoding="utf-8")
@@ -290,19 +376,28 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--source", required=True, choices=("schematic", "extracted"))
     ap.add_argument("--out", required=True)
+    ap.add_argument("--spec", default=str(SPEC), help="the specification file (corners, supply, load, pins)")
     ap.add_argument("--run-root", default=str(ROOT / "build" / "runs"))
     ap.add_argument("--corners", default="ci_short")
     ap.add_argument("--only", default=None, help="run only this corner name (e.g. typical)")
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--settings", default="production", choices=("production", "reference"))
     a = ap.parse_args(argv)
-    corners = ci_corners(which=a.corners)
+    try:
+        corners = ci_corners(a.spec, which=a.corners)
+    except (SpecError, BenchError) as e:
+        print(f"bench: ERROR: {e}", file=sys.stderr)
+        return 1
     if a.only:
         corners = [c for c in corners if c.name == a.only]
         if not corners:
             print(f"bench: ERROR: no corner named {a.only!r}", file=sys.stderr)
             return 1
-    data = run_all(a.netlist, a.source, a.out, a.run_root, corners, a.jobs, a.settings)
+    try:
+        data = run_all(a.netlist, a.source, a.out, a.run_root, corners, a.jobs, a.settings, a.spec)
+    except (kit.KitError, BenchError) as e:
+        print(f"bench: ERROR before any run: {e}", file=sys.stderr)
+        return 1
     for r in data["runs"]:
         f = r["figures"]
         print(f"bench: {a.source} {r['corner']}: gain {f['gain_db']:.3f} dB, f3dB {f['f3db_hz']:.0f} Hz, "
@@ -310,6 +405,8 @@ def main(argv=None) -> int:
               f"f0 {f['f0_hz'] / 1e3:.1f} kHz (est {1e-3 / r['t0_est_s']:.1f}), wall {r['wall_s']} s")
     for fl in data["failures"]:
         print(f"bench: {a.source} {fl['corner']}: FAILED: {fl['error']}", file=sys.stderr)
+    if data["failures"]:
+        print(f"bench: no result file written ({a.out}); run folders marked {FAILED_MARK}", file=sys.stderr)
     return 1 if data["failures"] else 0
 
 

@@ -157,12 +157,12 @@ def check_sizes(devices, ranges=None) -> None:
 SPEC = ROOT / "spec" / "amplifier.yaml"
 
 
-def _spec_pins() -> list[str]:
+def _spec_pins(spec_path=SPEC) -> list[str]:
     from .spec import SpecError, load_spec
     try:
-        return list(load_spec(SPEC).block["pins"])
+        return list(load_spec(spec_path).block["pins"])
     except (SpecError, OSError) as e:
-        raise NetlistError(f"cannot read the block's pins from {SPEC}: {e}") from None
+        raise NetlistError(f"cannot read the block's pins from {spec_path}: {e}") from None
 
 
 def render(params: dict, mode: str) -> str:
@@ -179,18 +179,19 @@ def render(params: dict, mode: str) -> str:
     return text
 
 
-def write(params_path, mode: str, out, ranges=None) -> list[Device]:
-    """Render, parse back, check sizes and pins, then write ``out`` atomically."""
+def write(params_path, mode: str, out, ranges=None, spec_path=SPEC) -> list[Device]:
+    """Render, parse back, check sizes and pins (against the specification's block
+    pins, read from ``spec_path``), then write ``out`` atomically, readable by all."""
     params = load_params(params_path)
     text = render(params, mode)
     cell, pins, devices = parse(text)
     if cell != params["cell"] or pins != list(params["pins"]):
         raise NetlistError(f"rendered .SUBCKT {cell} {pins} differs from the declared "
                            f"{params['cell']} {params['pins']}")
-    spec_pins = _spec_pins()
+    spec_pins = _spec_pins(spec_path)
     if pins != spec_pins:
         raise NetlistError(f"rendered .SUBCKT pins {pins} differ from the specification's block pins "
-                           f"{spec_pins} ({SPEC})")
+                           f"{spec_pins} ({spec_path})")
     check_sizes(devices, ranges=ranges)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -198,6 +199,8 @@ def write(params_path, mode: str, out, ranges=None) -> list[Device]:
     try:
         with os.fdopen(fd, "w", encoding="utf-8") as f:
             f.write(text)
+        # mkstemp makes the file 0600; a netlist is read by other users' tools too
+        os.chmod(tmp, 0o644)
         os.replace(tmp, out)
     except BaseException:
         if os.path.exists(tmp):
@@ -209,11 +212,12 @@ def write(params_path, mode: str, out, ranges=None) -> list[Device]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", default=str(PARAMS_FILE))
+    ap.add_argument("--spec", default=str(SPEC), help="the specification file (block pins)")
     ap.add_argument("--mode", choices=MODES, required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     try:
-        devices = write(a.params, a.mode, a.out)
+        devices = write(a.params, a.mode, a.out, spec_path=a.spec)
     except (NetlistError, kit.KitError) as e:
         print(f"netlist: ERROR: {e}", file=sys.stderr)
         return 1

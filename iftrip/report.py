@@ -3,9 +3,12 @@
 Every figure is printed with its source (schematic or extracted), its corner
 and the command that made it; the sign-off results (DRC, LVS, extraction,
 guard ring, area), each bench's wall time (the baseline for later speed
-work), and what was not run, with the reason. The commit is the one checked
-out when the report was written (``git rev-parse``), or "unknown" outside a
-repository; no seed is involved (the step bench draws nothing at random).
+work), and what was not run, with the reason. Two commits are printed: the
+one each bench recorded when it simulated (``iftrip.provenance.commit``, in
+the bench's result file) and the one checked out when the report was
+written; they differ when the report is written from older results. The
+report names the command that wrote it (its own command line). No seed is
+involved (the step bench draws nothing at random).
 
 Command line: ``python -m iftrip.report --results build/results.json --out build/report.md``.
 """
@@ -16,11 +19,11 @@ import argparse
 import datetime as dt
 import json
 import os
-import subprocess
+import shlex
 import sys
 from pathlib import Path
 
-from . import unmet
+from . import provenance, unmet
 from .spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,17 +31,13 @@ SPEC = ROOT / "spec" / "amplifier.yaml"
 
 
 def commit() -> str:
-    try:
-        r = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, timeout=30)
-        h = r.stdout.strip() if r.returncode == 0 else "unknown"
-        d = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                           timeout=30)
-        if d.returncode == 0 and d.stdout.strip():
-            h += " (with uncommitted changes)"
-        return h
-    except (OSError, subprocess.SubprocessError):
-        return "unknown"
+    return provenance.commit()
+
+
+def own_command() -> str:
+    """The command line that runs this report (``python -m iftrip.report ...``)."""
+    args = sys.argv[1:] if sys.argv and sys.argv[0].endswith("report.py") else []
+    return " ".join(["python -m iftrip.report", *(shlex.quote(a) for a in args)])
 
 
 def fmt(v, unit):
@@ -53,10 +52,17 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     spec = load_spec(spec_path)
     meta = results["meta"]
     rows = results["rows"]
+    sims = meta.get("sim", {})
     lines = ["# iftrip-amp: main job report", "",
-             f"Written by `make` (`python -m iftrip.report`) on {dt.date.today().isoformat()} "
-             f"at commit {commit()}. Corner set: the specification's CI short form "
-             f"({', '.join(spec.corner_ids('ci_short'))}); no random draw is involved.", ""]
+             f"Written by `{own_command()}` on {dt.date.today().isoformat()} at commit {commit()} "
+             f"(in the main job, the `report` step of `make`). Corner set: the specification's CI short "
+             f"form ({', '.join(spec.corner_ids('ci_short'))}); no random draw is involved.", ""]
+    for src in ("schematic", "extracted"):
+        if src not in sims:
+            raise ValueError(f"the results hold no simulation record of the {src} bench")
+        lines.append(f"- {src} figures: simulated at commit {sims[src]['commit']} by "
+                     f"`{sims[src]['command']}` ({sims[src]['settings']} settings).")
+    lines.append("")
     lines += ["## Figures", "",
               "| row | limit | source | " + " | ".join(spec.corner_ids("ci_short")) + " | worst | command |",
               "|---|---|---|" + "---|" * len(spec.corner_ids("ci_short")) + "---|---|"]
@@ -93,20 +99,45 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               + f", model build `{meta['runs']['schematic'][0]['model']}` (benches/settings.yaml). "
               "The wall times are the baseline that later speed work is measured against.", ""]
     drc, lvs, pex = meta["drc"], meta["lvs"], meta["pex"]
+    mim = meta["mim"]
+    tables = drc.get("tables_run")
+    if not tables:
+        raise ValueError("drc.json names no rule table that ran")
+    lvs_mim = lvs.get("extracted_devices", {}).get("cap_cmim")
+    pex_mim = pex.get("devices", {}).get("cap_cmim")
+    if lvs_mim == mim["lines"] and pex_mim == mim["units"]:
+        mim_note = (f"LVS counts {lvs_mim} cap_cmim devices and the extraction {pex_mim}: the netlist "
+                    f"has {mim['lines']} cap_cmim lines whose m adds up to {mim['units']} unit "
+                    f"capacitors ({', '.join(f'{k} m={v}' for k, v in mim['per_line'].items())}); the "
+                    "layout draws each unit as its own PCell, Magic lists each, and the LVS deck joins "
+                    "the parallel units of a line into one device with their m summed.")
+    else:
+        mim_note = (f"cap_cmim counts do not follow the netlist's {mim['lines']} lines and "
+                    f"{mim['units']} units: LVS {lvs_mim}, extraction {pex_mim}.")
     lines += ["## Sign-off", "",
-              f"- DRC (kit KLayout deck, default rule set plus antenna): {drc['total_items']} items, "
-              f"{'pass' if drc['passed'] else 'FAIL'}; {drc.get('seconds', 0):.0f} s (`make drc`).",
+              f"- DRC (kit KLayout deck; tables run: {', '.join(tables)}; density not run): "
+              f"{drc['total_items']} items, {'pass' if drc['passed'] else 'FAIL'}; "
+              f"{drc.get('seconds', 0):.0f} s (`make drc`).",
               f"- LVS (kit KLayout deck, deep mode, plus device count and port order): deck verdict "
               f"{lvs['deck_verdict']}, {'pass' if lvs['passed'] else 'FAIL'}; extracted devices "
               f"{lvs.get('extracted_devices')}; {lvs.get('seconds', 0):.0f} s (`make lvs`).",
               f"- Extraction (Magic, parasitic C, `ext2spice cthresh 0`): devices {pex['devices']}, "
               f"{pex['n_parasitic_caps']} parasitic capacitors totalling "
               f"{pex['total_parasitic_cap_f'] * 1e15:.0f} fF; loaded in ngspice: {pex['ngspice_ok']} (`make pex`).",
+              f"- {mim_note}",
               f"- Guard ring (layout rule script): {meta['guardring']} (`make guardring`).", ""]
     lines += ["## Not run, and why", "",
               "- Density and fill (DRC): chip-level; the kit's filler only fills inside a seal ring.",
-              "- Resistive extraction: parasitic capacitance only; Magic's R extraction was not tried.",
-              "- Full corner set (10 corners) and Monte Carlo: the CI short form only; see the unmet list.",
+              "- RC extraction: the extraction is parasitic capacitance only; Magic's resistance "
+              "extraction was not tried (unmet list: rc_extraction).",
+              f"- The full corner set: {len(spec.full_corners())} corners, the MOS/CAP pairs "
+              f"{', '.join(f'{p.mos}/{p.cap}' for p in spec.pairs)} at "
+              f"{' and '.join(f'{t:g}' for t in spec.temperatures_c)} °C ({len(spec.pairs)} of the "
+              f"{len(spec.mos) * len(spec.cap)} MOS/CAP combinations; each MOS corner with the CAP corner "
+              "that pushes speed the same way, the skewed ones with typical capacitance, as the "
+              "specification's corners section explains). Not run: only the CI short form ran "
+              "(unmet list: full_corner_set).",
+              "- Monte Carlo: not built (unmet list).",
               "- Every row, cell, view and fault of the brief that is not built yet: see the unmet list "
               "(`make unmet`), printed below.", ""]
     rep = unmet.compute(spec, results_path)
@@ -116,12 +147,13 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Write the main job's report")
+    ap.add_argument("--spec", default=str(SPEC), help="the specification file")
     ap.add_argument("--results", required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     try:
         results = json.loads(Path(a.results).read_text(encoding="utf-8"))
-        text = render(results, results_path=a.results)
+        text = render(results, spec_path=a.spec, results_path=a.results)
     except (OSError, KeyError, ValueError) as e:
         print(f"report: ERROR: {e}", file=sys.stderr)
         return 1

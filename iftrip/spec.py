@@ -27,7 +27,7 @@ Keys (every level is closed: an unknown key is an error)::
                  gate: {status: measured, by: str,
                         sources: [schematic | extracted | layout, ...],
                         corners: ci_short | full | mc | none}
-                    or {status: not_built, reason: str, issue: str}
+                    or {status: not_built, reason: str, planned: str}
     corners:     {mos_lib, cap_lib: str, mos: [str], cap: [str],
                   temperatures_c: [num],
                   pairs: [{mos, cap, why}],           # full set = pairs x temps
@@ -35,7 +35,7 @@ Keys (every level is closed: an unknown key is an error)::
     monte_carlo: {ci: mc, full: mc}
       mc:        {runs: int > 0, seed: int, mos, cap, temp_c: num,
                   mismatch: bool, make_target: str (full only)}
-    not_built:   [{id, kind, item, brief, reason, issue}, ...]
+    not_built:   [{id, kind, item, brief, reason, planned}, ...]
 
 A corner's id is ``<mos>/<cap>/<temp>C``, e.g. ``tt/cap_typ/27C``; the
 Monte Carlo sets have ids ``mc<runs>`` (``mc40``, ``mc300``).
@@ -99,7 +99,7 @@ class Gate:
     sources: tuple[str, ...] = ()
     corners: str | None = None
     reason: str | None = None
-    issue: str | None = None
+    planned: str | None = None
 
     @property
     def measured(self) -> bool:
@@ -188,7 +188,7 @@ class NotBuilt:
     item: str
     brief: str
     reason: str
-    issue: str
+    planned: str
 
 
 @dataclass(frozen=True)
@@ -479,9 +479,9 @@ def _row(v: _V, rid: str, obj) -> Row:
         gate = Gate(status, by=v.string(g["by"], f"{gw}.by"), sources=sources,
                     corners=v.choice(g["corners"], f"{gw}.corners", GATE_CORNERS))
     else:
-        v.mapping(g, gw, ("status", "reason", "issue"))
+        v.mapping(g, gw, ("status", "reason", "planned"))
         gate = Gate(status, reason=v.string(g["reason"], f"{gw}.reason"),
-                    issue=v.string(g["issue"], f"{gw}.issue"))
+                    planned=v.string(g["planned"], f"{gw}.planned"))
     return Row(rid, text, cls, quantity, unit, kind, limit, nominal, tolerance,
                dict(cond), gate)
 
@@ -602,14 +602,50 @@ def spec_from_data(data: Any, path) -> Spec:
     nb = []
     for i, it in enumerate(nb_obj):
         w = f"not_built[{i}]"
-        v.mapping(it, w, ("id", "kind", "item", "brief", "reason", "issue"))
+        v.mapping(it, w, ("id", "kind", "item", "brief", "reason", "planned"))
         nb.append(NotBuilt(v.string(it["id"], f"{w}.id"),
                            v.choice(it["kind"], f"{w}.kind", NOT_BUILT_KINDS),
                            v.string(it["item"], f"{w}.item"), v.string(it["brief"], f"{w}.brief"),
-                           v.string(it["reason"], f"{w}.reason"), v.string(it["issue"], f"{w}.issue")))
+                           v.string(it["reason"], f"{w}.reason"), v.string(it["planned"], f"{w}.planned")))
     if len({x.id for x in nb}) != len(nb):
         v.fail("not_built", "repeated id")
 
     return Spec(path=path, source=dict(src), block=block, rows=rows, mos_lib=mos_lib,
                 cap_lib=cap_lib, mos=mos, cap=cap, temperatures_c=temps, pairs=tuple(pairs),
                 ci_short=tuple(ci), mc_ci=mc_ci, mc_full=mc_full, not_built=tuple(nb))
+
+
+# --------------------------------------------------------------------------
+# command line: one value of a spec file, for the Makefile's recipes
+
+_GETTERS = {
+    "pins": lambda s: ",".join(s.block["pins"]),
+    "supply_v": lambda s: _fmt(float(s.block["supply_v"])),
+    "load_pf_each_output": lambda s: _fmt(float(s.block["load_pf_each_output"])),
+    "area_limit_mm2": lambda s: repr(float(s.row("area").limit)),
+}
+
+
+def main(argv=None) -> int:
+    """``python -m iftrip.spec SPEC KEY``: print one value of the spec file
+    (KEY one of pins, supply_v, load_pf_each_output, area_limit_mm2); exit 2
+    on an unreadable spec or an unknown key, printing nothing on stdout."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m iftrip.spec",
+                                 description="print one value of a specification file")
+    ap.add_argument("spec")
+    ap.add_argument("key", choices=sorted(_GETTERS))
+    a = ap.parse_args(argv)
+    try:
+        value = _GETTERS[a.key](load_spec(a.spec))
+    except SpecError as e:
+        print(f"spec: ERROR: {e}", file=sys.stderr)
+        return 2
+    print(value)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys as _sys
+    _sys.exit(main())

@@ -244,10 +244,11 @@ class Report:
     check_failures: list[str] = field(default_factory=list)
     results_error: str | None = None
     results_missing: bool = False
+    n_binding: int = 0
 
 
 def compute(spec: Spec, results_path) -> Report:
-    rep = Report()
+    rep = Report(n_binding=len(spec.binding_rows()))
     results: dict[str, list[Measurement]] = {}
     try:
         results = load_results(results_path, spec)
@@ -284,22 +285,22 @@ def compute(spec: Spec, results_path) -> Report:
                     problems.append(desc)
                     rep.check_failures.append(f"{row.id}: {desc}")
             if not row.gate.measured:
-                problems.insert(0, f"not built: {row.gate.reason} [issue: {row.gate.issue}]")
+                problems.insert(0, f"not built: {row.gate.reason} [planned: {row.gate.planned}]")
             if problems:
                 rep.unmet.extend(f"{head}: {p}" for p in problems)
             else:
-                rep.met.extend(f"{row.id}: {desc}" for m, ok, desc in judged)
+                rep.met.append(f"{row.id}: " + "; ".join(desc for m, ok, desc in judged))
         else:
             if judged:
                 rep.stretch_measured.extend(f"{row.id} ({row.text}): {desc}" for m, ok, desc in judged)
             elif not row.gate.measured:
-                rep.unmet.append(f"{head}: not built: {row.gate.reason} [issue: {row.gate.issue}]")
+                rep.unmet.append(f"{head}: not built: {row.gate.reason} [planned: {row.gate.planned}]")
             if problems:
                 rep.unmet.extend(f"{head}: {p}" for p in problems)
 
     for it in spec.not_built:
         rep.unmet.append(f"[{it.kind}] {it.id}: {it.item} (brief: {it.brief}): "
-                         f"not built: {it.reason} [issue: {it.issue}]")
+                         f"not built: {it.reason} [planned: {it.planned}]")
     return rep
 
 
@@ -313,7 +314,7 @@ def render(rep: Report, spec_path, results_path) -> str:
     else:
         lines.append(f"UNMET LIST: empty (every binding row met and everything built; "
                      f"spec {spec_path}, results {results_path})")
-    lines.append(f"binding rows met ({len(rep.met)}):")
+    lines.append(f"binding rows met ({len(rep.met)} of {rep.n_binding}):")
     lines.extend(f"  {m}" for m in rep.met) if rep.met else lines.append("  none")
     lines.append(f"stretch rows measured (printed, gate nothing) ({len(rep.stretch_measured)}):")
     (lines.extend(f"  {m}" for m in rep.stretch_measured) if rep.stretch_measured

@@ -14,8 +14,9 @@ read):
 2. One of them is a closed ring: a merged polygon with a hole.
 3. The hole of that ring holds all other Activ and all NWell of the layout (the devices,
    their wells and the taps).
-4. The ring carries contacts (6/0) on each of its four sides and Metal1 (8/0) that also
-   forms a closed ring over it.
+4. The ring carries contacts (6/0) on each of its four sides (a side is the part of the
+   ring beside its hole; a contact in a corner counts for neither side) and Metal1 (8/0)
+   that also forms a closed ring over it.
 5. With --net: the ring's Metal1 is on the net whose label (metal text, N/25) is that
    name, traced through Cont, Metal1..Metal5, Via1..Via4.
 """
@@ -92,14 +93,16 @@ def check(path, top_name=None, net=None):
                            "first at %s" % (outside.count(), ring.bbox(),
                                             next(outside.each()).bbox()))
             continue
-        # contacts on all four sides
+        # contacts on all four sides; a side is the part of the ring beside the hole
+        # (within the hole's extent along that side), so a contact in a corner counts
+        # for neither of its two sides and the ring's whole width is looked at
         rc = cont & ring_r
         bb = ring.bbox()
-        band = max(1, min(bb.width(), bb.height()) // 10)
-        sides = {"bottom": db.Box(bb.left, bb.bottom, bb.right, bb.bottom + band),
-                 "top": db.Box(bb.left, bb.top - band, bb.right, bb.top),
-                 "left": db.Box(bb.left, bb.bottom, bb.left + band, bb.top),
-                 "right": db.Box(bb.right - band, bb.bottom, bb.right, bb.top)}
+        hb = inside.bbox()
+        sides = {"bottom": db.Box(hb.left, bb.bottom, hb.right, hb.bottom),
+                 "top": db.Box(hb.left, hb.top, hb.right, bb.top),
+                 "left": db.Box(bb.left, hb.bottom, hb.left, hb.top),
+                 "right": db.Box(hb.right, hb.bottom, bb.right, hb.top)}
         missing = [k for k, b in sides.items() if (rc & db.Region(b)).is_empty()]
         if missing:
             reasons.append("ring at %s has no contacts on its %s side(s)"
@@ -167,7 +170,7 @@ def _ring_net(ly, top, ring_m1):
     net = l2n.probe_net(lay["Metal1"], db.DPoint(pt.x * ly.dbu, pt.y * ly.dbu))
     if net is None:
         return None
-    return net.name
+    return net.name or None   # an unlabelled net has the name ''
 
 
 def main(argv=None):

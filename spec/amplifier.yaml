@@ -91,7 +91,7 @@ rows:
     gate:
       status: not_built
       reason: needs the trim fingers, the SAR sequencer, the auto-zero phase and the Monte Carlo bench, none of which is built yet
-      issue: a later one; not in issue 2
+      planned: later
 
   thd:
     text: "THD ≤ 3% at 200 mVpp differential output and 5 Hz"
@@ -108,7 +108,7 @@ rows:
     gate:
       status: not_built
       reason: no THD bench yet; a 5 Hz transient of the switching core projects to hours per corner (Toolchain notes, section "Long transients of a self-oscillating gate-level circuit")
-      issue: a later one; not in issue 2
+      planned: later
 
   area:
     text: "extracted layout area ≤ 0.015 mm²"
@@ -120,7 +120,7 @@ rows:
     conditions: {}
     gate:
       status: measured
-      by: area gate on the laid-out block (bounding box of the top cell or its prBoundary)
+      by: area gate on the laid-out block (bounding box of every drawn shape, all layers; a prBoundary that does not enclose the drawing fails)
       sources: [layout]
       corners: none
 
@@ -137,7 +137,7 @@ rows:
     gate:
       status: not_built
       reason: stretch row; no CMRR bench yet
-      issue: a later one; not in issue 2
+      planned: later
 
   psrr:
     text: "PSRR ≥ 45 dB"
@@ -152,7 +152,7 @@ rows:
     gate:
       status: not_built
       reason: stretch row; no PSRR bench yet
-      issue: a later one; not in issue 2
+      planned: later
 
   operation_0v4:
     text: "operation at 0.4 V"
@@ -166,7 +166,7 @@ rows:
     gate:
       status: not_built
       reason: stretch row; no bench at 0.4 V yet, and its pass criterion is to be written with that bench
-      issue: a later one; not in issue 2
+      planned: later
 
   noise:
     text: "input noise 0.5–100 Hz ≤ 5 µVrms"
@@ -182,7 +182,7 @@ rows:
     gate:
       status: not_built
       reason: stretch row; no noise bench yet
-      issue: a later one; not in issue 2
+      planned: later
 
 corners:
   # The Amplifier brief, item 3: "Corners are tt, ss, ff, sf and fs with
@@ -193,16 +193,22 @@ corners:
   mos: [tt, ss, ff, sf, fs]
   cap: [cap_typ, cap_bcs, cap_wcs]
   temperatures_c: [0, 70]
-  # Which MOS/CAP pairs run. The kit's cap_bcs and cap_wcs scale the MIM area
-  # capacitance by 0.9 and 1.1 (cornerCAP sections). Cin and Cf are both
-  # cap_cmim, so their ratio, and with it the closed-loop gain, moves only
-  # through the unscaled perimeter term; what the CAP corner does move is
-  # every absolute capacitance inside the block (timing and delay capacitors,
-  # feedback network load on the output drivers). So each MOS corner is paired
-  # with the CAP corner that pushes the circuit the same way, and the
-  # skewed MOS corners, which move the inverters' trip points rather than
-  # their speed, run with the typical capacitance. Every pair runs at 0 and
-  # 70 °C: 5 pairs x 2 temperatures = 10 corners in the full set.
+  # Which MOS/CAP pairs make the full set. The brief's words are "tt, ss, ff,
+  # sf and fs with cornerCAP, at 0 and 70 °C": each MOS corner runs with a
+  # cornerCAP section, here one section per MOS corner, so the full set holds
+  # 5 of the 15 MOS/CAP combinations, at both temperatures: 10 corners.
+  # The kit's cap_bcs and cap_wcs scale the MIM area capacitance by 0.9 and
+  # 1.1 (cornerCAP sections). Cin and Cf are both cap_cmim, so their ratio, and
+  # with it the closed-loop gain, moves only through the unscaled perimeter
+  # term; what the CAP corner does move is every absolute capacitance inside
+  # the block (timing and delay capacitors, feedback network load on the output
+  # drivers). So each MOS corner is paired with the CAP corner that pushes the
+  # circuit the same way, and the skewed MOS corners, which move the inverters'
+  # trip points rather than their speed, run with the typical capacitance. The
+  # other 10 combinations (for example ss with cap_bcs) each push speed and
+  # capacitance against each other and lie between the chosen pairs for speed;
+  # they are not run. Only the three CI corners below have run so far: the full
+  # set stands in the unmet list (full_corner_set) until it runs.
   pairs:
     - mos: tt
       cap: cap_typ
@@ -268,131 +274,143 @@ not_built:
     kind: cell
     item: trim fingers (binary-weighted 2^i Wmin, 8-bit code)
     brief: opening paragraph
-    reason: the small form of issue 2 is untrimmed
-    issue: a later one; not in issue 2
+    reason: the spine (the small form built so far) is untrimmed
+    planned: later
   - id: sar_sequencer
     kind: cell
     item: SAR sequencer in Verilog (SAR search on the trim code, auto-zero timing)
     brief: Requirements, item 2
     reason: not started
-    issue: a later one; not in issue 2
+    planned: later
   - id: sequencer_cosim
     kind: bench
     item: sequencer inside ngspice (d_cosim or XSPICE) with bridges to the trim switches
     brief: Requirements, item 2
     reason: needs the sequencer and the trim fingers
-    issue: a later one; not in issue 2
+    planned: later
   - id: sequencer_icarus_test
     kind: test
     item: Icarus Verilog test of the sequencer on its own
     brief: Requirements, item 2
     reason: needs the sequencer
-    issue: a later one; not in issue 2
+    planned: later
   - id: auto_zero
     kind: function
     item: auto-zero phase
     brief: opening paragraph
     reason: needs the trim fingers and the sequencer
-    issue: a later one; not in issue 2
+    planned: later
   - id: hand_analysis
     kind: analysis
     item: hand analysis as code (weak-inversion trip point per cornerMOSlv corner from operating-point data, trim LSB sized from it and from a Pelgrom estimate)
     brief: Requirements, item 1
     reason: not started
-    issue: a later one; not in issue 2
+    planned: later
   - id: monte_carlo_40
     kind: analysis
     item: 40-run fixed-seed Monte Carlo (CI short form)
     brief: Requirements, item 3
     reason: its figure, the offset after auto-zero, needs trim and auto-zero
-    issue: a later one; not in issue 2
+    planned: later
   - id: monte_carlo_300
     kind: analysis
     item: 300-run Monte Carlo make target
     brief: Requirements, item 3
     reason: as the 40-run Monte Carlo
-    issue: a later one; not in issue 2
+    planned: later
+  - id: full_corner_set
+    kind: bench
+    item: the benches at the full corner set (the five MOS/CAP pairs of corners.pairs at 0 and 70 °C, 10 corners)
+    brief: Requirements, item 3
+    reason: only the CI short form (three corners) has run; the full set is not wired to a make target yet
+    planned: later
+  - id: rc_extraction
+    kind: layout
+    item: RC extraction (resistance and capacitance) and the benches re-run on it
+    brief: Requirements, item 4
+    reason: the extraction is parasitic capacitance only (Magic, ext2spice cthresh 0); Magic's resistance extraction was not tried
+    planned: later
   - id: thd_bench
     kind: bench
     item: THD bench (200 mVpp differential output at 5 Hz)
     brief: Requirements, item 3
     reason: not started; see the THD row
-    issue: a later one; not in issue 2
+    planned: later
   - id: common_centroid
     kind: layout
     item: common-centroid input inverters and dummies
     brief: Requirements, item 4
-    reason: the small-form layout of issue 2 does not place them
-    issue: a later one; not in issue 2
+    reason: the spine's layout places devices in netlist order, without common centroid or dummies
+    planned: later
   - id: xschem_symbol
     kind: view
     item: xschem symbol
     brief: Requirements, item 5
     reason: views come after the spine
-    issue: a later one; not in issue 2
+    planned: later
   - id: lef
     kind: view
     item: LEF
     brief: Requirements, item 5
     reason: views come after the spine
-    issue: a later one; not in issue 2
+    planned: later
   - id: sequencer_verilog_view
     kind: view
     item: behavioural Verilog of the sequencer
     brief: Requirements, item 5
     reason: needs the sequencer
-    issue: a later one; not in issue 2
+    planned: later
   - id: veriloga_model
     kind: view
     item: Verilog-A model compiled with OpenVAF
     brief: Requirements, item 5
     reason: views come after the spine
-    issue: a later one; not in issue 2
+    planned: later
   - id: veriloga_agreement
     kind: test
     item: Verilog-A model's gain and bandwidth against the extracted netlist within 1 dB and 20%
     brief: Acceptance
     reason: needs the Verilog-A model
-    issue: a later one; not in issue 2
+    planned: later
   - id: datasheet
     kind: view
     item: datasheet generated from the measured rows
     brief: Requirements, item 5
     reason: views come after the spine
-    issue: a later one; not in issue 2
+    planned: later
   - id: fault_trim_msb_halved
     kind: fault
     item: planted fault "trim MSB finger halved" must fail the offset row
     brief: Acceptance
     reason: needs the trim fingers and the offset bench
-    issue: a later one; not in issue 2
-  - id: fault_pullup_weakened
+    planned: later
+  - id: fault_pullup_weakened_thd
     kind: fault
-    item: planted fault "output pull-up weakened" must fail the bandwidth and THD rows
+    item: planted fault "output pull-up weakened" must fail the THD row (its bandwidth half is built, tests/faults/pullup_weakened.patch)
     brief: Acceptance
     reason: needs the THD bench
-    issue: a later one; not in issue 2
+    planned: later
   - id: fault_sequencer_sense
     kind: fault
     item: planted fault "sequencer comparison sense inverted" must fail the offset row
     brief: Acceptance
     reason: needs the sequencer
-    issue: a later one; not in issue 2
+    planned: later
   - id: untrimmed_vs_trimmed
     kind: report
     item: untrimmed offset printed next to trimmed offset
     brief: Acceptance
     reason: needs trim and auto-zero
-    issue: a later one; not in issue 2
+    planned: later
   - id: chopper
     kind: release
     item: chopper around the amplifier, clocked by the sequencer, measured for residual offset and ripple
     brief: Next release
     reason: next release
-    issue: next release
+    planned: next release
   - id: hv_variant
     kind: release
     item: sg13_hv variant
     brief: Next release
     reason: an option after the next release
-    issue: after the next release
+    planned: after the next release

@@ -6,6 +6,7 @@ give a figure. The waveform tests write real ngspice binary raw files from a
 tiny RC deck (a few milliseconds of ngspice) and then damage copies of them.
 """
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -137,3 +138,189 @@ def test_subckt_ports_of_a_file_without_subckt_fails(tmp_path):
     p.write_text("* nothing\nR1 a b 1k\n.end\n")
     with pytest.raises(bench.BenchError, match="no .SUBCKT"):
         bench.subckt_ports(p)
+
+
+# --------------------------------------------------------------------------
+# the bench's sub-gates: trip-point line, offset range, ports
+
+
+TRIP_OK = "Circuit: trip\ntrip: v=0.2365 ids=1.23e-09\n"
+
+
+def test_trip_line_reads():
+    assert bench.parse_trip(TRIP_OK, 0.5) == (0.2365, 1.23e-09)
+
+
+@pytest.mark.parametrize("log,match", [
+    ("Circuit: trip\nno such line\n", "0 trip-point lines"),
+    (TRIP_OK + "trip: v=0.2 ids=1e-9\n", "2 trip-point lines"),
+    ("trip: v=abc ids=1e-9\n", "unparsed"),
+    ("trip: v= ids=1e-9\n", "unparsed"),
+    ("trip: v=0 ids=1e-9\n", "implausible"),
+    ("trip: v=-0.01 ids=1e-9\n", "implausible"),
+    ("trip: v=0.5 ids=1e-9\n", "implausible"),            # at VDD
+    ("trip: v=0.5001 ids=1e-9\n", "implausible"),
+    ("trip: v=0.25 ids=0\n", "implausible"),
+    ("trip: v=0.25 ids=-1e-9\n", "implausible"),
+    ("trip: v=nan ids=1e-9\n", "implausible"),
+    ("trip: v=0.25 ids=inf\n", "implausible"),
+], ids=["missing", "twice", "garbled v", "empty v", "v zero", "v negative", "v at vdd", "v above vdd",
+        "i zero", "i negative", "v nan", "i inf"])
+def test_bad_trip_line_fails(log, match):
+    with pytest.raises(bench.BenchError, match=match):
+        bench.parse_trip(log, 0.5)
+
+
+@pytest.mark.parametrize("vos,ok", [(0.0, True), (0.0199, True), (-0.0199, True), (0.02, True),
+                                    (0.02001, False), (-0.02001, False), (float("nan"), False),
+                                    (float("inf"), False)])
+def test_offset_just_past_the_bench_s_range(vos, ok):
+    bound = bench.load_settings()["step"]["max_offset_v"]
+    assert bound == 0.02
+    if ok:
+        bench.check_offset(vos, bound, "probe")
+    else:
+        with pytest.raises(bench.BenchError, match="beyond the bench's range"):
+            bench.check_offset(vos, bound, "probe")
+
+
+PINS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("ports,ok", [
+    (PINS, True),
+    (["VSS", "VDD", "OUTN", "OUTP", "INN", "INP"], True),     # order is the extracted netlist's own
+    (PINS[:-1], False),
+    (PINS + ["X"], False),
+    (PINS[:-1] + ["GND"], False),
+    (PINS[:-1] + ["VDD"], False),
+], ids=["same", "reordered", "one missing", "one extra", "one renamed", "one twice"])
+def test_ports_against_the_spec_pins(ports, ok):
+    if ok:
+        bench.check_ports(ports, PINS, "net")
+    else:
+        with pytest.raises(bench.BenchError, match="not the block's pins"):
+            bench.check_ports(ports, PINS, "net")
+
+
+def test_run_step_refuses_a_netlist_with_other_ports_before_running(tmp_path):
+    from iftrip import netlist as nl
+    from iftrip.spec import load_spec
+    net = tmp_path / "amp.spice"
+    nl.write(nl.PARAMS_FILE, "sim", net)
+    text = net.read_text()
+    net.write_text(text.replace(" VDD VSS\n", " VDD GND\n", 1))
+    typ = load_spec(bench.SPEC).ci_corners()[0]
+    with pytest.raises(bench.BenchError, match="not the block's pins"):
+        bench.run_step(net, "schematic", typ, tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_bench_reads_the_spec_it_is_given(tmp_path):
+    """The pins (and corners, supply, load) come from --spec: a copy with another pin name
+    makes the bench refuse the product netlist, before any run."""
+    import yaml
+    from iftrip import netlist as nl
+    data = yaml.safe_load(bench.SPEC.read_text(encoding="utf-8"))
+    data["block"]["pins"] = ["INP", "INN", "OUTP", "OUTN", "VDD", "GND"]
+    other = tmp_path / "other.yaml"
+    other.write_text(yaml.safe_dump(data, allow_unicode=True, sort_keys=False), encoding="utf-8")
+    net = tmp_path / "amp.spice"
+    nl.write(nl.PARAMS_FILE, "sim", net)
+    out = tmp_path / "sim.json"
+    rc = bench.main(["--spec", str(other), "--netlist", str(net), "--source", "schematic", "--out",
+                     str(out), "--run-root", str(tmp_path / "runs"), "--only", "typical"])
+    assert rc == 1 and not out.exists()
+
+
+# --------------------------------------------------------------------------
+# run_all: corners checked first, progress as it happens, no stale result
+
+
+class _Fake:
+    """Stands in for run_step: records calls, passes or fails by corner name."""
+
+    def __init__(self, fail=(), events=None):
+        self.fail, self.calls = set(fail), []
+        self.events = events if events is not None else []
+
+    def __call__(self, netlist_path, source, corner, run_root, settings_name, settings, spec_path=None,
+                 osdi=None):
+        self.calls.append(corner.name)
+        self.events.append(f"run {corner.name}")
+        folder = bench.run_folder(run_root, source, settings_name, corner)
+        folder.mkdir(parents=True)
+        if corner.name in self.fail:
+            raise bench.BenchError(f"{corner.name}: planted failure")
+        (folder / "result.json").write_text("{}")
+        return {"corner": corner.id, "figures": {"gain_db": 26.0, "f3db_hz": 100.0, "power_nw": 20.0}}
+
+
+@pytest.fixture
+def fake_env(monkeypatch):
+    monkeypatch.setattr(bench.models, "build", lambda *a, **k: "/no/osdi")
+    events = []
+    monkeypatch.setattr(bench, "progress", lambda msg: events.append(msg))
+    return events
+
+
+def _corners():
+    from iftrip.spec import load_spec
+    return load_spec(bench.SPEC).ci_corners()
+
+
+def test_a_corner_failing_after_others_ran_leaves_no_result(tmp_path, monkeypatch, fake_env):
+    corners = _corners()
+    fake = _Fake(fail={corners[-1].name})
+    monkeypatch.setattr(bench, "run_step", fake)
+    out = tmp_path / "sim" / "schematic.json"
+    out.parent.mkdir()
+    out.write_text('{"runs": [], "failures": [], "note": "an earlier run"}')
+    data = bench.run_all(tmp_path / "net.spice", "schematic", out, tmp_path / "runs", corners, jobs=1)
+    assert fake.calls == [c.name for c in corners]
+    assert data["failures"] and len(data["runs"]) == len(corners) - 1
+    assert not out.exists(), "a result file (the earlier one or a new one) is left after a failed corner"
+    assert not out.with_suffix(".json.part").exists()
+    for c in corners:
+        folder = bench.run_folder(tmp_path / "runs", "schematic", "production", c)
+        assert (folder / bench.FAILED_MARK).is_file(), f"{folder} is not marked"
+        assert not (folder / "result.json").exists(), f"{folder} still holds its result.json"
+        assert corners[-1].id in (folder / bench.FAILED_MARK).read_text()
+
+
+def test_all_corners_passing_write_the_result(tmp_path, monkeypatch, fake_env):
+    corners = _corners()
+    monkeypatch.setattr(bench, "run_step", _Fake())
+    out = tmp_path / "schematic.json"
+    data = bench.run_all(tmp_path / "net.spice", "schematic", out, tmp_path / "runs", corners, jobs=1)
+    assert out.is_file() and not data["failures"]
+    assert data["spec"] == str(bench.SPEC) and data["commit"]
+
+
+def test_progress_lines_come_as_each_run_starts_and_ends(tmp_path, monkeypatch, fake_env):
+    corners = _corners()
+    fake = _Fake(fail={corners[1].name}, events=fake_env)
+    monkeypatch.setattr(bench, "run_step", fake)
+    bench.run_all(tmp_path / "net.spice", "schematic", tmp_path / "o.json", tmp_path / "runs", corners, jobs=1)
+    want = []
+    for i, c in enumerate(corners):
+        want += [f"start schematic {c.id}", f"run {c.name}",
+                 f"end schematic {c.id}: {'FAIL' if i == 1 else 'pass'}"]
+    got = [e for e in fake_env]
+    assert len(got) == len(want), got
+    for g, w in zip(got, want):
+        assert g.startswith(w), (g, w)
+    ends = [e for e in got if e.startswith("end ")]
+    assert all(re.search(r" after \d+ s", e) for e in ends), ends
+
+
+def test_a_corner_missing_from_the_kit_stops_the_bench_before_any_run(tmp_path, monkeypatch, fake_env):
+    from iftrip.spec import Corner
+    corners = _corners() + [Corner("nokit_corner", "tt", "cap_nokit", 27.0)]
+    fake = _Fake()
+    monkeypatch.setattr(bench, "run_step", fake)
+    out = tmp_path / "o.json"
+    out.write_text("{}")
+    with pytest.raises(kit.KitError, match="cap_nokit"):
+        bench.run_all(tmp_path / "net.spice", "schematic", out, tmp_path / "runs", corners, jobs=1)
+    assert fake.calls == [] and not out.exists()

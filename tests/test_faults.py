@@ -80,9 +80,9 @@ FAULTS = (
     "guard_ring_deleted",
 )
 
-# Same defaults as the Makefile; a path that does not exist fails the job.
+# PDK_ROOT and PYTHON_EXE come from the environment (tests/conftest.py fills them from the
+# Makefile's defaults, `make -s print-env`, and says so); a path that does not exist fails.
 KIT_ENV = {"PDK": "ihp-sg13g2"}
-ENV_DEFAULTS = {"PDK_ROOT": "/opt/pdk", "PYTHON_EXE": "/opt/eda/bin/python3"}
 
 TIMEOUT = {"netlist": 120, "gen": 300, "bench": 1800, "unmet": 120, "drc": 1800,
            "lvs": 900, "guardring": 300}
@@ -99,8 +99,9 @@ class FaultError(RuntimeError):
 
 def tool_env() -> dict:
     env = dict(os.environ)
-    for k, v in ENV_DEFAULTS.items():
-        env.setdefault(k, v)
+    for k in ("PDK_ROOT", "PYTHON_EXE"):
+        if not env.get(k):
+            raise FaultError(f"{k} is not set (tests/conftest.py takes it from `make -s print-env`)")
     env.update(KIT_ENV)
     env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
     env.pop("PYTHONPATH", None)      # the copy's own iftrip package, nothing else

@@ -6,10 +6,12 @@ Tight enough to catch a factor of 2, a swapped edge or sense, and min for max:
   capacitors (the closed-loop gain of the capacitive feedback network), within
   1 dB at every corner and for both sources (a factor of 2 is 6 dB); the
   bench itself refuses a response of the wrong sense.
-- bandwidth: an independent sine bench (benches/templates/sine.sp.j2) at the
-  typical corner drives a differential sine, of the step's amplitude (the
-  loop's speed depends on the signal level), at the step bench's reported
-  -3 dB frequency; a least-squares fit over whole sine periods gives the gain
+- bandwidth: an independent sine bench (benches/templates/sine.sp.j2) drives
+  a differential sine, of the step's amplitude (the loop's speed depends on
+  the signal level), at the step bench's reported -3 dB frequency, at the
+  typical corner on the schematic and at the corner where the bandwidth row
+  has least margin on the extracted netlist (the lowest reported -3 dB
+  frequency of that source: the figure the verdict is taken on); a least-squares fit over whole sine periods gives the gain
   there relative to the reported low-frequency gain: it must lie between -4.5
   and -1.5 dB (-3 dB if the report is right; a bandwidth off by a factor of 2
   either way gives about -1 or -7 dB for one pole, -0.3 or -12 dB for two),
@@ -24,6 +26,7 @@ Tight enough to catch a factor of 2, a swapped edge or sense, and min for max:
 
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -96,31 +99,61 @@ def fit_sine(t, y, f, a, b, n=40001):
     return math.hypot(s, c), math.atan2(c, s)
 
 
-@pytest.fixture(scope="module")
-def sine_run(tmp_path_factory):
-    typ = SPEC.ci_corners()[0]
-    step = sim_runs("schematic")[typ.id]
+PEXNET = ROOT / "build" / "signoff" / "pex" / "magic" / "iftrip_amp_pex.spice"
+# (source, which corner): the typical corner, and the least-margin corner of the bandwidth row
+SINE_CASES = [("schematic", "typical"), ("extracted", "least bandwidth")]
+
+
+def sine_corner(source, which):
+    runs = sim_runs(source)
+    if which == "typical":
+        c = SPEC.ci_corners()[0]
+        return c, runs[c.id]
+    least = min(runs.values(), key=lambda r: r["figures"]["f3db_hz"])
+    (c,) = [c for c in SPEC.ci_corners() if c.id == least["corner"]]
+    return c, least
+
+
+def test_least_bandwidth_corner_is_picked_in_either_order(monkeypatch):
+    """The sine check's corner is the least -3 dB frequency, whatever the order of the runs."""
+    ids = [c.id for c in SPEC.ci_corners()]
+    for order in (ids, ids[::-1]):
+        fake = {cid: {"corner": cid, "figures": {"f3db_hz": 100.0 + 10 * i}} for i, cid in enumerate(ids)}
+        fake = {cid: fake[cid] for cid in order}
+        monkeypatch.setattr(sys.modules[__name__], "sim_runs", lambda source, f=fake: f)
+        c, r = sine_corner("extracted", "least bandwidth")
+        assert c.id == ids[0] and r["figures"]["f3db_hz"] == 100.0
+
+
+@pytest.fixture(scope="module", params=SINE_CASES, ids=lambda p: f"{p[0]}-{p[1].replace(' ', '_')}")
+def sine_run(request, tmp_path_factory):
+    source, which = request.param
+    corner, step = sine_corner(source, which)
+    netlist = NETLIST if source == "schematic" else PEXNET
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run the main job (make) first")
     st = bench.load_settings()
     mode = st["production"]
-    folder = tmp_path_factory.mktemp("sine")
+    folder = tmp_path_factory.mktemp(f"sine_{source}")
     env = kit.prepare_run_folder(folder, psp_osdi=models.build())
     period = step["period_probe_s"]
     freq = step["figures"]["f3db_hz"]
     n_sine = 4
     tstop = 20 * period + n_sine / freq + 2 / freq
-    cell, ports = bench.subckt_ports(NETLIST)
+    cell, ports = bench.subckt_ports(netlist)
     vamp = st["step"]["vstep_v"] / 2    # per side: the step's differential amplitude as the sine's peak
-    deck = bench.render("sine.sp.j2", title="sine bench at the reported -3 dB frequency", mos=typ.mos,
-                        cap=typ.cap, temp=typ.temp_c, netlist=str(NETLIST.resolve()), options=mode["options"],
-                        vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}", vin_cm=st["step"]["vin_cm_v"],
-                        ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p", vic=step["trip_v"],
-                        tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
+    deck = bench.render("sine.sp.j2", title=f"sine bench at the reported -3 dB frequency, {source} {corner.id}",
+                        mos=corner.mos, cap=corner.cap, temp=corner.temp_c, netlist=str(netlist.resolve()),
+                        options=mode["options"], vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}",
+                        vin_cm=st["step"]["vin_cm_v"], ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p",
+                        vic=step["trip_v"], tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
                         maxstep=f"{period / st['step']['maxstep_per_period']:.4e}", outfile="sine.raw")
     (folder / "sine.sp").write_text(deck)
     bench.run_ngspice(folder, "sine.sp", env, 3600)
     w = bench.read_raw(folder / "sine.raw", ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "v(inp)", "v(inn)"))
     assert w["time"][-1] >= tstop * (1 - 1e-6), "the sine run stopped early"
-    return {"w": w, "freq": freq, "tstop": tstop, "n_sine": n_sine, "step": step, "vamp": vamp}
+    return {"w": w, "freq": freq, "tstop": tstop, "n_sine": n_sine, "step": step, "vamp": vamp,
+            "where": f"{source} {corner.id}"}
 
 
 def test_bandwidth_against_sine_bench(sine_run):
@@ -133,9 +166,10 @@ def test_bandwidth_against_sine_bench(sine_run):
     g_lf = 10 ** (sine_run["step"]["figures"]["gain_db"] / 20)
     rel_db = 20 * math.log10(amp_out / amp_in / g_lf)
     lag = math.degrees((ph_in - ph_out + math.pi) % (2 * math.pi) - math.pi)
-    assert -4.5 <= rel_db <= -1.5, f"gain at the reported -3 dB frequency {f:.0f} Hz is {rel_db:.2f} dB"
-    print(f"sine bench at {f:.0f} Hz: {rel_db:.2f} dB, phase lag {lag:.1f} degrees")
-    assert 20.0 <= lag <= 160.0, f"phase lag {lag:.1f} degrees at {f:.0f} Hz"
+    where = sine_run["where"]
+    print(f"sine bench ({where}) at {f:.0f} Hz: {rel_db:.2f} dB, phase lag {lag:.1f} degrees")
+    assert -4.5 <= rel_db <= -1.5, f"{where}: gain at the reported -3 dB frequency {f:.0f} Hz is {rel_db:.2f} dB"
+    assert 20.0 <= lag <= 160.0, f"{where}: phase lag {lag:.1f} degrees at {f:.0f} Hz"
 
 
 def test_power_of_sine_state_between_step_states(sine_run):

@@ -205,7 +205,7 @@ def test_parse_spice_number():
 
 def test_prepare_run_folder(root, tmp_path):
     dest = tmp_path / "run1"
-    env = kit.prepare_run_folder(dest, env={"PDK": "sky130A", "PDK_ROOT": str(root.parent),
+    env = kit.prepare_run_folder(dest, env={"PDK": "nokit", "PDK_ROOT": str(root.parent),
                                             "PATH": os.environ.get("PATH", "")})
     assert env["PDK"] == "ihp-sg13g2"
     assert env["PDK_ROOT"] == str(root.parent)

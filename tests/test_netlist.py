@@ -4,7 +4,8 @@ The rendered text is read here with this file's own line reader (regular
 expressions over the device lines), not only with iftrip.netlist.parse, so a
 fault in the product's parser does not hide a fault in the template. Bad
 parameter files are variants of design/params.yaml written to tmp_path (one
-change each), plus the hand-written files in tests/cases/netlist/; each must
+change each), plus the two damaged parameter files in tests/cases/netlist/ (YAML that
+does not parse, and a file that is not a mapping); each must
 give a clear NetlistError and leave no file behind.
 """
 
@@ -218,6 +219,28 @@ def test_write_both_modes(tmp_path, mode):
     assert out.read_text(encoding="utf-8") == nl.render(nl.load_params(PARAMS), mode)
     assert len(devs) == sum(EXPECTED.values())
     assert sorted(p.name for p in tmp_path.iterdir()) == [out.name]
+
+
+@pytest.mark.parametrize("mode", ["sim", "cdl"])
+def test_written_netlist_is_readable_by_all(tmp_path, mode):
+    out = tmp_path / f"amp.{mode}"
+    nl.write(PARAMS, mode, out)
+    assert out.stat().st_mode & 0o444 == 0o444, oct(out.stat().st_mode)
+
+
+def test_write_reads_the_pins_of_the_given_spec(tmp_path):
+    """The pin check reads the specification path it is given, not a fixed one."""
+    data = yaml.safe_load(SPEC.read_text(encoding="utf-8"))
+    data["block"]["pins"] = ["INN", "INP", "OUTP", "OUTN", "VDD", "VSS"]
+    other = tmp_path / "other.yaml"
+    other.write_text(yaml.safe_dump(data, allow_unicode=True, sort_keys=False), encoding="utf-8")
+    out = tmp_path / "amp.spice"
+    with pytest.raises(NetlistError, match="other.yaml"):
+        nl.write(PARAMS, "sim", out, spec_path=other)
+    assert not out.exists()
+    r = subprocess.run([sys.executable, "-m", "iftrip.netlist", "--spec", str(other), "--mode", "sim",
+                        "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 1 and "other.yaml" in r.stderr, r.stderr
 
 
 # --------------------------------------------------------------------------

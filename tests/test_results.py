@@ -6,13 +6,15 @@ build/signoff/guardring.txt). If the main job has not written them, the tests
 fail: they do not skip. The worst-corner cases overwrite the copied figures with
 values chosen here, unequal and in every rotation over the corners, so the
 expected worst is known without iftrip.spec. The failure cases each remove or
-garble one input (hand-written garbled files are in tests/cases/results/).
+garble one input (the garbled files this project wrote for it, a JSON file cut short and one
+that is not JSON, are in tests/cases/results/).
 """
 
 from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import shutil
 import sys
@@ -34,6 +36,9 @@ SIM = ("schematic", "extracted")
 GATES = ("drc", "lvs", "pex")
 INPUTS = ["sim/schematic.json", "sim/extracted.json", "signoff/area.json", "signoff/drc.json",
           "signoff/lvs.json", "signoff/pex.json", "signoff/guardring.txt"]
+# files the inputs are made from, copied too (with their times) for the staleness check
+MADE_FROM = ["netlist/iftrip_amp.spice", "netlist/iftrip_amp.cdl", "layout/iftrip_amp.gds",
+             "models/psp103_lim.osdi"]
 KEYS = {"gain": "gain_db", "bandwidth": "f3db_hz", "power": "power_nw"}
 
 
@@ -45,12 +50,12 @@ def spec():
 @pytest.fixture
 def b(tmp_path):
     """A copy of the main job's inputs to collect, in tmp_path/build."""
-    missing = [p for p in INPUTS if not (BUILD / p).is_file()]
+    missing = [p for p in INPUTS + MADE_FROM if not (BUILD / p).is_file()]
     assert not missing, f"the main job's outputs are missing: {missing} (run `make` first)"
     dst = tmp_path / "build"
-    for p in INPUTS:
+    for p in INPUTS + MADE_FROM:
         (dst / p).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(BUILD / p, dst / p)
+        shutil.copy2(BUILD / p, dst / p)      # with its modification time
     return dst
 
 
@@ -58,8 +63,23 @@ def jload(path):
     return json.loads(Path(path).read_text(encoding="utf-8"))
 
 
+def _keeping_time(path, write):
+    """Write ``path`` and give it back its modification time: a changed content, as if the
+    step had written it at that time (so that the staleness check is not what fails)."""
+    path = Path(path)
+    t = path.stat().st_mtime if path.exists() else None
+    write()
+    if t is not None:
+        os.utime(path, (t, t))
+
+
 def jsave(path, data):
-    Path(path).write_text(json.dumps(data, indent=1), encoding="utf-8")
+    _keeping_time(path, lambda: Path(path).write_text(json.dumps(data, indent=1), encoding="utf-8"))
+
+
+def put(src, dst):
+    """Copy a garbled case over an input, keeping the input's time."""
+    _keeping_time(dst, lambda: shutil.copyfile(src, dst))
 
 
 def edit_sim(b, src, fn):
@@ -113,18 +133,14 @@ def test_area_comes_from_the_layout(b, spec):
     (e,) = res["rows"]["area"]
     assert e["source"] == "layout" and e["unit"] == "mm2" and e["command"] == "make area"
     assert e["value"] == area["area_mm2"]
-    # the area once more, from the GDS with klayout.db: prBoundary (189/0) if drawn, else the bounding box
+    # the area once more, from the GDS with klayout.db: the bounding box of every shape of
+    # every layer (the prBoundary included, so a larger boundary counts)
     import klayout.db as kdb
     gds = BUILD / "layout" / "iftrip_amp.gds"
     assert gds.is_file(), f"{gds} is missing"
     ly = kdb.Layout()
     ly.read(str(gds))
-    top = ly.top_cell()
-    li = ly.find_layer(189, 0)
-    box = None
-    if li is not None and not top.bbox_per_layer(li).empty():
-        box = top.dbbox_per_layer(li)
-    box = box or top.dbbox()
+    box = ly.top_cell().dbbox()
     assert e["value"] == pytest.approx(box.width() * box.height() * 1e-6, rel=1e-9)
     assert e["value"] < 0.1
 
@@ -233,10 +249,101 @@ def test_missing_input_fails(b, name):
         collect(b, SPEC)
 
 
+# --------------------------------------------------------------------------
+# no stale input: each input at least as new as what it was made from
+
+
+def _deps(b):
+    from iftrip.results import dependencies
+    return dependencies(b, SPEC, "iftrip_amp")
+
+
+def _rel(b, p):
+    p = Path(p)
+    for base, tag in ((b, "build/"), (ROOT, "")):
+        try:
+            return tag + str(p.relative_to(base))
+        except ValueError:
+            pass
+    return str(p)
+
+
+def test_copied_inputs_are_not_stale(b):
+    from iftrip.results import stale_inputs
+    assert stale_inputs(_deps(b)) == []
+
+
+def _targets_and_sources():
+    from iftrip.results import dependencies
+    out = []
+    for t, srcs in dependencies(Path("/B"), SPEC, "iftrip_amp").items():
+        for i, _ in enumerate(srcs):
+            out.append(pytest.param(str(t.relative_to("/B")), i, id=f"{t.name}<-{i}"))
+    return out
+
+
+@pytest.mark.parametrize("target,i", _targets_and_sources())
+def test_input_older_than_one_source_fails(b, target, i):
+    """Each file made from sources, older than just one of them while the rest are in order."""
+    import os
+    deps = _deps(b)
+    t = b / target
+    src = deps[t][i]
+    newest = max(p.stat().st_mtime for p in deps[t])
+    # all sources older than the target, but this one just newer than it
+    os.utime(t, (newest + 10, newest + 10))
+    for later in [k for k, v in deps.items() if t in v]:      # what is made from t stays newer
+        os.utime(later, (newest + 20, newest + 20))
+    for later in [k for k, v in deps.items() if any(x in v for x in deps if t in deps[x])]:
+        os.utime(later, (newest + 30, newest + 30))
+    if src.is_relative_to(b):
+        os.utime(src, (newest + 11, newest + 11))
+        with pytest.raises(ResultsBuildError, match=re.escape(f"{t} is older than its source {src}")):
+            collect(b, SPEC)
+    else:
+        # a source in the repository: make the target just older than it instead
+        os.utime(t, (src.stat().st_mtime - 1, src.stat().st_mtime - 1))
+        with pytest.raises(ResultsBuildError, match=re.escape(f"{t} is older than its source {src}")):
+            collect(b, SPEC)
+
+
+@pytest.mark.parametrize("name", MADE_FROM)
+def test_missing_intermediate_fails(b, name):
+    (b / name).unlink()
+    with pytest.raises(ResultsBuildError, match="missing"):
+        collect(b, SPEC)
+
+
+def test_dependencies_are_the_makefile_s_prerequisites():
+    """The staleness table says what the Makefile says (`make -pnq` prints its rules)."""
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    r = subprocess.run(["make", "-pnq", "PY=python3", "results"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=120)
+    rules = {}
+    for ln in r.stdout.splitlines():
+        m = re.match(r"^([\w./-]+):(?!=)\s*(.*)$", ln)
+        if m and not ln.startswith("#"):
+            prereq = m.group(2).split("|")[0].split()
+            rules.setdefault(m.group(1), set()).update(prereq)
+    from iftrip.results import dependencies
+    for t, srcs in dependencies(Path("build"), Path("spec/amplifier.yaml"), "iftrip_amp",
+                                root=Path(".")).items():
+        want = {str(p) for p in srcs}
+        if str(t) == "build/signoff/pex/magic/iftrip_amp_pex.spice":
+            continue
+        assert str(t) in rules, f"the Makefile has no rule for {t}"
+        got = rules[str(t)]
+        assert want <= got, f"{t}: the Makefile's prerequisites {sorted(got)} lack {sorted(want - got)}"
+        extra = {g for g in got - want if not g.startswith("iftrip/signoff") and g != "iftrip/results.py"}
+        assert not extra, f"{t}: the Makefile lists {sorted(extra)}, the staleness table does not"
+
+
 @pytest.mark.parametrize("src", SIM)
 @pytest.mark.parametrize("garbled", ["truncated_sim.json", "not_json.json"])
 def test_garbled_sim_fails(b, src, garbled):
-    shutil.copyfile(CASES / garbled, b / "sim" / f"{src}.json")
+    put(CASES / garbled, b / "sim" / f"{src}.json")
     with pytest.raises(ResultsBuildError, match="cannot read"):
         collect(b, SPEC)
 
@@ -383,7 +490,7 @@ def test_area_without_area_mm2_fails(b, edit):
 
 
 def test_area_garbled_fails(b):
-    shutil.copyfile(CASES / "not_json.json", b / "signoff" / "area.json")
+    put(CASES / "not_json.json", b / "signoff" / "area.json")
     with pytest.raises(ResultsBuildError, match="cannot read"):
         collect(b, SPEC)
 
@@ -433,7 +540,7 @@ def test_gate_without_verdict_fails(b, gate):
 
 @pytest.mark.parametrize("gate", GATES)
 def test_gate_garbled_fails(b, gate):
-    shutil.copyfile(CASES / "truncated_sim.json", b / "signoff" / f"{gate}.json")
+    put(CASES / "truncated_sim.json", b / "signoff" / f"{gate}.json")
     with pytest.raises(ResultsBuildError, match="cannot read"):
         collect(b, SPEC)
 
@@ -442,14 +549,15 @@ def test_gate_garbled_fails(b, gate):
 
 
 def test_guardring_fail_fails(b):
-    shutil.copyfile(CASES / "guardring_fail.txt", b / "signoff" / "guardring.txt")
+    put(CASES / "guardring_fail.txt", b / "signoff" / "guardring.txt")
     with pytest.raises(ResultsBuildError, match="guard-ring rule did not pass"):
         collect(b, SPEC)
 
 
 @pytest.mark.parametrize("text", ["", "\n", "pass\n", " PASS: indented\n", "FAIL: guard ring check could not run: x\n"])
 def test_guardring_not_pass_fails(b, text):
-    (b / "signoff" / "guardring.txt").write_text(text, encoding="utf-8")
+    _keeping_time(b / "signoff" / "guardring.txt",
+                  lambda: (b / "signoff" / "guardring.txt").write_text(text, encoding="utf-8"))
     with pytest.raises(ResultsBuildError, match="guard-ring rule did not pass"):
         collect(b, SPEC)
 
@@ -543,7 +651,7 @@ def test_report_command_fails_on_bad_results(b, tmp_path, edit):
     p = tmp_path / "results.json"
     out = tmp_path / "report.md"
     if edit == "not_json":
-        shutil.copyfile(CASES / "not_json.json", p)
+        put(CASES / "not_json.json", p)
     elif edit != "missing_file":
         res = collect(b, SPEC)
         if edit == "no_meta":

@@ -307,6 +307,38 @@ def test_full_set_is_pairs_times_temperatures(spec):
     assert {c.temp_c for c in full} == {0, 70}
 
 
+def test_full_set_follows_the_brief_s_wording(spec, brief):
+    """The brief: "Corners are tt, ss, ff, sf and fs with cornerCAP, at 0 and 70 °C". The
+    full set holds 5 of the 15 MOS/CAP combinations, so it is held against those words, not
+    only against the project's own list: every MOS corner the brief names runs, each with a
+    section of the kit's cornerCAP library, at each of the brief's temperatures, and every
+    cornerCAP section is used."""
+    lib = kit.models_dir(kit.kit_root()) / (brief["cap_lib_word"] + ".lib")
+    cap_sections = {x for x in kit.lib_sections(lib) if not x.endswith(("_mismatch", "_stat"))}
+    combos = {}
+    for c in spec.full_corners():
+        combos.setdefault(c.mos, {}).setdefault(c.cap, set()).add(float(c.temp_c))
+    assert sorted(combos) == sorted(brief["mos"]), "a MOS corner of the brief is not in the full set"
+    for mos, caps in combos.items():
+        assert set(caps) <= cap_sections, f"{mos}: {sorted(caps)} are not all cornerCAP sections"
+        for cap, temps in caps.items():
+            assert temps == set(brief["temps"]), f"{mos}/{cap} runs at {sorted(temps)}"
+    assert {c.cap for c in spec.full_corners()} == cap_sections, "a cornerCAP section is never used"
+    n_pairs = sum(len(caps) for caps in combos.values())
+    assert n_pairs < len(brief["mos"]) * len(cap_sections)
+    # a subset of the combinations: the spec says which and why, pair by pair
+    assert all(p.why.strip() for p in spec.pairs)
+    text = SPEC.read_text(encoding="utf-8")
+    assert f"{n_pairs} of the {len(brief['mos']) * len(cap_sections)} MOS/CAP combinations" in text
+
+
+def test_full_set_check_fails_on_a_dropped_temperature(spec, brief):
+    import dataclasses
+    short = dataclasses.replace(spec, temperatures_c=(0,))
+    with pytest.raises(AssertionError):
+        test_full_set_follows_the_brief_s_wording(short, brief)
+
+
 def _tnom_of_kit() -> float:
     lib = kit.models_dir(kit.kit_root()) / "cornerMOSlv.lib"
     m = re.search(r"Nom\. Temperature\s*\(TNOM\):\s*([\d.]+)\s*grd C", lib.read_text())
@@ -335,31 +367,382 @@ def test_monte_carlo(spec):
 
 # --------------------------------------------------------------------------
 # the validator: each bad case raises a clear error naming file and field
+#
+# The bad cases are made at test time from the current spec/amplifier.yaml by
+# the table tests/cases/spec/mutations.yaml (its header gives the format), so
+# each bad file differs from the real one in exactly the key it tests.
+
+TABLE = CASES / "mutations.yaml"
+DATA_OPS = {"set": ("path", "value"), "delete": ("path",), "insert": ("path", "value")}
+TEXT_OPS = {"text_insert_after": ("line", "text"), "text_cut_at": ("line",),
+            "text_replace": ("text",)}
+OPS = {**DATA_OPS, **TEXT_OPS}
+CASE_NAME = re.compile(r"[a-z0-9_]+\Z")
 
 
-def _cases():
-    out = []
-    for p in sorted(CASES.glob("*.yaml")):
-        first = p.read_text(encoding="utf-8", errors="replace").splitlines()[:2]
-        exp = [ln.split("expect:", 1)[1].strip() for ln in first if "expect:" in ln]
-        out.append(pytest.param(p, exp[0] if exp else None, id=p.stem))
+class TableError(Exception):
+    """An entry of the mutation table that is malformed or cannot be made on the spec."""
+
+
+class _TableLoader(yaml.SafeLoader):
+    """Safe loader that refuses a key given twice in the table."""
+
+
+def _no_repeated_keys(loader, node, deep=False):
+    keys = [loader.construct_object(k, deep=deep) for k, _ in node.value]
+    rep = sorted({str(k) for k in keys if keys.count(k) > 1})
+    if rep:
+        raise yaml.constructor.ConstructorError(
+            None, None, f"key(s) given twice: {', '.join(rep)}", node.start_mark)
+    return loader.construct_mapping(node, deep=deep)
+
+
+_TableLoader.add_constructor("tag:yaml.org,2002:map", _no_repeated_keys)
+
+
+def _dotted(path) -> str:
+    """A concrete path in the spec's own style: corners.pairs[1].cap."""
+    out = ""
+    for step in path:
+        out += f"[{step}]" if isinstance(step, int) else (f".{step}" if out else str(step))
+    return out or "(top)"
+
+
+def _check_path(path, where):
+    if not isinstance(path, list) or not path:
+        raise TableError(f"{where}: path must be a non-empty list of steps, got {path!r}")
+    for step in path:
+        if isinstance(step, bool):
+            raise TableError(f"{where}: path step {step!r} is a boolean")
+        if isinstance(step, dict):
+            if len(step) != 1 or not all(isinstance(k, str) for k in step):
+                raise TableError(f"{where}: selector {step!r} must be one {{key: value}}")
+        elif not isinstance(step, (str, int)):
+            raise TableError(f"{where}: path step {step!r} is not a key, an index or a selector")
+
+
+def read_table(path: Path = TABLE) -> list[dict]:
+    """The table's entries, each checked for its form (not yet against a spec)."""
+    try:
+        doc = yaml.load(path.read_text(encoding="utf-8"), Loader=_TableLoader)
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as e:
+        raise TableError(f"{path}: cannot read the table: {e}") from None
+    if not isinstance(doc, dict) or set(doc) != {"cases"} or not isinstance(doc["cases"], list):
+        raise TableError(f"{path}: expected one key, cases, holding a list")
+    names = set()
+    for i, e in enumerate(doc["cases"]):
+        where = f"{path}: cases[{i}]"
+        if not isinstance(e, dict):
+            raise TableError(f"{where}: expected a mapping")
+        name = e.get("name")
+        if not isinstance(name, str) or not CASE_NAME.match(name):
+            raise TableError(f"{where}: name must match {CASE_NAME.pattern}, got {name!r}")
+        where = f"{path}: {name}"
+        if name in names:
+            raise TableError(f"{where}: name given twice")
+        names.add(name)
+        op = e.get("op")
+        if op not in OPS:
+            raise TableError(f"{where}: op {op!r} is not one of {', '.join(OPS)}")
+        fields = {"name", "op", "expect", *OPS[op]}
+        if set(e) != fields:
+            raise TableError(f"{where}: op {op} takes exactly {sorted(fields)}, has {sorted(e)}")
+        if not isinstance(e["expect"], str) or not e["expect"].strip():
+            raise TableError(f"{where}: expect must be the error's text")
+        if "path" in e:
+            _check_path(e["path"], where)
+        if "line" in e and (not isinstance(e["line"], str) or not e["line"].strip()
+                            or "\n" in e["line"]):
+            raise TableError(f"{where}: line must be one non-empty line, got {e['line']!r}")
+        if "text" in e and not isinstance(e["text"], str):
+            raise TableError(f"{where}: text must be a string, got {e['text']!r}")
+    return doc["cases"]
+
+
+def _same(a, b) -> bool:
+    """Equal parsed YAML data, types included; NaN equals NaN."""
+    if type(a) is not type(b):
+        return False
+    if isinstance(a, dict):
+        return a.keys() == b.keys() and all(_same(a[k], b[k]) for k in a)
+    if isinstance(a, list):
+        return len(a) == len(b) and all(_same(x, y) for x, y in zip(a, b))
+    if isinstance(a, float) and math.isnan(a) and math.isnan(b):
+        return True
+    return a == b
+
+
+def _diff(a, b, path=()):
+    """The concrete paths at which parsed data b differs from a (key added,
+    removed or changed; a list item removed or added)."""
+    path = list(path)
+    if isinstance(a, dict) and isinstance(b, dict):
+        for k in list(a) + [k for k in b if k not in a]:
+            if k not in a or k not in b:
+                yield path + [k]
+            else:
+                yield from _diff(a[k], b[k], path + [k])
+    elif isinstance(a, list) and isinstance(b, list) and len(a) == len(b):
+        for i, (x, y) in enumerate(zip(a, b)):
+            yield from _diff(x, y, path + [i])
+    elif isinstance(a, list) and isinstance(b, list) and abs(len(a) - len(b)) == 1:
+        longer, shorter = (a, b) if len(a) > len(b) else (b, a)
+        hits = [i for i in range(len(longer)) if _same(longer[:i] + longer[i + 1:], shorter)]
+        yield path + [hits[0]] if hits else path
+    elif not _same(a, b):
+        yield path
+
+
+def _follow(data, path, name, *, new_key=False):
+    """(parent, key, concrete path) of ``path`` in ``data``. Every step must be
+    in the data, except the last when ``new_key`` (then it must not be)."""
+    node, done = data, []
+    for j, step in enumerate(path):
+        last = j == len(path) - 1
+        if isinstance(step, dict):
+            (k, v), = step.items()
+            if not isinstance(node, list):
+                raise TableError(f"{name}: {_dotted(done)} is not a list: selector {step!r}")
+            hits = [i for i, it in enumerate(node) if isinstance(it, dict) and k in it
+                    and _same(it[k], v)]
+            if len(hits) != 1:
+                raise TableError(f"{name}: selector {step!r} matches {len(hits)} items of "
+                                 f"{_dotted(done)} in the spec, not one")
+            key = hits[0]
+        elif isinstance(step, int):
+            if not isinstance(node, list) or not 0 <= step < len(node):
+                raise TableError(f"{name}: {_dotted(done + [step])} is not in the spec")
+            key = step
+        else:
+            if not isinstance(node, dict):
+                raise TableError(f"{name}: {_dotted(done)} is not a mapping: key {step!r}")
+            if last and new_key:
+                if step in node:
+                    raise TableError(f"{name}: {_dotted(done + [step])} is already in the "
+                                     "spec; insert adds a new key")
+            elif step not in node:
+                raise TableError(f"{name}: {_dotted(done + [step])} is not in the spec")
+            key = step
+        if last:
+            if new_key and not isinstance(key, str):
+                raise TableError(f"{name}: insert adds a mapping key, not {step!r}")
+            return node, key, done + [key]
+        node = node[key]
+        done.append(key)
+    raise TableError(f"{name}: empty path")
+
+
+_FAST_LOADER = getattr(yaml, "CSafeLoader", yaml.SafeLoader)
+_FAST_DUMPER = getattr(yaml, "CSafeDumper", yaml.SafeDumper)
+
+
+def _parse(text: str):
+    return yaml.load(text, Loader=_FAST_LOADER)
+
+
+def _dump(data) -> str:
+    return yaml.dump(data, Dumper=_FAST_DUMPER, allow_unicode=True, sort_keys=False)
+
+
+def build_case(entry: dict, text: str, base=None) -> str:
+    """The text of the bad file that ``entry`` makes from the spec text ``text``.
+
+    Raises TableError when the entry cannot be made on this spec: a path or
+    line that is not there, or a data edit that leaves the parsed data the
+    same or changes more than the one key of its path. ``base`` is the
+    parsed ``text`` when the caller has it already."""
+    name, op = entry["name"], entry["op"]
+    if op == "text_replace":
+        out = entry["text"]
+    elif op in TEXT_OPS:
+        lines = text.splitlines(keepends=True)
+        hits = [i for i, ln in enumerate(lines) if ln.rstrip("\r\n") == entry["line"]]
+        if len(hits) != 1:
+            raise TableError(f"{name}: line {entry['line']!r} is {len(hits)} times in the "
+                             "spec, not once")
+        i = hits[0]
+        if op == "text_cut_at":
+            out = "".join(lines[:i])
+        else:
+            head = "".join(lines[:i + 1])
+            out = head + ("" if head.endswith("\n") else "\n") + entry["text"] + "\n" + \
+                "".join(lines[i + 1:])
+    else:
+        if base is None:
+            base = _parse(text)
+        data = copy.deepcopy(base)
+        parent, key, where = _follow(data, entry["path"], name, new_key=op == "insert")
+        if op == "delete":
+            del parent[key]
+        else:
+            parent[key] = copy.deepcopy(entry["value"])
+        out = _dump(data)
+        diffs = list(_diff(base, _parse(out)))
+        if diffs != [where]:
+            raise TableError(f"{name}: the written file differs from the spec in "
+                             f"{[_dotted(d) for d in diffs] or 'nothing'}, not in "
+                             f"{_dotted(where)} alone")
+    if out == text:
+        raise TableError(f"{name}: the written file is the spec unchanged")
     return out
 
 
-def test_there_are_bad_cases():
-    assert len(_cases()) >= 20
+def load_table(text: str, path: Path = TABLE) -> dict[str, tuple[dict, str]]:
+    """Every entry of the table made on the spec text ``text``: name -> (entry,
+    bad text). Raises TableError listing each entry that cannot be made."""
+    out, bad = {}, []
+    base = _parse(text)
+    for e in read_table(path):
+        try:
+            out[e["name"]] = (e, build_case(e, text, base))
+        except TableError as err:
+            bad.append(str(err))
+    if bad:
+        raise TableError(f"{path}: {len(bad)} entr{'y' if len(bad) == 1 else 'ies'} cannot be "
+                         "made on the spec:\n" + "\n".join(bad))
+    return out
 
 
-@pytest.mark.parametrize("path,expect", _cases())
-def test_bad_spec_case_raises(path, expect):
-    assert expect, f"{path}: first lines need '# expect: <text of the error>'"
-    before = sorted(os.listdir(path.parent))
-    with pytest.raises(SpecError) as ei:
+def run_case(entry: dict, text: str, folder: Path) -> str:
+    """Write the bad file of ``entry`` as <name>.yaml in ``folder``, load it and
+    check the SpecError; return its message. A missing or wrong error is an
+    AssertionError; a spec that does not load unmutated raises its SpecError, and
+    an entry that cannot be made on it a TableError."""
+    name = entry["name"]
+    # the spec as it is now loads cleanly, and so does its data as the data ops
+    # write it, so the error below comes from the mutation
+    for stem, body in (("unmutated", text), ("unmutated_dumped", _dump(_parse(text)))):
+        clean = folder / stem / SPEC.name
+        clean.parent.mkdir(parents=True)
+        clean.write_text(body, encoding="utf-8")
+        load_spec(clean)
+    bad = build_case(entry, text)
+    cases = folder / "case"
+    cases.mkdir()
+    path = cases / f"{name}.yaml"
+    path.write_text(bad, encoding="utf-8")
+    before = sorted(os.listdir(cases))
+    try:
         load_spec(path)
-    msg = str(ei.value)
-    assert str(path) in msg, f"error does not name the file: {msg}"
-    assert expect in msg, f"expected {expect!r} in {msg!r}"
-    assert sorted(os.listdir(path.parent)) == before, "loading wrote into the cases folder"
+    except SpecError as e:
+        msg = str(e)
+    else:
+        raise AssertionError(f"{name}: {path} loaded without a SpecError")
+    assert msg.startswith(f"{path}: "), f"{name}: error does not name the file: {msg}"
+    assert entry["expect"] in msg, f"{name}: expected {entry['expect']!r} in {msg!r}"
+    assert sorted(os.listdir(cases)) == before, f"{name}: loading wrote into {cases}"
+    return msg
+
+
+def _entries():
+    """One param per table entry; a table that cannot be read is one failing param."""
+    try:
+        return [pytest.param(e, id=e["name"]) for e in read_table()]
+    except TableError as e:
+        return [pytest.param({"table_error": str(e)}, id="table-unreadable")]
+
+
+def test_there_are_bad_cases():
+    entries = read_table()
+    assert len(entries) >= 35, f"{TABLE}: {len(entries)} cases"
+    assert {e["op"] for e in entries} == set(OPS), "every op of the table is used by a case"
+
+
+def test_mutation_table_fits_the_current_spec():
+    made = load_table(SPEC.read_text(encoding="utf-8"))
+    assert len(made) == len(read_table())
+
+
+@pytest.mark.parametrize("entry", _entries())
+def test_bad_spec_case_raises(tmp_path, entry):
+    assert "table_error" not in entry, entry.get("table_error")
+    run_case(entry, SPEC.read_text(encoding="utf-8"), tmp_path)
+
+
+# the table's checks fail when they should -------------------------------
+
+def _table_with(tmp_path, *entries: dict) -> Path:
+    """A table of the given entries (name "extra" unless given), written to tmp_path."""
+    doc = {"cases": [{"name": "extra", "expect": "anything", **e} for e in entries]}
+    p = tmp_path / "mutations.yaml"
+    p.write_text(_dump(doc), encoding="utf-8")
+    return p
+
+
+REFUSED = [
+    # a key renamed in the spec: the entry's path is not there any more
+    ({"op": "set", "path": ["rows", "gain", "tolerance_db"], "value": 1.6},
+     r"extra: rows\.gain\.tolerance_db is not in the spec"),
+    ({"op": "delete", "path": ["rows", "slew"]},
+     r"extra: rows\.slew is not in the spec"),
+    ({"op": "set", "path": ["corners", "pairs", 9, "cap"], "value": "cap_xyz"},
+     r"extra: corners\.pairs\[9\] is not in the spec"),
+    ({"op": "delete", "path": ["corners", "pairs", {"mos": "xx"}]},
+     r"matches 0 items of corners\.pairs"),
+    ({"op": "delete", "path": ["corners", "pairs", {"cap": "cap_typ"}]},
+     r"matches ([2-9]|\d\d+) items of corners\.pairs"),
+    ({"op": "insert", "path": ["rowz", "gain", "limit"], "value": 2},
+     r"extra: rowz is not in the spec"),
+    ({"op": "insert", "path": ["rows", "gain", "tolerance"], "value": 2},
+     r"extra: rows\.gain\.tolerance is already in the spec"),
+    # no change, and a change of more than the one key
+    ({"op": "set", "path": ["rows", "gain", "class"], "value": "binding"},
+     r"differs from the spec in nothing"),
+    ({"op": "set", "path": ["rows", "gain", "conditions"],
+      "value": {"supply_v": 0.6, "load_pf_each_output": 11}},
+     r"not in rows\.gain\.conditions alone"),
+    # a line that is not in the spec, or not once
+    ({"op": "text_insert_after", "line": "    limit: 5000", "text": "x: 1"},
+     r"is 0 times in the spec"),
+    ({"op": "text_cut_at", "line": "    mos: tt"},
+     r"is ([2-9]|\d\d+) times in the spec"),
+]
+
+
+@pytest.mark.parametrize("extra,match", REFUSED, ids=[str(r[1]) for r in REFUSED])
+def test_table_refuses_an_entry_not_made_on_the_spec(tmp_path, extra, match):
+    text = SPEC.read_text(encoding="utf-8")
+    with pytest.raises(TableError, match=match):
+        load_table(text, _table_with(tmp_path, extra))
+
+
+MALFORMED = [
+    ({"op": "rename", "path": ["rows"]}, r"op 'rename' is not one of"),
+    ({"op": "set", "path": ["rows", "gain", "class"]}, r"takes exactly"),
+    ({"op": "delete", "path": "rows.gain.tolerance"}, r"non-empty list of steps"),
+    ({"op": "delete", "path": ["rows", "gain", True]}, r"is a boolean"),
+    ({"op": "delete", "path": ["rows"], "expect": ""}, r"expect must be"),
+    ({"op": "delete", "path": ["rows"], "name": "empty"}, r"empty: name given twice"),
+    ({"op": "delete", "path": ["rows"], "name": "Bad name"}, r"name must match"),
+]
+
+
+@pytest.mark.parametrize("extra,match", MALFORMED, ids=[str(r[1]) for r in MALFORMED])
+def test_table_refuses_a_malformed_entry(tmp_path, extra, match):
+    with pytest.raises(TableError, match=match):
+        read_table(_table_with(tmp_path, {"op": "delete", "path": ["rows"], "name": "empty"},
+                               extra))
+
+
+def test_table_refuses_a_repeated_key(tmp_path):
+    p = tmp_path / "mutations.yaml"
+    p.write_text("cases:\n  - name: a\n    name: b\n    op: delete\n    path: [rows]\n"
+                 "    expect: x\n", encoding="utf-8")
+    with pytest.raises(TableError, match="given twice: name"):
+        read_table(p)
+
+
+def test_a_case_fails_on_a_wrong_expected_text(tmp_path):
+    entry = dict(next(e for e in read_table() if e["op"] == "set"), expect="no error says this")
+    with pytest.raises(AssertionError, match="expected 'no error says this'"):
+        run_case(entry, SPEC.read_text(encoding="utf-8"), tmp_path)
+
+
+def test_a_case_fails_when_its_file_is_a_good_spec(tmp_path):
+    entry = {"name": "quantity_reworded", "op": "set", "path": ["rows", "gain", "quantity"],
+             "value": "gain", "expect": "rows.gain.quantity"}
+    with pytest.raises(AssertionError, match="loaded without a SpecError"):
+        run_case(entry, SPEC.read_text(encoding="utf-8"), tmp_path)
 
 
 def test_missing_spec_file(tmp_path):

@@ -122,27 +122,63 @@ def conducts(current, i_ref, where):
                 f"current {i_ref:.3g} A: undecided")
 
 
-@pytest.mark.parametrize("corner", load_spec(ROOT / "spec" / "amplifier.yaml").ci_corners(),
-                         ids=lambda c: c.name)
-def test_sixteen_states(corner, tmp_path):
-    measured, i_cm = run_states(corner, tmp_path)
+CORNERS = load_spec(ROOT / "spec" / "amplifier.yaml").ci_corners()
+
+
+@pytest.fixture(scope="module")
+def states_at(tmp_path_factory):
+    """The netlist's conduction over the 16 states, one ngspice run per corner, made once."""
+    cache = {}
+
+    def get(corner):
+        if corner.id not in cache:
+            cache[corner.id] = run_states(corner, tmp_path_factory.mktemp("truth16"))
+        return cache[corner.id]
+    return get
+
+
+def disagreements(table, measured, i_cm):
+    """Every (state, column) where the netlist's conduction differs from ``table``."""
     bad = []
     for s, cur in measured.items():
-        exp = expected(*s)
+        exp = table(*s)
         for col in COLUMNS:
             got = conducts(cur[col], i_cm, f"state {s} {col}")
             if got != exp[col]:
                 bad.append(f"IN+={s[0]} IN-={s[1]} OUT+={s[2]} OUT-={s[3]}: {col} "
                            f"{'conducts' if got else 'off'} ({cur[col]:.3g} A), table says "
                            f"{'ON' if exp[col] else 'OFF'}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_sixteen_states(corner, states_at):
+    measured, i_cm = states_at(corner)
+    bad = disagreements(expected, measured, i_cm)
     assert not bad, "\n".join(bad)
 
 
-def test_table_catches_a_swapped_column():
-    """A table with SP+ and SN+ swapped must disagree with the transistor netlist's states."""
+def test_netlist_disagrees_with_a_table_with_a_swapped_column(states_at):
+    """A table with SP+ and SN+ swapped (the pull-up and pull-down of OUT+ exchanged) must
+    disagree with the transistor netlist's states: the comparison can fail."""
     def swapped(*s):
         e = expected(*s)
         e["SP+"], e["SN+"] = e["SN+"], e["SP+"]
         return e
-    diffs = sum(swapped(*s) != expected(*s) for s in itertools.product((0, 1), repeat=4))
-    assert diffs >= 8
+    measured, i_cm = states_at(CORNERS[0])
+    bad = disagreements(swapped, measured, i_cm)
+    # SP+ and SN+ differ in 8 differential states and in 8 of the equal-input states
+    # (OUT = 00 and 11 at IN = 00 and 11): each of those is two disagreements
+    n_states = len({b.split(":")[0] for b in bad})
+    assert n_states >= 8, bad
+
+
+def test_netlist_disagrees_with_a_table_with_the_cm_columns_swapped(states_at):
+    """CM+ and CM- exchanged (the MCswap sense inverted) must disagree in the 8 equal-input states."""
+    def swapped(*s):
+        e = expected(*s)
+        e["CM+"], e["CM-"] = e["CM-"], e["CM+"]
+        return e
+    measured, i_cm = states_at(CORNERS[0])
+    bad = disagreements(swapped, measured, i_cm)
+    assert len({b.split(":")[0] for b in bad}) == 8, bad

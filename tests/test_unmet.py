@@ -95,6 +95,16 @@ def test_list_is_not_empty_now(spec, tmp_path):
         assert f"[binding row] {rid} " in text and "not found" in text
 
 
+def test_list_names_the_full_corner_set_and_rc_extraction(spec, tmp_path):
+    """Two unbuilt items of the brief that only the CI short form and a C-only
+    extraction hide: they stand in the list until built."""
+    text = "\n".join(unmet.compute(spec, tmp_path / "none.json").unmet)
+    full = [ln for ln in text.splitlines() if "full_corner_set" in ln]
+    assert full and "0 and 70" in full[0]
+    rc = [ln for ln in text.splitlines() if "rc_extraction" in ln]
+    assert rc and "RC extraction" in rc[0]
+
+
 def test_list_with_every_measured_row_met(spec, tmp_path):
     p = write(tmp_path, passing_results(spec))
     code, rep = check(spec, p)
@@ -103,7 +113,12 @@ def test_list_with_every_measured_row_met(spec, tmp_path):
     for rid in ("gain", "bandwidth", "power", "area"):
         assert f"[binding row] {rid} " not in text
     assert "[binding row] offset " in text and "[binding row] thd " in text
-    assert len(rep.met) == 2 * 3 + 1  # gain, bandwidth, power from two sources; area
+    # met rows are counted as rows (gain, bandwidth, power with both sources in one line; area)
+    assert len(rep.met) == 4
+    assert [m.split(":")[0] for m in rep.met] == ["gain", "bandwidth", "power", "area"]
+    for m in rep.met[:3]:
+        assert "[schematic]" in m and "[extracted]" in m
+    assert "binding rows met (4 of 6):" in unmet.render(rep, "spec", "results")
 
 
 def test_cli_print_and_check(spec, tmp_path):
@@ -339,6 +354,9 @@ def test_list_is_empty_only_when_all_is_met_and_built(tmp_path):
 
 
 def test_bad_spec_is_an_error(tmp_path):
-    r = run_cli("--spec", ROOT / "tests" / "cases" / "spec" / "missing_row.yaml",
-                "--results", tmp_path / "x.json")
+    d = yaml.safe_load(SPEC.read_text(encoding="utf-8"))
+    del d["rows"]["thd"]
+    bad = tmp_path / "missing_row.yaml"
+    bad.write_text(yaml.safe_dump(d, allow_unicode=True, sort_keys=False), encoding="utf-8")
+    r = run_cli("--spec", bad, "--results", tmp_path / "x.json")
     assert r.returncode == 2 and "missing row(s) thd" in r.stderr

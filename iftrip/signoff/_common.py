@@ -78,6 +78,10 @@ def run_tool(name: str, cmd: list[str], run_dir: Path, timeout: float,
     with exit code None."""
     out_path = Path(run_dir) / f"iftrip_{name}.out"
     t0 = time.monotonic()
+    prog = Path(cmd[0]).name
+    if prog.startswith("python") and len(cmd) > 1:
+        prog = Path(cmd[1]).name
+    progress(name, f"start: {prog} in {run_dir}")
     timed_out = False
     with open(out_path, "w") as out:
         try:
@@ -89,11 +93,24 @@ def run_tool(name: str, cmd: list[str], run_dir: Path, timeout: float,
         except OSError as exc:  # the tool could not be started
             out.write(f"could not start: {exc}\n")
             rc = None
+    progress(name, f"tool ended after {time.monotonic() - t0:.0f} s, "
+                   f"{'timed out' if timed_out else f'exit code {rc}'}; reading its output")
     record = {"tool": name, "cmd": cmd, "exit_code": rc, "timed_out": timed_out,
               "seconds": round(time.monotonic() - t0, 3), "output": out_path.name}
     with open(Path(run_dir) / f"iftrip_{name}.json", "w") as f:
         json.dump(record, f, indent=1)
     return record
+
+
+def progress(name: str, msg: str) -> None:
+    """One line on stderr, at once, so that someone watching `make` sees where it is."""
+    import sys
+    print(f"{name}: {msg}", file=sys.stderr, flush=True)
+
+
+def verdict_line(name: str, passed: bool, t0: float) -> None:
+    """The gate's last line: pass or fail, and its wall time."""
+    progress(name, f"{'PASS' if passed else 'FAIL'} after {time.monotonic() - t0:.0f} s")
 
 
 def read_record(run_dir: Path, name: str) -> dict:

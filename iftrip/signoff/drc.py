@@ -38,10 +38,11 @@ import argparse
 import ast
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ._common import (KIT, SignoffError, fresh_dir, kit_root, print_result, python_exe,
+from ._common import (verdict_line, KIT, SignoffError, fresh_dir, kit_root, print_result, python_exe,
                       read_record, run_tool, tool_env)
 
 TABLES = ("main", "antenna", "sg13g2_maximal")
@@ -259,9 +260,10 @@ def main(argv=None) -> int:
     ap.add_argument("--topcell")
     ap.add_argument("--kit", default=KIT)
     args = ap.parse_args(argv)
+    t0 = time.monotonic()
     res = run_drc(args.gds, args.run_dir, args.topcell, kit=args.kit)
     print_result(res)
-    print("DRC", "PASS" if res.passed else "FAIL", file=sys.stderr)
+    verdict_line("drc", res.passed, t0)
     return 0 if res.passed else 1
 
 

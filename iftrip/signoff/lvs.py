@@ -12,8 +12,24 @@ taken from its output. The gate passes only when all of these hold:
     itself failed);
   * the deck's log ``<layout>.log`` holds exactly one verdict line,
     ``Congratulations! Netlists match.`` (not ``ERROR : Netlists don't
-    match``), and its closing ``LVS Total Run time`` line; the runner's log
-    ``lvs_run_*.log`` holds a ``Status | PASS`` summary row;
+    match``), and its closing ``LVS Total Run time`` line, once, as the last
+    line (``sg13g2.lvs`` logs it as its last statement; nothing else writes
+    that file);
+  * the runner's log ``lvs_run_*.log`` ends with the whole summary that
+    ``run_lvs.py`` writes last (``emit_important_summary``, called in the
+    ``finally`` block of its main, so also after a failed run): a rule of 78
+    ``=``, ``Important Summary``, a border, exactly the rows Status, Mode,
+    Outcome, Layout, Top Cell, Results Dir, Warnings, Errors, Run Time (s) in
+    that order and of the border's width, the border again, ``Key errors:`` /
+    ``Key warnings:`` lines (written only when those counts are not 0), and the
+    closing rule as the last line, with its line end. Every line of the file
+    must carry the log-line prefix, and there is exactly one summary. The rows
+    must say: Status PASS, Mode COMPARE, Outcome ``Comparison mode: PASS
+    (netlists match).`` (run_lvs.py derives Status from Outcome; an Outcome
+    must agree with both the Status row and the deck verdict), Layout and Top
+    Cell those of this run, Results Dir the ``--run_dir`` of the run record,
+    Warnings 0 and Errors 0 (and then no WARNING or ERROR line above the
+    summary), Run Time a number;
   * the ``.lvsdb`` reads with ``klayout.db.LayoutVsSchematic().read()``; its
     cross-reference has at least one circuit pair; every circuit, device, pin
     and subcircuit pair has status Match (a device with MatchWithWarning is a
@@ -64,16 +80,30 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ._common import (KIT, SignoffError, fresh_dir, kit_root, print_result, python_exe,
+from ._common import (verdict_line, KIT, SignoffError, fresh_dir, kit_root, print_result, python_exe,
                       read_record, run_tool, tool_env)
 from .netlist import NetlistError, combined_summary, flatten, read_netlist
 
 TIMEOUT_S = 1800
 WIDTH_RTOL = 1e-6
+
+# The runner's log, as run_lvs.py writes it (setup_logging, emit_important_summary,
+# _emit_summary_table in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py).
+_RUNNER_LINE = re.compile(r"^\d{2}-[A-Za-z]{3}-\d{4} \d{2}:\d{2}:\d{2} \| "
+                          r"(DEBUG|INFO|WARNING|ERROR|CRITICAL) *\| (.*)$")
+_RULE = "=" * 78
+_KEY_WIDTH = 16
+_BORDER = re.compile(r"^\+-{%d}\+(-+)\+$" % (_KEY_WIDTH + 2))
+SUMMARY_ROWS = ("Status", "Mode", "Outcome", "Layout", "Top Cell", "Results Dir",
+                "Warnings", "Errors", "Run Time (s)")
+# Outcome texts of a compare run (evaluate_run_outcome) -> (Status row, deck verdict)
+_OUTCOMES = {"Comparison mode: PASS (netlists match).": ("PASS", "match"),
+             "Comparison mode: FAIL (netlists do not match).": ("FAIL", "mismatch")}
 
 
 @dataclass
@@ -99,6 +129,7 @@ class LvsResult:
     extracted_mult: dict[str, float] = field(default_factory=dict)
     schematic_ports: list[str] = field(default_factory=list)
     layout_ports: list[str] = field(default_factory=list)
+    runner_summary: dict[str, str] = field(default_factory=dict)   # rows of run_lvs.py's summary
     errors: list[str] = field(default_factory=list)
 
 
@@ -211,6 +242,145 @@ def _check_xref(lvsdb_path: Path, res: LvsResult) -> int:
     return n_dev
 
 
+def _status_of_outcome(outcome: str) -> str:
+    """The Status label run_lvs.py derives from an Outcome (_summary_status_from_outcome)."""
+    o = outcome.upper()
+    return ("PASS" if "PASS" in o else "FAIL" if "FAIL" in o
+            else "NET_ONLY" if "NET_ONLY" in o else "UNKNOWN")
+
+
+def _check_runner_log(text: str, name: str, *, layout: str, topcell: str, results_dir: str | None,
+                      deck_verdict: str | None) -> tuple[dict[str, str], list[str]]:
+    """Parse the runner's log to its last line; return the summary rows and the errors.
+
+    What counts as the end: run_lvs.py calls emit_important_summary last (in the
+    finally block of its main) and logs nothing after its closing rule."""
+    errs: list[str] = []
+    where = f"runner log {name}"
+    if not text.strip():
+        return {}, [f"{where} is empty (no summary: the run did not finish)"]
+    if not text.endswith("\n"):
+        errs.append(f"{where}: last line has no line end (truncated)")
+    lines = text.splitlines()
+    parsed = []
+    for k, ln in enumerate(lines, 1):
+        m = _RUNNER_LINE.match(ln)
+        if not m:
+            errs.append(f"{where}: line {k} is not a log line: {ln[:80]!r}")
+            parsed.append((None, ln))
+        else:
+            parsed.append((m.group(1), m.group(2)))
+    heads = [i for i, (lv, msg) in enumerate(parsed) if msg == "Important Summary"]
+    if len(heads) != 1:
+        errs.append(f"{where}: {len(heads)} 'Important Summary' blocks (expected one)")
+        return {}, errs
+    h = heads[0]
+    if h == 0 or parsed[h - 1] != ("INFO", _RULE):
+        errs.append(f"{where}: no rule line before 'Important Summary'")
+    above = parsed[: max(h - 1, 0)]
+
+    i = h + 1
+    bm = _BORDER.match(parsed[i][1]) if i < len(parsed) and parsed[i][0] == "INFO" else None
+    if not bm:
+        errs.append(f"{where}: summary ends after 'Important Summary' (no table border: truncated)"
+                    if i >= len(parsed) else f"{where}: no table border after 'Important Summary'")
+        return {}, errs
+    border = parsed[i][1]
+    vw = len(bm.group(1)) - 2
+    if vw < 60:   # _emit_summary_table: value width max(60, longest value)
+        errs.append(f"{where}: summary border {border!r} is narrower than run_lvs.py writes")
+        return {}, errs
+    row_re = re.compile(r"^\| (.{%d}) \| (.{%d}) \|$" % (_KEY_WIDTH, vw))
+    rows: dict[str, str] = {}
+    i += 1
+    prev = "the opening border"
+    for key in SUMMARY_ROWS:
+        if i >= len(parsed):
+            missing = SUMMARY_ROWS[SUMMARY_ROWS.index(key):]
+            errs.append(f"{where}: summary ends after row '{prev}' (truncated; missing rows "
+                        f"{', '.join(missing)})" if prev in SUMMARY_ROWS else
+                        f"{where}: summary ends after {prev} (truncated; no rows)")
+            return rows, errs
+        lv, msg = parsed[i]
+        m = row_re.match(msg) if lv == "INFO" else None
+        if not m or m.group(1).rstrip() != key:
+            errs.append(f"{where}: summary row {len(rows) + 1} is {msg[:80]!r}, expected row '{key}' "
+                        f"of the border's width")
+            return rows, errs
+        rows[key] = m.group(2).rstrip()
+        prev = key
+        i += 1
+    if i >= len(parsed) or parsed[i] != ("INFO", border):
+        errs.append(f"{where}: summary table has no closing border after row '{prev}'"
+                    + (" (truncated)" if i >= len(parsed) else ""))
+        return rows, errs
+    i += 1
+    # 'Key errors:' / 'Key warnings:' and at most 5 '  - ' lines each, in this order
+    key_lines = {"Key errors:": 0, "Key warnings:": 0}
+    for head, level in (("Key errors:", "ERROR"), ("Key warnings:", "WARNING")):
+        if i < len(parsed) and parsed[i] == (level, head):
+            i += 1
+            n = 0
+            while i < len(parsed) and parsed[i][0] == level and parsed[i][1].startswith("  - ") and n < 5:
+                i += 1
+                n += 1
+            key_lines[head] = n
+    if i >= len(parsed) or parsed[i] != ("INFO", _RULE):
+        errs.append(f"{where}: does not end with the closing rule line after the summary (truncated"
+                    + (")" if i >= len(parsed) else f"; found {parsed[i][1][:80]!r})"))
+    elif i != len(parsed) - 1:
+        errs.append(f"{where}: {len(parsed) - 1 - i} line(s) after the closing rule of the summary")
+
+    # the rows
+    status, mode, outcome = rows["Status"], rows["Mode"], rows["Outcome"]
+    if status != "PASS":
+        errs.append(f"{where}: summary Status {status} (expected PASS)")
+    if mode != "COMPARE":
+        errs.append(f"{where}: summary Mode {mode!r} (expected COMPARE)")
+    if _status_of_outcome(outcome) != status:
+        errs.append(f"{where}: Outcome {outcome!r} means status {_status_of_outcome(outcome)}, "
+                    f"the Status row says {status}")
+    if outcome not in _OUTCOMES:
+        errs.append(f"{where}: Outcome {outcome!r} is not a compare verdict")
+    elif _OUTCOMES[outcome][1] != deck_verdict:
+        errs.append(f"{where}: Outcome {outcome!r} disagrees with the deck verdict {deck_verdict}")
+    if rows["Layout"] != layout:
+        errs.append(f"{where}: summary Layout {rows['Layout']!r}, this run's layout {layout!r}")
+    if rows["Top Cell"] != topcell:
+        errs.append(f"{where}: summary Top Cell {rows['Top Cell']!r}, this run's top cell {topcell!r}")
+    if results_dir is None:
+        errs.append(f"{where}: the run record holds no --run_dir to compare Results Dir with")
+    elif rows["Results Dir"] != results_dir:
+        errs.append(f"{where}: summary Results Dir {rows['Results Dir']!r}, run record {results_dir!r}")
+    for key, level in (("Warnings", "WARNING"), ("Errors", "ERROR")):
+        v = rows[key]
+        if not re.fullmatch(r"\d+", v):
+            errs.append(f"{where}: summary {key} {v!r} is not a count")
+            continue
+        if int(v) != 0:
+            errs.append(f"{where}: summary {key} {v} (expected 0)")
+        head = "Key errors:" if key == "Errors" else "Key warnings:"
+        n_key = key_lines[head]
+        if n_key != min(int(v), 5):
+            errs.append(f"{where}: summary {key} {v} but {n_key} '{head}' line(s) under the table")
+        levels = ("ERROR", "CRITICAL") if key == "Errors" else ("WARNING",)
+        n_above = sum(1 for lv, _ in above if lv in levels)
+        if int(v) == 0 and n_above:
+            errs.append(f"{where}: summary {key} 0 but {n_above} {level} line(s) above the summary")
+    try:
+        rt = float(rows["Run Time (s)"])
+        if not rt >= 0 or rt == float("inf"):
+            raise ValueError
+    except ValueError:
+        errs.append(f"{where}: summary Run Time (s) {rows['Run Time (s)']!r} is not a time")
+    return rows, errs
+
+
+def _run_dir_of(cmd) -> str | None:
+    found = [a.split("=", 1)[1] for a in cmd if isinstance(a, str) and a.startswith("--run_dir=")]
+    return found[0] if len(found) == 1 else None
+
+
 def parse_lvs_run(run_dir, gds, cdl, topcell: str, declared_pins: list[str]) -> LvsResult:
     """Parse a finished LVS run folder strictly (see the module text for the terms)."""
     run_dir, gds, cdl = Path(run_dir), Path(gds), Path(cdl)
@@ -260,14 +430,27 @@ def parse_lvs_run(run_dir, gds, cdl, topcell: str, declared_pins: list[str]) -> 
             res.deck_verdict = "match" if n_match else "mismatch"
             if n_mis:
                 errs.append("deck verdict: netlists don't match")
-        if "LVS Total Run time" not in log:
+        n_end = log.count("LVS Total Run time")
+        last = log.rstrip("\n").rsplit("\n", 1)[-1]
+        if n_end == 0:
             errs.append(f"deck log {deck_log.name} has no 'LVS Total Run time' line (truncated run)")
+        elif n_end > 1:
+            errs.append(f"deck log {deck_log.name}: {n_end} 'LVS Total Run time' lines (expected one)")
+        elif not re.search(r" : LVS Total Run time \d+(\.\d+)? seconds$", last):
+            errs.append(f"deck log {deck_log.name}: 'LVS Total Run time' is not the last line "
+                        f"(last line {last[:80]!r})")
+        elif not log.endswith("\n"):
+            errs.append(f"deck log {deck_log.name}: last line has no line end (truncated)")
 
         runner_logs = sorted(run_dir.glob("lvs_run_*.log"))
         if len(runner_logs) != 1:
             errs.append(f"expected one runner log lvs_run_*.log, found {[p.name for p in runner_logs]}")
         else:
             rl = runner_logs[0].read_text(errors="replace")
+            res.runner_summary, rl_errs = _check_runner_log(
+                rl, runner_logs[0].name, layout=gds.name, topcell=topcell,
+                results_dir=_run_dir_of(rec["cmd"]), deck_verdict=res.deck_verdict)
+            errs += rl_errs
             st = re.findall(r"\|\s*Status\s*\|\s*(\w+)", rl)
             if len(st) != 1:
                 errs.append(f"runner log {runner_logs[0].name}: {len(st)} Status rows (expected one)")
@@ -336,10 +519,11 @@ def main(argv=None) -> int:
     ap.add_argument("--topcell")
     ap.add_argument("--kit", default=KIT)
     args = ap.parse_args(argv)
+    t0 = time.monotonic()
     pins = [p for p in args.pins.split(",") if p]
     res = run_lvs(args.gds, args.cdl, args.run_dir, pins, args.topcell, kit=args.kit)
     print_result(res)
-    print("LVS", "PASS" if res.passed else "FAIL", file=sys.stderr)
+    verdict_line("lvs", res.passed, t0)
     return 0 if res.passed else 1
 
 

@@ -46,10 +46,11 @@ import math
 import re
 import shutil
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ._common import (KIT, SignoffError, fresh_dir, kit_root, print_result, read_record,
+from ._common import (verdict_line, KIT, SignoffError, fresh_dir, kit_root, print_result, read_record,
                       require_exe, run_tool, tool_env)
 from .netlist import NetlistError, flatten, parse_netlist, physical_counts
 
@@ -371,6 +372,7 @@ def main(argv=None) -> int:
                     help="drive a port in the OP load bench (repeatable)")
     ap.add_argument("--kit", default=KIT)
     args = ap.parse_args(argv)
+    t0 = time.monotonic()
     pv = {}
     for item in args.v:
         k, _, v = item.partition("=")
@@ -379,7 +381,7 @@ def main(argv=None) -> int:
     res = run_pex(args.gds, args.run_dir, cdl=args.cdl, topcell=args.topcell,
                   declared_pins=pins, port_voltages=pv, kit=args.kit)
     print_result(res)
-    print("PEX", "PASS" if res.passed else "FAIL", file=sys.stderr)
+    verdict_line("pex", res.passed, t0)
     return 0 if res.passed else 1
 
 

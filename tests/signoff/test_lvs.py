@@ -3,6 +3,7 @@ the .SUBCKT line, a Metal1 short and every garbled input fail."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -104,6 +105,171 @@ def test_runner_status_disagreeing_fails(clean_copy):
     (log,) = run.glob("lvs_run_*.log")
     _edit(log, lambda t: t.replace("| PASS ", "| FAIL "))
     assert not _reparse(run, gds, cdl).passed
+
+
+# ---- the runner's log lvs_run_*.log: its summary table, to its last line -------
+# run_lvs.py writes, last of all (emit_important_summary, in a finally block): a
+# rule of '=' * 78, 'Important Summary', a border, the rows Status, Mode, Outcome,
+# Layout, Top Cell, Results Dir, Warnings, Errors, Run Time (s), the border again,
+# 'Key errors:' / 'Key warnings:' lines only when those counts are not 0, and the
+# rule again. A finished clean run's log ends on that rule.
+
+def _runner_log(run: Path) -> Path:
+    (log,) = run.glob("lvs_run_*.log")
+    return log
+
+
+def _fails_with(r, text: str):
+    assert not r.passed, r.errors
+    assert any(text in e for e in r.errors), r.errors
+
+
+def _row_re(key: str):
+    return re.compile(r"^(.* \| \| " + re.escape(key.ljust(16)) + r" \| )(.*)( \|)$", re.M)
+
+
+def _set_row(text: str, key: str, value: str) -> str:
+    """Rewrite the value of one summary row, keeping the table's column width."""
+    (m,) = list(_row_re(key).finditer(text))
+    width = len(m.group(2))
+    assert len(value) <= width
+    return text[: m.start()] + m.group(1) + value.ljust(width) + m.group(3) + text[m.end():]
+
+
+def _cut_after_row(text: str, key: str) -> str:
+    (m,) = list(_row_re(key).finditer(text))
+    return text[: m.end() + 1]          # the row and its line end, nothing after
+
+
+def test_runner_log_cut_after_status_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _cut_after_row(t, "Status"))
+    _fails_with(_reparse(run, gds, cdl), "summary ends after row 'Status'")
+
+
+def test_runner_log_cut_after_outcome_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _cut_after_row(t, "Outcome"))
+    _fails_with(_reparse(run, gds, cdl), "summary ends after row 'Outcome'")
+
+
+def test_runner_log_cut_inside_last_row_fails(clean_copy):
+    """Cut inside the Run Time row: the last line has no line end."""
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _cut_after_row(t, "Run Time (s)")[:-20])
+    _fails_with(_reparse(run, gds, cdl), "last line has no line end")
+
+
+def test_runner_log_without_closing_border_fails(clean_copy):
+    run, gds, cdl = clean_copy
+
+    def drop_closing_border(t):
+        lines = t.splitlines(keepends=True)
+        borders = [i for i, ln in enumerate(lines) if re.search(r"\| \+-+\+-+\+$", ln)]
+        assert len(borders) == 2
+        del lines[borders[1]]
+        return "".join(lines)
+
+    _edit(_runner_log(run), drop_closing_border)
+    _fails_with(_reparse(run, gds, cdl), "no closing border")
+
+
+def test_runner_log_without_closing_rule_fails(clean_copy):
+    """The '=' rule is the last line run_lvs.py writes: without it the log is cut."""
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: "".join(t.splitlines(keepends=True)[:-1]))
+    _fails_with(_reparse(run, gds, cdl), "does not end with the closing rule")
+
+
+def test_runner_log_line_after_closing_rule_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: t + "17-Dec-2026 19:31:42 | INFO    | more\n")
+    _fails_with(_reparse(run, gds, cdl), "after the closing rule")
+
+
+def test_runner_log_errors_1_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _set_row(t, "Errors", "1"))
+    _fails_with(_reparse(run, gds, cdl), "Errors 1 (expected 0)")
+
+
+def test_runner_log_warnings_1_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _set_row(t, "Warnings", "1"))
+    _fails_with(_reparse(run, gds, cdl), "Warnings 1 (expected 0)")
+
+
+def test_runner_log_warning_line_with_warnings_0_fails(clean_copy):
+    """A WARNING record above the summary, while the summary counts 0 warnings."""
+    run, gds, cdl = clean_copy
+
+    def add_warning(t):
+        first = t.splitlines(keepends=True)[0]
+        return first + "17-Dec-2026 19:31:35 | WARNING | something\n" + t[len(first):]
+
+    _edit(_runner_log(run), add_warning)
+    _fails_with(_reparse(run, gds, cdl), "WARNING line(s) above the summary")
+
+
+def test_runner_log_outcome_disagreeing_with_status_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run),
+          lambda t: _set_row(t, "Outcome", "Comparison mode: FAIL (netlists do not match)."))
+    _fails_with(_reparse(run, gds, cdl), "the Status row says PASS")
+
+
+def test_runner_log_outcome_without_verdict_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _set_row(
+        t, "Outcome", "Comparison mode: completed (no explicit PASS/FAIL signature found)."[:60]))
+    _fails_with(_reparse(run, gds, cdl), "is not a compare verdict")
+
+
+def test_runner_log_empty_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _runner_log(run).write_text("")
+    _fails_with(_reparse(run, gds, cdl), "is empty")
+
+
+def test_runner_log_with_two_summaries_fails(clean_copy):
+    run, gds, cdl = clean_copy
+
+    def twice(t):
+        lines = t.splitlines(keepends=True)
+        (i,) = [k for k, ln in enumerate(lines) if ln.rstrip().endswith("| Important Summary")]
+        return t + "".join(lines[i - 1:])
+
+    _edit(_runner_log(run), twice)
+    _fails_with(_reparse(run, gds, cdl), "2 'Important Summary' blocks")
+
+
+def test_runner_log_unparsed_line_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: "garbage\n" + t)
+    _fails_with(_reparse(run, gds, cdl), "not a log line")
+
+
+def test_runner_log_other_top_cell_fails(clean_copy):
+    run, gds, cdl = clean_copy
+    _edit(_runner_log(run), lambda t: _set_row(t, "Top Cell", "other"))
+    _fails_with(_reparse(run, gds, cdl), "Top Cell 'other'")
+
+
+def test_deck_log_line_after_total_run_time_fails(clean_copy):
+    """'LVS Total Run time' is the last line sg13g2.lvs writes to its log."""
+    run, gds, cdl = clean_copy
+    _edit(run / f"{TOP}.log",
+          lambda t: t + "2026-12-17 19:31:41 +0000: Memory Usage (1K) : ERROR : late\n")
+    _fails_with(_reparse(run, gds, cdl), "is not the last line")
+
+
+def test_mismatch_run_summary_is_parsed(lvs_short):
+    """A finished FAIL run: its summary (Errors 1 and a 'Key errors:' block) parses;
+    the gate fails it on the counts, not on the structure."""
+    r = lvs_short
+    assert any("Errors 1 (expected 0)" in e for e in r.errors), r.errors
+    assert not any("runner log" in e and ("truncated" in e or "not a log line" in e
+                                          or "closing" in e) for e in r.errors), r.errors
 
 
 def test_missing_lvsdb_fails(clean_copy):

@@ -9,7 +9,7 @@ Content (coordinates in um):
   * sg13_lv_nmos W=0.5u L=0.13u and sg13_lv_pmos W=1u L=0.13u (kit PCells of
     library SG13_dev), gates joined in poly, drains joined in Metal1 (net Y),
     a poly contact for the input (net A);
-  * a hand-drawn p+ substrate tie under the VSS rail and an n+ well tie under
+  * a p+ substrate tie drawn as plain shapes (not a PCell) under the VSS rail and an n+ well tie under
     the VDD rail (Activ + pSD or NWell + Cont + Metal1; no tap PCells, which
     would add tap devices to the extracted netlist);
   * one cap_cmim w=l=8.1u on its own nets CT (TopMetal1) and CB (Metal5);
