@@ -7,7 +7,26 @@ terminals of one device must stay below 1.5 fF (the shielded routing).
 Runs the generator, the kit's run_drc.py / run_lvs.py and the guard-ring script under
 $PYTHON_EXE (the Python that has the klayout module the kit's scripts need) and Magic
 with the kit's rcfile.  A missing tool, kit or report is a failure, not a skip.
-Measured on 2 cores: about 2.5 minutes for the whole module (four DRC runs dominate).
+Cost: the whole module took 10 min 0 s (37 tests, seven DRC runs) on 2026-12-17 with
+generator d5c6551 on 8 cores that other jobs kept at a load of 5 to 6; the DRC runs
+dominate.  (Before the random cases, measured earlier on 2 cores: about 2.5 minutes,
+32 tests, four DRC runs.)
+
+Random netlists: tests/cases/layout/random_<seed>.cdl, seeds 1 to 10 taken as they came
+(40 to 80 device lines), written by tests/cases/layout/make_random.py;
+test_random_files_match_script keeps the files equal to the script's output, and
+test_random_netlists_all_generate runs the generator on all ten (24 s in that run).  DRC,
+LVS and the guard ring (test_random_signoff) run in CI on three of them, to bound the
+cost: 96 to 124 s per case in that run, so all ten would add 15 to 20 minutes under that
+load.  All ten gave DRC 0 items, an LVS match and a guard-ring PASS in the run of
+2026-12-17 (generator d5c6551; layout/README.md, "Random netlists"), so no case is a
+listed miss, and the three are chosen by content, not by result: seeds 3 and 9 hold the
+most cap_cmim lines (6 and 7; cap rows and the antenna ratios of cap plates are where
+earlier versions failed and where the lost random round had Ant.e items), seed 10 has
+the most devices (80) and antenna diodes (3).  The other seven (1, 2, 4, 5, 6, 7, 8) run
+the same test with IFTRIP_LAYOUT_RANDOM=all.  A case that fails goes into RANDOM_MISSES
+(xfail, not strict, naming the rule(s) and the run that found it) and into RANDOM_CI; it
+is never dropped or swapped for a passing seed.
 """
 
 import glob
@@ -28,6 +47,11 @@ SMALL = os.path.join(CASES, "layout", "small_mix.cdl")
 DRAFT = os.path.join(CASES, "amp_draft.cdl")
 CAP_ROWS = os.path.join(CASES, "layout", "cap_rows.cdl")
 CAP_ROWS_PARAMS = os.path.join(CASES, "layout", "cap_rows.yaml")
+RANDOM_SCRIPT = os.path.join(CASES, "layout", "make_random.py")
+RANDOM_CI = (3, 9, 10)   # see the module docstring for the choice
+# Random cases that fail today: {seed: "rule(s) missed, run that found it"}.  They stay
+# in RANDOM_CI as listed misses (xfail, not strict); none after the 2026-12-17 run.
+RANDOM_MISSES = {}
 TIMEOUT = 600   # a hung tool fails the test
 COUPLING_LIMIT_F = 1.5e-15   # signal-to-signal routing coupling limit
 
@@ -225,9 +249,13 @@ def test_lvs_match_with_all_devices_and_ports(built, key):
 
 def test_area_and_summary(built):
     s = built["draft"]["summary"]
-    # the specification's limit for the whole amplifier is 15000 um2; the draft must
-    # stay well below it
-    assert 0 < s["area_um2"] < 0.6 * 15000, s["area_um2"]
+    # the draft must stay well below the specification's area limit for the whole
+    # amplifier (given in mm2 there; 1 mm2 = 1e6 um2)
+    from iftrip.spec import load_spec
+    row = load_spec(os.path.join(ROOT, "spec", "amplifier.yaml")).row("area")
+    assert row.unit == "mm2", row.unit
+    limit_um2 = float(row.limit) * 1e6
+    assert 0 < s["area_um2"] < 0.6 * limit_um2, (s["area_um2"], limit_um2)
     assert s["devices"] == {"nmos": 42, "pmos": 46, "cap_cmim_units": 45,
                             "cap_cmim_lines": 7}
     assert set(s["pins"]) == {"INP", "INN", "OUTP", "OUTN"}
@@ -500,6 +528,90 @@ def test_generator_is_deterministic(built, tmp_path):
                                             db.Region(t.begin_shapes_rec(li)).merged().each())
                 for li in ly.layer_indexes()}
     assert geometry(gds) == geometry(b["gds"])
+
+
+# --------------------------------------------------------------------------------------
+# random netlists (tests/cases/layout/random_<seed>.cdl from make_random.py)
+# --------------------------------------------------------------------------------------
+def make_random():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_random", RANDOM_SCRIPT)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def random_case(seed):
+    return os.path.join(CASES, "layout", "random_%d.cdl" % seed), "random_%d" % seed
+
+
+def test_random_files_match_script():
+    """The kept files are exactly what netlist(seed, n) gives, for the ten seeds, and no
+    other random_*.cdl lies beside them."""
+    mr = make_random()
+    assert [s for s, _ in mr.CASES] == list(range(1, 11))
+    for seed, n in mr.CASES:
+        assert 40 <= n <= 80
+        path, cell = random_case(seed)
+        assert os.path.isfile(path), path
+        assert open(path).read() == mr.netlist(seed, n), "%s differs from netlist(%d, %d)" \
+            % (path, seed, n)
+        assert sum(1 for ln in open(path) if ln[:1] in "MC") == n, path
+    on_disk = sorted(os.path.basename(p) for p in
+                     glob.glob(os.path.join(CASES, "layout", "random_*.cdl")))
+    assert on_disk == sorted("random_%d.cdl" % s for s, _ in mr.CASES)
+    assert mr.netlist(7, 50) == mr.netlist(7, 50) and mr.netlist(7, 50) != mr.netlist(8, 50)
+    assert set(RANDOM_MISSES) <= set(RANDOM_CI)
+
+
+def test_random_netlists_all_generate(tmp_path):
+    """The generator accepts all ten random netlists (sign-off on some of them below)."""
+    mr = make_random()
+    for seed, _ in mr.CASES:
+        path, cell = random_case(seed)
+        d = tmp_path / cell
+        d.mkdir()
+        p, gds = generate(path, cell, str(d))
+        assert p.returncode == 0, (cell, p.stdout + p.stderr)
+        assert os.path.isfile(gds) and os.path.isfile(gds + ".json"), cell
+
+
+def _random_params():
+    seeds = RANDOM_CI
+    if os.environ.get("IFTRIP_LAYOUT_RANDOM") == "all":
+        seeds = tuple(s for s, _ in make_random().CASES)
+    out = []
+    for s in seeds:
+        marks = ([pytest.mark.xfail(strict=False, reason=RANDOM_MISSES[s])]
+                 if s in RANDOM_MISSES else [])
+        out.append(pytest.param(s, marks=marks, id="random_%d" % s))
+    return out
+
+
+@pytest.mark.parametrize("seed", _random_params())
+def test_random_signoff(tmp_path_factory, seed):
+    """Generator, kit DRC (default set plus antenna, no density): 0 items, LVS match with
+    all devices and ports, guard-ring PASS.  All three are checked before asserting, so
+    a miss names every gate that failed."""
+    path, cell = random_case(seed)
+    d = str(tmp_path_factory.mktemp(cell))
+    p, gds = generate(path, cell, d)
+    assert p.returncode == 0, p.stdout + p.stderr
+    drc = run_drc(gds, os.path.join(d, "drc"))
+    ok, extracted = run_lvs(gds, path, os.path.join(d, "lvs"))
+    want, want_ports = spice_devices(open(path).read())
+    got, got_ports = spice_devices(extracted)
+    ring = ring_check(gds)
+    misses = []
+    if drc:
+        misses.append("DRC items %s" % drc)
+    if not ok:
+        misses.append("LVS mismatch")
+    if got != want or got_ports != want_ports:
+        misses.append("LVS devices/ports %s %s != %s %s" % (got, got_ports, want, want_ports))
+    if ring.returncode != 0 or not ring.stdout.startswith("PASS"):
+        misses.append("guard ring: %s" % (ring.stdout + ring.stderr).strip()[:300])
+    assert not misses, "%s (run folder %s)" % ("; ".join(misses), d)
 
 
 if __name__ == "__main__":  # pragma: no cover

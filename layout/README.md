@@ -9,7 +9,8 @@ with their small inputs in `tests/cases/layout/`.
 
 ## Running it
 
-Either form works and gives the same geometry (both were run on the draft netlist):
+Both forms were run on the draft netlist on 17 December 2026 with generator commit
+d5c6551 and drew the same geometry (the comparison is under "Results"):
 
 ```sh
 export PDK=ihp-sg13g2
@@ -41,8 +42,10 @@ $PYTHON_EXE layout/check_guard_ring.py X.gds --net VSS
 
 `--density_thr` sets the thread count of every deck of `run_drc.py`, not only density; its
 default is all cores.  With 1 thread the draft took 30 to 40 s, with the default (8 here)
-35 s.  `run_lvs.py` exits 0 on a mismatch: the tests decide from the log's verdict line
-and also count the extracted devices and compare the port names.
+35 s (`run_drc.py` as above on the draft's layout, as recorded with generator commit
+d5c6551 on 17 December 2026; not measured again).  `run_lvs.py` exits 0 on a mismatch:
+the tests decide from the log's verdict line and also count the extracted devices and
+compare the port names.
 
 ## Input it accepts
 
@@ -133,10 +136,10 @@ All coordinates are integers in nm on the 5 nm grid.
 
 ## Results
 
-Every figure in this section was measured on 17 December 2026 with the commands of
-"Running it" above, on the generator as committed together with this file (`git log -1
--- layout/gen_layout.py` names the commit); layout and extraction involve no corner and
-no random seed.
+Every figure in this section comes from runs on 17 December 2026 of the generator at
+commit d5c6551 (`git log -1 --format=%h -- layout/gen_layout.py`) with the commands of
+"Running it" above, except where the text names another run.  Layout and extraction
+involve no corner; the random netlists below have fixed seeds.
 
 Shielded version (this code), Magic coupling figures from the project's extraction
 (`iftrip.signoff.pex`: `ext2spice cthresh 0`, capacitances between nets as `C` lines).
@@ -150,6 +153,21 @@ of one cap) are counted apart.
 | same, shielded | 79.4 × 108.2 um = 8589 um² | 1.28 fF | 0 |
 | amplifier CDL of the main job (74 MOS, 7 cap lines, 45 unit caps), previous version | 85.1 × 102.7 um = 8742 um² | 41.6 fF (XN-XP) | 44 |
 | same, shielded | 80.2 × 148.4 um = 11912 um² | 0.72 fF | 0 |
+
+"Previous version" is the generator without shields as it stood before commit d5c6551.
+That state was not committed: the last committed generator before it, 73dd8b9, draws
+the draft at 66.2 × 125.2 um = 8286 um², not 6105 um² (`$PYTHON_EXE` on `git show
+73dd8b9:layout/gen_layout.py` with the draft, 17 December 2026).  The "previous version"
+rows and the "before" figures below therefore cannot be run again.  Made again on
+17 December 2026 with d5c6551: the draft's shielded row (the two forms of "Running it",
+79.4 × 108.2 um; Magic with `ext2spice cthresh 0` as in `run_magic` of
+`tests/test_layout_gen.py` on that GDS, read with `routing_couplings` there: largest
+routing coupling OUTP-SPB 1.28 fF, no pair at or above 1.5 fF), and the 74-MOS
+"shielded" figures from the main job's outputs of that day (`make`, generator d5c6551:
+`build/layout/iftrip_amp.gds.json` gives 80.25 × 148.43 um;
+`build/signoff/pex/magic/iftrip_amp_pex_magic.spice` read with `routing_couplings`
+gives DNY1-DNY2 0.72 fF as the largest, XP-XN 0.43, OUTP-OUTN 0.15, MULP-XN 0.13,
+MULN-MULP 0.13 fF).
 
 On the 74-MOS netlist (before → after, fF): XP-XN 41.6 → 0.43, OUTP-OUTN 36.7 → 0.15,
 MULP-XN 35.2 → 0.13, MULN-MULP 34.0 → 0.13, MULN-PDA 29.3 → 0.07, PDA-SP 12.2 → 0.07,
@@ -168,12 +186,63 @@ Run with this code, all with an LVS match ("Congratulations! Netlists match.", d
 counts and port names equal) and a guard-ring PASS: the draft, the 74-MOS amplifier
 netlist, `tests/cases/layout/small_mix.cdl`, `tests/cases/layout/corners.cdl`,
 `tests/cases/layout/cap_rows.cdl` (with `cap_rows.yaml`: two arrays in two rows, the
-strip between the rows tied by its own stack) and 10 random netlists of 40–80 devices
-(not kept).  DRC (default set plus antenna, no density): 0 items on all of them except
-two random netlists with one item each of Ant.e_Metal5, Ant.e_TopMetal1 and
-Ant.e_TopMetal2; the previous version of the generator gives the same three items on
-those two netlists (the antenna-diode choice looks at diffusion area only, see Limits).
-The netlist of 10 um wide, 20 um long devices of the earlier round was not run again.
+strip between the rows tied by its own stack) and the ten random netlists below.  DRC
+(default set plus antenna, no density): 0 items on all of them.  An earlier round on ten
+random netlists whose files were not kept had reported one item each of Ant.e_Metal5,
+Ant.e_TopMetal1 and Ant.e_TopMetal2 on two of them; those cases are lost, so that
+report cannot be run again, and the ten kept netlists below did not reproduce it (the
+antenna-diode choice still looks at diffusion area only, see Limits).  The netlist of
+10 um wide, 20 um long devices of the earlier round was not run again.
+
+### Random netlists (run of 17 December 2026)
+
+`tests/cases/layout/make_random.py` writes `tests/cases/layout/random_<seed>.cdl` for
+seeds 1 to 10, taken as they came, with 40 to 80 device lines (`netlist(seed, n)`,
+`random.Random(seed)` only; MOS W 0.15–10 um and L 0.13–20 um on the 5 nm grid, NMOS
+bulks on VSS, PMOS bulks on VDD, 2 to n/8 `cap_cmim` lines with `m` 1–6, every port
+on a device).  The files are committed; `test_random_files_match_script` keeps them
+equal to the script's output.  Each was run on 17 December 2026 with generator d5c6551,
+three cases at a time, each in its own folder `/tmp/randlay/random_<seed>`, through the
+wrappers of `tests/test_layout_gen.py` (`generate`, `run_drc`, `run_lvs` plus the device
+counts and port names, `ring_check`), that is:
+
+```sh
+$PYTHON_EXE layout/gen_layout.py --netlist tests/cases/layout/random_<seed>.cdl \
+    --cell random_<seed> --out DIR/random_<seed>.gds
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+    --path=DIR/random_<seed>.gds --run_dir=DIR/drc --antenna --no_density --density_thr=1
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+    --layout=DIR/random_<seed>.gds --netlist=tests/cases/layout/random_<seed>.cdl \
+    --run_dir=DIR/lvs --run_mode=deep
+$PYTHON_EXE layout/check_guard_ring.py DIR/random_<seed>.gds --net VSS
+```
+
+| netlist | device lines (NMOS/PMOS/cap, unit caps) | area um² | antenna diodes | generator | DRC items | LVS | guard ring | wall time gen / DRC / LVS / ring (s) |
+|---|---|---|---|---|---|---|---|---|
+| `random_1.cdl` | 40 (19/19/2, 3) | 3433 | 1 | ok | 0 | match | PASS | 1.3 / 41 / 8 / 0.3 |
+| `random_2.cdl` | 44 (18/24/2, 8) | 4378 | 2 | ok | 0 | match | PASS | 1.3 / 43 / 8 / 0.2 |
+| `random_3.cdl` | 48 (18/24/6, 15) | 6684 | 0 | ok | 0 | match | PASS | 1.2 / 47 / 8 / 0.3 |
+| `random_4.cdl` | 53 (23/26/4, 17) | 7322 | 0 | ok | 0 | match | PASS | 1.4 / 73 / 17 / 0.4 |
+| `random_5.cdl` | 57 (32/21/4, 15) | 7599 | 1 | ok | 0 | match | PASS | 1.3 / 76 / 15 / 0.2 |
+| `random_6.cdl` | 62 (29/31/2, 7) | 5933 | 1 | ok | 0 | match | PASS | 1.4 / 81 / 14 / 0.5 |
+| `random_7.cdl` | 66 (37/26/3, 15) | 7638 | 1 | ok | 0 | match | PASS | 1.6 / 105 / 11 / 0.3 |
+| `random_8.cdl` | 71 (34/33/4, 18) | 10238 | 1 | ok | 0 | match | PASS | 1.4 / 104 / 11 / 0.4 |
+| `random_9.cdl` | 75 (44/24/7, 25) | 10772 | 2 | ok | 0 | match | PASS | 3.5 / 102 / 11 / 0.3 |
+| `random_10.cdl` | 80 (37/41/2, 5) | 6600 | 3 | ok | 0 | match | PASS | 1.6 / 70 / 9 / 0.3 |
+
+"match" is the log's "Congratulations! Netlists match." with equal device counts and
+port names.  The guard-ring check used the working copy of `check_guard_ring.py` at
+that time (uncommitted; the file was committed as 07cc338 later that day); the ten GDS
+files give PASS with the committed script too (run again the same day).  The wall times
+are from that run: three cases at once on 8 cores that other jobs kept at a load of 5
+to 6, so they are longer than on an idle machine.  All ten pass every gate, so none is
+a listed miss (`RANDOM_MISSES` in `tests/test_layout_gen.py` is empty).  In CI,
+`test_random_netlists_all_generate` runs the generator on all ten and
+`test_random_signoff` runs DRC, LVS and the ring on seeds 3, 9 and 10 (the two with the
+most cap lines and the one with the most devices and antenna diodes; the module
+docstring gives the reason); `IFTRIP_LAYOUT_RANDOM=all` runs it on all ten.  A case
+that fails later stays in as a listed miss (xfail, not strict, naming the rule and the
+run).
 
 Earlier versions failed on random netlists: TM1.b between two cap rows, MIM.e at
 partly filled arrays and where the PCell plate overhangs the MIM, TM1.a where the tab
@@ -181,12 +250,26 @@ did not line up with the PCell plate, M1.c1 at an added contact, an LVS mismatch
 the PCell fault below, and a landing too wide for a single 2.5 um cap.  Each was fixed
 in the generator.
 
-Measured wall times on this machine (8 cores, shared with other work): generator
-0.7–1.4 s under `$PYTHON_EXE` (the track order adds about 0.3 s); DRC 30–40 s with
-`--density_thr=1`; LVS 7–10 s; Magic extraction with the ngspice load check of
-`iftrip.signoff.pex` about 8 s; guard-ring check 0.3 s; `tests/test_layout_gen.py`
-2 min 20 s to 2 min 50 s (32 tests, four DRC runs).  Both ways of running the
-generator were run on the draft with this code and gave the same geometry.
+Measured wall times on this machine (8 cores, shared with other work), as recorded
+with commit d5c6551 on 17 December 2026 (not measured again, except where said):
+generator 0.7–1.4 s under
+`$PYTHON_EXE` (the track order adds about 0.3 s); DRC 30–40 s with `--density_thr=1`;
+LVS 7–10 s; Magic extraction with the ngspice load check of `iftrip.signoff.pex` about
+8 s; guard-ring check 0.3 s; `tests/test_layout_gen.py` 2 min 20 s to 2 min 50 s (then
+32 tests, four DRC runs).  With the random cases, `.venv/bin/python -m pytest -q -ra
+tests/test_layout_gen.py` (17 December 2026, generator d5c6551, load 5 to 6 from other
+jobs) took 10 min 0 s for 37 tests and seven DRC runs: the three random sign-off cases
+96, 122 and 124 s, the generator on all ten random netlists 24 s, the builds of the
+small, draft and cap_rows cases 171 s.
+
+The two forms of "Running it" were run on `tests/cases/amp_draft.cdl` on 17 December
+2026 with generator d5c6551: `klayout -zz` (KLayout 0.30.8, `TMPDIR` of its own) and
+`$PYTHON_EXE` (klayout module 0.30.12).  The XOR per layer of the flattened top cells
+(klayout.db, `Region ^`) is empty on all 28 layers (6223 polygons) and the 228 texts are
+equal; the two GDS files have the same length and differ in 32 bytes, all in the
+BGNLIB/BGNSTR time-stamp records.  The JSON summaries differ in `seconds` and in one
+antenna estimate (OUTP metal area 118.471 against 118.472 um²; the two runs use
+different KLayout versions, the cause was not traced).
 
 ## Kit behaviour the generator works around
 
@@ -205,8 +288,9 @@ generator were run on the draft with this code and gave the same geometry.
 ## Limits and what was not done
 
 * No common-centroid placement, no dummies, no matching-aware ordering: devices go in
-  netlist order.  The brief's layout row asks for common-centroid input inverters and
-  dummies; this generator does not provide them.
+  netlist order.  The specification lists common-centroid input inverters and dummies
+  as not done (`spec/amplifier.yaml`, item `common_centroid`); this generator does not
+  provide them.
 * No diffusion sharing, one finger per device, MOS `m` and `ng` refused.
 * Several NWell islands (one per VDD strip), all tied to VDD.
 * Cap arrays sit only above the device rows; small caps can leave empty width in a cap
@@ -215,10 +299,13 @@ generator were run on the draft with this code and gave the same geometry.
 * The extracted netlist's `.SUBCKT` port order is KLayout's, not the schematic's; the
   kit's LVS pairs ports by name.
 * Shielding costs area (see Results) and adds capacitance to ground on every signal
-  net; the coupling limit is met on the netlists above, not proven for every input.
+  net; the 1.5 fF routing-coupling limit of `tests/test_layout_gen.py` is met on the
+  draft and the 74-MOS netlist (the only ones extracted for coupling; the random
+  netlists were not), not proven for every input.
   The track order is a heuristic; it does not make the P and N halves symmetric,
   since placement is in netlist order.  Metal2 columns of neighbouring slots are not
   shielded (the order only shortens their side-by-side stretches).
-* Not run here: density and fill (chip-level), klayout-pex or any RC extraction,
-  re-simulation of the extracted netlist, LEF.  The antenna-diode choice uses diffusion
-  area only, not an estimate of each net's metal ratio.
+* Not run here: density and fill (chip-level), klayout-pex or any RC extraction, LEF.
+  The antenna-diode choice uses diffusion area only, not an estimate of each net's metal
+  ratio.  (The extracted netlist is re-simulated by the main job: `make postsim` runs
+  `iftrip/bench.py` on `build/signoff/pex/magic/iftrip_amp_pex.spice`.)
