@@ -12,7 +12,6 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
-.DEFAULT_GOAL := all
 
 # Machine defaults of the kit folder and of the Python that has the klayout
 # module (the kit's run_drc.py and run_lvs.py need it). .ci/run and the tests
@@ -36,6 +35,9 @@ SPEC    ?= spec/amplifier.yaml
 # the venv is a prerequisite only where PY is the venv's own Python
 VENV_DEP := $(if $(filter $(VENV)/bin/python,$(PY)),$(VENV)/.installed)
 
+# the first target is make's goal: `make` runs the main job
+all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, report
+
 CELL    := iftrip_amp
 B       := build
 NET     := $(B)/netlist/$(CELL).spice
@@ -51,8 +53,6 @@ SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 
 .PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
         unmet check test mc300 clean print-env
-
-all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, report
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
@@ -82,6 +82,7 @@ $(CDL): $(DESIGN) $(SPEC) iftrip/netlist.py | $(VENV_DEP)
 
 models: $(OSDI) ## build the voltage-limited PSP 103 model (numerical aid, see iftrip/models.py)
 $(OSDI): models/psp103_limit.patch iftrip/models.py | $(VENV_DEP)
+	rm -f $@
 	$(PY) -m iftrip.models
 
 sim: $(B)/sim/schematic.json ## short-form step bench on the schematic at the CI corners

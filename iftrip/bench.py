@@ -1,30 +1,42 @@
 """Short-form differential step bench: closed-loop gain, bandwidth and supply power.
 
-For each corner of the specification's CI short form (spec/amplifier.yaml,
-``corners.ci_short``) and one netlist (the schematic, or the extracted
-layout), this
+For each corner of the specification's CI short form (``corners.ci_short`` of
+the specification file given with ``--spec``) and one netlist (the schematic,
+or the extracted layout), this
 
-1. runs the trip-point operating point of the Muller input pair
-   (benches/templates/trip.sp.j2): the trip voltage sets the initial state
-   (outputs and OTA inputs there, zero differential output) and its current
-   I_CM sets the estimated oscillation period
-   ``T0_est = (C_MUL + CD/2) * VDD / I_CM``;
-2. renders benches/templates/step.sp.j2 with windows of
-   ``pre_periods``/``post_periods`` times T0_est (benches/settings.yaml), the
-   kit's corner sections, the spec's supply and load, and runs ngspice in its
-   own run folder with one thread;
-3. decides completion strictly (exit code, no "Timestep too small", no
-   aborted analysis, the data reaching the stop time) and measures the
-   figures with iftrip.measure (whole-period windows, settling checked).
+1. runs the trip points (benches/templates/trip.sp.j2, input tied to output):
+   of the Muller input pair, whose current I_CM sets the estimated
+   oscillation period ``T0_est = (C_MUL + CD/2) * VDD / I_CM``, and of the
+   high-trip output sense inverter;
+2. finds the start state: outputs and OTA inputs at the higher of the two
+   trip points (there the common-mode loop holds the outputs at zero input),
+   or at the first of the settings' small offsets from it at which ngspice's
+   initial operating point holds the .ic state (short start-check runs,
+   bounded by the list of offsets);
+3. runs the probe: zero input for ``probe_periods`` times T0_est from that
+   state; it gives the measured period, the OTA's input offset (within the
+   bench's range) and the value of every net of the block at its end;
+4. runs the step run from that state (every net's .ic), with
+   ``pre_periods`` measured periods before a differential step of
+   ``vstep_v`` and ``post_periods`` after it, and measures gain, bandwidth
+   and power with iftrip.measure (whole-period windows; the output and the
+   power settled in each state).
 
-A run that stops early, does not settle or cannot be read is a failure of
-its corner, never a skipped row. Results go to ``<out>`` (JSON) with every
-run's settings, wall time and command.
+Every run is checked strictly: exit code, no "Timestep too small", no aborted
+analysis, the data reaching the stop time, and the first samples equal to the
+.ic state (ngspice's silent "Transient op" start fails). A run that stops
+early, does not settle or cannot be read is a failure of its corner, never a
+skipped row; when a corner fails, no result file is written and the run
+folders are marked. Each run prints a line when it starts and when it ends.
+Every corner is checked against the kit's libraries before any run starts.
+Results go to ``<out>`` (JSON) with every run's settings, wall time, the
+command and the commit at simulation time.
 
 Command line::
 
     python -m iftrip.bench --netlist build/netlist/iftrip_amp.spice --source schematic \\
-        --out build/sim/schematic.json [--corners ci_short] [--jobs 2] [--settings production]
+        --out build/sim/schematic.json [--spec spec/amplifier.yaml] [--corners ci_short] \\
+        [--jobs 2] [--settings production]
 """
 
 from __future__ import annotations
@@ -112,27 +124,32 @@ def run_ngspice(folder: Path, deck: str, env: dict, timeout_s: float) -> tuple[s
     return log, wall
 
 
-def trip_point(folder: Path, corner: Corner, params: dict, vdd: float, env: dict) -> tuple[float, float]:
-    m = params["mul_in"]
+def trip_point(folder: Path, corner: Corner, params: dict, vdd: float, env: dict) -> tuple[float, float, float]:
+    """Trip points (input tied to output, ``op``) at the corner: of the Muller pair (and
+    its drain current I_CM), and of the high-trip output sense inverter.
+    Returns (v_trip, i_cm, v_trip_hi)."""
+    m, h = params["mul_in"], params["sense_hi"]
     deck = render("trip.sp.j2", title=f"trip point {corner.id}", mos=corner.mos, temp=corner.temp_c,
-                  vdd=vdd, wn=m["wn"], ln=m["ln"], wp=m["wp"], lp=m["lp"])
+                  vdd=vdd, wn=m["wn"], ln=m["ln"], wp=m["wp"], lp=m["lp"], hi=h)
     (folder / "trip.sp").write_text(deck, encoding="utf-8")
     log, _ = run_ngspice(folder, "trip.sp", env, 300)
-    return parse_trip(log, vdd, f"{folder}/trip.sp")
+    v, i = parse_trip(log, vdd, f"{folder}/trip.sp")
+    v_hi, _ = parse_trip(log, vdd, f"{folder}/trip.sp", key="trip_hi")
+    return v, i, v_hi
 
 
-def parse_trip(log: str, vdd: float, where: str = "trip.sp") -> tuple[float, float]:
-    """The trip voltage and current from the trip bench's log: exactly one
-    ``trip: v=... ids=...`` line, 0 < v < VDD and a positive finite current."""
-    lines = re.findall(r"^trip: v=(\S*) ids=(\S*)\s*$", log, re.M)
+def parse_trip(log: str, vdd: float, where: str = "trip.sp", key: str = "trip") -> tuple[float, float]:
+    """A trip voltage and current from the trip bench's log: exactly one
+    ``<key>: v=... ids=...`` line, 0 < v < VDD and a positive finite current."""
+    lines = re.findall(rf"^{key}: v=(\S*) ids=(\S*)\s*$", log, re.M)
     if len(lines) != 1:
-        raise BenchError(f"{where}: {len(lines)} trip-point lines in the log (one expected)")
+        raise BenchError(f"{where}: {len(lines)} {key} lines in the log (one expected)")
     try:
         v, i = float(lines[0][0]), float(lines[0][1])
     except ValueError:
-        raise BenchError(f"{where}: unparsed trip-point line v={lines[0][0]!r} ids={lines[0][1]!r}") from None
+        raise BenchError(f"{where}: unparsed {key} line v={lines[0][0]!r} ids={lines[0][1]!r}") from None
     if not (math.isfinite(v) and 0 < v < vdd and math.isfinite(i) and i > 0):
-        raise BenchError(f"{where}: implausible trip point v={v} ids={i}")
+        raise BenchError(f"{where}: implausible {key} point v={v} ids={i}")
     return v, i
 
 
@@ -155,11 +172,17 @@ def t0_estimate(params: dict, vdd: float, i_cm: float) -> float:
     return (c_mul + c_d / 2) * vdd / i_cm
 
 
-def read_raw(path: Path, names) -> dict:
+_NET_VECTOR = re.compile(r"^v\((outp|outn|xa\.[a-z0-9_]+)\)$")
+
+
+def read_raw(path: Path, names, final_state: bool = False, min_points: int = 10) -> dict:
     """Read an ngspice binary raw file with spicelib; returns {"time": t, name: wave, ...}.
 
     Every requested vector must be present, finite and as long as the time axis,
-    and the time axis must increase, else BenchError.
+    and the time axis must increase, else BenchError. With ``final_state`` the
+    result also holds ``final_state``: the last value of every net of the block
+    (``v(outp)``, ``v(outn)`` and each ``v(xa.<net>)``; device-internal nodes
+    are left out), keyed by the net's name as an .ic line takes it (``XA.XP``).
     """
     from spicelib import RawRead
     path = Path(path)
@@ -173,16 +196,30 @@ def read_raw(path: Path, names) -> dict:
             if n.lower() not in have:
                 raise BenchError(f"{path}: vector {n} missing (have {have})")
             out[n] = np.asarray(raw.get_trace(n.lower()).get_wave(), float)
+        state = {}
+        if final_state:
+            for n in have:
+                m = _NET_VECTOR.match(n)
+                if m:
+                    wave = np.asarray(raw.get_trace(n).get_wave(), float)
+                    if len(wave) != len(out["time"]) or not np.all(np.isfinite(wave)):
+                        raise BenchError(f"{path}: vector {n} has the wrong length or a non-finite value")
+                    state[m.group(1).upper()] = round(float(wave[-1]), 7)
     except BenchError:
         raise
     except Exception as e:      # spicelib raises several kinds on a truncated or garbled file
         raise BenchError(f"{path}: cannot read the waveform file: {e}") from None
     t = out["time"]
-    if len(t) < 10 or not np.all(np.diff(t) > 0):
+    if len(t) < min_points or not np.all(np.diff(t) > 0):
         raise BenchError(f"{path}: time axis has {len(t)} points or does not increase")
     for n, v in out.items():
         if len(v) != len(t) or not np.all(np.isfinite(v)):
             raise BenchError(f"{path}: vector {n} has the wrong length or a non-finite value")
+    if final_state:
+        for need in ("OUTP", "OUTN", "XA.XP", "XA.XN"):
+            if need not in state:
+                raise BenchError(f"{path}: no final value of {need} for the next run's initial state")
+        out["final_state"] = state
     return out
 
 
@@ -193,12 +230,56 @@ def check_complete(t, tstop: float, where: str) -> None:
         raise BenchError(f"{where}: the run stopped at {end:.6g} s before its end {tstop:.6g} s")
 
 
+def find_start(folder: Path, env: dict, v_trip: float, st: dict, common: dict, maxstep: float,
+               where: str) -> float:
+    """The probe's start voltage: the trip point, or the first of ``start_offsets_v`` from
+    it at which ngspice's initial operating point holds the .ic state.
+
+    With the outputs exactly at the sense inverters' trip point the operating point can
+    fail (every stepping method), and ngspice then starts from a state of its own. Each
+    attempt is a short run (``start_check_steps`` maximal steps) whose first samples are
+    compared with the .ic values (:func:`check_start`); the attempts are bounded by the
+    list's length. Returns the start that held; BenchError if none did.
+    """
+    errors = []
+    for k, dv in enumerate(st["start_offsets_v"]):
+        v = round(v_trip + dv, 6)
+        tstop = st["start_check_steps"] * maxstep
+        deck = render("step.sp.j2", title=f"start check {where} at {v} V", vstep=0.0,
+                      tstep=float(f"{tstop:.6e}"), vos=0.0, v_out=v, v_x=v, ic_nodes=None, save_all=False,
+                      tprint=f"{maxstep:.4e}", tstop=f"{tstop:.6e}", maxstep=f"{maxstep:.4e}",
+                      outfile=f"start{k}.raw", **common)
+        (folder / f"start{k}.sp").write_text(deck, encoding="utf-8")
+        run_ngspice(folder, f"start{k}.sp", env, st["timeout_s"])
+        w = read_raw(folder / f"start{k}.raw", STEP_VECTORS, min_points=2)
+        try:
+            check_start(w, {n: v for n in ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)")},
+                        st["ic_tol_v"], f"{folder}/start{k}.sp")
+            return v
+        except BenchError as e:
+            errors.append(str(e))
+    raise BenchError(f"{where}: no start held its initial state: " + "; ".join(errors))
+
+
 def run_folder(run_root, source: str, settings_name: str, corner: Corner) -> Path:
     """The run folder of one step-bench run."""
     return Path(run_root) / f"step_{source}_{settings_name}_{corner.mos}_{corner.cap}_{corner.temp_c:g}C"
 
 
-STEP_VECTORS = ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "i(vss)", "v(xa.xp)", "v(xa.xn)")
+STEP_VECTORS = ("v(outp)", "v(outn)", "v(xa.pd)", "i(vdd)", "i(vss)", "v(xa.xp)", "v(xa.xn)",
+                "v(xa.acm)", "v(xa.cub)")
+
+
+def check_start(w: dict, want: dict, tol: float, where: str) -> None:
+    """The run must start from its .ic state: the first sample of each vector in ``want``
+    (the outputs and OTA inputs) within ``tol`` of the value given. When every
+    operating-point method fails, ngspice falls back to a transient start of its own
+    ("Transient op") and says so only in its log; this catches that start from the data."""
+    bad = {k: (float(w[k][0]), v) for k, v in want.items() if not abs(float(w[k][0]) - v) <= tol}
+    if bad:
+        raise BenchError(f"{where}: the run did not start from its initial state: "
+                         + ", ".join(f"{k} {a * 1e3:.3f} mV instead of {b * 1e3:.3f} mV"
+                                     for k, (a, b) in bad.items()))
 
 
 def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
@@ -227,34 +308,43 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         env = kit.prepare_run_folder(folder)
     else:
         raise BenchError(f"unknown model build {mode['model']!r}")
-    vic, i_cm = trip_point(folder, corner, params, vdd, env)
+    vic, i_cm, v_hi = trip_point(folder, corner, params, vdd, env)
     t0 = t0_estimate(params, vdd, i_cm)
     common = dict(mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source=source,
                   netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st["vin_cm_v"],
-                  trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p", vic=round(vic, 6))
+                  trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p")
     div = float(mode.get("maxstep_divisor", 1.0))
 
-    # probe run: no step, from zero offset; gives the oscillation period and the OTA's input offset
+    # probe run: no step; outputs and OTA inputs start together at the higher of the Muller
+    # trip point and the high-trip sense inverter's trip point, where the common-mode loop
+    # holds the outputs at zero input (see iftrip.measure); gives the oscillation period, the
+    # OTA's input offset and the state (every net) the step run starts from
+    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common,
+                         maxstep=t0 / st["maxstep_per_period"] / div, where=f"{corner.id} {source}")
     tprobe = st["probe_periods"] * t0
     deck = render("step.sp.j2", title=f"probe run {source} {corner.id} {settings_name}", vstep=0.0,
-                  tstep=float(f"{tprobe:.6e}"), vos=0.0, tprint=f"{t0 / st['tprint_per_period']:.4e}",
-                  tstop=f"{tprobe:.6e}", maxstep=f"{t0 / st['maxstep_per_period'] / div:.4e}",
-                  outfile="probe.raw", **common)
+                  tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start, v_x=v_start, ic_nodes=None,
+                  save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}", tstop=f"{tprobe:.6e}",
+                  maxstep=f"{t0 / st['maxstep_per_period'] / div:.4e}", outfile="probe.raw", **common)
     (folder / "probe.sp").write_text(deck, encoding="utf-8")
     _, wall_probe = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
-    w = read_raw(folder / "probe.raw", STEP_VECTORS)
+    w = read_raw(folder / "probe.raw", STEP_VECTORS, final_state=True)
     check_complete(w["time"], tprobe, f"{folder}/probe.sp")
-    probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd, n_avg=st["n_avg"])
+    check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start, "v(xa.xn)": v_start},
+                st["ic_tol_v"], f"{folder}/probe.sp")
+    probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd,
+                                  n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
     period = probe["period_s"]
     vos = probe["vos_v"]
     check_offset(vos, st["max_offset_v"], str(folder))
+    ic_nodes = w["final_state"]
 
-    # step run: from the DC state with that offset, windows in measured periods
+    # step run: from the probe's last state, windows in measured periods
     tstep = float(f"{st['pre_periods'] * period:.6e}")
     tstop = tstep + st["post_periods"] * period
     maxstep = period / st["maxstep_per_period"] / div
     deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
-                  vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7),
+                  vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7), ic_nodes=ic_nodes, save_all=False,
                   tprint=f"{period / st['tprint_per_period']:.4e}", tstop=f"{tstop:.6e}",
                   maxstep=f"{maxstep:.4e}", outfile="step.raw", **common)
     (folder / "step.sp").write_text(deck, encoding="utf-8")
@@ -262,13 +352,21 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     w = read_raw(folder / "step.raw", STEP_VECTORS)
     t = w["time"]
     check_complete(t, tstop, f"{folder}/step.sp")
+    check_start(w, {k: ic_nodes[k[2:-1].upper()] for k in ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)")},
+                st["ic_tol_v"], f"{folder}/step.sp")
     fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
-                               st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"])
+                               st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"],
+                               power_tol=st["power_settle_tol"], n_power=st["n_power"],
+                               acm=w["v(xa.acm)"], cub=w["v(xa.cub)"])
+    v_out = (ic_nodes["OUTP"] + ic_nodes["OUTN"]) / 2
+    v_x = (ic_nodes["XA.XP"] + ic_nodes["XA.XN"]) / 2
     res = {
         "source": source, "corner": corner.id, "corner_name": corner.name,
         "settings": settings_name, "model": mode["model"], "options": mode["options"],
         "netlist": str(netlist_path), "run_folder": str(folder),
-        "vdd": vdd, "cload_pf": cload_pf, "trip_v": vic, "i_cm_a": i_cm,
+        "vdd": vdd, "cload_pf": cload_pf, "trip_v": vic, "trip_hi_v": v_hi, "i_cm_a": i_cm,
+        "probe_start_v": v_start, "step_start_out_cm_v": round(v_out, 7), "step_start_x_cm_v": round(v_x, 7),
+        "step_start_nets": len(ic_nodes),
         "t0_est_s": t0, "period_probe_s": period, "vos_probe_v": vos, "probe_wall_s": round(wall_probe, 1),
         "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep,
         "points": int(len(t)), "wall_s": round(wall + wall_probe, 1),

@@ -24,9 +24,25 @@ Figures:
   the greater of the two.
 
 A bench that is not settled is undecided and raises :class:`MeasureError`:
-the last two ``n_avg``-period windows of each state must agree within
-``settle_tol`` of the step response, and each window must hold ``n_avg``
-whole periods.
+
+- the last two ``n_avg``-period windows of each state must agree within
+  ``settle_tol`` of the step response, and each window must hold ``n_avg``
+  whole periods;
+- power (when ``power_tol`` is given): the supply power of the last two
+  ``n_power``-period windows of each state must agree within ``power_tol``
+  of the later one, and the figure is the later window's. The power windows
+  are longer than the output's: with zero input the output common mode is
+  held by the common-mode loop, on the extracted netlist in bursts of ACM (the
+  "both outputs high" gate) every 10 to 60 oscillation periods with a slow
+  drift between them, and the power of 4-period windows then varies by some
+  5 % over that cycle (zero-input runs of 150 periods at tt/cap_typ/27C and
+  300 periods at ss/cap_wcs/0C on the extracted netlist of commit d2de14f,
+  17 December 2026: 21.7 to 23.5 nW and 1.60 to 1.68 nW).
+
+Where the ACM and CUB waveforms are given, their means over the last pre-step
+power window are recorded in ``settle`` (how much the common-mode loop acts);
+they gate nothing: the loop acts every period on the schematic and in bursts
+on the extracted netlist.
 """
 
 from __future__ import annotations
@@ -88,13 +104,21 @@ class StepFigures:
 
 
 def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol=0.005,
-                 pd_thr=None) -> StepFigures:
+                 pd_thr=None, power_tol=None, n_power=None, acm=None, cub=None) -> StepFigures:
     t = np.asarray(t, float)
     if len(t) < 10 or not np.all(np.diff(t) > 0):
         raise MeasureError("waveform has too few points or a non-increasing time axis")
     for name, v in (("outp", outp), ("outn", outn), ("pd", pd), ("ivdd", ivdd)):
         if len(v) != len(t) or not np.all(np.isfinite(v)):
             raise MeasureError(f"waveform {name} is missing, of the wrong length or not finite")
+    if (acm is None) != (cub is None):
+        raise MeasureError("the common-mode loop record needs ACM and CUB together")
+    n_power = n_avg if n_power is None else n_power
+    if not (isinstance(n_power, int) and n_power >= 1):
+        raise MeasureError(f"n_power must be a positive whole number of periods, got {n_power!r}")
+    for name, v in (("acm", acm), ("cub", cub)):
+        if v is not None and (len(v) != len(t) or not np.all(np.isfinite(v))):
+            raise MeasureError(f"waveform {name} is of the wrong length or not finite")
     if not vstep > 0:
         raise MeasureError("the input step must be positive")
     diff = np.asarray(outp, float) - np.asarray(outn, float)
@@ -148,9 +172,28 @@ def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol
         raise MeasureError("rise time is not positive")
     period = float(np.mean(np.diff(e)))
     f3db = minus3db_from_step(tc, yc, tstep, period)
-    i_pre = mean_between(t, ivdd, a1, b1)
-    i_post = mean_between(t, ivdd, a3, b3)
-    p_pre, p_post = -i_pre * vdd * 1e9, -i_post * vdd * 1e9
+    # power: n_power-period windows, the last two of each state
+    q1 = last_periods(edges, tstep, n_power)
+    q0 = last_periods(edges, q1[0], n_power)
+    q3 = last_periods(edges, tend, n_power)
+    q2 = last_periods(edges, q3[0], n_power)
+    if q2[0] < tstep:
+        raise MeasureError("the bench ends too soon after the step for two power windows")
+    p_pre0, p_pre, p_post0, p_post = (-mean_between(t, ivdd, a, b) * vdd * 1e9 for a, b in (q0, q1, q2, q3))
+    settle["n_power"] = n_power
+    if power_tol is not None:
+        for name, p0, p1 in (("pre-step", p_pre0, p_pre), ("post-step", p_post0, p_post)):
+            if not p1 > 0:
+                raise MeasureError(f"{name} supply power {p1:.4g} nW is not positive")
+            share = abs(p1 - p0) / p1
+            settle[f"power_{name.split('-')[0]}_drift"] = share
+            if share > power_tol:
+                raise MeasureError(f"power not settled: {name} windows {p0:.4g} and {p1:.4g} nW differ by "
+                                   f"{share:.3%} (limit {power_tol:.3%})")
+        settle["power_tol"] = power_tol
+    if acm is not None:
+        settle["acm_mean_pre_v"] = mean_between(t, acm, *q1)
+        settle["cub_mean_pre_v"] = mean_between(t, cub, *q1)
     return StepFigures(
         gain_db=20 * math.log10(gain), gain_lin=gain, f3db_hz=f3db, f3db_rise_hz=0.35 / tr, t_rise_s=tr,
         power_pre_nw=p_pre, power_post_nw=p_post, power_nw=greatest([p_pre, p_post]),
@@ -158,18 +201,28 @@ def step_figures(t, outp, outn, pd, ivdd, vdd, tstep, vstep, n_avg=4, settle_tol
         cm_post_v=mean_between(t, cm, a3, b3), settle=settle)
 
 
-def probe_figures(t, pd, xp, xn, vdd, n_avg=4, pd_thr=None) -> dict:
-    """Oscillation period and OTA input offset (mean XP - XN) over the last ``n_avg`` periods."""
+def probe_figures(t, pd, xp, xn, vdd, n_avg=4, pd_thr=None, outp=None, outn=None) -> dict:
+    """Oscillation period, OTA input offset (mean XP - XN) and the common modes of the OTA
+    inputs (mean (XP + XN) / 2) and, when given, of the outputs, over the last ``n_avg``
+    whole periods: the state the step run starts from."""
     t = np.asarray(t, float)
     if len(t) < 10 or not np.all(np.diff(t) > 0):
         raise MeasureError("probe waveform has too few points or a non-increasing time axis")
-    for name, v in (("pd", pd), ("xp", xp), ("xn", xn)):
+    if (outp is None) != (outn is None):
+        raise MeasureError("probe figures need both outputs or neither")
+    for name, v in (("pd", pd), ("xp", xp), ("xn", xn), ("outp", outp), ("outn", outn)):
+        if name in ("outp", "outn") and v is None:
+            continue
         if len(v) != len(t) or not np.all(np.isfinite(v)):
             raise MeasureError(f"probe waveform {name} is missing, of the wrong length or not finite")
     edges = rising_edges(t, pd, vdd / 2 if pd_thr is None else pd_thr)
     a, b = last_periods(edges, float(t[-1]), n_avg)
-    vos = mean_between(t, np.asarray(xp, float) - np.asarray(xn, float), a, b)
-    return {"period_s": (b - a) / n_avg, "vos_v": vos}
+    xp, xn = np.asarray(xp, float), np.asarray(xn, float)
+    out = {"period_s": (b - a) / n_avg, "vos_v": mean_between(t, xp - xn, a, b),
+           "x_cm_v": mean_between(t, (xp + xn) / 2, a, b)}
+    if outp is not None:
+        out["out_cm_v"] = mean_between(t, (np.asarray(outp, float) + np.asarray(outn, float)) / 2, a, b)
+    return out
 
 
 def step_to_frequency(tc, yc, tstep, period, f):

@@ -5,12 +5,15 @@ kit's PSP 103 build has no voltage limiting, so a diverged step of the
 self-oscillating core is not recovered at smaller steps and long transients
 stop with "Timestep too small" (Toolchain notes, section "Long transients of a
 self-oscillating gate-level circuit"). During this design's sizing, an
-earlier version of it stopped so at the fast-hot corner (ff, cap_bcs, 70 C)
-with the kit build; the present sizing completed there with the kit build
-too, in one run each of the schematic and the extracted netlist on
-17 December 2026. The limited build is kept as the production model so that
-a run does not stop on a convergence failure, and it is checked against the
-kit build by tests.
+earlier sizing of it stopped so at the fast-hot corner (ff, cap_bcs, 70 C)
+with the kit build; that run's deck and log were not kept. The present sizing
+completed the step bench there with the kit build at the reference settings
+(``python -m iftrip.bench --netlist ... --source schematic|extracted --only
+fast_hot --settings reference``, one run each of the schematic and the
+extracted netlist, commit d2de14f, 17 December 2026: 25.99 and 25.82 dB,
+23.5 and 6.0 kHz, 198.9 and 185.4 nW). The limited build is kept as the
+production model so that a run does not stop on a convergence failure, and
+it is checked against the kit build by tests.
 
 What: the kit's own PSP 103 Verilog-A source (libs.tech/verilog-a/psp103) is
 copied into build/models/, models/psp103_limit.patch passes the gate-source,

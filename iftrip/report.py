@@ -87,14 +87,25 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               "zero-differential state before the step (the worst state) and the state under signal after it.",
               ""]
     lines += ["## Bench runs", "",
-              "| source | corner | f0 measured | f0 estimate | points | wall time | power before / after step |",
-              "|---|---|---|---|---|---|---|"]
+              "Each run: a probe run with zero input from the start state (outputs and OTA inputs at "
+              "the higher of the Muller and the high-trip sense trip points), then the step run from "
+              "every net's value at the probe's end. Settling, between the last two windows of a "
+              "state: output drift before / after the step (share of the step response), power drift "
+              "before / after (share of the power, over windows of the settings' n_power periods), and "
+              "the mean of ACM over the last power window before the step (how much the common-mode "
+              "loop acts).", "",
+              "| source | corner | f0 measured | f0 estimate | points | wall time | power before / after step "
+              "| output drift | power drift | mean ACM before step |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for src, runs in meta["runs"].items():
         for r in runs:
             f = r["figures"]
+            st = f["settle"]
             lines.append(f"| {src} | {r['corner']} | {f['f0_hz'] / 1e3:.1f} kHz | {1e-3 / r['t0_est_s']:.1f} kHz "
                          f"| {r['points']} | {r['wall_s']:.0f} s | {f['power_pre_nw']:.2f} / "
-                         f"{f['power_post_nw']:.2f} nW |")
+                         f"{f['power_post_nw']:.2f} nW | {st['pre_drift']:.2%} / {st['post_drift']:.2%} "
+                         f"| {st['power_pre_drift']:.2%} / {st['power_post_drift']:.2%} "
+                         f"| {st['acm_mean_pre_v'] * 1e3:.1f} mV |")
     lines += ["", "Settings of every run: " + (meta["runs"]["schematic"][0]["options"] if meta["runs"].get("schematic") else "")
               + f", model build `{meta['runs']['schematic'][0]['model']}` (benches/settings.yaml). "
               "The wall times are the baseline that later speed work is measured against.", ""]

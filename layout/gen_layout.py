@@ -10,7 +10,8 @@ tracks, beside every trunk and between cap arrays, VDD/VSS rails and straps, a p
 ring, pins and a prBoundary.  See the README beside this file for the scheme and its
 limits.
 
-Two ways to run it (both were run during development):
+Two ways to run it (both were run on tests/cases/amp_draft.cdl on 17 December 2026 and
+gave the same geometry; layout/README.md, "Running it"):
 
   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gen_layout.py \
       -rd netlist=X.cdl -rd cell=NAME -rd out=X.gds [-rd params=P.yaml]

@@ -151,9 +151,17 @@ def test_trip_line_reads():
     assert bench.parse_trip(TRIP_OK, 0.5) == (0.2365, 1.23e-09)
 
 
+def test_trip_hi_line_reads_apart_from_the_trip_line():
+    log = TRIP_OK + "trip_hi: v=0.1921 ids=2.5e-10\n"
+    assert bench.parse_trip(log, 0.5) == (0.2365, 1.23e-09)
+    assert bench.parse_trip(log, 0.5, key="trip_hi") == (0.1921, 2.5e-10)
+    with pytest.raises(bench.BenchError, match="0 trip_hi lines"):
+        bench.parse_trip(TRIP_OK, 0.5, key="trip_hi")
+
+
 @pytest.mark.parametrize("log,match", [
-    ("Circuit: trip\nno such line\n", "0 trip-point lines"),
-    (TRIP_OK + "trip: v=0.2 ids=1e-9\n", "2 trip-point lines"),
+    ("Circuit: trip\nno such line\n", "0 trip lines"),
+    (TRIP_OK + "trip: v=0.2 ids=1e-9\n", "2 trip lines"),
     ("trip: v=abc ids=1e-9\n", "unparsed"),
     ("trip: v= ids=1e-9\n", "unparsed"),
     ("trip: v=0 ids=1e-9\n", "implausible"),
@@ -324,3 +332,65 @@ def test_a_corner_missing_from_the_kit_stops_the_bench_before_any_run(tmp_path, 
     with pytest.raises(kit.KitError, match="cap_nokit"):
         bench.run_all(tmp_path / "net.spice", "schematic", out, tmp_path / "runs", corners, jobs=1)
     assert fake.calls == [] and not out.exists()
+
+
+# --------------------------------------------------------------------------
+# the step run starts where the probe ended: final state and start check
+
+
+@pytest.fixture(scope="module")
+def block_raw(tmp_path_factory):
+    """A raw file of a tiny circuit with the block's net names (outputs and XA.<net>)."""
+    d = tmp_path_factory.mktemp("blockraw")
+    env = kit.prepare_run_folder(d)
+    (d / "blk.sp").write_text("""* nets named as in the bench
+.subckt blk outp outn
+R1 outp xp 1k
+R2 outn xn 1k
+C1 xp 0 1n
+C2 xn 0 1n
+.ends blk
+V1 outp 0 PULSE(0 0.4 1u 1n 1n 50u 100u)
+V2 outn 0 0.1
+XA outp outn blk
+.ic v(xa.xp)=0.2 v(xa.xn)=0.05
+.control
+save all
+tran 0.1u 20u
+set filetype=binary
+write blk.raw
+.endc
+.end
+""")
+    bench.run_ngspice(d, "blk.sp", env, 120)
+    return d / "blk.raw"
+
+
+def test_final_state_holds_every_net_of_the_block(block_raw):
+    w = bench.read_raw(block_raw, ("v(outp)", "v(xa.xp)"), final_state=True)
+    st = w["final_state"]
+    assert set(st) == {"OUTP", "OUTN", "XA.XP", "XA.XN"}, st
+    assert st["OUTP"] == pytest.approx(w["v(outp)"][-1], abs=1e-6)
+    assert st["XA.XP"] == pytest.approx(w["v(xa.xp)"][-1], abs=1e-6)
+    # the RC of 1 us charges xp towards 0.4 V after the pulse edge at 1 us
+    assert st["XA.XP"] == pytest.approx(0.4, abs=1e-3) and st["OUTN"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_final_state_without_an_output_net_fails(good_raw):
+    with pytest.raises(bench.BenchError, match="no final value of OUTP"):
+        bench.read_raw(good_raw, VECS, final_state=True)
+
+
+@pytest.mark.parametrize("off,ok", [(0.0, True), (0.00199, True), (-0.00199, True), (0.00201, False),
+                                    (-0.00201, False)])
+def test_start_check_just_past_its_tolerance(block_raw, off, ok):
+    w = bench.read_raw(block_raw, ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)"))
+    want = {"v(outp)": 0.0, "v(outn)": 0.1, "v(xa.xp)": 0.2, "v(xa.xn)": 0.05}
+    for k in want:                     # one vector off at a time, the rest right
+        ww = dict(want)
+        ww[k] = want[k] + off
+        if ok:
+            bench.check_start(w, ww, 0.002, "blk")
+        else:
+            with pytest.raises(bench.BenchError, match=f"did not start from its initial state: {re.escape(k)}"):
+                bench.check_start(w, ww, 0.002, "blk")

@@ -50,7 +50,7 @@ def number(tok: str) -> float:
 STEP_KEYS = ("mos", "cap", "temp", "vdd", "vss", "clp", "cln", "include", "xa")
 TRIP_KEYS = ("mos", "temp", "vdd")
 # elements a deck may hold besides the ones whose values are read above
-OTHER_ELEMENTS = {"step": ("VINP", "VINN"), "trip": ("XN", "XP")}
+OTHER_ELEMENTS = {"step": ("VINP", "VINN"), "trip": ("XN", "XP", "XNH", "XPH")}
 
 
 def deck_conditions(text: str, kind: str = "step") -> dict:
@@ -295,7 +295,8 @@ def render_deck(netlist: Path, ports, mos, cap, temp, vdd, cload_pf, source="sch
         "step.sp.j2", title=f"planted {source} {mos}/{cap}/{temp}", mos=mos, cap=cap, temp=temp,
         source=source, netlist=str(netlist), options="method=gear maxord=2", vdd=vdd, vin_cm=0.25,
         vstep=0.001, tstep=1e-4, trise=1e-6, ports=ports, cell="iftrip_amp", cload=f"{cload_pf:g}p",
-        vic=0.18, vos=0.0, tprint="1e-8", tstop="3e-4", maxstep="2e-8", outfile="step.dat")
+        v_out=0.18, v_x=0.18, vos=0.0, ic_nodes=None, save_all=False, tprint="1e-8", tstop="3e-4",
+        maxstep="2e-8", outfile="step.dat")
 
 
 @pytest.fixture
@@ -492,7 +493,7 @@ def trip_decks(spec, edit=None):
         out[src] = []
         for i, c in enumerate(spec.ci_short):
             kw = dict(title=f"trip point {c.id}", mos=c.mos, temp=c.temp_c, vdd=spec.block["supply_v"],
-                      wn=0.3, ln=8, wp=1.2, lp=8)
+                      wn=0.3, ln=8, wp=1.2, lp=8, hi={"wn": 0.15, "ln": 8, "wp": 0.96, "lp": 8})
             if edit is not None and src == "extracted":
                 edit(i, kw)
             out[src].append((f"{c.mos}_{c.temp_c}", bench.render("trip.sp.j2", **kw)))

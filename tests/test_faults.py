@@ -9,6 +9,8 @@ the commit.
 
   fault (patch)           what it damages                        gate that must fail
   cf_doubled              Cf m=1 -> m=2 (template)               gain row (iftrip.unmet --check)
+  pullup_weakened         output pull-up current devices         bandwidth row at its least-margin
+                          W/L 4.2/4 -> 0.15/10 um (params)       corner (a listed miss, below)
   drc_spacing_cut         VDD Metal1 rail 0.16 um from the ring  DRC gate, rule M1.b
   lvs_out_short           Metal3 bridge OUTP-OUTN (generator)    LVS gate
   lvs_net_open            one Via2 of net PD left out            LVS gate
@@ -42,9 +44,19 @@ work; ngspice, the DRC deck with one thread and the LVS deck each use one core).
 A patch that does not apply, a missing tool or main-job output, a time-out or an
 unreadable result raises FaultError: the test fails, it is never skipped.
 
-Measured on this machine (shared, December 2026): the whole module took 70 s of
-wall time; per fault, the typical-corner bench 56 s, DRC 36 s, each LVS 7 to 9 s,
-the generator 1 to 2 s, the guard-ring script 0.2 s.
+pullup_weakened is the brief's "output pull-up weakened" (bandwidth and THD): its patch
+weakens the pull-up current devices of both output drivers to the model's smallest W and
+longest L. The job runs the step bench at the corner where the main job's schematic
+bandwidth has least margin, measures the pull-up device's drain current in the main and
+the faulted netlist (an operating point of that device alone at the bench's bias), and runs
+the check as for cf_doubled. The bandwidth row does not fail: the differential step is
+then carried by the other output's pull-down, so the bandwidth only halves and the output
+common mode falls instead. That test is a listed miss (xfail on an assertion only; a job
+that cannot run still fails), and the fault stands in the unmet list. The THD half waits
+for the THD bench.
+
+Wall times: each job's times are printed when its test runs (``pytest -s`` shows them) and
+all of them at the end of the module.
 """
 from __future__ import annotations
 
@@ -72,6 +84,7 @@ HEADER_WORDS = "deliberate test bug"
 # The fixed list of planted faults, in the order the pool starts them (longest first).
 FAULTS = (
     "cf_doubled",
+    "pullup_weakened",
     "drc_spacing_cut",
     "lvs_out_short",
     "lvs_net_open",
@@ -215,14 +228,19 @@ def render_netlist(copy: Path, mode: str, env: dict, times: dict) -> Path:
     return out
 
 
-def declared_pins(copy: Path, env: dict) -> list[str]:
-    code = ("import json; from iftrip.spec import load_spec; "
-            f"print(json.dumps(load_spec({SPEC!r}).block['pins']))")
+def spec_value(copy: Path, env: dict, expr: str):
+    """A value of the copy's spec, ``expr`` evaluated on it as ``s`` (JSON through a subprocess,
+    so that the copy's own iftrip package reads it)."""
+    code = f"import json; from iftrip.spec import load_spec; s = load_spec({SPEC!r}); print(json.dumps({expr}))"
     r = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
                        timeout=60, env=env)
     if r.returncode != 0:
-        raise FaultError(f"cannot read the block's pins from the spec: {r.stderr}")
-    pins = json.loads(r.stdout)
+        raise FaultError(f"cannot read {expr} from the spec: {r.stderr}")
+    return json.loads(r.stdout)
+
+
+def declared_pins(copy: Path, env: dict) -> list[str]:
+    pins = spec_value(copy, env, "s.block['pins']")
     if not pins:
         raise FaultError("the spec declares no pins")
     return pins
@@ -270,10 +288,29 @@ def main_gds_in_copy(copy: Path) -> Path:
 # the fault jobs
 
 
-def _job_cf_doubled(copy: Path, env: dict, times: dict) -> dict:
+def main_entry(row: str, source: str = "schematic") -> dict:
+    """The main job's results entry of a row from one source."""
+    data = read_json(need_main("results.json"), "main job results.json")
+    entries = data.get("rows", {}).get(row)
+    if isinstance(entries, dict):
+        entries = [entries]
+    sch = [e for e in (entries or []) if e.get("source") == source]
+    if len(sch) != 1 or not sch[0].get("per_corner"):
+        raise FaultError(f"main job results.json has no {source} {row} figures per corner")
+    return sch[0]
+
+
+def corner_name(copy: Path, env: dict, corner_id: str) -> str:
+    names = spec_value(copy, env, "{c.id: c.name for c in s.ci_corners()}")
+    if corner_id not in names:
+        raise FaultError(f"corner {corner_id} is not a CI corner of the spec")
+    return names[corner_id]
+
+
+def bench_in_copy(copy: Path, env: dict, times: dict, only: str) -> dict:
+    """The step bench on the copy's schematic netlist at one CI corner; its one run."""
     if shutil.which("ngspice") is None:
         raise FaultError("ngspice is not on PATH")
-    results_main = need_main("results.json")
     net = render_netlist(copy, "sim", env, times)
     # The voltage-limited PSP build of the main job is reused when it exists (same
     # patch, same kit source); iftrip.models keeps it because it is newer than its
@@ -285,51 +322,115 @@ def _job_cf_doubled(copy: Path, env: dict, times: dict) -> dict:
     out = copy / "build" / "sim" / "fault.json"
     rc, text, _ = run([sys.executable, "-m", "iftrip.bench", "--netlist", str(net),
                        "--source", "schematic", "--out", str(out), "--run-root",
-                       str(copy / "build" / "runs"), "--only", "typical", "--jobs", "1"],
-                      copy, TIMEOUT["bench"], env, times, "bench typical")
+                       str(copy / "build" / "runs"), "--only", only, "--jobs", "1"],
+                      copy, TIMEOUT["bench"], env, times, f"bench {only}")
     if rc != 0 or not out.is_file():
         raise FaultError(f"the step bench on the faulted netlist failed (exit {rc}):\n{text}")
     sim = read_json(out, "bench output")
     if sim.get("failures") or len(sim.get("runs", [])) != 1:
-        raise FaultError(f"bench output: expected one typical run, got {sim.get('runs')!r} "
+        raise FaultError(f"bench output: expected one {only} run, got {sim.get('runs')!r} "
                          f"failures {sim.get('failures')!r}")
     run1 = sim["runs"][0]
-    corner, gain = run1["corner"], run1["figures"]["gain_db"]
-    if not (isinstance(gain, (int, float)) and math.isfinite(gain)):
-        raise FaultError(f"bench output: gain {gain!r} is not a figure")
+    for key in ("gain_db", "f3db_hz", "power_nw"):
+        v = run1["figures"].get(key)
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise FaultError(f"bench output: {key} {v!r} is not a figure")
+    run1["netlist_text"] = net.read_text(encoding="utf-8")
+    return run1
 
-    # results file with the faulted typical gain in place of the main job's
+
+def check_with_figure(copy: Path, env: dict, times: dict, fault: str, row: str, corner: str,
+                      value: float) -> dict:
+    """``iftrip.unmet --check`` on the main job's results with one schematic figure of
+    ``row`` at ``corner`` replaced by the faulted one, and on the unchanged results."""
+    results_main = need_main("results.json")
     data = read_json(results_main, "main job results.json")
-    entries = data.get("rows", {}).get("gain")
-    if isinstance(entries, dict):
-        entries = [entries]
-    sch = [e for e in (entries or []) if e.get("source") == "schematic"]
-    if len(sch) != 1 or corner not in (sch[0].get("per_corner") or {}):
-        raise FaultError(f"main job results.json has no schematic gain figure at {corner}")
-    e = sch[0]
-    e["per_corner"][corner] = float(gain)
+    entries = data["rows"][row] if isinstance(data["rows"][row], list) else [data["rows"][row]]
+    (e,) = [x for x in entries if x.get("source") == "schematic"]
+    if corner not in e["per_corner"]:
+        raise FaultError(f"main job results.json has no schematic {row} figure at {corner}")
+    e["per_corner"][corner] = float(value)
     code = ("import json,sys; from iftrip.spec import load_spec, worst; "
             f"s=load_spec({SPEC!r}); pc=json.loads(sys.stdin.read()); "
-            "print(json.dumps(worst(s.row('gain'), pc)))")
+            f"print(json.dumps(worst(s.row({row!r}), pc)))")
     r = subprocess.run([sys.executable, "-c", code], cwd=copy, input=json.dumps(e["per_corner"]),
                        capture_output=True, text=True, timeout=60, env=env)
     if r.returncode != 0:
-        raise FaultError(f"cannot pick the worst gain corner: {r.stderr}")
+        raise FaultError(f"cannot pick the worst {row} corner: {r.stderr}")
     e["worst_corner"], e["value"] = json.loads(r.stdout)
-    e["notes"] = f"planted fault cf_doubled: {corner} figure from the faulted netlist"
+    e["notes"] = f"planted fault {fault}: {corner} figure from the faulted netlist"
     faulted = copy / "build" / "results_faulted.json"
     faulted.write_text(json.dumps(data, indent=1), encoding="utf-8")
     original = copy / "build" / "results_main.json"
     shutil.copy(results_main, original)
-
     out_checks = {}
     for key, path in (("faulted", faulted), ("original", original)):
         rc, text, _ = run([sys.executable, "-m", "iftrip.unmet", "--spec", SPEC, "--results",
                            str(path), "--check"], copy, TIMEOUT["unmet"], env, times,
                           f"unmet --check {key}")
         out_checks[key] = {"exit_code": rc, "output": text}
+    return out_checks
+
+
+def _job_cf_doubled(copy: Path, env: dict, times: dict) -> dict:
+    run1 = bench_in_copy(copy, env, times, "typical")
+    corner, gain = run1["corner"], run1["figures"]["gain_db"]
     return {"gain_db": float(gain), "corner": corner, "bench_wall_s": run1.get("wall_s"),
-            "check": out_checks}
+            "check": check_with_figure(copy, env, times, "cf_doubled", "gain", corner, gain)}
+
+
+def pullup_current(netlist_text: str, mos: str, temp_c: float, v_gate: float, vdd: float,
+                   folder: Path) -> float:
+    """Drain current of the OUTP driver's pull-up current device (XMIPPA) as drawn in a
+    netlist, alone in an operating point: source and bulk at VDD (the pull-up switches on),
+    gate and drain at ``v_gate`` (the Muller trip point, the gates' bias in operation)."""
+    from iftrip import kit, models
+    from iftrip.netlist import parse
+    _, _, devices = parse(netlist_text)
+    (d,) = [x for x in devices if x.name == "XMIPPA"]
+    env = kit.prepare_run_folder(folder, psp_osdi=models.build())
+    (folder / "op.sp").write_text(f"""* pull-up current device of the OUTP driver, W={d.w_um}u L={d.l_um}u
+.lib cornerMOSlv.lib mos_{mos}
+.temp {temp_c}
+VDD VDD 0 {vdd}
+VG G 0 {v_gate}
+VD D 0 {v_gate}
+XM D G VDD VDD sg13_lv_pmos w={d.w_um}u l={d.l_um}u ng=1 m=1
+.control
+op
+echo "ipu=$&@n.xm.nsg13_lv_pmos[ids]"
+.endc
+.end
+""")
+    r = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                       timeout=120)
+    m = re.findall(r"^ipu=(\S+)$", r.stdout, re.M)
+    if r.returncode != 0 or len(m) != 1:
+        raise FaultError(f"pull-up current OP in {folder} failed:\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
+    i = abs(float(m[0]))
+    if not (math.isfinite(i) and i > 0):
+        raise FaultError(f"pull-up current {m[0]!r} is not a current")
+    return i
+
+
+def _job_pullup_weakened(copy: Path, env: dict, times: dict) -> dict:
+    # the corner where the bandwidth row has least margin in the main job's results
+    main_bw = main_entry("bandwidth")
+    corner = main_bw["worst_corner"]
+    run1 = bench_in_copy(copy, env, times, corner_name(copy, env, corner))
+    if run1["corner"] != corner:
+        raise FaultError(f"the bench ran {run1['corner']}, not {corner}")
+    f3db = run1["figures"]["f3db_hz"]
+    mos, cap, temp = corner.split("/")
+    temp_c = float(temp.rstrip("C"))
+    main_net = need_main("netlist/iftrip_amp.spice").read_text(encoding="utf-8")
+    i_main = pullup_current(main_net, mos, temp_c, run1["trip_v"], run1["vdd"], copy / "op_main")
+    i_fault = pullup_current(run1["netlist_text"], mos, temp_c, run1["trip_v"], run1["vdd"],
+                             copy / "op_fault")
+    return {"corner": corner, "f3db_hz": float(f3db), "f3db_main_hz": float(main_bw["per_corner"][corner]),
+            "gain_db": float(run1["figures"]["gain_db"]), "cm_post_v": run1["figures"]["cm_post_v"],
+            "current_factor": i_main / i_fault, "bench_wall_s": run1.get("wall_s"),
+            "check": check_with_figure(copy, env, times, "pullup_weakened", "bandwidth", corner, f3db)}
 
 
 def _job_layout(gate: str):
@@ -371,6 +472,7 @@ def _job_lvs_ports(copy: Path, env: dict, times: dict) -> dict:
 
 JOBS = {
     "cf_doubled": _job_cf_doubled,
+    "pullup_weakened": _job_pullup_weakened,
     "drc_spacing_cut": _job_layout("drc"),
     "lvs_out_short": _job_layout("lvs"),
     "lvs_net_open": _job_layout("lvs"),
@@ -512,6 +614,42 @@ def test_cf_doubled_fails_the_gain_row(fault_runs):
     orig_failed = orig["output"].split("CHECK FAILED", 1)
     assert len(orig_failed) == 1 or not any(
         re.match(r"^\s*gain: missed:", ln) for ln in orig_failed[1].splitlines()), orig["output"]
+
+
+PULLUP_MISS = ("listed miss: with the pull-up current devices of both outputs at the model's "
+               "smallest W/L, the differential step is carried by the other output's pull-down; "
+               "the bandwidth halves and stays above the specification's limit "
+               "(unmet list: fault_pullup_weakened)")
+
+
+def test_pullup_weakened_is_the_stated_factor(fault_runs):
+    """The patch's stated factor: W/L / 70; the drain current at the bench's bias falls
+    by about 100 (narrow devices lose more than W/L says)."""
+    res = result_of(fault_runs, "pullup_weakened")
+    print(f"pullup_weakened at {res['corner']}: pull-up current / {res['current_factor']:.1f}")
+    assert 50 <= res["current_factor"] <= 200, res["current_factor"]
+
+
+def test_pullup_weakened_lowers_the_bandwidth(fault_runs):
+    res = result_of(fault_runs, "pullup_weakened")
+    print(f"pullup_weakened at {res['corner']}: f3dB {res['f3db_hz']:.1f} Hz (main job "
+          f"{res['f3db_main_hz']:.1f} Hz), gain {res['gain_db']:.2f} dB, output common mode after "
+          f"the step {res['cm_post_v']:.3f} V")
+    assert res["f3db_hz"] <= 0.7 * res["f3db_main_hz"], res
+
+
+@pytest.mark.xfail(strict=False, raises=AssertionError, reason=PULLUP_MISS)
+def test_pullup_weakened_fails_the_bandwidth_row(fault_runs):
+    res = result_of(fault_runs, "pullup_weakened")
+    fa, orig = res["check"]["faulted"], res["check"]["original"]
+    orig_failed = orig["output"].split("CHECK FAILED", 1)
+    assert len(orig_failed) == 1 or not any(
+        re.match(r"^\s*bandwidth: missed:", ln) for ln in orig_failed[1].splitlines()), orig["output"]
+    assert fa["exit_code"] == 1, fa["output"]
+    failed = fa["output"].split("CHECK FAILED", 1)
+    assert len(failed) == 2, fa["output"]
+    miss = re.compile(r"^\s*bandwidth: missed: .* at " + re.escape(res["corner"]) + r" \[schematic\]")
+    assert any(miss.match(ln) for ln in failed[1].splitlines()), fa["output"]
 
 
 def test_drc_spacing_cut_fails_drc_on_m1b(fault_runs):

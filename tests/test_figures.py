@@ -20,12 +20,20 @@ Tight enough to catch a factor of 2, a swapped edge or sense, and min for max:
 - power: the same runs' return current through VSS, averaged here on a
   uniform time grid with numpy alone over the bench's windows, must equal the
   reported VDD power within 2 % (charge conservation), at every corner and for
-  both states; and the sine bench's power (a third circuit state) must lie
-  between the step bench's two states, within 10 %.
+  both states; a separate simulation of the zero-input state (the worst
+  state: benches/templates/power.sp.j2), started from the probe run's start
+  state instead of the step run's and averaged by ngspice's own measure
+  (INTEG of I(VDD) between PD edges 32 and 40, not the bench's windows), must
+  agree with the reported zero-input power within 10 % at every CI corner on
+  the schematic and at the greatest-power corner on the extracted netlist (a
+  factor of 2 is 50 %; the unsettled 22.4 nW of the spine's tt figure against
+  the settled 26.6 nW is 16 %); and the sine bench's power (a third circuit
+  state) must lie between the step bench's two states, within 10 %.
 """
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -91,6 +99,85 @@ def test_power_against_return_current(source):
         assert f["power_nw"] == max(f["power_pre_nw"], f["power_post_nw"])
 
 
+POWER_EDGES = (32, 40)      # rising edges of PD that bound the separate run's window
+POWER_REL = 0.10
+
+
+def greatest_power_corner(source):
+    runs = sim_runs(source)
+    r = max(runs.values(), key=lambda r: r["figures"]["power_nw"])
+    (c,) = [c for c in SPEC.ci_corners() if c.id == r["corner"]]
+    return c, r
+
+
+def test_greatest_power_corner_is_picked_in_either_order(monkeypatch):
+    ids = [c.id for c in SPEC.ci_corners()]
+    for order in (ids, ids[::-1]):
+        fake = {cid: {"corner": cid, "figures": {"power_nw": 10.0 + i}} for i, cid in enumerate(ids)}
+        fake = {cid: fake[cid] for cid in order}
+        monkeypatch.setattr(sys.modules[__name__], "sim_runs", lambda source, f=fake: f)
+        c, r = greatest_power_corner("extracted")
+        assert c.id == ids[-1] and r["figures"]["power_nw"] == 10.0 + len(ids) - 1
+
+
+def _power_cases():
+    out = [("schematic", c.id) for c in SPEC.ci_corners()]
+    return out + [("extracted", "greatest power")]
+
+
+def _separate_power_run(source, which, folder):
+    if which == "greatest power":
+        corner, step = greatest_power_corner(source)
+    else:
+        runs = sim_runs(source)
+        (corner,) = [c for c in SPEC.ci_corners() if c.id == which]
+        step = runs[which]
+    netlist = NETLIST if source == "schematic" else PEXNET
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist} is missing: run the main job (make) first")
+    st = bench.load_settings()
+    env = kit.prepare_run_folder(folder, psp_osdi=models.build())
+    period = step["period_probe_s"]
+    k0, k1 = POWER_EDGES
+    cell, ports = bench.subckt_ports(netlist)
+    deck = bench.render("power.sp.j2", title=f"zero-input power {source} {corner.id}", mos=corner.mos,
+                        cap=corner.cap, temp=corner.temp_c, netlist=str(netlist.resolve()),
+                        options=st["production"]["options"], vdd=step["vdd"], vin_cm=st["step"]["vin_cm_v"],
+                        ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p", v_start=step["probe_start_v"],
+                        k0=k0, k1=k1, tprint=f"{period / 500:.4e}", tstop=f"{(k1 + 4) * period:.6e}",
+                        maxstep=f"{period / st['step']['maxstep_per_period']:.4e}")
+    (folder / "power.sp").write_text(deck)
+    log, wall = bench.run_ngspice(folder, "power.sp", env, 3600)
+    m = re.findall(r"^power: p=(\S+) ta=(\S+) tb=(\S+)$", log, re.M)
+    if len(m) != 1:
+        raise RuntimeError(f"{folder}: {len(m)} power lines in the log")
+    p, ta, tb = (float(x) for x in m[0])
+    return {"corner": corner.id, "p_nw": p * 1e9, "ta": ta, "tb": tb, "step": step, "wall": wall}
+
+
+@pytest.fixture(scope="module")
+def power_runs(tmp_path_factory):
+    """The separate zero-input runs, two at a time (one ngspice thread each)."""
+    import concurrent.futures as cf
+    base = tmp_path_factory.mktemp("power")
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {case: ex.submit(_separate_power_run, case[0], case[1], base / f"{case[0]}_{i}")
+                for i, case in enumerate(_power_cases())}
+    return futs
+
+
+@pytest.mark.parametrize("case", _power_cases(), ids=lambda c: f"{c[0]}-{c[1].replace('/', '_').replace(' ', '_')}")
+def test_power_against_a_separate_run(power_runs, case):
+    r = power_runs[case].result()
+    f = r["step"]["figures"]
+    k0, k1 = POWER_EDGES
+    assert r["tb"] - r["ta"] == pytest.approx((k1 - k0) * r["step"]["period_probe_s"], rel=0.2)
+    rel = abs(r["p_nw"] - f["power_pre_nw"]) / f["power_pre_nw"]
+    print(f"{case[0]} {r['corner']}: separate run {r['p_nw']:.3f} nW (edges {k0}-{k1}), step bench "
+          f"zero-input {f['power_pre_nw']:.3f} nW, {rel:.2%} apart; {r['wall']:.0f} s")
+    assert rel <= POWER_REL, (case, r["p_nw"], f["power_pre_nw"])
+
+
 def fit_sine(t, y, f, a, b, n=40001):
     tt = np.linspace(a, b, n)
     yy = np.interp(tt, t, y)
@@ -146,7 +233,7 @@ def sine_run(request, tmp_path_factory):
                         mos=corner.mos, cap=corner.cap, temp=corner.temp_c, netlist=str(netlist.resolve()),
                         options=mode["options"], vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}",
                         vin_cm=st["step"]["vin_cm_v"], ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p",
-                        vic=step["trip_v"], tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
+                        v_out=step["step_start_out_cm_v"], v_x=step["step_start_x_cm_v"], tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
                         maxstep=f"{period / st['step']['maxstep_per_period']:.4e}", outfile="sine.raw")
     (folder / "sine.sp").write_text(deck)
     bench.run_ngspice(folder, "sine.sp", env, 3600)

@@ -230,6 +230,78 @@ def test_settle_limit_both_sides(side):
 
 
 # --------------------------------------------------------------------------
+# power settled, and the common-mode loop holding the outputs before the step
+
+
+def _power_ramp(w, side, k_a_per_s, tend=1405e-6):
+    """Add a current ramp of k A/s to I(VDD) before (side "pre") or after the step; return
+    the share between the two windows of that state, from the formula (not iftrip.measure)."""
+    t = w["t"]
+    (a0, b0), (a1, b1), (a2, b2), (a3, b3) = _windows(TSTEP, tend)
+    i_state = (-(50.0 if side == "pre" else 10.0)) * 1e-9 / VDD
+    ramp = np.where(t < TSTEP, k_a_per_s * (t - TSTEP), 0.0) if side == "pre" else \
+        np.where(t >= TSTEP, k_a_per_s * (t - TSTEP), 0.0)
+    w["ivdd"] = w["ivdd"] + ramp
+    (x0, y0), (x1, y1) = ((a0, b0), (a1, b1)) if side == "pre" else ((a2, b2), (a3, b3))
+    # mean of the ramp over a whole-period window is the ramp at its middle; the ripple
+    # (cos over whole periods) has zero mean
+    m0 = i_state + k_a_per_s * ((x0 + y0) / 2 - TSTEP)
+    m1 = i_state + k_a_per_s * ((x1 + y1) / 2 - TSTEP)
+    return abs(m1 - m0) / abs(m1)
+
+
+@pytest.mark.parametrize("side", ["pre", "post"])
+def test_power_settle_limit_both_sides(side):
+    """Power of the last two windows of a state: just inside the share passes, just past fails."""
+    w = make_bench()
+    share = _power_ramp(w, side, -2e-6 if side == "pre" else -1e-6)
+    assert 1e-3 < share < 0.05
+    f = run(w, power_tol=share * 1.02)
+    assert f.settle[f"power_{side}_drift"] == pytest.approx(share, rel=0.01)
+    with pytest.raises(MeasureError, match=f"power not settled: {side}-step"):
+        run(w, power_tol=share * 0.98)
+
+
+@pytest.mark.parametrize("n_power", [3, 4])
+def test_power_windows_are_n_power_periods_long(n_power):
+    """The power figure is the mean of the last n_power whole periods of each state: a ramp
+    of the supply current puts the figure at the ramp's middle of that window."""
+    w = make_bench()
+    k = -1e-6                                        # A/s before the step
+    t = w["t"]
+    w["ivdd"] = w["ivdd"] + np.where(t < TSTEP, k * (t - TSTEP), 0.0)
+    edges = np.arange(0, TSTEP + 1e-12, T0)
+    a, b = edges[edges <= TSTEP][-n_power - 1], edges[edges <= TSTEP][-1]
+    want = -(-50e-9 / VDD + k * ((a + b) / 2 - TSTEP)) * VDD * 1e9
+    f = run(w, n_power=n_power)
+    assert f.power_pre_nw == pytest.approx(want, rel=1e-4)
+    assert f.settle["n_power"] == n_power
+
+
+def test_power_windows_need_enough_periods():
+    with pytest.raises(MeasureError, match="whole oscillation periods"):
+        run(make_bench(), n_power=6)                 # 2 x 6 periods do not fit before the step
+    with pytest.raises(MeasureError, match="n_power"):
+        run(make_bench(), n_power=0)
+
+
+def test_common_mode_loop_means_are_recorded_before_the_step():
+    w = make_bench()
+    t = w["t"]
+    acm = np.where(np.mod(t, T0) < T0 / 4, 0.4, 0.0)       # a quarter of each period at 0.4 V
+    cub = np.where(t < TSTEP, VDD, 0.0)
+    f = run(w, acm=acm, cub=cub)
+    assert f.settle["acm_mean_pre_v"] == pytest.approx(0.1, rel=0.01)
+    assert f.settle["cub_mean_pre_v"] == pytest.approx(VDD, rel=1e-9)
+    with pytest.raises(MeasureError, match="ACM and CUB together"):
+        run(w, acm=acm)
+    bad = acm.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError, match="waveform acm"):
+        run(w, acm=bad, cub=cub)
+
+
+# --------------------------------------------------------------------------
 # garbled input
 
 
@@ -447,6 +519,21 @@ def test_probe_period_and_offset(vos):
     p = measure.probe_figures(t, pd, xp, xn, VDD, n_avg=N_AVG)
     assert p["period_s"] == pytest.approx(T0, rel=1e-9)
     assert p["vos_v"] == pytest.approx(vos, abs=1e-8)
+
+
+def test_probe_common_modes():
+    """The inputs' and outputs' common modes over the last whole periods (the step run's start)."""
+    t, pd, xp, xn = _probe(0.8e-3)
+    outp = 0.19 + 0.5e-3 + 2e-3 * np.sin(2 * np.pi * t / T0)
+    outn = 0.19 - 0.5e-3
+    p = measure.probe_figures(t, pd, xp, xn, VDD, n_avg=N_AVG, outp=outp, outn=np.full_like(t, outn))
+    assert p["x_cm_v"] == pytest.approx(0.18, abs=1e-8)
+    assert p["out_cm_v"] == pytest.approx(0.19, abs=1e-8)
+    assert "out_cm_v" not in measure.probe_figures(t, pd, xp, xn, VDD, n_avg=N_AVG)
+    with pytest.raises(MeasureError, match="both outputs"):
+        measure.probe_figures(t, pd, xp, xn, VDD, outp=outp)
+    with pytest.raises(MeasureError, match="probe waveform outn"):
+        measure.probe_figures(t, pd, xp, xn, VDD, outp=outp, outn=np.full(len(t) - 1, outn))
 
 
 def test_probe_offset_sense():

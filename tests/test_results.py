@@ -665,3 +665,61 @@ def test_report_command_fails_on_bad_results(b, tmp_path, edit):
         jsave(p, res)
     assert report.main(["--results", str(p), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_report_says_what_wrote_it_and_when_each_source_was_simulated(rendered, b):
+    res, text = rendered
+    head = text.split("## Figures", 1)[0]
+    assert re.search(r"^Written by `python -m iftrip\.report[^`]*` on \d{4}-\d\d-\d\d at commit ", head, re.M)
+    for src in SIM:
+        sim = jload(b / "sim" / f"{src}.json")
+        line = [ln for ln in head.splitlines() if ln.startswith(f"- {src} figures:")]
+        assert len(line) == 1, head
+        assert f"simulated at commit {sim['commit']} by `{sim['command']}`" in line[0]
+
+
+def test_results_need_the_commit_and_command_of_each_bench(b):
+    for key in ("commit", "command"):
+        p = b / "sim" / "schematic.json"
+        d = jload(p)
+        keep = d.pop(key)
+        jsave(p, d)
+        with pytest.raises(ResultsBuildError, match=f"no {key} recorded"):
+            collect(b, SPEC)
+        d[key] = keep
+        jsave(p, d)
+
+
+def test_report_explains_the_mim_counts_and_names_the_drc_tables(rendered, b):
+    res, text = rendered
+    signoff = text.split("## Sign-off", 1)[1].split("\n## ", 1)[0]
+    # counted here from the CDL with this file's own reading of its cap_cmim lines
+    cdl = (BUILD / "netlist" / "iftrip_amp.cdl").read_text()
+    ms = [int(m) for m in re.findall(r"^C\S+ \S+ \S+ cap_cmim .*\bm=(\d+)", cdl, re.M)]
+    lvs = jload(b / "signoff" / "lvs.json")
+    pex = jload(b / "signoff" / "pex.json")
+    assert lvs["extracted_devices"]["cap_cmim"] == len(ms) and pex["devices"]["cap_cmim"] == sum(ms)
+    assert (f"LVS counts {len(ms)} cap_cmim devices and the extraction {sum(ms)}: the netlist has "
+            f"{len(ms)} cap_cmim lines whose m adds up to {sum(ms)} unit capacitors") in signoff
+    drc = jload(b / "signoff" / "drc.json")
+    assert f"tables run: {', '.join(drc['tables_run'])}" in signoff
+    assert set(drc["tables_run"]) == {"main", "antenna", "sg13g2_maximal"}
+
+
+def test_report_names_the_full_corner_set_it_did_not_run(rendered, spec):
+    res, text = rendered
+    notrun = text.split("## Not run, and why", 1)[1].split("\n## ", 1)[0]
+    line = [ln for ln in notrun.splitlines() if "full corner set" in ln]
+    assert len(line) == 1
+    for p in spec.pairs:
+        assert f"{p.mos}/{p.cap}" in line[0]
+    assert f"{len(spec.full_corners())} corners" in line[0] and "Not run" in line[0]
+
+
+def test_report_without_the_simulation_record_fails(b, tmp_path):
+    res = collect(b, SPEC)
+    del res["meta"]["sim"]
+    p = tmp_path / "results.json"
+    jsave(p, res)
+    with pytest.raises((KeyError, ValueError)):
+        report.render(res, SPEC, p)

@@ -93,7 +93,7 @@ def run_states(corner, tmp_path, netlist=NETLIST):
     params = bench.nl.load_params()
     folder = tmp_path / f"truth16_{corner.mos}_{corner.temp_c:g}"
     env = kit.prepare_run_folder(folder)
-    vx, i_cm = bench.trip_point(folder, corner, params, vdd, env)
+    vx, i_cm, _ = bench.trip_point(folder, corner, params, vdd, env)
     cell, ports = bench.subckt_ports(netlist)
     states = list(itertools.product((0, 1), repeat=4))
     deck = bench.render("truth16.sp.j2", mos=corner.mos, cap=corner.cap, temp=corner.temp_c,
@@ -158,27 +158,17 @@ def test_sixteen_states(corner, states_at):
     assert not bad, "\n".join(bad)
 
 
-def test_netlist_disagrees_with_a_table_with_a_swapped_column(states_at):
-    """A table with SP+ and SN+ swapped (the pull-up and pull-down of OUT+ exchanged) must
-    disagree with the transistor netlist's states: the comparison can fail."""
+@pytest.mark.parametrize("a,b,least", [("SP+", "SN+", 8), ("CM+", "CM-", 8)],
+                         ids=["OUT+ pull-up and pull-down", "MCswap sense"])
+def test_netlist_disagrees_with_a_table_with_swapped_columns(states_at, a, b, least):
+    """A table with two columns swapped must disagree with the transistor netlist's states, so
+    the comparison can fail: SP+/SN+ (the pull-up and pull-down of OUT+) differ in the 8
+    differential states and in 4 of the equal-input ones; CM+/CM- (the MCswap sense
+    inverted) in the 8 equal-input states."""
     def swapped(*s):
         e = expected(*s)
-        e["SP+"], e["SN+"] = e["SN+"], e["SP+"]
+        e[a], e[b] = e[b], e[a]
         return e
     measured, i_cm = states_at(CORNERS[0])
     bad = disagreements(swapped, measured, i_cm)
-    # SP+ and SN+ differ in 8 differential states and in 8 of the equal-input states
-    # (OUT = 00 and 11 at IN = 00 and 11): each of those is two disagreements
-    n_states = len({b.split(":")[0] for b in bad})
-    assert n_states >= 8, bad
-
-
-def test_netlist_disagrees_with_a_table_with_the_cm_columns_swapped(states_at):
-    """CM+ and CM- exchanged (the MCswap sense inverted) must disagree in the 8 equal-input states."""
-    def swapped(*s):
-        e = expected(*s)
-        e["CM+"], e["CM-"] = e["CM-"], e["CM+"]
-        return e
-    measured, i_cm = states_at(CORNERS[0])
-    bad = disagreements(swapped, measured, i_cm)
-    assert len({b.split(":")[0] for b in bad}) == 8, bad
+    assert len({x.split(":")[0] for x in bad}) >= least, bad

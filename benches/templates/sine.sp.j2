@@ -14,7 +14,8 @@ VINN INN 0 SIN({{ vin_cm }} {{ vamp }} {{ freq }} 0 0 180)
 XA {{ ports | join(" ") }} {{ cell }}
 CLP OUTP 0 {{ cload }}
 CLN OUTN 0 {{ cload }}
-.ic v(OUTP)={{ vic }} v(OUTN)={{ vic }} v(XA.XP)={{ vic }} v(XA.XN)={{ vic }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+* initial state: the step run's (outputs at {{ v_out }} V, OTA inputs at {{ v_x }} V)
+.ic v(OUTP)={{ v_out }} v(OUTN)={{ v_out }} v(XA.XP)={{ v_x }} v(XA.XN)={{ v_x }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
 .control
 save v(OUTP) v(OUTN) v(XA.PD) i(VDD) v(INP) v(INN)
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}

@@ -14,15 +14,29 @@ VINN INN 0 PWL(0 {{ vin_cm }} {{ tstep }} {{ vin_cm }} {{ tstep + trise }} {{ vi
 XA {{ ports | join(" ") }} {{ cell }}
 CLP OUTP 0 {{ cload }}
 CLN OUTN 0 {{ cload }}
-* initial state: outputs and OTA inputs at the Muller pair's trip point, split by the
-* differential offset vos found by the probe run ({{ vos }} V), which is the DC state that the
-* pseudo-resistors settle to (OTA inputs apart by the offset, outputs apart by the same);
-* the loop starts in its pull-up phase (MUL low, PD low)
-.ic v(OUTP)={{ vic + vos / 2 }} v(OUTN)={{ vic - vos / 2 }} v(XA.XP)={{ vic + vos / 2 }} v(XA.XN)={{ vic - vos / 2 }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+{% if ic_nodes %}
+* initial state: every net of the block where the probe run ended (the probe ran this circuit
+* with zero input from the start state below), so the step run continues the probe's state
+.ic {% for k, v in ic_nodes.items() %}v({{ k }})={{ v }} {% endfor %}
+{% else %}
+* initial state: outputs at common mode {{ v_out }} V and OTA inputs at {{ v_x }} V, each pair split
+* by the differential offset vos ({{ vos }} V); the probe run starts here with vos = 0, at the
+* higher of the Muller and high-trip sense trip points; the loop starts in its pull-up phase
+* (MUL low, PD low)
+.ic v(OUTP)={{ v_out + vos / 2 }} v(OUTN)={{ v_out - vos / 2 }} v(XA.XP)={{ v_x + vos / 2 }} v(XA.XN)={{ v_x - vos / 2 }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+{% endif %}
 .control
-save v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
+{% if save_all %}
+save all
+{% else %}
+save v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN) v(XA.ACM) v(XA.CUB)
+{% endif %}
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}
 set filetype=binary
-write {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN)
+{% if save_all %}
+write {{ outfile }}
+{% else %}
+write {{ outfile }} v(OUTP) v(OUTN) v(XA.PD) i(VDD) i(VSS) v(XA.XP) v(XA.XN) v(XA.ACM) v(XA.CUB)
+{% endif %}
 .endc
 .end

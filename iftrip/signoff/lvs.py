@@ -70,8 +70,10 @@ Tolerance applied by the deck (read in the kit's LVS deck,
     (``DeviceCustomMIM``) marks A, P and m of cap_cmim as primary parameters,
     again without a tolerance.
   So MOS W and L (and MIM A, P, m) are compared by KLayout's built-in rule.
-  Measured with klayout.db 0.30.12 (``NetlistComparer`` on two one-device
-  MOS4 netlists): a relative W difference of 1e-6 matched, 1.5e-6 did not.
+  With klayout.db 0.30.12 (``NetlistComparer`` on two one-device MOS4
+  netlists, as tests/signoff/test_lvs.py::test_builtin_mos_compare_without_tolerance
+  runs it on every test run): a relative W difference of 1e-6 matches, 1.5e-6
+  does not.
   For W = 0.5 um that is about 0.5 pm: on the 1 nm layout grid W and L must
   match exactly; a CDL W of 0.501u against a drawn 0.5 um fails.
 """

@@ -8,11 +8,14 @@ customer's specification is the Amplifier brief (a copy taken by command is in
 `tests/fixtures/`); its table is `spec/amplifier.yaml`, the only place limits are read
 from.
 
-**State: the spine (issue 2).** The small, untrimmed form of the amplifier runs end to
-end: netlist from a template, short-form benches, layout, DRC, LVS, extraction,
-re-simulation, area, report. Trim, the sequencer, auto-zero, Monte Carlo, THD, the
-stretch rows and the hand-over views are not built yet: they stand in the unmet list
-(`make unmet`), which CI prints.
+**State: the spine, with its gates tightened.** The small, untrimmed form of the
+amplifier runs end to end: netlist from a template, short-form benches, layout, DRC, LVS,
+extraction, re-simulation, area, report. Every step removes its earlier result before it
+runs, `python -m iftrip.results` refuses an input older than its sources, and every step
+that reads limits, corners, supply or pins takes the one specification path the Makefile
+passes (`make ... SPEC=file`). Trim, the sequencer, auto-zero, Monte Carlo, THD, the full
+corner set, RC extraction, the stretch rows and the hand-over views are not built yet:
+they stand in the unmet list (`make unmet`), which CI prints.
 
 ## Two commands on a fresh machine
 
@@ -21,15 +24,20 @@ make          # main job: venv, netlist, sim, layout, drc, lvs, pex, postsim, ar
 make test     # the tests (runs the main job first where its outputs are missing)
 ```
 
+`make` is the main job (`all` is the default goal); each bench run and each sign-off tool
+prints a line when it starts and when it ends (corner, source, wall time, pass or fail).
 `make help` lists every target. `bash .ci/run` is what CI runs: it installs what is
 missing (apt packages, the venv), runs `make test` and prints the unmet list; it needs
 `../shared` beside the repository (or `IFTRIP_SHARED`), whose copy of the brief the
 tests compare with `tests/fixtures/`.
 
-Needs: the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, KLayout
-0.30 with `$PYTHON_EXE` (a Python that imports `klayout.db`, for the kit's DRC and LVS
-scripts), Magic 8.3, OpenVAF, and Python 3.11. The Makefile exports `PDK=ihp-sg13g2`
-(the machine's `PDK` names another kit).
+Needs: the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, KLayout 0.30 with `$PYTHON_EXE`
+(a Python that imports `klayout.db`, for the kit's DRC and LVS scripts), Magic 8.3,
+OpenVAF, and Python 3.11. `PDK_ROOT` and `PYTHON_EXE` are handled one way: the Makefile
+holds this machine kind's defaults (`/opt/pdk`, `/opt/eda/bin/python3`) and says when it
+uses one; `.ci/run` and the tests (`tests/conftest.py`) take them from `make -s
+print-env`. The Makefile exports `PDK=ihp-sg13g2` (the machine's `PDK` names another
+kit).
 
 Python packages (pinned in `requirements.txt`): numpy, scipy, spicelib, jinja2, pytest,
 pyyaml, klayout. Every package the brief names is served by PyPI for Python 3.11 and is
@@ -67,29 +75,42 @@ Applications* (chapter 3, section 3.1; chapter 4, section 4.1):
   current-limited by devices gated by the OTA inputs so that the drive follows the Muller
   current over corners.
 
-The 16-state acceptance test (`tests/test_truth16.py`) checks which output and common-mode
-devices conduct in each of the 16 states against a truth table written in Python from the
-thesis' prose, at the three CI corners.
+The 16-state acceptance test (`tests/test_truth16.py`) runs the transistor netlist over all
+16 states at the three CI corners and compares which output and common-mode networks
+conduct with a truth table written in Python from the thesis' prose (chapter 4, section
+4.1.1); the same measured states must disagree with tables whose SP+/SN+ or CM+/CM-
+columns are swapped, so the comparison can fail.
 
 ## Benches and their cost
 
 The core oscillates at a few kHz (slow, cold corner) to a few hundred kHz (fast, hot
 corner) while the figures live far below, so each bench is a transient of tens of
 oscillation periods (each run's measured frequency is in `build/report.md`). The short-form
-step bench (`iftrip/bench.py`) runs, per corner: the trip-point operating point of the
-Muller pair (initial state and period estimate), a probe run without a step (measured
-period and the OTA's input offset, which set the step run's windows and its initial DC
-state), and the step run (20 periods before a 5 mV differential step, about 100 mV at
-the output, and 30 periods after). Gain, the -3 dB frequency (from the transform of the
-step response) and supply power are measured over whole oscillation periods, and the
-run fails if the response has not settled, if ngspice stops early, or if a file cannot
-be read.
+step bench (`iftrip/bench.py`) runs, per corner:
+
+1. the trip points (input tied to output, `op`) of the Muller pair, whose current sets the
+   period estimate, and of the high-trip output sense inverter;
+2. a probe run with zero input, from the outputs and OTA inputs at the higher of those two
+   trip points: with zero input the output common mode drifts up through the sense
+   inverters' dead band until the high-trip inverters fire ACM, which then holds it, and
+   power is higher in that held state than in the dead band (the spine started at the
+   Muller trip point and so judged the dead-band power at tt and ss;
+   `tests/test_figures.py` checks the judged power against a separate run). The probe gives
+   the measured period and the OTA's input offset;
+3. the step run, started from every net's value at the probe's end (20 measured periods
+   before a 5 mV differential step, about 100 mV at the output, and 30 after).
+
+Gain, the -3 dB frequency (from the transform of the step response) and supply power are
+measured over whole oscillation periods. A run fails, and no result file is written, if
+ngspice stops early, if a run does not start from its initial state (ngspice's silent
+"Transient op" fallback), if the output or the power has not settled (the last two
+4-period windows of each state), if the common-mode loop is idle before the step (the
+power would not be the steady state's), or if a file cannot be read.
 
 Simulator settings (`benches/settings.yaml`): gear-2, reltol 1e-3, abstol 1e-14,
 chgtol 1e-18, max step = period / 250, with a voltage-limited build of the kit's PSP 103
-model (`iftrip/models.py`; an earlier sizing of this design stopped with "Timestep too
-small" at the fast-hot corner on the kit's build, so the limited build guards every run
-against such a stop). `tests/test_models.py` compares the two builds on operating points, DC
+model (`iftrip/models.py`, which says which runs stopped on the kit's build and which
+completed; the limited build guards every run against a "Timestep too small" stop). `tests/test_models.py` compares the two builds on operating points, DC
 sweeps and a ring oscillator; `tests/test_bench_settings.py` compares the production
 settings with a reference run (the kit's build, reltol 2e-4, abstol 1e-15, chgtol 1e-19,
 max step 2.5 times smaller) of the same bench, with the tolerances stated there.
@@ -109,7 +130,16 @@ tests). The 60-minute limit of the brief leaves room for the benches still to co
 
 See `make unmet`: the offset and THD rows (no trim, sequencer, auto-zero or THD bench
 yet), the four stretch rows, Monte Carlo (`make mc300` fails on purpose until it exists),
-common-centroid input devices and dummies, the hand-over views (xschem symbol, LEF,
+the full corner set (only the three CI corners run), RC extraction (the extraction is C
+only), common-centroid input devices and dummies, the hand-over views (xschem symbol, LEF,
 Verilog-A model, datasheet), the hand analysis of requirement 1, the brief's planted
 faults that need those, the chopper (next release) and the sg13_hv variant. Density and
 fill are chip-level and are not run on this block.
+
+The brief's "output pull-up weakened" fault is planted (`tests/faults/pullup_weakened.patch`)
+and does not fail the bandwidth row: with the pull-up current of both outputs divided by
+about a hundred, the differential step is carried by the other output's pull-down, so
+the bandwidth at the least-margin corner only falls by about half and the output common
+mode falls instead (runs and figures in the unmet list's entry fault_pullup_weakened). Its test is a listed miss in `tests/test_faults.py`, and the fault
+stands in the unmet list with the figures measured; its THD half waits for the THD
+bench.
