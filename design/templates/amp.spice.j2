@@ -1,4 +1,4 @@
-{#- Transistor-level netlist of the small-form amplifier (issue 2).
+{#- Transistor-level netlist of the small-form amplifier (the spine).
     Rendered by iftrip/netlist.py in two forms from this one template:
       mode == "sim": ngspice form, kit devices as subcircuit calls (X prefix)
       mode == "cdl": LVS form for the kit's KLayout deck (M and C prefixes)

@@ -121,10 +121,11 @@ them so that none goes stale.
 
 ## CI
 
-`.ci/run` (what CI runs) took 17 min 20 s on 2 cores: `HOME=$(mktemp -d) CI=true taskset
--c 0,1 bash .ci/run` on a clean clone of commit ba49edc, 17 December 2026, with `../shared`
-beside it (venv 52 s, main job about 5 min 40 s with `JOBS=2`, pytest 10 min 48 s for 950
-tests). The 60-minute limit of the brief leaves room for the benches still to come.
+`.ci/run` (what CI runs) took 23 min 51 s on 2 cores: `HOME=$(mktemp -d) CI=true taskset
+-c 0,1 bash .ci/run` on a clean clone of commit fef8fd5, 17 December 2026, with `../shared`
+beside it (venv 29 s, main job about 6 min 40 s with `JOBS=2`, pytest 16 min 40 s for
+1192 tests passed and one listed miss). The brief's 60-minute CI limit leaves room for the
+benches still to come.
 
 ## What is not built, and why
 
