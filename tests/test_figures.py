@@ -27,7 +27,7 @@ Tight enough to catch a factor of 2, a swapped edge or sense, and min for max:
   agree with the reported zero-input power within 10 % at every CI corner on
   the schematic and at the greatest-power corner on the extracted netlist (a
   factor of 2 is 50 %; the unsettled 22.4 nW of the spine's tt figure against
-  the settled 26.6 nW is 16 %); and the sine bench's power (a third circuit
+  the settled 26.6 nW is 18.7 % of the reported figure); and the sine bench's power (a third circuit
   state) must lie between the step bench's two states, within 10 %.
 """
 
@@ -103,11 +103,15 @@ POWER_EDGES = (32, 40)      # rising edges of PD that bound the separate run's w
 POWER_REL = 0.10
 
 
-def greatest_power_corner(source):
-    runs = sim_runs(source)
-    r = max(runs.values(), key=lambda r: r["figures"]["power_nw"])
+def corner_of_run(runs, pick, key):
+    """The CI corner and run whose figure ``key`` ``pick`` (min or max) chooses."""
+    r = pick(runs.values(), key=lambda r: r["figures"][key])
     (c,) = [c for c in SPEC.ci_corners() if c.id == r["corner"]]
     return c, r
+
+
+def greatest_power_corner(source):
+    return corner_of_run(sim_runs(source), max, "power_nw")
 
 
 def test_greatest_power_corner_is_picked_in_either_order(monkeypatch):
@@ -196,9 +200,7 @@ def sine_corner(source, which):
     if which == "typical":
         c = SPEC.ci_corners()[0]
         return c, runs[c.id]
-    least = min(runs.values(), key=lambda r: r["figures"]["f3db_hz"])
-    (c,) = [c for c in SPEC.ci_corners() if c.id == least["corner"]]
-    return c, least
+    return corner_of_run(runs, min, "f3db_hz")
 
 
 def test_least_bandwidth_corner_is_picked_in_either_order(monkeypatch):
