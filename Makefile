@@ -36,7 +36,7 @@ SPEC    ?= spec/amplifier.yaml
 VENV_DEP := $(if $(filter $(VENV)/bin/python,$(PY)),$(VENV)/.installed)
 
 # the first target is make's goal: `make` runs the main job
-all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, report
+all: report ## main job: netlist, sim, layout, drc, lvs, pex, postsim, area, lowfreq, acnet, drift, report
 
 CELL    := iftrip_amp
 B       := build
@@ -47,12 +47,16 @@ GDS     := $(B)/layout/$(CELL).gds
 PEXNET  := $(B)/signoff/pex/magic/$(CELL)_pex.spice
 DESIGN  := design/params.yaml design/templates/amp.spice.j2
 BENCH   := benches/settings.yaml benches/templates/step.sp.j2 benches/templates/trip.sp.j2 \
-           iftrip/bench.py iftrip/measure.py
+           iftrip/bench.py iftrip/measure.py iftrip/runfiles.py
+LOWFREQ := benches/lowfreq.yaml benches/templates/lowfreq_dc.sp.j2 benches/templates/lowfreq_prtab.sp.j2 \
+           benches/templates/lowfreq_op.sp.j2 benches/templates/lowfreq_pr.sp.j2 iftrip/lowfreq.py
+ACNET   := benches/acnet.yaml benches/templates/acnet.sp.j2 iftrip/acnet.py iftrip/runfiles.py
+DRIFT   := benches/drift.yaml iftrip/drift.py
 # values of the specification, read from $(SPEC) when a recipe runs
 SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 
 .PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
-        unmet check test mc300 clean print-env
+        unmet check test mc300 clean print-env lowfreq acnet drift drift-full
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
@@ -129,6 +133,36 @@ postsim: $(B)/sim/extracted.json ## the same step bench on the extracted netlist
 $(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(BENCH) | $(VENV_DEP)
 	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS)
 
+lowfreq: $(B)/lowfreq/lowfreq.json ## low-frequency analysis of the OTA inputs at every MOS corner, 0/27/70 C (DC and AC runs)
+$(B)/lowfreq/lowfreq.json: $(NET) $(OSDI) $(SPEC) $(LOWFREQ) $(BENCH) | $(VENV_DEP)
+	$(PY) -m iftrip.lowfreq --spec $(SPEC) --netlist $(NET) --out $@ --jobs $(JOBS)
+
+acnet: $(B)/lowfreq/acnet.json ## AC bench of the feedback network alone (ideal amplifier), against the analysis
+$(B)/lowfreq/acnet.json: $(B)/lowfreq/lowfreq.json $(SPEC) $(ACNET) | $(VENV_DEP)
+	$(PY) -m iftrip.acnet --spec $(SPEC) --lowfreq $(B)/lowfreq/lowfreq.json --out $@ --jobs $(JOBS)
+
+drift: $(B)/sim/drift_schematic.json $(B)/sim/drift_extracted.json ## drift bench (short form) at the CI corners, schematic and extracted
+$(B)/sim/drift_schematic.json: $(NET) $(OSDI) $(SPEC) $(B)/lowfreq/lowfreq.json $(BENCH) $(DRIFT) | $(VENV_DEP)
+	$(PY) -m iftrip.drift --spec $(SPEC) --netlist $(NET) --source schematic --out $@ --form short \
+	    --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
+$(B)/sim/drift_extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(B)/lowfreq/lowfreq.json \
+                               $(BENCH) $(DRIFT) | $(VENV_DEP)
+	$(PY) -m iftrip.drift --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --form short \
+	    --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
+
+# review time, not in CI (about 13 minutes per netlist with three ngspice runs at a time): the
+# full form (200 periods, the default-gmin run, the short form against the full), the search
+# for the slow steady state and the step bench from it; writes the committed summary
+# reports/slow_state.md, which the main job's report quotes with its commit and date
+drift-full: $(B)/lowfreq/lowfreq.json $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) \
+            $(B)/sim/schematic.json $(B)/sim/extracted.json | $(VENV_DEP) ## drift bench, full form, slow steady state and the step from it (review time, not in CI)
+	$(PY) -m iftrip.drift --spec $(SPEC) --netlist $(NET) --source schematic --out $(B)/sim/drift_schematic_full.json \
+	    --form full --slow-step --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
+	$(PY) -m iftrip.drift --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $(B)/sim/drift_extracted_full.json \
+	    --form full --slow-step --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
+	$(PY) -m iftrip.report --spec $(SPEC) --slow-state $(B)/sim/drift_schematic_full.json $(B)/sim/drift_extracted_full.json \
+	    --sim $(B)/sim/schematic.json $(B)/sim/extracted.json --out reports/slow_state.md
+
 area: $(B)/signoff/area.json ## layout area (bounding box of every drawn shape) against the specification
 $(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
@@ -140,7 +174,8 @@ $(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV_DEP)
 results: $(B)/results.json ## collect the figures into one results file
 $(B)/results.json: $(B)/sim/schematic.json $(B)/sim/extracted.json $(B)/signoff/area.json \
                    $(B)/signoff/drc.json $(B)/signoff/lvs.json $(B)/signoff/pex.json \
-                   $(B)/signoff/guardring.txt $(SPEC) iftrip/results.py | $(VENV_DEP)
+                   $(B)/signoff/guardring.txt $(B)/lowfreq/lowfreq.json $(B)/lowfreq/acnet.json \
+                   $(B)/sim/drift_schematic.json $(B)/sim/drift_extracted.json $(SPEC) iftrip/results.py | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.results --spec $(SPEC) --build $(B) --out $@
 

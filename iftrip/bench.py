@@ -45,7 +45,6 @@ import argparse
 import concurrent.futures as cf
 import json
 import math
-import os
 import re
 import shlex
 import shutil
@@ -60,7 +59,7 @@ import jinja2
 import numpy as np
 import yaml
 
-from . import kit, measure, models, netlist as nl, provenance
+from . import kit, measure, models, netlist as nl, provenance, runfiles
 from .spec import Corner, SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -394,7 +393,7 @@ def progress(msg: str) -> None:
         sys.stderr.flush()
 
 
-FAILED_MARK = "BENCH_FAILED"
+FAILED_MARK = runfiles.FAILED_MARK
 
 
 def command_line() -> str:
@@ -455,17 +454,9 @@ def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name=
             "command": command_line(),
             "runs": runs, "failures": failures}
     if failures:
-        note = "the bench failed; no result file was written:\n" + "\n".join(
-            f"{x['corner']}: {x['error']}" for x in failures) + "\n"
-        for folder in folders:
-            if folder.is_dir():
-                (folder / "result.json").unlink(missing_ok=True)
-                (folder / FAILED_MARK).write_text(note, encoding="utf-8")
+        runfiles.mark_failed(folders, failures, "the bench")
         return data
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(out.suffix + ".part")
-    tmp.write_text(json.dumps(data, indent=1), encoding="utf-8")
-    os.replace(tmp, out)
+    runfiles.write_json_atomic(out, data)
     return data
 
 

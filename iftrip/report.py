@@ -80,7 +80,14 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
         lines.append(f"| area | {row.limit_text()} | {e['source']} | "
                      + " | ".join("" for _ in spec.corner_ids("ci_short"))
                      + f" | {fmt(e['value'], row.unit)} ({e.get('notes', '')}) | `{e['command']}` |")
-    lines += ["", "Gain is the settled differential step response over the input step; bandwidth is the "
+    spans = [(r["tstop_s"], r["corner"], src) for src, runs in meta["runs"].items() for r in runs]
+    lo_s, hi_s = min(spans), max(spans)
+    lines += ["", "These are figures of the state a few milliseconds after start: each step run covers "
+              f"{lo_s[0] * 1e3:.2g} ms ({lo_s[1]}, {lo_s[2]}) to {hi_s[0] * 1e3:.2g} ms ({hi_s[1]}, {hi_s[2]}) "
+              "from the OTA inputs at the trip point, while the inputs' DC level moves on a scale of "
+              "seconds (see the low-frequency analysis and the drift bench below). The step bench runs with "
+              "ngspice's default gmin.", "",
+              "Gain is the settled differential step response over the input step; bandwidth is the "
               "-3 dB frequency of the transform of the per-period averaged step response (the single-pole "
               "estimate 0.35 / t_rise is in the run files as f3db_rise_hz); power is "
               "VDD times the mean supply current over whole oscillation periods, the greater of the "
@@ -109,6 +116,7 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     lines += ["", "Settings of every run: " + (meta["runs"]["schematic"][0]["options"] if meta["runs"].get("schematic") else "")
               + f", model build `{meta['runs']['schematic'][0]['model']}` (benches/settings.yaml). "
               "The wall times are the baseline that later speed work is measured against.", ""]
+    lines += lowfreq_section(meta, spec)
     drc, lvs, pex = meta["drc"], meta["lvs"], meta["pex"]
     mim = meta["mim"]
     tables = drc.get("tables_run")
@@ -146,8 +154,12 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               f"{' and '.join(f'{t:g}' for t in spec.temperatures_c)} °C ({len(spec.pairs)} of the "
               f"{len(spec.mos) * len(spec.cap)} MOS/CAP combinations; each MOS corner with the CAP corner "
               "that pushes speed the same way, the skewed ones with typical capacitance, as the "
-              "specification's corners section explains). Not run: only the CI short form ran "
-              "(unmet list: full_corner_set).",
+              "specification's corners section explains). Not run for the benches (step, drift), which ran at "
+              "the CI short form only (unmet list: full_corner_set); the low-frequency analysis and the AC network "
+              "bench ran at every MOS corner at 0, 27 and 70 °C with every CAP corner.",
+              "- The drift bench's full form, the search for the slow steady state and the step bench from "
+              "it: review time only (`make drift-full`, about 13 minutes per netlist); their summary is "
+              "committed and quoted above with the commit and date of its runs.",
               "- Monte Carlo: not built (unmet list).",
               "- Every row, cell, view and fault of the brief that is not built yet: see the unmet list "
               "(`make unmet`), printed below.", ""]
@@ -156,19 +168,278 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     return "\n".join(lines)
 
 
+def _si(x, unit=""):
+    """A number with an SI prefix (f, p, n, ... T), three significant digits."""
+    if x is None or not isinstance(x, (int, float)) or x != x:
+        return "n/a"
+    if x == 0:
+        return f"0 {unit}".rstrip()
+    if abs(x) == float("inf"):
+        return f"inf {unit}".rstrip()
+    prefixes = [(1e12, "T"), (1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"),
+                (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a")]
+    for f, pfx in prefixes:
+        if abs(x) >= f:
+            return f"{x / f:.3g} {pfx}{unit}".rstrip()
+    return f"{x:.3g} {unit}".rstrip()
+
+
+def lowfreq_section(meta: dict, spec) -> list[str]:
+    """The low-frequency analysis (make lowfreq): operating point of the OTA inputs,
+    device currents, pseudo-resistor, lower corner, gains and noise at every corner."""
+    lf = meta.get("lowfreq")
+    if not lf:
+        raise ValueError("the results hold no low-frequency analysis")
+    v = lf["verdicts"]
+    out = ["## Low-frequency analysis of the OTA inputs (`make lowfreq`)", "",
+           f"Made by `{lf['command']}` at commit {lf['commit']}; every MOS corner of the specification "
+           f"at 0, 27 and 70 °C ({v['n_corners']} points), with each CAP corner where a capacitor enters "
+           f"({v['n_points']} points); no random draw. ngspice options `{lf['settings']['options']}`; the "
+           f"whole analysis was repeated with `{lf['settings']['options_check']}` and every figure agreed "
+           f"within {lf['settings']['check_rel']:.0%}. Each corner's device biases come from a probe run of "
+           "the schematic netlist at that MOS corner with its paired CAP corner (the step bench's start and "
+           "probe, zero input; means over whole oscillation periods of the run's second half).", "",
+           "Definitions: currents are into the input node XP (XN is its mirror, checked). The working input "
+           f"range is where each of the Muller C-element's two ramp currents keeps at least 1/{lf['settings']['range_k']:g} "
+           "of its value at the pair's trip point (benches/lowfreq.yaml says why). The operating point is the "
+           "stable root of the devices' current plus the pseudo-resistor's (far end at the probe's output "
+           "common mode) in [0, VDD]; the bounds in brackets put each device's other terminals at the rails "
+           "instead of their means. The gains are those of the feedback network with an ideal amplifier, "
+           "|sCin / (sCf + G_pr)|; the noise is what the devices' gate shot noise and the pseudo-resistor "
+           "add, input-referred, both inputs, over the noise row's band (not the row's figure, which also "
+           "holds the OTA's own noise).", "",
+           "| corner | output CM | range (trip) | V_x op [bounds] | in range | net device current at op | "
+           "largest device current | gate C | pseudo-R max in / out (±0.3 V) | R_pr at op | R_pr at 0 V | probe wall |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in lf["corners"]:
+        o, r, p = c["op"], c["range"], c["pr"]
+        b = o["bounds"]
+        big = max(c["devices"], key=lambda d: abs(d["i_a"]))
+        out.append(f"| {c['id']} | {c['v_out_cm'] * 1e3:.1f} mV | {r['lo_v'] * 1e3:.0f}–{r['hi_v'] * 1e3:.0f} mV "
+                   f"({r['trip_v'] * 1e3:.0f}) | {o['v_x'] * 1e3:.1f} mV{'' if o['exists'] else ' (no stable root)'} "
+                   f"[{b['lo']['v_x'] * 1e3:.0f}–{b['hi']['v_x'] * 1e3:.0f}] | {'yes' if o['in_range'] else 'NO'} "
+                   f"| {_si(o['i_dev_a'], 'A')} | {_si(big['i_a'], 'A')} ({big['name']}) | {_si(c['c_gate_f'], 'F')} "
+                   f"| {_si(p['i_max_into_node_a'], 'A')} / {_si(p['i_max_out_of_node_a'], 'A')} "
+                   f"| {_si(o['r_pr_ohm'], 'Ω')} | {_si(p['r_zero_bias_ohm'], 'Ω')} | {c['probe']['wall_s']:.0f} s |")
+    names = [d["name"] for d in lf["corners"][0]["devices"]]
+    out += ["", "Current into XP of each device at the operating point (the device alone, its other terminals "
+            "at the probe's means):", "",
+            "| corner | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for c in lf["corners"]:
+        cur = {d["name"]: d["i_a"] for d in c["devices"]}
+        out.append(f"| {c['id']} | " + " | ".join(_si(cur[n], "A") for n in names) + " |")
+    out += ["", "Per CAP corner: Cin and Cf from the kit's cap_cmim model, the lower -3 dB frequency "
+            "G_pr / (2π Cf), the network's gain and the added noise:", "",
+            "| corner | Cin / Cf | f_low | gain 0.5 Hz | gain 5 Hz | gain 100 Hz | noise: leakage / pseudo-R / total |",
+            "|---|---|---|---|---|---|---|"]
+    for c in lf["corners"]:
+        for cap, f in c["cap"].items():
+            g = f["gain_db"]
+            n = f["noise_uvrms"]
+            out.append(f"| {c['mos']}/{cap}/{c['temp_c']:g}C | {_si(f['cin_f'], 'F')} / {_si(f['cf_f'], 'F')} "
+                       f"| {f['f_low_hz']:.3g} Hz | {g['0.5']:.2f} dB | {g['5']:.2f} dB | {g['100']:.2f} dB "
+                       f"| {n['leak']:.3g} / {n['pr']:.3g} / {n['total']:.3g} µVrms |")
+    lo, hi = v["gain_limits_db"]
+    out += ["", f"- Operating point outside the working range or missing at: "
+            f"{', '.join(v['no_operating_point']) or 'none'}.",
+            f"- Gain at {v['frequency_hz']:g} Hz (the THD row's frequency) against the gain row "
+            f"({lo:g} to {hi:g} dB): outside at {len(v['gain_miss'])} of {v['n_points']} points"
+            + (f" ({', '.join(m['id'] for m in v['gain_miss'])})" if v["gain_miss"] else "")
+            + f"; least {v['least_gain']['gain_db']:.2f} dB at {v['least_gain']['id']}.",
+            f"- Highest lower -3 dB frequency: {v['highest_f_low']['f_low_hz']:.3g} Hz at {v['highest_f_low']['id']}.",
+            f"- Highest added noise: {v['highest_noise']['noise_uvrms']:.3g} µVrms at {v['highest_noise']['id']} "
+            f"(the noise row's limit is {spec.row('noise').limit_text()}).", ""]
+    out += acnet_section(meta)
+    out += drift_section(meta)
+    return out
+
+
+SLOW_STATE = ROOT / "reports" / "slow_state.md"
+
+
+def drift_section(meta: dict) -> list[str]:
+    """The drift bench's short form (main job) and the committed review-time summary of the
+    slow steady state (reports/slow_state.md, written by `make drift-full`)."""
+    dr = meta.get("drift")
+    if not dr or set(dr) != {"schematic", "extracted"}:
+        raise ValueError("the results hold no drift bench of both netlists")
+    s0 = dr["schematic"]["settings"]
+    out = ["## Drift with zero input (`make drift`, short form)", "",
+           "From the step bench's start state (probe run, then every net's value at its end), zero input, "
+           f"{dr['schematic']['corners'][0]['periods']} measured oscillation periods, means over "
+           "whole periods in windows, drift rates by a least-squares line over the windows after the start-in "
+           "(mV/ms). ngspice's gmin 1e-16; on the schematic every run is repeated at a second gmin and must "
+           "give the same rates within three standard errors of the fits.", ""]
+    for src in ("schematic", "extracted"):
+        d = dr[src]
+        out += [f"{src}: `{d['command']}` at commit {d['commit']}, {d['wall_s']:.0f} s.", "",
+                "| corner | input CM mean | input CM drift | output CM drift | differential output drift "
+                "| input differential drift | f_osc | power | second gmin: input CM drift | wall |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for c in d["corners"]:
+            r, e = c["rates_mv_per_ms"], c["se_mv_per_ms"]
+            g = c.get("gmin_check")
+            gtxt = (f"{g['x_cm']['rate_b']:+.4f} (gmin {c['gmin_second']:g}; difference {g['x_cm']['diff']:.1e}, "
+                    f"tolerance {g['x_cm']['tol']:.1e})") if g else "not run (extracted)"
+            out.append(f"| {c['corner']} | {c['x_cm_mean_v'] * 1e3:.2f} mV | {r['x_cm']:+.4f} ± {e['x_cm']:.4f} "
+                       f"| {r['out_cm']:+.4f} ± {e['out_cm']:.4f} | {r['out_diff']:+.4f} ± {e['out_diff']:.4f} "
+                       f"| {r['x_diff']:+.4f} | {c['f_osc_hz'] / 1e3:.2f} kHz | {c['power_nw']:.2f} nW | {gtxt} "
+                       f"| {c['wall_s']:.0f} s |")
+        cc = d["cross_check"]
+        out += ["", f"Cross-check ({src}): the input common mode's drift rate against the analysis' net current "
+                "into the node at the run's mean input common mode, divided by the node capacitance (Cin + Cf + "
+                "the devices' gate capacitance from the analysis"
+                + (", plus the extracted wiring on XP" if src == "extracted" else "")
+                + "), with the charge the output common mode's drift couples through Cf; within "
+                f"{cc['tol_rel']:.0%} plus {cc['k_sigma']:g} standard errors:", "",
+                "| corner | net current | node capacitance | predicted | measured | ratio | holds |",
+                "|---|---|---|---|---|---|---|"]
+        for x in cc["corners"]:
+            out.append(f"| {x['corner']} | {_si(x['i_net_a'], 'A')} | {_si(x['c_f'], 'F')} "
+                       f"| {x['predicted_mv_per_ms']:+.4f} mV/ms | {x['rate_mv_per_ms']:+.4f} mV/ms "
+                       f"| {x['ratio']:.2f} | {'yes' if x['ok'] else 'NO'} |")
+        out.append("")
+    out += ["### The slow steady state and the step bench from it (review time, `make drift-full`)", ""]
+    if not SLOW_STATE.is_file():
+        raise ValueError(f"{SLOW_STATE} is missing: it is written by `make drift-full` and committed")
+    body = SLOW_STATE.read_text(encoding="utf-8").splitlines()
+    out += [ln.replace("# ", "#### ", 1) if ln.startswith("# ") else
+            (ln.replace("## ", "#### ", 1) if ln.startswith("## ") else ln) for ln in body]
+    out.append("")
+    return out
+
+
+def slow_state_markdown(full: dict, sims: dict, spec) -> str:
+    """reports/slow_state.md from the drift bench's full form with --slow-step (both netlists)
+    and the step bench's results (today's figures, from the trip-point start)."""
+    lines = ["# Slow steady state of the OTA inputs, and the step bench from it", "",
+             f"Written by `{own_command()}` on {dt.date.today().isoformat()} at commit {commit()} from the "
+             "drift bench's full form (`make drift-full`; not run in CI: about 13 minutes per netlist "
+             "with three ngspice runs at a time):"]
+    for src in ("schematic", "extracted"):
+        d = full[src]
+        if d.get("form") != "full" or not d.get("slow_step") or d.get("failures") or d.get("source") != src:
+            raise ValueError(f"the {src} drift file is not a passed full-form run of the {src} netlist "
+                             "with --slow-step")
+        if sims[src].get("source") != src:
+            raise ValueError(f"the step bench file given for {src} is of {sims[src].get('source')}")
+        lines.append(f"- {src}: `{d['command']}` at commit {d['commit']}, {d['wall_s']:.0f} s.")
+    lines += ["", "Method: from the step bench's start state, only the two OTA inputs moved together by each of "
+              f"the common-mode offsets {full['schematic']['drift_settings']['shoot']['offsets_v']} V; each run "
+              "settles, then its drift rate of the input common mode is measured (gmin 1e-16). The zero of the rate "
+              "against the mean input common mode (a least-squares quadratic over the bracketing pair and their "
+              "neighbours; the straight line through the pair beside it) is the slow steady state; the bench "
+              "fails when the sign change is not bracketed exactly once. The working input range is the "
+              "analysis' (`make lowfreq`).", "",
+              "| netlist | corner | slow state (quadratic / line) | working range | inside | f_osc there "
+              "| drift rate against input CM (mV, mV/ms) |",
+              "|---|---|---|---|---|---|---|"]
+    for src in ("schematic", "extracted"):
+        for c in full[src]["corners"]:
+            sh = c["shoot"]
+            z, rg = sh["zero"], sh.get("range")
+            if rg is None:
+                raise ValueError(f"{src} {c['corner']}: no working-range check in the full-form file")
+            pts = ", ".join(f"{p['x_cm_v'] * 1e3:.0f}: {p['rate']:+.3f}" for p in sh["points"])
+            lines.append(f"| {src} | {c['corner']} | {z['zero_v'] * 1e3:.1f} / {z['linear_zero_v'] * 1e3:.1f} mV "
+                         f"| {rg['lo_v'] * 1e3:.0f}–{rg['hi_v'] * 1e3:.0f} mV | {'yes' if rg['inside'] else 'NO'} "
+                         f"| {sh['f_osc_at_zero_hz'] / 1e3:.2f} kHz | {pts} |")
+    lines += ["", "Step bench from the slow state (every net's value at the end of a settling run started at "
+              "the zero; gmin 1e-16; windows as the step bench's), beside the step bench's figures from the "
+              "trip-point start (`make sim`, `make postsim`, default gmin):", "",
+              "| netlist | corner | gain | -3 dB frequency | power | periods after the step | today's gain / f3dB / power |",
+              "|---|---|---|---|---|---|---|"]
+    for src in ("schematic", "extracted"):
+        today = {r["corner"]: r["figures"] for r in sims[src]["runs"]}
+        for c in full[src]["corners"]:
+            ss = c["slow_step"]
+            st = ss["step"] if "figures" in ss["step"] else ss.get("step_longer")
+            if st is None or "figures" not in st:
+                raise ValueError(f"{src} {c['corner']}: the step from the slow state was not decided")
+            f, t = st["figures"], today[c["corner"]]
+            note = "" if st is ss["step"] else f" (the {ss['step']['post_periods']}-period run was undecided: {ss['step']['not_settled']})"
+            lines.append(f"| {src} | {c['corner']} | {f['gain_db']:.2f} dB | {f['f3db_hz']:.0f} Hz | {f['power_nw']:.2f} nW "
+                         f"| {st['post_periods']}{note} | {t['gain_db']:.2f} dB / {t['f3db_hz']:.0f} Hz / {t['power_nw']:.2f} nW |")
+    lines += ["", "Full form (200 periods) against the short form, the second gmin and ngspice's default gmin "
+              "(input common-mode drift, mV/ms):", "",
+              "| netlist | corner | full form | short form | second gmin (full) | default gmin (short) |",
+              "|---|---|---|---|---|---|"]
+    for src in ("schematic", "extracted"):
+        for c in full[src]["corners"]:
+            sv = c["short_vs_full"]["x_cm"]
+            g = c.get("gmin_check", {}).get("x_cm")
+            gd = c.get("gmin_default_artifact", {}).get("x_cm")
+            gtxt = f"{g['rate_b']:+.4f}" if g else "not run"
+            dtxt = f"{gd['default']:+.4f}" if gd else "not run"
+            lines.append(f"| {src} | {c['corner']} | {sv['full']:+.4f} | {sv['short']:+.4f} "
+                         f"(tolerance {sv['tol']:.3g}, {'holds' if sv['ok'] else 'FAILS'}) | {gtxt} | {dtxt} |")
+    dg = [abs(c["gmin_default_artifact"]["x_cm"]["diff"]) for src in ("schematic", "extracted")
+          for c in full[src]["corners"] if "gmin_default_artifact" in c]
+    if dg:
+        lines += ["", f"ngspice's default gmin (1e-12 S) changed the input common mode's drift rate by at most "
+                  f"{max(dg):.2g} mV/ms against gmin 1e-16 in these runs, which start from the .ic state of the "
+                  "probe's end; the design notes' gmin artifact (about 1 mV/ms) was measured from ngspice's own "
+                  "operating point."]
+    lines.append("")
+    return "\n".join(lines)
+
+
+def acnet_section(meta: dict) -> list[str]:
+    """The AC bench of the feedback network against the analysis, point by point."""
+    ac = meta.get("acnet")
+    if not ac:
+        raise ValueError("the results hold no AC network bench")
+    t = ac["settings"]["tolerance"]
+    out = ["### The analysis checked by an AC bench of the network (`make acnet`)", "",
+           f"Made by `{ac['command']}` at commit {ac['commit']}, {ac['n_points']} points, {ac['wall_s']:.0f} s. "
+           f"{ac['network'][0].upper() + ac['network'][1:]}. The kit's cap_cmim and PMOS models, ngspice's "
+           f"gmin {ac['settings']['gmin']:g} (every point again at {ac['settings']['gmin_check']:g}: no "
+           f"difference allowed beyond {t['gmin_f_low_rel']:.1%} in f_low). Tolerances (benches/acnet.yaml): "
+           f"f_low within {t['f_low_rel']:.0%}, gains within {t['gain_db']:g} dB, and the DC output (with the "
+           "analysis' leakage injected) at the analysis' output common mode within a current: the output's "
+           "offset times the pseudo-resistor's conductance, at most the larger of "
+           f"{t['i_rel']:.0%} of the leakage and {t['i_abs_a'] * 1e15:g} fA. Every point passed (the bench's "
+           "command fails otherwise).", "",
+           "| point | f_low bench / analysis | difference | largest gain difference (0.5, 5, 100 Hz) "
+           "| DC output, bench − analysis | as a current / tolerance |",
+           "|---|---|---|---|---|---|"]
+    for p in ac["points"]:
+        b, a, d = p["bench"], p["analysis"], p["diff"]
+        gmax = max(d["gain_db"].values(), key=abs)
+        out.append(f"| {p['id']} | {b['f_low_hz']:.4g} / {a['f_low_hz']:.4g} Hz | {d['f_low_rel']:+.1%} "
+                   f"| {gmax:+.3f} dB | {d['v_out_dc_v'] * 1e3:+.2f} mV "
+                   f"| {_si(d['i_err_a'], 'A')} / {_si(p['dc_current']['i_tol_a'], 'A')} |")
+    out.append("")
+    return out
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Write the main job's report")
+    ap = argparse.ArgumentParser(description="Write the main job's report, or (--slow-state) the "
+                                             "review-time summary of the slow steady state")
     ap.add_argument("--spec", default=str(SPEC), help="the specification file")
-    ap.add_argument("--results", required=True)
+    ap.add_argument("--results")
+    ap.add_argument("--slow-state", nargs=2, metavar=("SCHEMATIC_FULL", "EXTRACTED_FULL"),
+                    help="the drift bench's full-form files (make drift-full)")
+    ap.add_argument("--sim", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), help="the step bench's files")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     try:
-        results = json.loads(Path(a.results).read_text(encoding="utf-8"))
-        text = render(results, spec_path=a.spec, results_path=a.results)
-    except (OSError, KeyError, ValueError) as e:
+        if a.slow_state:
+            if not a.sim:
+                raise ValueError("--slow-state needs --sim")
+            full = {k: json.loads(Path(p).read_text(encoding="utf-8")) for k, p in zip(("schematic", "extracted"), a.slow_state)}
+            sims = {k: json.loads(Path(p).read_text(encoding="utf-8")) for k, p in zip(("schematic", "extracted"), a.sim)}
+            text = slow_state_markdown(full, sims, load_spec(a.spec))
+        else:
+            if not a.results:
+                raise ValueError("--results is needed")
+            results = json.loads(Path(a.results).read_text(encoding="utf-8"))
+            text = render(results, spec_path=a.spec, results_path=a.results)
+    except (OSError, KeyError, ValueError, TypeError) as e:
         print(f"report: ERROR: {e}", file=sys.stderr)
         return 1
     out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".part")
     tmp.write_text(text, encoding="utf-8")
     os.replace(tmp, out)

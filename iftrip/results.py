@@ -8,7 +8,16 @@ never a zero):
 - build/signoff/area.json (iftrip.signoff.area): the layout's area;
 - build/signoff/drc.json, lvs.json, pex.json and guardring.txt: the gates'
   verdicts, kept in ``meta`` for the report (the gates themselves fail the
-  make target that runs them).
+  make target that runs them);
+- build/lowfreq/lowfreq.json (iftrip.lowfreq): the low-frequency analysis at
+  every MOS corner and temperature; kept in ``meta`` for the report, and what
+  its figures break goes to ``listed`` (the unmet list prints it; see
+  iftrip.unmet);
+- build/lowfreq/acnet.json (iftrip.acnet): the AC bench of the feedback network,
+  every point of the analysis passed;
+- build/sim/drift_schematic.json and drift_extracted.json (iftrip.drift, short
+  form): drift rates at the CI corners, the gmin comparison and the cross-check
+  with the analysis (a cross-check that does not hold goes to ``listed``).
 
 No stale input: every input, and every intermediate file it was made from
 (netlists, layout, model build), must be at least as new as each of its
@@ -112,7 +121,13 @@ def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[P
               r / "iftrip" / "netlist.py"]
     bench = [r / "benches" / "settings.yaml", r / "benches" / "templates" / "step.sp.j2",
              r / "benches" / "templates" / "trip.sp.j2", r / "iftrip" / "bench.py",
-             r / "iftrip" / "measure.py"]
+             r / "iftrip" / "measure.py", r / "iftrip" / "runfiles.py"]
+    lowfreq = [r / "benches" / "lowfreq.yaml", *(r / "benches" / "templates" / f"lowfreq_{k}.sp.j2"
+                                                 for k in ("dc", "prtab", "op", "pr")),
+               r / "iftrip" / "lowfreq.py"]
+    acnet = [r / "benches" / "acnet.yaml", r / "benches" / "templates" / "acnet.sp.j2", r / "iftrip" / "acnet.py",
+             r / "iftrip" / "runfiles.py"]
+    drift = [r / "benches" / "drift.yaml", r / "iftrip" / "drift.py"]
     return {
         net: design,
         cdl: design,
@@ -126,6 +141,11 @@ def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[P
         b / "sim" / "extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
                                        spec, *bench],
         b / "signoff" / "area.json": [gds, spec],
+        b / "lowfreq" / "lowfreq.json": [net, osdi, spec, *lowfreq, *bench],
+        b / "lowfreq" / "acnet.json": [b / "lowfreq" / "lowfreq.json", spec, *acnet],
+        b / "sim" / "drift_schematic.json": [net, osdi, spec, b / "lowfreq" / "lowfreq.json", *bench, *drift],
+        b / "sim" / "drift_extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
+                                             spec, b / "lowfreq" / "lowfreq.json", *bench, *drift],
     }
 
 
@@ -182,7 +202,155 @@ def collect(build: Path, spec_path=SPEC) -> dict:
         raise ResultsBuildError(f"{gr}: the guard-ring rule did not pass")
     meta["guardring"] = gr.read_text(encoding="utf-8").strip()
     meta["mim"] = mim_lines_and_units(build / "netlist" / f"{spec.block['name']}.cdl")
-    return {"schema": 1, "meta": meta, "rows": rows}
+    listed: list[dict] = []
+    meta["lowfreq"], more = lowfreq_meta(spec, build / "lowfreq" / "lowfreq.json")
+    listed += more
+    meta["acnet"] = acnet_meta(build / "lowfreq" / "acnet.json", meta["lowfreq"])
+    meta["drift"] = {}
+    for src in ("schematic", "extracted"):
+        meta["drift"][src], more = drift_meta(spec, build / "sim" / f"drift_{src}.json", src)
+        listed += more
+    return {"schema": 1, "meta": meta, "rows": rows, "listed": listed}
+
+
+def drift_meta(spec, path: Path, source: str) -> tuple[dict, list[dict]]:
+    """The drift bench (short form) at the CI corners: drift rates per corner, the gmin
+    comparison (schematic), and the cross-check against the analysis' net current. A
+    missing or garbled file, a missing corner or a cross-check that could not run is an
+    error; a cross-check that does not hold at a corner goes to ``listed``."""
+    d = _load(path)
+    for key in ("commit", "command"):
+        if not isinstance(d.get(key), str) or not d[key].strip():
+            raise ResultsBuildError(f"{path}: no {key} recorded")
+    if d.get("source") != source or d.get("failures"):
+        raise ResultsBuildError(f"{path}: not a passed drift run of the {source} netlist: {d.get('failures')!r}"[:400])
+    ci = spec.corner_ids("ci_short")
+    corners = d.get("corners")
+    if not isinstance(corners, list) or sorted(c.get("corner") for c in corners) != sorted(ci):
+        raise ResultsBuildError(f"{path}: the corners are not the specification's CI short form {ci}")
+    rows = []
+    for c in corners:
+        try:
+            f = c["runs"]["drift"]["figures"]
+            r = f["rates"]
+            row = {"corner": c["corner"], "periods": f["periods"], "x_cm_mean_v": f["x_cm_mean_v"],
+                   "f_osc_hz": f["f_osc_hz"], "power_nw": f["power_mean_nw"],
+                   "rates_mv_per_ms": {k: r[k]["rate"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
+                   "se_mv_per_ms": {k: r[k]["se"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
+                   "wall_s": c["runs"]["drift"]["wall_s"], "gmin": c["runs"]["drift"]["gmin"]}
+        except (KeyError, TypeError) as e:
+            raise ResultsBuildError(f"{path}: {c.get('corner')}: no drift figures ({e})") from None
+        if not all(_finite(v) for v in row["rates_mv_per_ms"].values()):
+            raise ResultsBuildError(f"{path}: {c['corner']}: a drift rate is not a finite number")
+        if "gmin_check" in c:
+            g = c["gmin_check"]
+            if not all(g[k].get("ok") is True for k in ("x_cm", "out_cm", "out_diff")):
+                raise ResultsBuildError(f"{path}: {c['corner']}: the second gmin changed the drift: {g!r}"[:400])
+            row["gmin_check"] = {k: g[k] for k in ("x_cm", "out_cm", "out_diff")}
+            row["gmin_second"] = c["runs"]["gmin_second"]["gmin"]
+        elif source == "schematic":
+            raise ResultsBuildError(f"{path}: {c['corner']}: no gmin comparison (the short form runs it on "
+                                    "the schematic)")
+        rows.append(row)
+    cc = d.get("cross_check")
+    if not isinstance(cc, dict) or "corners" not in cc or sorted(x["corner"] for x in cc["corners"]) != sorted(ci):
+        raise ResultsBuildError(f"{path}: the cross-check against the analysis did not run: {cc!r}"[:400])
+    meta = {k: d[k] for k in ("commit", "command", "form", "wall_s", "lowfreq")}
+    meta["settings"] = d["drift_settings"]
+    meta["corners"] = rows
+    meta["cross_check"] = cc
+    listed = []
+    bad = [x for x in cc["corners"] if x.get("ok") is not True]
+    if bad:
+        listed.append({"id": f"drift_cross_check_{source}", "row": None, "kind": "check",
+                       "text": f"the drift rate of the input common mode times the node capacitance does not "
+                               f"equal the analysis' net current within {cc['tol_rel']:.0%} plus "
+                               f"{cc['k_sigma']:g} standard errors on the {source} netlist at "
+                               + ", ".join(f"{x['corner']} (ratio {x.get('ratio', float('nan')):.2f})" for x in bad),
+                       "command": "make drift"})
+    return meta, listed
+
+
+def acnet_meta(path: Path, lowfreq: dict) -> dict:
+    """The AC bench of the feedback network against the analysis: it must have run every
+    point of the analysis and passed each (the bench's command fails otherwise; a file
+    that says otherwise is refused here too)."""
+    d = _load(path)
+    for key in ("commit", "command"):
+        if not isinstance(d.get(key), str) or not d[key].strip():
+            raise ResultsBuildError(f"{path}: no {key} recorded")
+    pts = d.get("points")
+    if d.get("pass") is not True or d.get("n_failed") != 0 or not isinstance(pts, list):
+        raise ResultsBuildError(f"{path}: the AC network bench did not pass: failed {d.get('failed')!r}"[:400])
+    want = {f"{c['mos']}/{cap}/{c['temp_c']:g}C" for c in lowfreq["corners"] for cap in c["cap"]}
+    have = [p.get("id") for p in pts]
+    if sorted(have) != sorted(want) or any(p.get("pass") is not True for p in pts):
+        raise ResultsBuildError(f"{path}: the bench's points are not the analysis' {len(want)} points, "
+                                "each passed")
+    if d.get("lowfreq_commit") != lowfreq["commit"]:
+        raise ResultsBuildError(f"{path}: made from an analysis of commit {d.get('lowfreq_commit')}, "
+                                f"not the one collected ({lowfreq['commit']})")
+    keep = {k: d[k] for k in ("commit", "command", "network", "settings", "summary", "n_points", "wall_s")}
+    keep["points"] = [{k: p[k] for k in ("id", "bench", "analysis", "diff", "checks", "dc_current")} for p in pts]
+    return keep
+
+
+def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
+    """The low-frequency analysis' figures for the report, and the unmet list's entries
+    for what they break: the gain row at the THD row's frequency, a missing operating
+    point of the OTA inputs, the noise that leakage and the pseudo-resistor add."""
+    lf = _load(path)
+    for key in ("commit", "command"):
+        if not isinstance(lf.get(key), str) or not lf[key].strip():
+            raise ResultsBuildError(f"{path}: no {key} recorded")
+    if lf.get("failures"):
+        raise ResultsBuildError(f"{path}: the analysis failed: {lf['failures']}")
+    corners = lf.get("corners")
+    want = {(m, float(t)) for m in spec.mos for t in (*spec.temperatures_c, 27.0)}
+    if not isinstance(corners, list) or {(c.get("mos"), float(c.get("temp_c", "nan"))) for c in corners} != want \
+            or len(corners) != len(want):
+        raise ResultsBuildError(f"{path}: the corners are not the specification's MOS corners at "
+                                f"{sorted({t for _, t in want})} C")
+    oc = lf.get("option_check")
+    if not isinstance(oc, dict) or oc.get("differences") != []:
+        raise ResultsBuildError(f"{path}: the option check did not pass: {oc!r}"[:400])
+    v = lf.get("verdicts")
+    if not isinstance(v, dict):
+        raise ResultsBuildError(f"{path}: no verdicts")
+    for c in corners:
+        if set(c.get("cap", {})) != set(spec.cap):
+            raise ResultsBuildError(f"{path}: {c.get('id')}: the CAP corners are not the specification's")
+    keep = ("id", "mos", "temp_c", "v_out_cm", "range", "op", "pr", "devices", "c_gate_f", "c_node_f", "cap",
+            "probe", "wall_s")
+    meta = {k: lf[k] for k in ("commit", "command", "settings", "verdicts", "option_check", "noise_band_hz")}
+    meta["corners"] = [{k: c[k] for k in keep} for c in corners]
+    listed = []
+    cmd = "make lowfreq"
+    if v["gain_miss"]:
+        f = v["frequency_hz"]
+        listed.append({"id": "gain_at_5hz", "row": "gain", "kind": "low-frequency analysis",
+                       "text": f"missed at {f:g} Hz (the THD row's frequency) at {len(v['gain_miss'])} of "
+                               f"{v['n_points']} corner points ({', '.join(m['id'] for m in v['gain_miss'])}): "
+                               f"least {v['least_gain']['gain_db']:.2f} dB at {v['least_gain']['id']} "
+                               f"(feedback network with an ideal amplifier; the pseudo-resistor's lower corner "
+                               f"reaches {v['highest_f_low']['f_low_hz']:.3g} Hz at {v['highest_f_low']['id']}); "
+                               f"limit {spec.row('gain').limit_text()}",
+                       "command": cmd})
+    if v["no_operating_point"]:
+        listed.append({"id": "no_dc_operating_point", "row": None, "kind": "function",
+                       "text": "the OTA inputs have no DC operating point inside the working input range at "
+                               + ", ".join(v["no_operating_point"]), "command": cmd})
+    noise = spec.row("noise")
+    hn = v["highest_noise"]
+    if hn["noise_uvrms"] > noise.limit:
+        listed.append({"id": "noise_from_leakage", "row": "noise", "kind": "low-frequency analysis",
+                       "text": f"above the limit before the OTA's own noise is counted: the input devices' gate shot noise and the "
+                               f"pseudo-resistors alone add {hn['noise_uvrms']:.3g} µVrms at {hn['id']} "
+                               f"over {lf['noise_band_hz'][0]:g}-{lf['noise_band_hz'][1]:g} Hz (least over corners "
+                               f"{min(f['noise_uvrms']['total'] for c in corners for f in c['cap'].values()):.3g} "
+                               f"µVrms); limit {noise.limit_text()}",
+                       "command": cmd})
+    return meta, listed
 
 
 def mim_lines_and_units(cdl: Path) -> dict:

@@ -63,6 +63,18 @@ when the row's gate names a corner set other than ``none``; every key must be a
 known corner id, and ``value``/``worst_corner`` must agree with the worst entry
 of ``per_corner`` (least margin, as :func:`iftrip.spec.worst` picks it).
 Duplicate keys, unknown keys, unknown rows and unit mismatches are errors.
+
+An optional top-level ``listed`` holds misses that a figure other than the row's
+own gate found (the low-frequency analysis: the gain row at the THD row's 5 Hz,
+a missing DC operating point of the OTA inputs, the noise that leakage alone
+adds)::
+
+    "listed": [{"id": "gain_at_5hz", "row": "gain" | null, "kind": "analysis",
+                "text": "...", "command": "make lowfreq"}]
+
+Each is printed in the unmet list (so the list is not empty while one stands);
+none fails ``--check``: they were never met, and the design change that meets
+them turns each into a gate of its own.
 """
 
 from __future__ import annotations
@@ -134,7 +146,7 @@ def load_results(path, spec: Spec) -> dict[str, list[Measurement]]:
 
     if not isinstance(data, dict):
         fail("(top)", "expected a JSON object")
-    unknown = set(data) - {"schema", "meta", "rows"}
+    unknown = set(data) - {"schema", "meta", "rows", "listed"}
     if unknown:
         fail("(top)", f"unknown key(s) {', '.join(sorted(unknown))}")
     if "rows" not in data:
@@ -204,6 +216,45 @@ def load_results(path, spec: Spec) -> dict[str, list[Measurement]]:
             ms.append(Measurement(rid, e["source"], e["unit"], e["value"], wc,
                                   dict(pc) if pc is not None else None, e["command"]))
         out[rid] = ms
+    return out
+
+
+@dataclass(frozen=True)
+class Listed:
+    id: str
+    row: str | None
+    kind: str
+    text: str
+    command: str
+
+
+def load_listed(path, spec: Spec) -> list[Listed]:
+    """The results file's ``listed`` entries: misses found by a figure that is not the
+    row's own gate (the low-frequency analysis, the drift cross-check). Each is printed
+    in the unmet list; none fails ``--check``. A garbled entry is an error."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"), object_pairs_hook=_no_dupes)
+    except (OSError, UnicodeDecodeError, ValueError, ResultsError) as e:
+        raise ResultsError(f"{path}: cannot read: {e}") from None
+    items = data.get("listed", []) if isinstance(data, dict) else None
+    if not isinstance(items, list):
+        raise ResultsError(f"{path}: listed: expected a list")
+    out, seen = [], set()
+    for i, e in enumerate(items):
+        w = f"{path}: listed[{i}]"
+        keys = {"id", "row", "kind", "text", "command"}
+        if not isinstance(e, dict) or set(e) != keys:
+            raise ResultsError(f"{w}: expected exactly the keys {', '.join(sorted(keys))}")
+        for k in ("id", "kind", "text", "command"):
+            if not isinstance(e[k], str) or not e[k].strip():
+                raise ResultsError(f"{w}.{k}: expected a non-empty string")
+        if e["row"] is not None and e["row"] not in spec.rows:
+            raise ResultsError(f"{w}.row: {e['row']!r} is not a row of the spec")
+        if e["id"] in seen:
+            raise ResultsError(f"{w}.id: {e['id']!r} given twice")
+        seen.add(e["id"])
+        out.append(Listed(e["id"], e["row"], e["kind"], e["text"], e["command"]))
     return out
 
 
@@ -297,6 +348,21 @@ def compute(spec: Spec, results_path) -> Report:
                 rep.unmet.append(f"{head}: not built: {row.gate.reason} [planned: {row.gate.planned}]")
             if problems:
                 rep.unmet.extend(f"{head}: {p}" for p in problems)
+
+    listed: list[Listed] = []
+    if not rep.results_error:
+        try:
+            listed = load_listed(results_path, spec)
+        except ResultsError as e:
+            rep.results_error = str(e)
+            rep.check_failures.append(str(e))
+    for it in listed:
+        if it.row is not None:
+            row = spec.rows[it.row]
+            tag = "binding row" if row.binding else "stretch row"
+            rep.unmet.append(f"[{tag}] {row.id} ({row.text}): {it.text} [{it.kind}; command: {it.command}]")
+        else:
+            rep.unmet.append(f"[{it.kind}] {it.id}: {it.text} [command: {it.command}]")
 
     for it in spec.not_built:
         rep.unmet.append(f"[{it.kind}] {it.id}: {it.item} (brief: {it.brief}): "

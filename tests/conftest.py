@@ -47,3 +47,7 @@ _machine_defaults()
 
 def pytest_report_header(config):
     return [f"iftrip: {n}" for n in _NOTES] or None
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "slow: runs ngspice for a minute or more (still part of `make test`)")

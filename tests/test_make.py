@@ -212,7 +212,8 @@ def test_failed_lvs_leaves_no_pass_behind(repo):
     for rel in ("netlist/iftrip_amp.cdl", "netlist/iftrip_amp.spice", "layout/iftrip_amp.gds",
                 "models/psp103_lim.osdi", "sim/schematic.json", "sim/extracted.json",
                 "signoff/area.json", "signoff/drc.json", "signoff/lvs.json", "signoff/pex.json",
-                "signoff/guardring.txt"):
+                "signoff/guardring.txt", "lowfreq/lowfreq.json", "lowfreq/acnet.json",
+                "sim/drift_schematic.json", "sim/drift_extracted.json"):
         (b / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(need_main(rel), b / rel)        # with its modification time
     lvs_json = b / "signoff" / "lvs.json"

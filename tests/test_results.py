@@ -35,7 +35,8 @@ CASES = ROOT / "tests" / "cases" / "results"
 SIM = ("schematic", "extracted")
 GATES = ("drc", "lvs", "pex")
 INPUTS = ["sim/schematic.json", "sim/extracted.json", "signoff/area.json", "signoff/drc.json",
-          "signoff/lvs.json", "signoff/pex.json", "signoff/guardring.txt"]
+          "signoff/lvs.json", "signoff/pex.json", "signoff/guardring.txt", "lowfreq/lowfreq.json",
+          "lowfreq/acnet.json", "sim/drift_schematic.json", "sim/drift_extracted.json"]
 # files the inputs are made from, copied too (with their times) for the staleness check
 MADE_FROM = ["netlist/iftrip_amp.spice", "netlist/iftrip_amp.cdl", "layout/iftrip_amp.gds",
              "models/psp103_lim.osdi"]
@@ -723,3 +724,167 @@ def test_report_without_the_simulation_record_fails(b, tmp_path):
     jsave(p, res)
     with pytest.raises((KeyError, ValueError)):
         report.render(res, SPEC, p)
+
+
+# -------------------------------------------------------------------------- low-frequency analysis
+
+LOWFREQ = BUILD / "lowfreq" / "lowfreq.json"
+
+
+@pytest.fixture
+def lf(tmp_path):
+    assert LOWFREQ.is_file(), f"{LOWFREQ} is missing (run `make lowfreq` first)"
+    p = tmp_path / "lowfreq.json"
+    shutil.copy2(LOWFREQ, p)
+    return p
+
+
+def test_lowfreq_meta_lists_what_the_analysis_breaks(lf, spec):
+    from iftrip.results import lowfreq_meta
+    meta, listed = lowfreq_meta(spec, lf)
+    v = jload(lf)["verdicts"]
+    ids = {e["id"] for e in listed}
+    assert ("gain_at_5hz" in ids) == bool(v["gain_miss"])
+    assert ("no_dc_operating_point" in ids) == bool(v["no_operating_point"])
+    assert len(meta["corners"]) == 15
+
+
+def test_lowfreq_gain_miss_at_one_point_is_listed_with_its_corner(lf, spec):
+    from iftrip.results import lowfreq_meta
+    d = jload(lf)
+    d["verdicts"]["gain_miss"] = [{"id": "tt/cap_typ/27C", "gain_db": 24.49}]
+    d["verdicts"]["least_gain"] = {"id": "tt/cap_typ/27C", "gain_db": 24.49}
+    jsave(lf, d)
+    _, listed = lowfreq_meta(spec, lf)
+    e = next(x for x in listed if x["id"] == "gain_at_5hz")
+    assert "tt/cap_typ/27C" in e["text"] and "24.49 dB" in e["text"] and e["row"] == "gain"
+
+
+def test_lowfreq_no_gain_miss_lists_none(lf, spec):
+    from iftrip.results import lowfreq_meta
+    d = jload(lf)
+    d["verdicts"]["gain_miss"] = []
+    d["verdicts"]["no_operating_point"] = []
+    jsave(lf, d)
+    _, listed = lowfreq_meta(spec, lf)
+    assert not {"gain_at_5hz", "no_dc_operating_point"} & {e["id"] for e in listed}
+
+
+@pytest.mark.parametrize("damage", ["drop_corner", "option_check", "failures", "no_commit", "cap_missing",
+                                    "no_verdicts", "not_json"])
+def test_lowfreq_garbled_fails(lf, spec, damage):
+    from iftrip.results import lowfreq_meta
+    d = jload(lf)
+    if damage == "drop_corner":
+        d["corners"].pop(3)
+    elif damage == "option_check":
+        d["option_check"]["differences"] = ["tt/27C v_x: 0.22 vs 0.25"]
+    elif damage == "failures":
+        d["failures"] = [{"corner": "tt/27C", "error": "x"}]
+    elif damage == "no_commit":
+        d["commit"] = ""
+    elif damage == "cap_missing":
+        d["corners"][0]["cap"].pop("cap_wcs")
+    elif damage == "no_verdicts":
+        d.pop("verdicts")
+    if damage == "not_json":
+        put(CASES / "not_json.json", lf)
+    else:
+        jsave(lf, d)
+    with pytest.raises(ResultsBuildError):
+        lowfreq_meta(spec, lf)
+
+
+def test_lowfreq_missing_fails(tmp_path, spec):
+    from iftrip.results import lowfreq_meta
+    with pytest.raises(ResultsBuildError, match="missing"):
+        lowfreq_meta(spec, tmp_path / "lowfreq.json")
+
+
+# -------------------------------------------------------------------------- AC network bench, drift bench
+
+def test_acnet_meta_refuses_a_failed_or_partial_bench(b, spec):
+    from iftrip.results import acnet_meta, lowfreq_meta
+    lfm, _ = lowfreq_meta(spec, b / "lowfreq" / "lowfreq.json")
+    p = b / "lowfreq" / "acnet.json"
+    good = jload(p)
+    assert acnet_meta(p, lfm)["n_points"] == 45
+    for damage in ("fail_one", "drop_one", "pass_false", "no_command", "other_analysis"):
+        d = json.loads(json.dumps(good))
+        if damage == "fail_one":
+            d["points"][7]["pass"] = False
+        elif damage == "drop_one":
+            d["points"].pop(0)
+        elif damage == "pass_false":
+            d["pass"] = False
+        elif damage == "no_command":
+            d["command"] = ""
+        elif damage == "other_analysis":
+            d["lowfreq_commit"] = "0000000"
+        jsave(p, d)
+        with pytest.raises(ResultsBuildError):
+            acnet_meta(p, lfm)
+
+
+@pytest.mark.parametrize("src", SIM)
+def test_drift_meta_reads_every_ci_corner(b, spec, src):
+    from iftrip.results import drift_meta
+    meta, listed = drift_meta(spec, b / "sim" / f"drift_{src}.json", src)
+    assert sorted(c["corner"] for c in meta["corners"]) == sorted(spec.corner_ids("ci_short"))
+    d = jload(b / "sim" / f"drift_{src}.json")
+    for c in meta["corners"]:
+        raw = next(x for x in d["corners"] if x["corner"] == c["corner"])
+        assert c["rates_mv_per_ms"]["x_cm"] == raw["runs"]["drift"]["figures"]["rates"]["x_cm"]["rate"]
+    assert ({e["id"] for e in listed} == {f"drift_cross_check_{src}"}) == any(
+        not x["ok"] for x in d["cross_check"]["corners"])
+
+
+@pytest.mark.parametrize("src", SIM)
+@pytest.mark.parametrize("damage", ["drop_corner", "failures", "no_cross_check", "cross_check_error",
+                                    "rate_nan", "wrong_source", "gmin_pair_differs"])
+def test_drift_meta_garbled_fails(b, spec, src, damage):
+    from iftrip.results import drift_meta
+    p = b / "sim" / f"drift_{src}.json"
+    d = jload(p)
+    if damage == "drop_corner":
+        d["corners"].pop(1)
+    elif damage == "failures":
+        d["failures"] = [{"corner": "tt/cap_typ/27C", "error": "x"}]
+    elif damage == "no_cross_check":
+        d.pop("cross_check")
+    elif damage == "cross_check_error":
+        d["cross_check"] = {"error": "no analysis"}
+    elif damage == "rate_nan":
+        d["corners"][0]["runs"]["drift"]["figures"]["rates"]["x_cm"]["rate"] = float("nan")
+    elif damage == "wrong_source":
+        d["source"] = "extracted" if src == "schematic" else "schematic"
+    elif damage == "gmin_pair_differs":
+        if src != "schematic":
+            d["corners"][0]["gmin_check"] = {k: {"ok": False} for k in ("x_cm", "out_cm", "out_diff")}
+        else:
+            d["corners"][0]["gmin_check"]["x_cm"]["ok"] = False
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError):
+        drift_meta(spec, p, src)
+
+
+@pytest.mark.parametrize("which", [0, 2])
+def test_drift_cross_check_miss_at_one_corner_is_listed(b, spec, which):
+    from iftrip.results import drift_meta
+    p = b / "sim" / "drift_schematic.json"
+    d = jload(p)
+    for i, x in enumerate(d["cross_check"]["corners"]):
+        x["ok"] = i != which
+    jsave(p, d)
+    _, listed = drift_meta(spec, p, "schematic")
+    assert len(listed) == 1 and d["cross_check"]["corners"][which]["corner"] in listed[0]["text"]
+
+
+def test_schematic_drift_without_the_gmin_pair_fails(b, spec):
+    from iftrip.results import drift_meta
+    p = b / "sim" / "drift_schematic.json"
+    d = jload(p)
+    d["corners"][2].pop("gmin_check")
+    jsave(p, d)
+    with pytest.raises(ResultsBuildError, match="gmin"):
+        drift_meta(spec, p, "schematic")

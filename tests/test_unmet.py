@@ -360,3 +360,58 @@ def test_bad_spec_is_an_error(tmp_path):
     bad.write_text(yaml.safe_dump(d, allow_unicode=True, sort_keys=False), encoding="utf-8")
     r = run_cli("--spec", bad, "--results", tmp_path / "x.json")
     assert r.returncode == 2 and "missing row(s) thd" in r.stderr
+
+
+# -------------------------------------------------------------------------- listed misses
+
+def _listed_entry(**kw):
+    e = {"id": "gain_at_5hz", "row": "gain", "kind": "analysis",
+         "text": "gain at 5 Hz outside the row at 1 of 45 points", "command": "make lowfreq"}
+    e.update(kw)
+    return e
+
+
+def test_listed_miss_stands_in_the_list_and_does_not_fail_the_check(spec, tmp_path):
+    data = passing_results(spec)
+    data["listed"] = [_listed_entry(), _listed_entry(id="no_dc_operating_point", row=None,
+                                                     kind="function", text="no operating point at ff/70C")]
+    rc, rep = check(spec, write(tmp_path, data))
+    assert rc == 0
+    joined = "\n".join(rep.unmet)
+    assert "gain at 5 Hz outside the row" in joined and "[binding row] gain" in joined
+    assert "[function] no_dc_operating_point: no operating point at ff/70C" in joined
+
+
+def test_listed_miss_absent_leaves_the_list_shorter(spec, tmp_path):
+    data = passing_results(spec)
+    _, without = check(spec, write(tmp_path, data, "a.json"))
+    data["listed"] = [_listed_entry()]
+    _, with_one = check(spec, write(tmp_path, data, "b.json"))
+    assert len(with_one.unmet) == len(without.unmet) + 1
+
+
+@pytest.mark.parametrize("bad", [
+    {"row": "nosuchrow"},
+    {"text": ""},
+    {"command": None},
+    {"extra": 1},
+])
+def test_garbled_listed_entry_fails(spec, tmp_path, bad):
+    data = passing_results(spec)
+    data["listed"] = [_listed_entry(**bad)]
+    rc, rep = check(spec, write(tmp_path, data))
+    assert rc == 1 and rep.results_error
+
+
+def test_listed_entry_given_twice_fails(spec, tmp_path):
+    data = passing_results(spec)
+    data["listed"] = [_listed_entry(), _listed_entry()]
+    rc, rep = check(spec, write(tmp_path, data))
+    assert rc == 1
+
+
+def test_listed_not_a_list_fails(spec, tmp_path):
+    data = passing_results(spec)
+    data["listed"] = {"id": "x"}
+    rc, rep = check(spec, write(tmp_path, data))
+    assert rc == 1

@@ -1,0 +1,57 @@
+* {{ title }}
+* AC bench of the feedback network alone: one half-circuit (the XP side of the block:
+* Cin from INP to XP, Cf from XP to OUTN, the pseudo-resistor MRPA/MRPB across Cf, as in
+* design/templates/amp.spice.j2, at the block's sizes from design/params.yaml), closed by an
+* IDEAL amplifier (EAMP, a VCVS: allowed in a bench, never in the block) whose virtual ground
+* holds X at the analysis' operating point v_x; IDEV injects the analysis' leakage i_dev
+* INTO X, so the DC output shows where the pseudo-resistor puts the output. Rendered by
+* iftrip/acnet.py.
+*
+{%- if ground_at_v_x %}
+* Reference: ngspice's node 0 sits at the DC level of X (v_x = {{ v_x_abs }} V absolute).
+* Every source below is given relative to v_x; an absolute voltage is the printed value plus
+* v_x. The devices see only voltage differences, so this changes no physics, only the
+* arithmetic: a node's currents are summed from conductance-times-voltage terms, and with
+* the nodes near 0.25 V above ground that sum is resolved only in steps of one unit in the
+* last place of 0.25 V (5.6e-17 V) times the conductances at the node (the kit's cap_cmim
+* holds a 55 mOhm, 18 S, series resistor): about 1e-15 A, the pseudo-resistor's whole
+* current. See iftrip/acnet.py.
+{%- else %}
+* Reference: COPY DECK with ngspice's node 0 at the block's VSS (v_x = {{ v_x_abs }} V), the
+* reference the bench does not use (see iftrip/acnet.py); for a test only.
+{%- endif %}
+.lib cornerMOSlv.lib mos_{{ mos }}
+.lib cornerCAP.lib {{ cap }}
+.temp {{ temp }}
+.option gmin={{ gmin }}
+{%- if options %}
+.option {{ options }}
+{%- endif %}
+VDD VDD 0 {{ vdd_rel }}
+VIN IN 0 DC {{ x_level }} AC 1
+* feedback network: top plates on X, as in the block
+XCIN X IN cap_cmim w={{ cunit }}u l={{ cunit }}u m={{ nin }}
+XCF X OUT cap_cmim w={{ cunit }}u l={{ cunit }}u m={{ nf }}
+* pseudo-resistor across Cf: two diode-connected PMOS back to back, bodies at VDD
+XMRPA RMP RMP X VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
+XMRPB RMP RMP OUT VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
+* the analysis' leakage of the OTA's devices, as a current into X
+IDEV 0 X DC {{ i_dev }}
+* ideal amplifier: OUT = gain * (REF - X), REF at v_x ({{ x_level }} V in this deck's reference)
+VREF REF 0 {{ x_level }}
+EAMP OUT 0 REF X {{ amp_gain }}
+.control
+op
+echo "acnet_op: v_out=$&v(out) v_x=$&v(x) v_rmp=$&v(rmp)"
+ac dec {{ points_per_decade }} {{ fmin }} {{ fmax }}
+let gdb = db(v(out)/v(in))
+wrdata {{ grid_file }} gdb
+{%- for f in spot_hz %}
+ac lin 1 {{ f }} {{ f }}
+let n0 = length(frequency)
+let f0 = mean(real(frequency))
+let g0 = mean(db(v(out)/v(in)))
+echo "acnet_spot: n=$&n0 f=$&f0 db=$&g0"
+{%- endfor %}
+.endc
+.end

@@ -1,0 +1,50 @@
+* {{ title }}
+* low-frequency analysis at the operating point: rendered by iftrip/lowfreq.py from
+* benches/templates/lowfreq_op.sp.j2; corner {{ mos }}/{{ temp }}C
+.lib cornerMOSlv.lib mos_{{ mos }}
+.temp {{ temp }}
+.options {{ options }}
+VDD VDD 0 {{ vdd }}
+VSS VSS 0 0
+* the input node at the operating point {{ v_x }} V, with a unit AC drive for the gate capacitance
+VX X 0 DC {{ v_x }} AC 1
+{% for n, v in fixed.items() -%}
+V{{ n }} {{ n }} 0 {{ v }}
+{% endfor -%}
+{% for c in copies -%}
+VA{{ c.tag }} X XA{{ c.tag }} 0
+X{{ c.tag }} {{ c.nodes | join(" ") }} {{ c.model }} w={{ c.w }}u l={{ c.l }}u ng=1 m={{ c.m }}
+{% endfor -%}
+* the pseudo-resistor with its input end held at the operating point and its far end moved
+* around the output common mode {{ v_ocm }} V (middle node driven, solved by iftrip.lowfreq)
+VX2 X2 0 {{ v_x }}
+VRM RM 0 0
+VPO PO 0 {{ v_ocm }}
+* device A: ammeters at its source (the input end) and at its gate and drain (the middle node);
+* the two differ by what the device draws from its body (the N-well at VDD)
+VPA X2 XPA 0
+VPM RM XPM 0
+XPRA XPM XPM XPA VDD sg13_lv_pmos w={{ pr.w }}u l={{ pr.l }}u ng=1 m={{ pr.m }}
+VPB RM XPB 0
+XPRB XPB XPB PO VDD sg13_lv_pmos w={{ pr.w }}u l={{ pr.l }}u ng=1 m={{ pr.m }}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+op
+{% for c in copies -%}
+let dv{{ loop.index }} = i(va{{ c.tag | lower }})
+echo "dev {{ c.tag }}: i=$&dv{{ loop.index }}"
+echo "noise {{ c.tag }}: sigs=$&@n.x{{ c.tag | lower }}.n{{ c.model }}[sigs] sigd=$&@n.x{{ c.tag | lower }}.n{{ c.model }}[sigd]"
+{% endfor -%}
+ac lin 1 {{ ac_hz }} {{ ac_hz }}
+{% for c in copies -%}
+let ar{{ loop.index }} = real(i(va{{ c.tag | lower }}))
+let ai{{ loop.index }} = imag(i(va{{ c.tag | lower }}))
+echo "ac {{ c.tag }}: re=$&ar{{ loop.index }} im=$&ai{{ loop.index }}"
+{% endfor -%}
+dc VRM {{ vrm.start }} {{ vrm.stop }} {{ vrm.step }} VPO {{ vo.start }} {{ vo.stop }} {{ vo.step }}
+wrdata op_pr.txt i(vpa) i(vpm) i(vpb)
+echo "lowfreq_op: done"
+.endc
+.end

@@ -1,0 +1,958 @@
+"""Low-frequency analysis of the OTA input nodes: leakage, pseudo-resistor, operating point.
+
+Users record biopotentials between 0.5 and 100 Hz; the step bench sees a few
+milliseconds. This module measures, at every MOS corner at 0, 27 and 70 C (the
+specification's temperatures plus the models' nominal 27 C) and, where a
+capacitor enters, at every CAP corner, from ngspice data of the block's own
+devices at their drawn sizes (read from the rendered netlist):
+
+1. **Averaged terminal voltages.** A probe run of the block (the step bench's
+   trip point, start and probe, iftrip.bench, schematic netlist, zero input)
+   at the MOS corner with its paired CAP corner; every net's mean over whole
+   oscillation periods in the last ``avg_share`` of the run.
+2. **The current into the input node XP, device by device** (DC sweep of the
+   node voltage V_x, benches/templates/lowfreq_dc.sp.j2): every device whose
+   gate or source/drain junction is on XP, alone, its other terminals at the
+   probe's averages; and the bounds over the rail-to-rail extremes (each
+   non-rail terminal at 0 and at VDD, every combination; the least and the
+   greatest current of each device). Gate tunnelling and junction leakage are
+   both in the kit's models; the pseudo-resistor is taken separately (3.).
+3. **The pseudo-resistor** (two diode-connected PMOS back to back): its far end
+   at the output common mode (the probe's mean), its middle node solved here
+   from a table in which ngspice drives it (KCL at the middle node is monotonic
+   in its voltage, so the root is unique; ngspice's own DC solution of that
+   femtoampere node is not trusted: it converged to wrong points in trials).
+   Each device also draws current from its body (the N-well at VDD): the
+   current into the input node is device A's current at its source, not the
+   current through the middle node, and when hot the body current is larger
+   than what the pair conducts.
+   I-V over at least +/- ``pr_span_v`` across it, the largest current in each
+   direction, and its small-signal conductance at the operating point (far end
+   moved around the output common mode, benches/templates/lowfreq_op.sp.j2).
+4. **The DC operating point of the input node:** the stable roots of
+   i_dev(V_x) + i_pr(V_x) = 0 in [0, VDD] (currents into the node; stable where
+   the sum falls with V_x). It exists inside the OTA's working input range when
+   a stable root lies in [lo, hi] of 5.; the same with the bounds of 2. gives
+   the interval the root can lie in.
+5. **The OTA's working input range:** where each of the Muller C-element's ramp
+   currents keeps at least 1/range_k of its value at the pair's trip point
+   (benches/lowfreq.yaml says why).
+6. **Per CAP corner:** Cin and Cf from the kit's cap_cmim model (area and
+   perimeter terms and temperature coefficients read from the kit's files);
+   the lower -3 dB frequency G_pr / (2 pi Cf); the closed-loop gain of the
+   network with an ideal amplifier, |H| = Cin w / sqrt((w Cf)^2 + G_pr^2), at
+   0.5, 5 and 100 Hz; the input-referred noise that the leakage's shot noise
+   (each device's gate shot-noise densities at the operating point as the PSP
+   model gives them, ``sigs + sigd``: 2q times the magnitudes of its gate-source
+   and gate-drain currents, so components that cancel in the net current still
+   count) and the pseudo-resistor (the larger of 4kT G_pr and
+   2q|I_pr|) add over the noise row's band, both input nodes:
+   v^2 = 2 S / (4 pi^2 Cin^2) (1/f1 - 1/f2).
+7. **The node capacitance** for a common-mode change: Cin + Cf + the gate
+   capacitance of the devices on the node at the operating point (imaginary
+   part of their AC current), the number the drift bench's cross-check uses.
+
+The whole analysis is repeated with ``options_check`` (another gmin); every
+figure must agree within ``check_rel``. Any failed run, unparsed line or
+missing value fails the analysis (no result file is written).
+
+Command line::
+
+    python -m iftrip.lowfreq --spec spec/amplifier.yaml --netlist build/netlist/iftrip_amp.spice \\
+        --out build/lowfreq/lowfreq.json [--jobs 2]
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import itertools
+import math
+import re
+import shlex
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import bench, kit, measure, models, netlist as nl, provenance, runfiles
+from .spec import Corner, SpecError, load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTINGS = ROOT / "benches" / "lowfreq.yaml"
+SPEC = ROOT / "spec" / "amplifier.yaml"
+NOMINAL_TEMP_C = 27.0          # the models' TNOM (header of cornerMOSlv.lib)
+Q = 1.602176634e-19
+KB = 1.380649e-23
+NODE = "XP"                    # the analysis is made on XP; XN is its mirror (checked)
+RAILS = ("VDD", "VSS")
+
+
+class LowFreqError(RuntimeError):
+    """An analysis that did not complete or whose result cannot be decided."""
+
+
+def load_settings(path=SETTINGS) -> dict:
+    data = yaml.safe_load(Path(path).read_text(encoding="utf-8"))
+    if not isinstance(data, dict) or "analysis" not in data:
+        raise LowFreqError(f"{path}: missing section 'analysis'")
+    a = data["analysis"]
+    need = ("options", "options_check", "check_rel", "vx_start", "vx_stop", "vx_step", "prx_step", "vrm_start",
+            "vrm_stop", "vrm_step", "pr_span_v", "dvo_v", "ac_hz", "range_k", "gain_freqs_hz",
+            "avg_share", "timeout_s", "kcl_dv_v", "kcl_floor_a", "kcl_iterations", "scale_m")
+    missing = [k for k in need if k not in a]
+    if missing:
+        raise LowFreqError(f"{path}: analysis lacks {', '.join(missing)}")
+    return a
+
+
+# ---------------------------------------------------------------- the netlist
+
+def node_devices(netlist_path, node=NODE):
+    """The devices of the block on ``node``: (leak, pr, mims).
+
+    ``leak``: MOS devices whose gate or source/drain is on the node, except the
+    pseudo-resistor; ``pr``: the pseudo-resistor's two devices (the PMOS whose
+    source is on the node with gate tied to drain, and its partner on that
+    middle node); ``mims``: the capacitors on the node."""
+    text = Path(netlist_path).read_text(encoding="utf-8")
+    _, _, devices = nl.parse(text)
+    leak, mims, pr_a = [], [], None
+    for d in devices:
+        if node not in d.nets:
+            continue
+        if d.kind == "mim":
+            mims.append(d)
+            continue
+        dd, g, s, b = d.nets
+        if d.kind == "pmos" and g == dd and node in (dd, s) and g != node:
+            pr_a = d
+            continue
+        leak.append(d)
+    if pr_a is None:
+        raise LowFreqError(f"{netlist_path}: no pseudo-resistor device on {node}")
+    mid = pr_a.nets[0]
+    partners = [d for d in devices if d is not pr_a and d.kind == "pmos" and mid in d.nets
+                and d.nets[0] == d.nets[1] == mid]
+    if len(partners) != 1:
+        raise LowFreqError(f"{netlist_path}: the pseudo-resistor's middle node {mid} has "
+                           f"{len(partners)} partner devices (one expected)")
+    pr_b = partners[0]
+    if (pr_a.w_um, pr_a.l_um, pr_a.m) != (pr_b.w_um, pr_b.l_um, pr_b.m):
+        raise LowFreqError("the pseudo-resistor's two devices differ in size")
+    if not leak or len(mims) < 2:
+        raise LowFreqError(f"{netlist_path}: {len(leak)} devices and {len(mims)} capacitors on {node}")
+    return leak, (pr_a, pr_b), mims
+
+
+def mirror_check(netlist_path) -> None:
+    """XN must carry the same devices as XP (same kinds, sizes and terminal roles)."""
+    def sig(node):
+        leak, pr, mims = node_devices(netlist_path, node)
+        s = sorted((d.kind, d.w_um, d.l_um, d.m, tuple(i for i, n in enumerate(d.nets) if n == node))
+                   for d in leak)
+        c = sorted((d.w_um, d.l_um, d.m) for d in mims)
+        return s, c, (pr[0].w_um, pr[0].l_um)
+    if sig("XP") != sig("XN"):
+        raise LowFreqError(f"{netlist_path}: XN does not carry the same devices as XP")
+
+
+def device_copies(leak, averages: dict | None, vdd: float, scale: int = 1):
+    """Instances for the DC deck: per device one copy at the probe's averages (tag
+    ``<name>_avg``, needs ``averages``) and one per rail combination of its non-rail,
+    non-node terminals (tag ``<name>_b<k>``), each with its multiplier times ``scale``
+    (the caller divides the currents by it). Returns (copies, fixed sources)."""
+    copies, fixed = [], {}
+    for d in leak:
+        others = sorted({n for n in d.nets if n != NODE and n not in RAILS})
+        model = f"sg13_lv_{d.kind}"
+        base = dict(model=model, w=d.w_um, l=d.l_um, m=d.m * scale, m_block=d.m, device=d.name, kind=d.kind,
+                    terminals=[("d", "g", "s", "b")[i] for i, n in enumerate(d.nets) if n == NODE])
+        if averages is not None:
+            tag = f"{d.name}_avg"
+            nodes = []
+            for n in d.nets:
+                if n == NODE:
+                    nodes.append(f"XA{tag}")
+                elif n in RAILS:
+                    nodes.append(n)
+                else:
+                    key = n if n in ("OUTP", "OUTN") else f"XA.{n}"
+                    if key not in averages:
+                        raise LowFreqError(f"no averaged voltage of net {n} (device {d.name})")
+                    fixed[f"A_{n}"] = round(float(averages[key]), 6)
+                    nodes.append(f"A_{n}")
+            copies.append(dict(base, tag=tag, nodes=nodes, bias="avg"))
+        for k, combo in enumerate(itertools.product(("VSS", "VDD"), repeat=len(others))):
+            pick = dict(zip(others, combo))
+            tag = f"{d.name}_b{k}"
+            nodes = [f"XA{tag}" if n == NODE else (n if n in RAILS else pick[n]) for n in d.nets]
+            copies.append(dict(base, tag=tag, nodes=nodes, bias="rails:" + ",".join(
+                f"{n}={'0' if v == 'VSS' else vdd}" for n, v in pick.items())))
+    return copies, fixed
+
+
+# ---------------------------------------------------------------- data files
+
+def read_wrdata(path: Path, names: list[str], rows: int | None = None) -> np.ndarray:
+    """Read an ngspice ``wrdata`` file (wr_singlescale, wr_vecnames): the scale and the
+    named columns, strictly (header names, row count, finite numbers)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LowFreqError(f"{path}: no data file")
+    lines = [ln for ln in path.read_text(encoding="utf-8", errors="replace").splitlines() if ln.strip()]
+    if not lines:
+        raise LowFreqError(f"{path}: empty data file")
+    head = lines[0].split()
+    want = [n.lower() for n in names]
+    if [h.lower() for h in head[1:]] != want:
+        raise LowFreqError(f"{path}: columns {head[1:]} are not {names}")
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]], float)
+    except ValueError as e:
+        raise LowFreqError(f"{path}: unparsed line: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
+        raise LowFreqError(f"{path}: garbled data ({data.shape})")
+    if rows is not None and data.shape[0] != rows:
+        raise LowFreqError(f"{path}: {data.shape[0]} rows, {rows} expected")
+    return data
+
+
+def grid(start: float, stop: float, step: float) -> np.ndarray:
+    n = int(round((stop - start) / step)) + 1
+    return start + step * np.arange(n)
+
+
+def parse_echo(log: str, key: str, fields: tuple[str, ...], where: str) -> dict:
+    """One ``<key>: f1=... f2=...`` line of the log, every field a finite number."""
+    pat = rf"^{re.escape(key)}:" + "".join(rf"\s+{f}=(\S+)" for f in fields) + r"\s*$"
+    found = re.findall(pat, log, re.M)
+    if len(found) != 1:
+        raise LowFreqError(f"{where}: {len(found)} lines '{key}: ...' in the log (one expected)")
+    vals = found[0] if isinstance(found[0], tuple) else (found[0],)
+    return {f: runfiles.finite_float(v, f"value {f} in '{key}'", where, LowFreqError)
+            for f, v in zip(fields, vals)}
+
+
+# ---------------------------------------------------------------- solving
+
+def _interp_at(x0, x1, f, y0, y1):
+    """y between two grid points at fraction f: by its logarithm where y keeps one sign at
+    both (the devices' currents are nearly exponential in the middle node's voltage), else
+    linearly."""
+    if y0 != 0 and y1 != 0 and np.sign(y0) == np.sign(y1):
+        return float(np.sign(y0) * math.exp(math.log(abs(y0)) + f * (math.log(abs(y1)) - math.log(abs(y0)))))
+    return float(y0 + f * (y1 - y0))
+
+
+def solve_pr(iax, iam, ibm, vrm):
+    """The pseudo-resistor's middle node, from its table, per column.
+
+    ``iax[j, i]``: current from the input end into device A's source; ``iam[j, i]``:
+    current from the middle node into device A's gate and drain; ``ibm[j, i]``: current
+    from the middle node into device B's gate and drain; rows at middle-node voltage
+    vrm[j], columns one input-end (or far-end) voltage each. Each device also draws
+    current from its body (the N-well), so iax and -iam differ. KCL at the middle node:
+    iam + ibm = 0; the sum rises with the middle node's voltage (both devices are diodes
+    from it), so the root is unique. Interpolation between grid points (by logarithms of
+    the two opposite currents where they have one sign each); a root not bracketed by
+    the grid fails. Returns (current from the input end into the pair, middle-node
+    voltage, bracket (low, high) of grid points), one of each per column."""
+    iax, iam, ibm, vrm = (np.asarray(x, float) for x in (iax, iam, ibm, vrm))
+    g = iam + ibm
+    n = g.shape[1]
+    out, vm, br = np.empty(n), np.empty(n), np.empty((n, 2))
+    for i in range(n):
+        col = g[:, i]
+        if not (col[0] < 0 < col[-1]):
+            raise LowFreqError(f"pseudo-resistor: the middle node's root is not bracketed by the grid "
+                               f"({vrm[0]:g} to {vrm[-1]:g} V) in column {i}")
+        k = int(np.argmax(col >= 0))          # first point at or above zero
+        a0, a1, b0, b1 = iam[k - 1, i], iam[k, i], ibm[k - 1, i], ibm[k, i]
+        if a0 < 0 < b0 and a1 < 0 < b1 or a0 > 0 > b0 and a1 > 0 > b1:
+            la0, la1, lb0, lb1 = (math.log(abs(x)) for x in (a0, a1, b0, b1))
+            f = (la0 - lb0) / ((la0 - lb0) - (la1 - lb1))
+        else:
+            f = col[k - 1] / (col[k - 1] - col[k])
+        out[i] = _interp_at(vrm[k - 1], vrm[k], f, iax[k - 1, i], iax[k, i])
+        vm[i] = vrm[k - 1] + f * (vrm[k] - vrm[k - 1])
+        br[i] = (vrm[k - 1], vrm[k])
+    return out, vm, br
+
+
+def pr_conductance(cm: float, amm: float, cx: float, amx: float, bmm: float, bmo: float) -> tuple[float, float]:
+    """The pseudo-resistor's small-signal conductances with its middle node eliminated.
+
+    Partial derivatives at the operating point: ``cm``, ``cx``: of the current from the
+    input end into device A, by the middle node and by the input end; ``amm``, ``amx``:
+    of the current from the middle node into device A, by the middle node and by the
+    input end; ``bmm``, ``bmo``: of the current from the middle node into device B, by
+    the middle node and by the far end. KCL at the middle node, (amm + bmm) v_m + amx v_x
+    + bmo v_o = 0, eliminates v_m; the current into the input node is -(cx v_x + cm v_m).
+    Returns (G_out, G_in): d(current into the input node)/d(far end), and
+    -d(current into the input node)/d(input end); both positive for a resistor."""
+    den = amm + bmm
+    if not (den > 0 and bmo < 0 and cx > 0):
+        raise LowFreqError(f"pseudo-resistor partial conductances of unexpected sign "
+                           f"(cm {cm:.3g}, amm {amm:.3g}, cx {cx:.3g}, amx {amx:.3g}, bmm {bmm:.3g}, "
+                           f"bmo {bmo:.3g})")
+    g_out = cm * bmo / den
+    g_in = cx - cm * amx / den
+    if not (g_out > 0 and g_in > 0):
+        raise LowFreqError(f"pseudo-resistor: non-positive conductance (G_out {g_out:.3g}, G_in {g_in:.3g})")
+    return g_out, g_in
+
+
+OP_FAILED = re.compile(r"stepping failed|Transient op started|gmin stepping failed", re.I)
+
+
+def op_failed(log: str) -> bool:
+    """True when ngspice's operating point fell back to gmin/source stepping or a transient
+    start, whose answer on these femtoampere devices is not trusted."""
+    return bool(OP_FAILED.search(log))
+
+
+def roots(v, f):
+    """Zero crossings of f(v) (linear interpolation): list of (v0, slope)."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    out = []
+    for i in range(len(v) - 1):
+        a, b = f[i], f[i + 1]
+        if a == 0:
+            out.append((float(v[i]), float((b - (f[i - 1] if i else a)) / (v[i + 1] - v[i - 1 if i else i]))))
+        elif a * b < 0:
+            x = v[i] + (v[i + 1] - v[i]) * a / (a - b)
+            out.append((float(x), float((b - a) / (v[i + 1] - v[i]))))
+    return out
+
+
+def operating_point(v, i_total, vdd: float, lo: float, hi: float) -> dict:
+    """The input node's DC operating point from the net current into it.
+
+    Stable roots (the current falls through zero) inside [0, VDD]. Returns
+    {exists, v_x, in_range, stable_roots, unstable_roots}: ``exists`` when there
+    is a stable root; ``v_x`` the stable root nearest the middle of the working
+    range [lo, hi]; ``in_range`` when that root lies in [lo, hi]. With no stable
+    root, ``v_x`` is the rail the node runs to."""
+    v, i_total = np.asarray(v, float), np.asarray(i_total, float)
+    m = (v >= -1e-12) & (v <= vdd + 1e-12)
+    rs = roots(v[m], i_total[m])
+    stable = [r for r, s in rs if s < 0]
+    unstable = [r for r, s in rs if s >= 0]
+    mid = (lo + hi) / 2
+    if stable:
+        vx = min(stable, key=lambda r: abs(r - mid))
+        return dict(exists=True, v_x=vx, in_range=bool(lo <= vx <= hi), stable_roots=stable,
+                    unstable_roots=unstable)
+    rail = vdd if i_total[m][-1] > 0 else 0.0
+    return dict(exists=False, v_x=rail, in_range=False, stable_roots=[], unstable_roots=unstable)
+
+
+def working_range(v, i_p, i_n, k: float) -> dict:
+    """Working input range from the Muller ramp currents (both positive, I_P falling and
+    I_N rising with v): the trip point where they are equal, lo where I_N has fallen to
+    1/k of its trip value, hi where I_P has."""
+    v, i_p, i_n = (np.asarray(x, float) for x in (v, i_p, i_n))
+    if not (np.all(i_p > 0) and np.all(i_n > 0)):
+        raise LowFreqError("Muller ramp currents must be positive over the sweep "
+                           f"(least {i_p.min():.3g} A and {i_n.min():.3g} A)")
+    r = roots(v, np.log(i_n) - np.log(i_p))
+    if len(r) != 1:
+        raise LowFreqError(f"Muller pair: {len(r)} trip points in the sweep (one expected)")
+    vt = r[0][0]
+    lin, lip = np.log(i_n), np.log(i_p)
+    ln_t, lp_t = np.interp(vt, v, lin), np.interp(vt, v, lip)
+    lo_r = roots(v, lin - (ln_t - math.log(k)))
+    hi_r = roots(v, lip - (lp_t - math.log(k)))
+    if len(lo_r) != 1 or len(hi_r) != 1:
+        raise LowFreqError("Muller pair: the working range's edges are not inside the sweep")
+    return dict(trip_v=vt, lo_v=lo_r[0][0], hi_v=hi_r[0][0], k=k,
+                i_trip_n_a=float(math.exp(ln_t)), i_trip_p_a=float(math.exp(lp_t)))
+
+
+# ---------------------------------------------------------------- capacitors
+
+def _eval_param(expr: str) -> float:
+    expr = expr.strip().strip("'\"{}")
+    if not re.fullmatch(r"[0-9.eE+\-*/ ()]+", expr):
+        raise LowFreqError(f"cannot evaluate kit parameter {expr!r}")
+    return float(eval(expr, {"__builtins__": {}}, {}))  # digits and operators only
+
+
+def mim_model(cap: str, root: Path | None = None) -> dict:
+    """cap_cmim's area capacitance (per CAP section), perimeter term and temperature
+    coefficients, read from the kit's cornerCAP.lib and capacitors_mod.lib."""
+    root = kit.kit_root() if root is None else Path(root)
+    mdir = kit.models_dir(root)
+    corner = (mdir / "cornerCAP.lib").read_text(encoding="utf-8", errors="replace")
+    m = re.search(rf"^\.LIB\s+{re.escape(cap)}\s*$(.*?)^\.ENDL", corner, re.M | re.S | re.I)
+    if not m:
+        raise LowFreqError(f"cornerCAP.lib has no section {cap}")
+    a = re.search(r"^\.param\s+cap_carea\s*=\s*(.+)$", m.group(1), re.M | re.I)
+    if not a:
+        raise LowFreqError(f"cornerCAP.lib section {cap} sets no cap_carea")
+    mod = (mdir / "capacitors_mod.lib").read_text(encoding="utf-8", errors="replace")
+    mm = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", mod, re.M | re.I | re.S)
+    if not mm:
+        raise LowFreqError("capacitors_mod.lib has no cmim_core model")
+    kv = dict((k.upper(), v) for k, v in re.findall(r"(\w+)\s*=\s*([^\s)]+)", mm.group(1)))
+    try:
+        return dict(carea=_eval_param(a.group(1)), cjsw=float(kv["CJSW"]), tc1=float(kv["TC1"]),
+                    tc2=float(kv["TC2"]), tnom=float(kv["TNOM"]))
+    except (KeyError, ValueError) as e:
+        raise LowFreqError(f"cmim_core: missing or unparsed parameter {e}") from None
+
+
+def mim_cap(model: dict, w_um: float, l_um: float, m: int, temp_c: float) -> float:
+    """Capacitance of a cap_cmim instance: (carea W L + cjsw 2 (W + L)) m, times the
+    temperature factor 1 + tc1 dT + tc2 dT^2. The kit's subcircuit passes W and L to
+    its cmim_core model in micrometres (``l=l/sf`` with ``sf=1E-6``), so carea is per
+    um^2 and cjsw per um."""
+    w, l = w_um, l_um
+    dt = temp_c - model["tnom"]
+    return (model["carea"] * w * l + model["cjsw"] * 2 * (w + l)) * m * (1 + model["tc1"] * dt
+                                                                        + model["tc2"] * dt * dt)
+
+
+# ---------------------------------------------------------------- figures
+
+def gain_db(f_hz: float, cin: float, cf: float, g: float) -> float:
+    """Closed-loop gain of the network with an ideal amplifier, |sCin / (sCf + G)|."""
+    w = 2 * math.pi * f_hz
+    return 20 * math.log10(cin * w / math.hypot(w * cf, g))
+
+
+def f_low_hz(g: float, cf: float) -> float:
+    return g / (2 * math.pi * cf)
+
+
+def noise_uvrms(s_a2_hz: float, cin: float, band) -> float:
+    """Input-referred rms noise (uV) over the band of a white current noise of density
+    ``s_a2_hz`` at EACH of the two input nodes: v^2 = 2 S (1/f1 - 1/f2) / (4 pi^2 Cin^2)."""
+    f1, f2 = band
+    return 1e6 * math.sqrt(2 * s_a2_hz * (1 / f1 - 1 / f2) / (4 * math.pi ** 2 * cin ** 2))
+
+
+def pr_noise_density(g: float, i_pr: float, temp_c: float) -> float:
+    """Current noise density of the pseudo-resistor: the larger of its thermal noise at
+    zero bias, 4kT G, and the shot noise of its current, 2q|I|."""
+    return max(4 * KB * (temp_c + 273.15) * g, 2 * Q * abs(i_pr))
+
+
+# ---------------------------------------------------------------- probe
+
+def net_averages(raw_path: Path, tfrom: float, vdd: float) -> dict:
+    """Mean of every net of the block (``XA.<net>``, OUTP, OUTN) over the whole periods of PD
+    after ``tfrom``."""
+    from spicelib import RawRead
+    try:
+        raw = RawRead(str(raw_path), verbose=False)
+        names = [n.lower() for n in raw.get_trace_names()]
+        t = np.asarray(raw.get_trace("time").get_wave(), float)
+        pd = np.asarray(raw.get_trace("v(xa.pd)").get_wave(), float)
+        edges = measure.rising_edges(t, pd, vdd / 2)
+        edges = [e for e in edges if e >= tfrom]
+        if len(edges) < 3:
+            raise LowFreqError(f"{raw_path}: {len(edges)} whole-period edges after {tfrom:g} s")
+        a, b = edges[0], edges[-1]
+        out = {}
+        for n in names:
+            m = bench._NET_VECTOR.match(n)
+            if not m:
+                continue
+            w = np.asarray(raw.get_trace(n).get_wave(), float)
+            if len(w) != len(t) or not np.all(np.isfinite(w)):
+                raise LowFreqError(f"{raw_path}: vector {n} is garbled")
+            out[m.group(1).upper()] = measure.mean_between(t, w, a, b)
+    except (LowFreqError, measure.MeasureError):
+        raise
+    except Exception as e:
+        raise LowFreqError(f"{raw_path}: cannot read the waveform file: {e}") from None
+    for need in ("OUTP", "OUTN", "XA.XP", "XA.XN"):
+        if need not in out:
+            raise LowFreqError(f"{raw_path}: no mean of {need}")
+    return out
+
+
+def probe(folder: Path, netlist_path: Path, corner: Corner, spec, params, osdi, st_bench: dict,
+          mode: dict, avg_share: float) -> dict:
+    """The step bench's probe run (trip point, start, zero-input probe) at one corner, and the
+    mean of every net over its last ``avg_share``."""
+    vdd = float(spec.block["supply_v"])
+    env = kit.prepare_run_folder(folder, psp_osdi=osdi)
+    vic, i_cm, v_hi = bench.trip_point(folder, corner, params, vdd, env)
+    t0 = bench.t0_estimate(params, vdd, i_cm)
+    cell, ports = bench.subckt_ports(netlist_path)
+    bench.check_ports(ports, spec.block["pins"], str(netlist_path))
+    common = dict(mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source="schematic",
+                  netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st_bench["vin_cm_v"],
+                  trise=st_bench["trise_s"], ports=ports, cell=cell,
+                  cload=f"{float(spec.block['load_pf_each_output']):g}p")
+    maxstep = t0 / st_bench["maxstep_per_period"]
+    v_start = bench.find_start(folder, env, round(max(vic, v_hi), 6), st_bench, common, maxstep=maxstep,
+                               where=f"lowfreq probe {corner.id}")
+    tprobe = st_bench["probe_periods"] * t0
+    deck = bench.render("step.sp.j2", title=f"lowfreq probe {corner.id}", vstep=0.0,
+                        tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start, v_x=v_start, ic_nodes=None,
+                        save_all=True, tprint=f"{t0 / st_bench['tprint_per_period']:.4e}",
+                        tstop=f"{tprobe:.6e}", maxstep=f"{maxstep:.4e}", outfile="probe.raw", **common)
+    (folder / "probe.sp").write_text(deck, encoding="utf-8")
+    _, wall = bench.run_ngspice(folder, "probe.sp", env, st_bench["timeout_s"])
+    w = bench.read_raw(folder / "probe.raw", bench.STEP_VECTORS)
+    bench.check_complete(w["time"], tprobe, f"{folder}/probe.sp")
+    bench.check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start,
+                          "v(xa.xn)": v_start}, st_bench["ic_tol_v"], f"{folder}/probe.sp")
+    avg = net_averages(folder / "probe.raw", tprobe * (1 - avg_share), vdd)
+    return dict(run_folder=str(folder), cap=corner.cap, wall_s=round(wall, 1), start_v=v_start,
+                trip_v=vic, trip_hi_v=v_hi, t0_est_s=t0, averages=avg,
+                v_out_cm=(avg["OUTP"] + avg["OUTN"]) / 2, x_cm=(avg["XA.XP"] + avg["XA.XN"]) / 2)
+
+
+# ---------------------------------------------------------------- one corner
+
+def _render(template: str, **kw) -> str:
+    return bench.render(template, **kw)
+
+
+def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr, mims, avg: dict,
+                   v_ocm: float, a: dict, options: str, env: dict) -> dict:
+    """The DC and AC runs and the figures of one MOS corner and temperature."""
+    vdd = float(spec.block["supply_v"])
+    k = int(a["scale_m"])
+    copies, fixed = device_copies(leak, avg, vdd)
+    vx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["vx_step"])
+    vrm = dict(start=a["vrm_start"], stop=a["vrm_stop"], step=a["vrm_step"])
+    prx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["prx_step"])
+    pr_size = dict(w=pr[0].w_um, l=pr[0].l_um, m=k * pr[0].m)
+    deck = _render("lowfreq_dc.sp.j2", title=f"lowfreq DC {mos}/{temp_c:g}C", mos=mos, temp=temp_c,
+                   options=options, vdd=vdd, v_x0=0.0, fixed=fixed, copies=copies, mul=params["mul_in"],
+                   sw=params["mul_sw"], vx=vx)
+    (folder / "dc.sp").write_text(deck, encoding="utf-8")
+    for f in ("dc_x.txt", "dc_pr.txt", "op_pr.txt"):
+        (folder / f).unlink(missing_ok=True)
+    log, wall1 = bench.run_ngspice(folder, "dc.sp", env, a["timeout_s"])
+    if "lowfreq_dc: done" not in log:
+        raise LowFreqError(f"{folder}/dc.sp: the run did not reach its end")
+    if op_failed(log):
+        raise LowFreqError(f"{folder}/dc.sp: a sweep point did not converge (ngspice fell back to "
+                           "stepping methods)")
+    deck = _render("lowfreq_prtab.sp.j2", title=f"lowfreq pseudo-resistor table {mos}/{temp_c:g}C", mos=mos,
+                   temp=temp_c, options=options, vdd=vdd, pr=pr_size, v_ocm=round(v_ocm, 6), vrm=vrm, prx=prx)
+    (folder / "prtab.sp").write_text(deck, encoding="utf-8")
+    log, w = bench.run_ngspice(folder, "prtab.sp", env, a["timeout_s"])
+    wall1 += w
+    if "lowfreq_prtab: done" not in log:
+        raise LowFreqError(f"{folder}/prtab.sp: the run did not reach its end")
+    if op_failed(log):
+        raise LowFreqError(f"{folder}/prtab.sp: a table point did not converge (ngspice fell back to "
+                           "stepping methods)")
+    v = grid(vx["start"], vx["stop"], vx["step"])
+    names = [f"i(va{c['tag'].lower()})" for c in copies] + ["i(vrmp)", "i(vrmn)"]
+    d = read_wrdata(folder / "dc_x.txt", names, rows=len(v))
+    if not np.allclose(d[:, 0], v, atol=1e-9):
+        raise LowFreqError(f"{folder}/dc_x.txt: the sweep is not the one asked for")
+    cur = {c["tag"]: d[:, 1 + j] for j, c in enumerate(copies)}
+    i_p, i_n = d[:, -2], d[:, -1]
+    # currents INTO the node: the ammeter reads the current from X into the device
+    dev_avg = {c["device"]: -cur[c["tag"]] for c in copies if c["bias"] == "avg"}
+    dev_lo, dev_hi = {}, {}
+    for dname in dev_avg:
+        bs = np.array([-cur[c["tag"]] for c in copies if c["device"] == dname and c["bias"] != "avg"])
+        dev_lo[dname], dev_hi[dname] = bs.min(axis=0), bs.max(axis=0)
+    i_dev = np.sum(list(dev_avg.values()), axis=0)
+    i_dev_lo = np.sum(list(dev_lo.values()), axis=0)
+    i_dev_hi = np.sum(list(dev_hi.values()), axis=0)
+    # pseudo-resistor table: outer VX, inner VRM
+    vr = grid(vrm["start"], vrm["stop"], vrm["step"])
+    vp = grid(prx["start"], prx["stop"], prx["step"])
+    dp = read_wrdata(folder / "dc_pr.txt", ["i(vpa)", "i(vpm)", "i(vpb)"], rows=len(vr) * len(vp))
+    if not np.allclose(dp[:len(vr), 0], vr, atol=1e-9):
+        raise LowFreqError(f"{folder}/dc_pr.txt: the inner sweep is not the one asked for")
+    iax, iam, ibm = (dp[:, j].reshape(len(vp), len(vr)).T / k for j in (1, 2, 3))
+    # into the node, on the coarser grid of the table, then onto the sweep's grid (cubic
+    # interpolation of a smooth, saturating curve)
+    from scipy.interpolate import CubicSpline
+    i_pr = CubicSpline(vp, -solve_pr(iax, iam, ibm, vr)[0])(v)
+    rails = (v >= 0) & (v <= vdd + 1e-9)
+    rng = working_range(v[rails], i_p[rails], i_n[rails], float(a["range_k"]))
+    op = operating_point(v, i_dev + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    op_lo = operating_point(v, i_dev_lo + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    op_hi = operating_point(v, i_dev_hi + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    vx_op = op["v_x"]
+
+    # at the operating point: per-device currents, gate capacitance, pseudo-resistor conductance
+    avg_copies = [c for c in copies if c["bias"] == "avg"]
+    dvo = float(a["dvo_v"])
+    vo = dict(start=round(v_ocm - dvo, 6), stop=round(v_ocm + dvo, 6), step=dvo)
+    deck = _render("lowfreq_op.sp.j2", title=f"lowfreq at the operating point {mos}/{temp_c:g}C", mos=mos,
+                   temp=temp_c, options=options, vdd=vdd, v_x=round(vx_op, 6), fixed=fixed, copies=avg_copies,
+                   pr=pr_size, v_ocm=round(v_ocm, 6), ac_hz=a["ac_hz"], vrm=vrm, vo=vo)
+    (folder / "op.sp").write_text(deck, encoding="utf-8")
+    log, wall2 = bench.run_ngspice(folder, "op.sp", env, a["timeout_s"])
+    if "lowfreq_op: done" not in log:
+        raise LowFreqError(f"{folder}/op.sp: the run did not reach its end")
+    if op_failed(log):
+        raise LowFreqError(f"{folder}/op.sp: the operating point did not converge (ngspice fell back "
+                           "to stepping methods)")
+    w_ac = 2 * math.pi * float(a["ac_hz"])
+    devices = []
+    c_gate = 0.0
+    for c in avg_copies:
+        i_op = -parse_echo(log, f"dev {c['tag']}", ("i",), f"{folder}/op.sp")["i"]
+        nz = parse_echo(log, f"noise {c['tag']}", ("sigs", "sigd"), f"{folder}/op.sp")
+        if nz["sigs"] < 0 or nz["sigd"] < 0:
+            raise LowFreqError(f"{folder}/op.sp: negative gate shot-noise density of {c['tag']}")
+        ac = parse_echo(log, f"ac {c['tag']}", ("re", "im"), f"{folder}/op.sp")
+        cg = ac["im"] / w_ac
+        c_gate += cg
+        dn = c["device"]
+        devices.append(dict(name=dn, kind=c["kind"], w_um=c["w"], l_um=c["l"], m=c["m_block"],
+                            terminals=c["terminals"], i_a=i_op,
+                            i_lo_a=float(np.interp(vx_op, v, dev_lo[dn])),
+                            i_hi_a=float(np.interp(vx_op, v, dev_hi[dn])), c_f=cg,
+                            s_gate_a2_hz=nz["sigs"] + nz["sigd"],
+                            bias={n: fixed[n] for n in c["nodes"] if n in fixed}))
+    vos = grid(vo["start"], vo["stop"], vo["step"])
+    dq = read_wrdata(folder / "op_pr.txt", ["i(vpa)", "i(vpm)", "i(vpb)"], rows=len(vr) * len(vos))
+    iax2, iam2, ibm2 = (dq[:, j].reshape(len(vos), len(vr)).T / k for j in (1, 2, 3))
+    ipr_o, vm_o, br_o = solve_pr(iax2, iam2, ibm2, vr)
+    ipr_o = -ipr_o
+    g_pr_table = float((ipr_o[-1] - ipr_o[0]) / (vos[-1] - vos[0]))      # d(current into X)/d(V_far)
+    i_pr_op = float(ipr_o[len(vos) // 2])
+    v_rm = float(vm_o[len(vos) // 2])
+    lo_rm, hi_rm = (float(x) for x in br_o[len(vos) // 2])
+    lo_rm, hi_rm = lo_rm - vrm["step"], hi_rm + vrm["step"]      # the table's currents are looser
+    # the middle node refined by Newton steps on the devices' own currents and derivatives,
+    # kept inside the table's bracket (bisection where a step leaves it; bounded by count),
+    # then the small-signal conductance there
+    wall3 = 0.0
+    nudges = 0
+    dc = {"iax": float("nan"), "iam": float("nan"), "ibm": float("nan")}
+    for it in range(int(a["kcl_iterations"])):
+        deck = _render("lowfreq_pr.sp.j2", title=f"lowfreq pseudo-resistor at its operating point "
+                       f"{mos}/{temp_c:g}C", mos=mos, temp=temp_c, options=options,
+                       vdd=vdd, v_x=round(vx_op, 6), v_rm=f"{v_rm:.9f}", v_ocm=round(v_ocm, 6), pr=pr_size,
+                       ac_hz=a["ac_hz"])
+        (folder / "pr.sp").write_text(deck, encoding="utf-8")
+        log3, w3 = bench.run_ngspice(folder, "pr.sp", env, a["timeout_s"])
+        wall3 += w3
+        if "lowfreq_pr: done" not in log3:
+            raise LowFreqError(f"{folder}/pr.sp: the run did not reach its end")
+        if op_failed(log3):
+            # ngspice's Newton iteration did not converge at this point and it fell back to
+            # stepping methods; their answer is not used: move the point a little and try again
+            nudges += 1
+            v_rm = min(max(v_rm + 1e-5 * nudges * (-1) ** nudges, lo_rm), hi_rm)
+            continue
+        dc = {n: x / k for n, x in parse_echo(log3, "pr_dc", ("iax", "iam", "ibm"), f"{folder}/pr.sp").items()}
+        ss = {n: x / k for n, x in parse_echo(log3, "pr_ss", ("cm", "amm", "cx", "amx", "bmm", "bmo"),
+                                               f"{folder}/pr.sp").items()}
+        resid = dc["iam"] + dc["ibm"]          # KCL at the middle node
+        den = ss["amm"] + ss["bmm"]
+        if den <= 0:
+            raise LowFreqError(f"{folder}/pr.sp: the middle node's conductance is not positive ({den:.3g} S)")
+        if abs(resid) / den <= float(a["kcl_dv_v"]) or abs(resid) <= float(a["kcl_floor_a"]):
+            break
+        if resid < 0:                          # more current into the node than out: it lies higher
+            lo_rm = v_rm
+        else:
+            hi_rm = v_rm
+        nxt = v_rm - resid / den
+        v_rm = nxt if lo_rm < nxt < hi_rm else (lo_rm + hi_rm) / 2
+    else:
+        raise LowFreqError(f"{folder}/pr.sp: the middle node does not balance its devices after "
+                           f"{a['kcl_iterations']} steps ({dc['iam']:.4g} A and {dc['ibm']:.4g} A out of it)")
+    i_pr_op = -dc["iax"]
+    g_pr, g_pr_in = pr_conductance(ss["cm"], ss["amm"], ss["cx"], ss["amx"], ss["bmm"], ss["bmo"])
+    i_dev_op = float(sum(x["i_a"] for x in devices))
+    # the PR's I-V over +/- pr_span_v across it
+    vpr = v - v_ocm
+    span = float(a["pr_span_v"])
+    if not (vpr[0] <= -span and vpr[-1] >= span):
+        raise LowFreqError(f"the sweep covers {vpr[0]:.3f} to {vpr[-1]:.3f} V across the pseudo-resistor, "
+                           f"less than +/-{span} V")
+    # small-signal conductance at zero bias, from the I-V (for the record)
+    g0 = -float(np.interp(0.0, vpr[1:-1], (i_pr[2:] - i_pr[:-2]) / (v[2:] - v[:-2])))
+    sel = np.abs(vpr) <= span + 1e-9
+    return dict(
+        mos=mos, temp_c=temp_c, id=f"{mos}/{temp_c:g}C", options=options,
+        wall_s=round(wall1 + wall2 + wall3, 2), run_folder=str(folder),
+        v_out_cm=v_ocm, range=rng,
+        curve=dict(v_x=[round(float(x), 6) for x in v], i_dev_a=[float(x) for x in i_dev],
+                   i_dev_lo_a=[float(x) for x in i_dev_lo], i_dev_hi_a=[float(x) for x in i_dev_hi],
+                   i_pr_a=[float(x) for x in i_pr]),
+        ramp=dict(i_p_a=[float(x) for x in i_p], i_n_a=[float(x) for x in i_n]),
+        devices=devices, c_gate_f=c_gate,
+        # i_dev_a: the leakage the devices put into the node at the operating point, which is
+        # by definition what the pseudo-resistor carries away (-i_pr_a, from the refined
+        # pseudo-resistor run); i_dev_sum_a: the devices' own currents summed at that voltage
+        # (they differ by the root's interpolation on the sweep grid, a femtoampere or less)
+        op=dict(op, i_dev_a=-i_pr_op, i_dev_sum_a=i_dev_op, i_pr_a=i_pr_op, v_pr=vx_op - v_ocm, v_rm=v_rm, g_pr_s=g_pr,
+                g_pr_in_s=g_pr_in, g_pr_table_s=g_pr_table,
+                r_pr_ohm=(1 / g_pr if g_pr > 0 else float("inf")),
+                bounds=dict(lo=op_lo, hi=op_hi)),
+        pr=dict(span_v=span, i_max_into_node_a=float(i_pr[sel].max()),
+                i_max_out_of_node_a=float(-i_pr[sel].min()), g_zero_bias_s=g0,
+                r_zero_bias_ohm=(1 / g0 if g0 > 0 else float("inf"))),
+    )
+
+
+def cap_figures(res: dict, mims, caps, temp_c: float, freqs, band, models_by_cap) -> dict:
+    """Per CAP corner: Cin, Cf, node capacitance, f_low, gains and noise."""
+    out = {}
+    g = res["op"]["g_pr_s"]
+    s_leak = sum(d["s_gate_a2_hz"] for d in res["devices"])
+    s_pr = pr_noise_density(g, res["op"]["i_pr_a"], temp_c)
+    for cap in caps:
+        model = models_by_cap[cap]
+        c_in = c_f = 0.0
+        for d in mims:
+            c = mim_cap(model, d.w_um, d.l_um, d.m, temp_c)
+            if "INP" in d.nets or "INN" in d.nets:
+                c_in += c
+            elif "OUTP" in d.nets or "OUTN" in d.nets:
+                c_f += c
+        if not (c_in > 0 and c_f > 0):
+            raise LowFreqError("no Cin or no Cf on the input node")
+        out[cap] = dict(
+            cin_f=c_in, cf_f=c_f, c_node_f=c_in + c_f + res["c_gate_f"],
+            f_low_hz=f_low_hz(g, c_f),
+            gain_db={f"{f:g}": gain_db(f, c_in, c_f, g) for f in freqs},
+            passband_db=20 * math.log10(c_in / c_f),
+            noise_uvrms=dict(leak=noise_uvrms(s_leak, c_in, band), pr=noise_uvrms(s_pr, c_in, band),
+                             total=noise_uvrms(s_leak + s_pr, c_in, band)),
+        )
+    return out
+
+
+# ---------------------------------------------------------------- worst values
+
+def highest(items, key):
+    """The item with the greatest ``key`` (a worst value over corners); ties keep the first."""
+    items = list(items)
+    if not items:
+        raise LowFreqError("no items to take the greatest of")
+    vals = [key(x) for x in items]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vals):
+        raise LowFreqError(f"cannot take the greatest of {vals}")
+    return items[int(np.argmax(vals))]
+
+
+def lowest(items, key):
+    """The item with the least ``key``; ties keep the first."""
+    items = list(items)
+    if not items:
+        raise LowFreqError("no items to take the least of")
+    vals = [key(x) for x in items]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vals):
+        raise LowFreqError(f"cannot take the least of {vals}")
+    return items[int(np.argmin(vals))]
+
+
+def verdicts(data: dict, spec) -> dict:
+    """Per corner and CAP corner: the operating point inside the working range, the
+    gain at the THD row's frequency inside the gain row, and the worst values."""
+    gain = spec.row("gain")
+    f_thd = float(spec.row("thd").conditions["frequency_hz"])
+    lo, hi = gain.lower, gain.upper
+    key = f"{f_thd:g}"
+    no_op, gain_miss, points = [], [], []
+    for c in data["corners"]:
+        if not (c["op"]["exists"] and c["op"]["in_range"]):
+            no_op.append(c["id"])
+        for cap, fig in c["cap"].items():
+            g = fig["gain_db"][key]
+            points.append(dict(id=f"{c['mos']}/{cap}/{c['temp_c']:g}C", gain_db=g, f_low_hz=fig["f_low_hz"],
+                               noise_uvrms=fig["noise_uvrms"]["total"]))
+            if not (lo <= g <= hi):
+                gain_miss.append(dict(id=f"{c['mos']}/{cap}/{c['temp_c']:g}C", gain_db=g))
+    w_gain = lowest(points, lambda p: p["gain_db"])
+    w_flow = highest(points, lambda p: p["f_low_hz"])
+    w_noise = highest(points, lambda p: p["noise_uvrms"])
+    return dict(frequency_hz=f_thd, gain_limits_db=[lo, hi], no_operating_point=no_op, gain_miss=gain_miss,
+                least_gain=w_gain, highest_f_low=w_flow, highest_noise=w_noise,
+                n_points=len(points), n_corners=len(data["corners"]))
+
+
+# ---------------------------------------------------------------- driver
+
+def mos_temps(spec) -> list[tuple[str, float]]:
+    temps = sorted(set(float(t) for t in spec.temperatures_c) | {NOMINAL_TEMP_C})
+    return [(m, t) for m in spec.mos for t in temps]
+
+
+def paired_cap(spec, mos: str) -> str:
+    caps = [p.cap for p in spec.pairs if p.mos == mos]
+    if len(caps) != 1:
+        raise LowFreqError(f"the specification pairs MOS corner {mos} with {len(caps)} CAP corners")
+    return caps[0]
+
+
+def command_line() -> str:
+    if sys.argv and sys.argv[0].endswith("lowfreq.py"):
+        return " ".join(["python -m iftrip.lowfreq", *(shlex.quote(x) for x in sys.argv[1:])])
+    return "iftrip.lowfreq.run (called from Python: " + " ".join(shlex.quote(x) for x in sys.argv) + ")"
+
+
+def compare_runs(main: dict, check: dict, rel: float) -> list[str]:
+    """Figures of the analysis at the two option sets: the differences beyond ``rel``."""
+    bad = []
+
+    def cmp(where, a, b, scale=None):
+        s = max(abs(a), abs(b), scale or 0.0)
+        if s > 0 and abs(a - b) > rel * s:
+            bad.append(f"{where}: {a:.6g} vs {b:.6g}")
+
+    for c1, c2 in zip(main["corners"], check["corners"]):
+        w = c1["id"]
+        if c1["op"]["exists"] != c2["op"]["exists"] or c1["op"]["in_range"] != c2["op"]["in_range"]:
+            bad.append(f"{w}: operating point verdict differs")
+        cmp(f"{w} v_x", c1["op"]["v_x"], c2["op"]["v_x"])
+        cmp(f"{w} g_pr", c1["op"]["g_pr_s"], c2["op"]["g_pr_s"])
+        cmp(f"{w} i_dev", c1["op"]["i_dev_a"], c2["op"]["i_dev_a"],
+            scale=max(abs(x["i_a"]) for x in c1["devices"]))
+        cmp(f"{w} c_gate", c1["c_gate_f"], c2["c_gate_f"])
+    return bad
+
+
+def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS) -> dict:
+    """The analysis at every MOS corner and temperature; writes ``out`` only when all passed."""
+    out = Path(out)
+    for stale in (out, out.with_suffix(out.suffix + ".part")):
+        stale.unlink(missing_ok=True)
+    spec = load_spec(spec_path)
+    a = load_settings(settings_path)
+    st_all = bench.load_settings()
+    st_bench, mode = st_all["step"], st_all["production"]
+    params = nl.load_params()
+    netlist_path = Path(netlist_path).resolve()
+    if not netlist_path.is_file():
+        raise LowFreqError(f"netlist not found: {netlist_path}")
+    mirror_check(netlist_path)
+    leak, pr, mims = node_devices(netlist_path)
+    points = mos_temps(spec)
+    for m, _ in points:
+        kit.check_corner(mos=m, cap=paired_cap(spec, m))
+    for cap in spec.cap:
+        kit.check_corner(cap=cap)
+    models_by_cap = {cap: mim_model(cap) for cap in spec.cap}
+    band = spec.row("noise").conditions["band_hz"]
+    freqs = [float(f) for f in a["gain_freqs_hz"]]
+    osdi = models.build()
+    run_root = Path(run_root)
+
+    def one(mt):
+        mos, temp = mt
+        corner = Corner(f"{mos}_{temp:g}C", mos, paired_cap(spec, mos), temp)
+        tag = f"lowfreq_{mos}_{temp:g}C"
+        t0 = time.time()
+        bench.progress(f"start lowfreq {mos}/{temp:g}C (probe at {corner.id}, DC and AC runs)")
+        try:
+            pf = run_root / f"{tag}_probe"
+            if pf.exists():
+                shutil.rmtree(pf)
+            pr_run = probe(pf, netlist_path, corner, spec, params, osdi, st_bench, mode, float(a["avg_share"]))
+            res = {}
+            for which, opts in (("main", a["options"]), ("check", a["options_check"])):
+                f = run_root / f"{tag}_{which}"
+                if f.exists():
+                    shutil.rmtree(f)
+                env = kit.prepare_run_folder(f)
+                r = analyse_corner(f, mos, temp, spec, params, leak, pr, mims, pr_run["averages"],
+                                   pr_run["v_out_cm"], a, opts, env)
+                r["probe"] = {k: v for k, v in pr_run.items() if k != "averages"}
+                r["probe"]["averages"] = {k: round(v, 6) for k, v in pr_run["averages"].items()}
+                r["cap"] = cap_figures(r, mims, spec.cap, temp, freqs, band, models_by_cap)
+                r["c_node_f"] = {cap: f["c_node_f"] for cap, f in r["cap"].items()}
+                res[which] = r
+        except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
+            bench.progress(f"end lowfreq {mos}/{temp:g}C: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
+            raise
+        o = res["main"]["op"]
+        bench.progress(f"end lowfreq {mos}/{temp:g}C: pass after {time.time() - t0:.0f} s (V_x {o['v_x']:.3f} V, "
+                       f"in range {o['in_range']}, R_pr {o['r_pr_ohm']:.3g} ohm)")
+        return res
+
+    results, failures = {}, []
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(one, mt): mt for mt in points}
+        for f in cf.as_completed(futs):
+            mt = futs[f]
+            try:
+                results[mt] = f.result()
+            except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
+                failures.append({"corner": f"{mt[0]}/{mt[1]:g}C", "error": str(e)})
+    data = dict(spec=str(spec_path), netlist=str(netlist_path), commit=provenance.commit(),
+                command=command_line(), settings=a, node=NODE,
+                devices_on_node=[dict(name=d.name, kind=d.kind, w_um=d.w_um, l_um=d.l_um, m=d.m,
+                                      nets=list(d.nets)) for d in leak],
+                pseudo_resistor=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, nets=list(d.nets)) for d in pr],
+                capacitors=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, m=d.m, nets=list(d.nets)) for d in mims],
+                noise_band_hz=list(band), failures=failures)
+    if failures:
+        return data
+    data["corners"] = [results[mt]["main"] for mt in points]
+    check = dict(corners=[results[mt]["check"] for mt in points])
+    bad = compare_runs(data, check, float(a["check_rel"]))
+    data["option_check"] = dict(options=a["options_check"], rel=a["check_rel"], differences=bad,
+                                corners=[dict(id=c["id"], v_x=c["op"]["v_x"], g_pr_s=c["op"]["g_pr_s"],
+                                              i_dev_a=c["op"]["i_dev_a"], c_gate_f=c["c_gate_f"])
+                                         for c in check["corners"]])
+    if bad:
+        data["failures"] = [{"corner": "option check", "error": "; ".join(bad)}]
+        return data
+    data["verdicts"] = verdicts(data, spec)
+    runfiles.write_json_atomic(out, data)
+    return data
+
+
+def table(data: dict) -> str:
+    """The printed table: one line per MOS corner and temperature, the CAP corners' f_low."""
+    lines = ["corner     V_x op   range lo-hi     in  I_dev(op)  I_pr max in/out   R_pr(op)   "
+             "f_low typ/bcs/wcs (Hz)      gain 0.5/5/100 Hz (cap_typ, dB)  noise (uVrms)"]
+    for c in data["corners"]:
+        o, r, p = c["op"], c["range"], c["pr"]
+        fl = "/".join(f"{c['cap'][k]['f_low_hz']:.3g}" for k in ("cap_typ", "cap_bcs", "cap_wcs"))
+        g = c["cap"]["cap_typ"]["gain_db"]
+        gs = "/".join(f"{g[k]:.2f}" for k in g)
+        nz = max(v["noise_uvrms"]["total"] for v in c["cap"].values())
+        lines.append(f"{c['id']:<9} {o['v_x']:.4f}{'' if o['exists'] else '!'}  {r['lo_v']:.3f}-{r['hi_v']:.3f}  "
+                     f"{'yes' if o['in_range'] else 'NO ':<3} {o['i_dev_a'] * 1e12:8.3f}p  "
+                     f"{p['i_max_into_node_a'] * 1e15:6.1f}f/{p['i_max_out_of_node_a'] * 1e15:6.1f}f  "
+                     f"{o['r_pr_ohm']:9.3g}  {fl:<24} {gs:<30} {nz:8.3g}")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--spec", default=str(SPEC))
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--run-root", default=str(ROOT / "build" / "runs"))
+    ap.add_argument("--jobs", type=int, default=1)
+    x = ap.parse_args(argv)
+    try:
+        data = run(x.spec, x.netlist, x.out, x.run_root, x.jobs)
+    except (SpecError, LowFreqError, kit.KitError, bench.BenchError, nl.NetlistError) as e:
+        print(f"lowfreq: ERROR: {e}", file=sys.stderr)
+        return 1
+    if data["failures"]:
+        for f in data["failures"]:
+            print(f"lowfreq: {f['corner']}: FAILED: {f['error']}", file=sys.stderr)
+        print(f"lowfreq: no result file written ({x.out})", file=sys.stderr)
+        return 1
+    print(table(data))
+    v = data["verdicts"]
+    print(f"lowfreq: operating point outside the working range or missing at: "
+          f"{', '.join(v['no_operating_point']) or 'none'}")
+    print(f"lowfreq: gain at {v['frequency_hz']:g} Hz outside the gain row at "
+          f"{len(v['gain_miss'])} of {v['n_points']} points; least {v['least_gain']['gain_db']:.2f} dB "
+          f"at {v['least_gain']['id']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,436 @@
+"""The low-frequency analysis (iftrip/lowfreq.py): its arithmetic against independent
+numbers, its parsers against garbled input, its worst values in both orders, and its
+results file against the specification and its own option check.
+
+Independent numbers used here, not computed with the module's code:
+- cap_cmim of 10 x 10 um: 151.6 fF typ, 136.6 fF bcs, 166.6 fF wcs (Toolchain notes,
+  section "ngspice with the kit's models", measured with ngspice);
+- the shot noise of 1 pA at an input node against Cin = 2 pF over 0.5-100 Hz: about
+  60 uVrms for one node (Design notes, section "Low-frequency behaviour of the spine's
+  design", paragraph "Shot noise of leakage");
+- the high-pass of a resistor R across Cf: f_low = 1/(2 pi R Cf), so 7.2 TOhm on 97 fF
+  is 0.23 Hz (same section, pseudo-resistor paragraph).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from iftrip import lowfreq as L
+from iftrip.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "lowfreq"
+RESULT = ROOT / "build" / "lowfreq" / "lowfreq.json"
+SPEC = ROOT / "spec" / "amplifier.yaml"
+
+
+# ------------------------------------------------------------ capacitors
+
+@pytest.mark.parametrize("cap, want_ff", [("cap_typ", 151.6), ("cap_bcs", 136.6), ("cap_wcs", 166.6)])
+def test_mim_cap_matches_the_measured_10um_capacitor(cap, want_ff):
+    model = L.mim_model(cap)
+    got = L.mim_cap(model, 10, 10, 1, 27.0) * 1e15
+    assert got == pytest.approx(want_ff, rel=2e-3)
+
+
+def test_mim_cap_scales_with_m_and_is_not_off_by_a_unit_factor():
+    model = L.mim_model("cap_typ")
+    one = L.mim_cap(model, 8, 8, 1, 27.0)
+    assert L.mim_cap(model, 8, 8, 20, 27.0) == pytest.approx(20 * one)
+    assert 90e-15 < one < 105e-15        # 8 x 8 um is about 97 fF (Design notes)
+
+
+def test_mim_model_of_a_missing_cap_section_fails():
+    with pytest.raises(L.LowFreqError):
+        L.mim_model("nokit_cap")
+
+
+# ------------------------------------------------------------ figures
+
+def test_f_low_matches_the_design_notes_estimate():
+    assert L.f_low_hz(1 / 7.2e12, 97e-15) == pytest.approx(0.228, rel=0.01)
+
+
+def test_gain_is_passband_far_above_and_3db_down_at_f_low():
+    cin, cf, g = 20e-13, 1e-13, 2 * math.pi * 1e-13 * 1.0      # f_low = 1 Hz
+    assert L.gain_db(1000, cin, cf, g) == pytest.approx(20 * math.log10(20), abs=1e-4)
+    assert L.gain_db(1.0, cin, cf, g) == pytest.approx(20 * math.log10(20) - 3.0103, abs=1e-3)
+    # a factor of 2 in G moves the gain at f_low by about 4 dB: not within 0.3 dB
+    assert abs(L.gain_db(1.0, cin, cf, 2 * g) - L.gain_db(1.0, cin, cf, g)) > 3
+
+
+def test_noise_matches_the_design_notes_figure():
+    one_node = L.noise_uvrms(2 * L.Q * 1e-12, 2e-12, (0.5, 100)) / math.sqrt(2)
+    assert one_node == pytest.approx(60, rel=0.1)          # "about 60 uVrms"
+    by_hand = math.sqrt(2 * 1.602e-19 * 1e-12 * (1 / 0.5 - 1 / 100) / (4 * math.pi ** 2 * 4e-24)) * 1e6
+    assert one_node == pytest.approx(by_hand, rel=1e-3)
+    # both nodes: sqrt(2) times one node
+    assert L.noise_uvrms(2 * L.Q * 1e-12, 2e-12, (0.5, 100)) == pytest.approx(by_hand * math.sqrt(2), rel=1e-3)
+
+
+def test_pr_noise_takes_the_larger_term():
+    g, t = 1e-13, 27.0
+    thermal = 4 * L.KB * 300.15 * g
+    assert L.pr_noise_density(g, 0.0, t) == pytest.approx(thermal)
+    assert L.pr_noise_density(g, 1e-12, t) == pytest.approx(2 * L.Q * 1e-12)
+    assert L.pr_noise_density(g, -1e-12, t) == pytest.approx(2 * L.Q * 1e-12)
+
+
+# ------------------------------------------------------------ solving
+
+def _diode_table(vx, vo, vrm, i0=1e-15, nut=0.035, body=0.0):
+    """A synthetic pair of diode-like devices: A from X to the middle node, B from the
+    middle node to the far end (the same exponential law the devices follow); device A
+    also draws ``body`` from its body at its source."""
+    vrm = np.asarray(vrm)[:, None]
+    vx = np.asarray(vx)[None, :]
+    a = i0 * (np.exp((vx - vrm) / nut) - 1) + 0 * vrm       # X -> middle node through A
+    iax = a + body
+    iam = -a
+    ibm = i0 * (1 - np.exp((vo - vrm) / nut)) + 0 * vx      # middle node -> far end through B
+    return iax, iam, ibm
+
+
+def test_solve_pr_finds_the_middle_node_and_current_of_a_symmetric_pair():
+    vx = np.array([0.1, 0.2, 0.3])
+    vo = 0.2
+    vrm = np.linspace(-0.3, 0.8, 1101)
+    iax, iam, ibm = _diode_table(vx, vo, vrm)
+    cur, vm, br = L.solve_pr(iax, iam, ibm, vrm)
+    assert abs(cur[1]) < 1e-18                 # no bias, no current
+    assert cur[2] > 0 > cur[0]                 # X above the far end: current from X into the pair
+    assert np.all(br[:, 0] <= vm) and np.all(vm <= br[:, 1])
+    # the middle node of two equal diodes in series sits halfway (in current): A's and B's
+    # currents agree there
+    for i in (0, 2):
+        a = 1e-15 * (math.exp((vx[i] - vm[i]) / 0.035) - 1)
+        b = 1e-15 * (1 - math.exp((vo - vm[i]) / 0.035))
+        assert a == pytest.approx(b, rel=1e-3)
+
+
+def test_solve_pr_adds_the_body_current_at_the_input_end():
+    vx = np.array([0.25])
+    vrm = np.linspace(-0.3, 0.8, 1101)
+    no_body = L.solve_pr(*_diode_table(vx, 0.2, vrm), vrm)[0][0]
+    with_body = L.solve_pr(*_diode_table(vx, 0.2, vrm, body=5e-15), vrm)[0][0]
+    assert with_body - no_body == pytest.approx(5e-15, rel=1e-3)
+
+
+def test_solve_pr_fails_when_the_root_is_outside_the_grid():
+    vx = np.array([0.2])
+    vrm = np.linspace(0.5, 0.8, 31)          # the root lies near 0.2 V, below the grid
+    with pytest.raises(L.LowFreqError):
+        L.solve_pr(*_diode_table(vx, 0.2, vrm), vrm)
+
+
+def test_pr_conductance_series_formula_and_signs():
+    # two equal conductances g in series, no body current: A's current at X is minus its
+    # current at the middle node
+    g = 2e-13
+    go, gi = L.pr_conductance(cm=-g, amm=g, cx=g, amx=-g, bmm=g, bmo=-g)
+    assert go == pytest.approx(g / 2) and gi == pytest.approx(g / 2)
+    # unequal: 1/G = 1/g1 + 1/g2
+    g1, g2 = 1e-13, 3e-13
+    go, gi = L.pr_conductance(cm=-g1, amm=g1, cx=g1, amx=-g1, bmm=g2, bmo=-g2)
+    assert go == pytest.approx(1 / (1 / g1 + 1 / g2)) and gi == pytest.approx(go)
+    with pytest.raises(L.LowFreqError):
+        L.pr_conductance(cm=-g, amm=-3 * g, cx=g, amx=-g, bmm=g, bmo=-g)      # a wrong sign fails
+
+
+def test_operating_point_stable_root_inside_and_outside_the_range():
+    v = np.linspace(0, 0.5, 501)
+    op = L.operating_point(v, -1e-12 * (v - 0.22), 0.5, 0.10, 0.26)
+    assert op["exists"] and op["in_range"] and op["v_x"] == pytest.approx(0.22, abs=1e-6)
+    # the same root just past the range's upper edge is out of range
+    op = L.operating_point(v, -1e-12 * (v - 0.2601), 0.5, 0.10, 0.26)
+    assert op["exists"] and not op["in_range"]
+    # and just past the lower edge
+    op = L.operating_point(v, -1e-12 * (v - 0.0999), 0.5, 0.10, 0.26)
+    assert op["exists"] and not op["in_range"]
+
+
+def test_operating_point_unstable_root_is_no_operating_point():
+    v = np.linspace(0, 0.5, 501)
+    op = L.operating_point(v, +1e-12 * (v - 0.22), 0.5, 0.10, 0.26)
+    assert not op["exists"] and not op["in_range"] and op["unstable_roots"]
+
+
+def test_operating_point_current_of_one_sign_runs_to_a_rail():
+    v = np.linspace(0, 0.5, 501)
+    op = L.operating_point(v, np.full_like(v, 1e-12), 0.5, 0.10, 0.26)
+    assert not op["exists"] and op["v_x"] == 0.5
+    op = L.operating_point(v, np.full_like(v, -1e-12), 0.5, 0.10, 0.26)
+    assert not op["exists"] and op["v_x"] == 0.0
+
+
+def test_working_range_of_weak_inversion_currents():
+    v = np.linspace(0, 0.5, 2001)
+    nut = 0.035
+    i_n = 1e-9 * np.exp((v - 0.18) / nut)
+    i_p = 1e-9 * np.exp(-(v - 0.18) / nut)
+    r = L.working_range(v, i_p, i_n, 10)
+    d = nut * math.log(10)
+    assert r["trip_v"] == pytest.approx(0.18, abs=1e-4)
+    assert r["lo_v"] == pytest.approx(0.18 - d, abs=1e-4)
+    assert r["hi_v"] == pytest.approx(0.18 + d, abs=1e-4)
+    # swapped currents put the edges on the wrong sides: lo would lie above hi
+    with pytest.raises(L.LowFreqError):
+        L.working_range(v, i_n * 0 - 1e-12, i_n, 10)
+
+
+# ------------------------------------------------------------ worst values, both orders
+
+def test_highest_and_lowest_in_both_orders():
+    a, b = {"id": "a", "x": 1.0}, {"id": "b", "x": 2.0}
+    for items in ([a, b], [b, a]):
+        assert L.highest(items, lambda p: p["x"])["id"] == "b"
+        assert L.lowest(items, lambda p: p["x"])["id"] == "a"
+
+
+def test_highest_fails_on_a_non_finite_value():
+    with pytest.raises(L.LowFreqError):
+        L.highest([{"x": float("nan")}, {"x": 1.0}], lambda p: p["x"])
+    with pytest.raises(L.LowFreqError):
+        L.lowest([], lambda p: p["x"])
+
+
+def _fake_data(gains_5hz: dict, in_range: dict):
+    corners = []
+    for cid, g in gains_5hz.items():
+        mos, temp = cid.split("/")
+        corners.append({"id": cid, "mos": mos, "temp_c": float(temp[:-1]),
+                        "op": {"exists": True, "in_range": in_range.get(cid, True)},
+                        "cap": {"cap_typ": {"gain_db": {"5": g}, "f_low_hz": 1.0,
+                                            "noise_uvrms": {"total": 1.0}}}})
+    return {"corners": corners}
+
+
+def test_verdicts_gain_just_past_each_edge_of_the_row_fails_at_that_corner_only():
+    spec = load_spec(SPEC)
+    row = spec.row("gain")
+    lo, hi = row.lower, row.upper
+    for bad in (lo - 0.01, hi + 0.01):
+        v = L.verdicts(_fake_data({"tt/27C": 26.0, "ff/70C": bad, "ss/0C": 26.0}, {}), spec)
+        assert [m["id"] for m in v["gain_miss"]] == ["ff/cap_typ/70C"]
+    v = L.verdicts(_fake_data({"tt/27C": lo + 0.01, "ff/70C": hi - 0.01}, {}), spec)
+    assert v["gain_miss"] == []
+
+
+def test_verdicts_least_gain_in_both_orders():
+    spec = load_spec(SPEC)
+    for order in (("tt/27C", "ff/70C"), ("ff/70C", "tt/27C")):
+        g = {order[0]: 26.0, order[1]: 20.0}
+        v = L.verdicts(_fake_data(g, {}), spec)
+        assert v["least_gain"]["id"].startswith(order[1].split("/")[0])
+
+
+def test_verdicts_operating_point_out_of_range_at_one_corner():
+    spec = load_spec(SPEC)
+    v = L.verdicts(_fake_data({"tt/27C": 26.0, "ff/70C": 26.0}, {"ff/70C": False}), spec)
+    assert v["no_operating_point"] == ["ff/70C"]
+
+
+# ------------------------------------------------------------ parsers
+
+def test_read_wrdata_good_and_garbled(tmp_path):
+    p = tmp_path / "d.txt"
+    p.write_text(" v-sweep i(va) i(vb)\n 0.0 1e-15 2e-15\n 0.1 3e-15 4e-15\n")
+    d = L.read_wrdata(p, ["i(va)", "i(vb)"], rows=2)
+    assert d.shape == (2, 3)
+    with pytest.raises(L.LowFreqError):
+        L.read_wrdata(p, ["i(va)", "i(vb)"], rows=3)            # a row missing
+    with pytest.raises(L.LowFreqError):
+        L.read_wrdata(p, ["i(vb)", "i(va)"], rows=2)            # columns swapped
+    p.write_text(" v-sweep i(va) i(vb)\n 0.0 1e-15 2e-15\n 0.1 3e-15 nan\n")
+    with pytest.raises(L.LowFreqError):
+        L.read_wrdata(p, ["i(va)", "i(vb)"], rows=2)
+    p.write_text(" v-sweep i(va) i(vb)\n 0.0 1e-15 2e-15\n 0.1 3e-15 x4\n")
+    with pytest.raises(L.LowFreqError):
+        L.read_wrdata(p, ["i(va)", "i(vb)"], rows=2)
+    with pytest.raises(L.LowFreqError):
+        L.read_wrdata(tmp_path / "missing.txt", ["i(va)"])
+
+
+def test_parse_echo_good_missing_twice_and_garbled():
+    log = "x\npr_ss: am=-1e-13 ax=1e-13 bm=2e-13 bo=-2e-13\n"
+    assert L.parse_echo(log, "pr_ss", ("am", "ax", "bm", "bo"), "t")["bm"] == 2e-13
+    with pytest.raises(L.LowFreqError):
+        L.parse_echo("", "pr_ss", ("am",), "t")
+    with pytest.raises(L.LowFreqError):
+        L.parse_echo(log + log, "pr_ss", ("am", "ax", "bm", "bo"), "t")
+    with pytest.raises(L.LowFreqError):
+        L.parse_echo("pr_ss: am=-1e-13 ax=oops bm=2e-13 bo=-2e-13\n", "pr_ss", ("am", "ax", "bm", "bo"), "t")
+
+
+# ------------------------------------------------------------ the netlist
+
+def test_node_devices_of_the_design():
+    net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
+    if not net.is_file():
+        pytest.fail(f"{net} is missing: run `make netlist` first")
+    leak, pr, mims = L.node_devices(net)
+    L.mirror_check(net)
+    # every device gated by XP is there, and the pseudo-resistor is not among them
+    assert all("XP" in d.nets for d in leak)
+    assert {d.name for d in pr} == {"XMRPA", "XMRPB"}
+    gate_area = {k: sum(d.w_um * d.l_um * d.m for d in leak if d.kind == k) for k in ("pmos", "nmos")}
+    assert gate_area["pmos"] == pytest.approx(52.8) and gate_area["nmos"] == pytest.approx(13.2)
+
+
+def test_node_devices_missing_pseudo_resistor_fails(tmp_path):
+    net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
+    text = net.read_text()
+    bad = tmp_path / "bad.spice"
+    bad.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("XMRPA")) + "\n")
+    with pytest.raises(L.LowFreqError):
+        L.node_devices(bad)
+
+
+# ------------------------------------------------------------ the results file
+
+def _result():
+    if not RESULT.is_file():
+        pytest.fail(f"{RESULT} is missing: run `make lowfreq` first")
+    return json.loads(RESULT.read_text())
+
+
+def test_result_covers_every_mos_corner_and_temperature_of_the_specification():
+    data, spec = _result(), load_spec(SPEC)
+    want = {(m, float(t)) for m in spec.mos for t in (*spec.temperatures_c, 27)}
+    have = {(c["mos"], float(c["temp_c"])) for c in data["corners"]}
+    assert have == want and len(data["corners"]) == 15
+    for c in data["corners"]:
+        assert set(c["cap"]) == set(spec.cap)
+
+
+def test_result_option_check_agrees():
+    data = _result()
+    assert data["option_check"]["differences"] == []
+    assert len(data["option_check"]["corners"]) == len(data["corners"])
+
+
+def test_result_pseudo_resistor_iv_covers_its_span_and_both_directions():
+    for c in _result()["corners"]:
+        v = np.array(c["curve"]["v_x"]) - c["v_out_cm"]
+        assert v[0] <= -0.3 and v[-1] >= 0.3
+        assert c["pr"]["i_max_into_node_a"] > 0 and c["pr"]["i_max_out_of_node_a"] > 0
+
+
+def test_result_conductance_agrees_with_the_table_difference():
+    """The small-signal conductance (ngspice's derivatives at the solved middle node) and
+    the finite difference of the solved table over +/- dvo_v: two ways to the same number,
+    within 35 % plus what the model's resolution of the reversed device's current
+    (kcl_floor_a, at both ends of the difference) allows. This is a coarse consistency
+    check that catches a factor of 2 (the table's difference came 30 % above the
+    derivative at sf/70C, where the pair carries 39 fA on the steep part of its curve,
+    and within 15 % elsewhere, 18 December 2026); the AC bench of the network
+    (tests/test_acnet.py) is the independent check of the conductance."""
+    data = _result()
+    st = data["settings"]
+    for c in data["corners"]:
+        o = c["op"]
+        tol = 0.35 * o["g_pr_s"] + 2 * st["kcl_floor_a"] / (2 * st["dvo_v"])
+        assert abs(o["g_pr_s"] - o["g_pr_table_s"]) <= tol, c["id"]
+
+
+def test_result_gain_and_f_low_recomputed_independently():
+    for c in _result()["corners"]:
+        g = c["op"]["g_pr_s"]
+        for cap, f in c["cap"].items():
+            w = 2 * math.pi * 5
+            h = f["cin_f"] * w / math.sqrt((w * f["cf_f"]) ** 2 + g ** 2)
+            assert f["gain_db"]["5"] == pytest.approx(20 * math.log10(h), abs=1e-6)
+            assert f["f_low_hz"] * 2 * math.pi * f["cf_f"] == pytest.approx(g, rel=1e-9)
+
+
+def test_result_verdict_lists_each_corner_where_the_gain_row_misses_at_5_hz():
+    data, spec = _result(), load_spec(SPEC)
+    row = spec.row("gain")
+    miss = {m["id"] for m in data["verdicts"]["gain_miss"]}
+    for c in data["corners"]:
+        for cap, f in c["cap"].items():
+            cid = f"{c['mos']}/{cap}/{c['temp_c']:g}C"
+            assert (cid in miss) == (not row.lower <= f["gain_db"]["5"] <= row.upper)
+
+
+# ------------------------------------------------------------ one real corner, and garbled runs
+
+def _corner_inputs():
+    data = _result()
+    c = next(x for x in data["corners"] if x["id"] == "tt/27C")
+    spec = load_spec(SPEC)
+    net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
+    leak, pr, mims = L.node_devices(net)
+    from iftrip import netlist as nl
+    return data, c, spec, nl.load_params(), leak, pr, mims
+
+
+def _run_corner(tmp_path, wrap=None, monkeypatch=None):
+    from iftrip import bench, kit
+    data, c, spec, params, leak, pr, mims = _corner_inputs()
+    a = L.load_settings()
+    if wrap is not None:
+        real = bench.run_ngspice
+        monkeypatch.setattr(bench, "run_ngspice", lambda folder, deck, env, t: wrap(real, folder, deck, env, t))
+    f = tmp_path / "run"
+    env = kit.prepare_run_folder(f)
+    return c, L.analyse_corner(f, "tt", 27.0, spec, params, leak, pr, mims, c["probe"]["averages"],
+                               c["v_out_cm"], a, a["options"], env)
+
+
+def test_one_corner_reproduces_the_result_file(tmp_path):
+    c, r = _run_corner(tmp_path)
+    assert r["op"]["v_x"] == pytest.approx(c["op"]["v_x"], abs=1e-4)
+    assert r["op"]["g_pr_s"] == pytest.approx(c["op"]["g_pr_s"], rel=0.02)
+
+
+@pytest.mark.parametrize("deck, damage", [
+    ("dc.sp", "truncate:dc_x.txt"), ("prtab.sp", "truncate:dc_pr.txt"), ("op.sp", "truncate:op_pr.txt"),
+    ("dc.sp", "log:no-end"), ("op.sp", "log:no-end"), ("pr.sp", "log:no-end"),
+    ("op.sp", "log:stepping"), ("dc.sp", "log:stepping"), ("op.sp", "log:garble-dev"),
+])
+def test_garbled_or_missing_run_fails(tmp_path, monkeypatch, deck, damage):
+    def wrap(real, folder, name, env, t):
+        log, wall = real(folder, name, env, t)
+        if name != deck:
+            return log, wall
+        kind, what = damage.split(":")
+        if kind == "truncate":
+            p = Path(folder) / what
+            lines = p.read_text().splitlines()
+            p.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+        elif what == "no-end":
+            log = "\n".join(ln for ln in log.splitlines() if not ln.startswith("lowfreq_"))
+        elif what == "stepping":
+            log += "\nWarning: Dynamic gmin stepping failed\n"
+        elif what == "garble-dev":
+            log = log.replace("dev XMP1P_avg: i=", "dev XMP1P_avg: i=x", 1)
+            assert "i=x" in log
+        return log, wall
+    with pytest.raises(L.LowFreqError):
+        _run_corner(tmp_path, wrap, monkeypatch)
+
+
+def test_op_failed_recognises_ngspice_fallbacks():
+    assert L.op_failed("Warning: Dynamic gmin stepping failed")
+    assert L.op_failed("Note: Transient op started")
+    assert not L.op_failed("No. of Data Rows : 1\nlowfreq_op: done")
+
+
+def test_verdicts_highest_f_low_and_noise_in_both_orders():
+    spec = load_spec(SPEC)
+    for first_high in (True, False):
+        data = _fake_data({"tt/27C": 26.0, "ff/70C": 26.0}, {})
+        hi, lo = (data["corners"][0], data["corners"][1]) if first_high else (data["corners"][1], data["corners"][0])
+        hi["cap"]["cap_typ"]["f_low_hz"], lo["cap"]["cap_typ"]["f_low_hz"] = 12.0, 0.1
+        hi["cap"]["cap_typ"]["noise_uvrms"]["total"], lo["cap"]["cap_typ"]["noise_uvrms"]["total"] = 300.0, 50.0
+        v = L.verdicts(data, spec)
+        assert v["highest_f_low"]["id"].startswith(hi["mos"]) and v["highest_f_low"]["f_low_hz"] == 12.0
+        assert v["highest_noise"]["noise_uvrms"] == 300.0

@@ -49,10 +49,11 @@ used as named; none was replaced.
 |---|---|
 | `spec/amplifier.yaml` | the specification table as data: rows, limits, conditions, corners, CI short form, Monte Carlo, and everything not built yet |
 | `design/` | `params.yaml` (sizes) and `templates/amp.spice.j2` (the transistor netlist, ngspice and CDL forms) |
-| `benches/` | ngspice bench templates (step, trip point, 16 states, sine) and `settings.yaml` (windows and simulator settings) |
+| `benches/` | ngspice bench templates (step, trip point, 16 states, sine, the low-frequency analysis' DC/AC decks, the feedback network's AC bench) and their settings: `settings.yaml` (step bench), `lowfreq.yaml`, `acnet.yaml`, `drift.yaml` |
+| `reports/` | short reports written by review-time targets and committed: `slow_state.md` (`make drift-full`) |
 | `models/` | the patch that makes the voltage-limited build of the kit's PSP 103 model (a numerical aid; see below) |
 | `layout/` | the netlist-driven layout generator (klayout.db with the kit's PCells) and the guard-ring rule script |
-| `iftrip/` | the Python around the tools: netlist rendering, kit checks, benches and measurements, sign-off gates (`signoff/`), results, report, unmet list |
+| `iftrip/` | the Python around the tools: netlist rendering, kit checks, benches and measurements (`bench.py`, `measure.py`, `lowfreq.py`, `acnet.py`, `drift.py`), sign-off gates (`signoff/`), results, report, unmet list |
 | `tests/` | pytest; `tests/faults/` planted faults (patches), `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
 | `build/` | everything generated (never committed): netlists, runs, GDS, sign-off reports, `results.json`, `report.md` |
 
@@ -97,8 +98,9 @@ step bench (`iftrip/bench.py`) runs, per corner:
    Muller trip point and so judged the dead-band power at tt and ss;
    `tests/test_figures.py` checks the judged power against a separate run). The probe gives
    the measured period and the OTA's input offset;
-3. the step run, started from every net's value at the probe's end (20 measured periods
-   before a 5 mV differential step, about 100 mV at the output, and 30 after).
+3. the step run, started from every net's value at the probe's end (the settings'
+   `pre_periods` measured periods before a 5 mV differential step, about 100 mV at the
+   output, and `post_periods` after it; `benches/settings.yaml`).
 
 Gain, the -3 dB frequency (from the transform of the step response) and supply power are
 measured over whole oscillation periods. A run fails, and no result file is written, if
@@ -118,6 +120,41 @@ max step 2.5 times smaller) of the same bench, with the tolerances stated there.
 Figures, per-run wall times and the sign-off results are in `build/report.md`, written
 by `make` with the command, corner set and commit of the run; this README quotes none of
 them so that none goes stale.
+
+## The band the amplifier is for: leakage, pseudo-resistor, slow drift
+
+The step bench sees a few milliseconds from the OTA inputs at the trip point; users work
+between 0.5 and 100 Hz, where the OTA inputs' DC level is set by femtoamperes. Three
+steps of the main job measure it (figures in `build/report.md`):
+
+- `make lowfreq` (`iftrip/lowfreq.py`, DC and AC runs, about 2 minutes with `JOBS=3`): at
+  every MOS corner at 0, 27 and 70 °C, with each CAP corner where a capacitor enters, from
+  the block's own devices at their drawn sizes: the current into the input node XP of each
+  device on it (gate tunnelling; the only junction on XP is the pseudo-resistor's, counted
+  in its I-V), with their other terminals at the means of a probe run at that corner and,
+  as bounds, at the rails; the pseudo-resistor's I-V (its floating middle node solved from
+  a table, its body current included) and small-signal conductance; the OTA's working input
+  range (defined in `benches/lowfreq.yaml`); the input node's DC operating point; the lower
+  -3 dB frequency, the network's gain at 0.5, 5 and 100 Hz and the noise that the leakage
+  and the pseudo-resistor add. The analysis is repeated at a second gmin and must agree.
+- `make acnet` (`iftrip/acnet.py`, seconds): an AC bench of the feedback network alone (real
+  cap_cmim and pseudo-resistor devices, an ideal amplifier in the bench, the analysis'
+  leakage injected) checks the analysis at every one of its points.
+- `make drift` (`iftrip/drift.py`, short form in the main job; `make drift-full` at review
+  time): zero input, gmin 1e-16 with a second value shown to add no drift, at the CI
+  corners on the schematic and the extracted netlist; the drift of the inputs' and the
+  outputs' common mode and of the differential output, cross-checked against the
+  analysis' net current times the node capacitance; and the input common mode at which
+  the drift is zero, with the step bench run from there.
+
+From the bench's start state (the probe's end, every net set by `.ic`), ngspice's default
+gmin gave the same drift rates as 1e-16; the gmin artifact of the design notes was seen
+from ngspice's own operating point. The drift bench sets gmin 1e-16 and shows a second
+value (1e-17) giving the same rates.
+
+What these figures break stands in the unmet list (the gain row at the THD row's 5 Hz at
+the hot corners, the noise that leakage alone adds); those entries do not fail `make
+check`, because they were never met: the design change that meets them makes each a gate.
 
 ## CI
 
