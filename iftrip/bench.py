@@ -281,6 +281,39 @@ def check_start(w: dict, want: dict, tol: float, where: str) -> None:
                                      for k, (a, b) in bad.items()))
 
 
+def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float, st: dict, common: dict,
+              div: float, title: str, where: str) -> dict:
+    """Steps 1 to 3 of the module docstring in ``folder``: the trip points, the start state
+    and the zero-input probe run (every net saved), checked as the step bench checks them
+    (complete, started from its .ic state, the OTA's offset within the bench's range).
+    ``common`` holds the step template's fixed fields (corner, netlist, options, sources);
+    ``div`` divides the maximal step. Returns the trip points, the period estimate, the
+    start voltage, the probe's waveforms (with ``final_state``, every net at its end), its
+    figures (iftrip.measure.probe_figures) and its wall time."""
+    vic, i_cm, v_hi = trip_point(folder, corner, params, vdd, env)
+    t0 = t0_estimate(params, vdd, i_cm)
+    maxstep = t0 / st["maxstep_per_period"] / div
+    # outputs and OTA inputs start together at the higher of the Muller trip point and the
+    # high-trip sense inverter's trip point, where the common-mode loop holds the outputs at
+    # zero input (see iftrip.measure)
+    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common, maxstep=maxstep, where=where)
+    tprobe = st["probe_periods"] * t0
+    deck = render("step.sp.j2", title=title, vstep=0.0, tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start,
+                  v_x=v_start, ic_nodes=None, save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}",
+                  tstop=f"{tprobe:.6e}", maxstep=f"{maxstep:.4e}", outfile="probe.raw", **common)
+    (folder / "probe.sp").write_text(deck, encoding="utf-8")
+    _, wall = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
+    w = read_raw(folder / "probe.raw", STEP_VECTORS, final_state=True)
+    check_complete(w["time"], tprobe, f"{folder}/probe.sp")
+    check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start, "v(xa.xn)": v_start},
+                st["ic_tol_v"], f"{folder}/probe.sp")
+    fig = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd,
+                                n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
+    check_offset(fig["vos_v"], st["max_offset_v"], str(folder))
+    return {"trip_v": vic, "i_cm_a": i_cm, "trip_hi_v": v_hi, "t0_est_s": t0, "start_v": v_start,
+            "tprobe_s": tprobe, "waves": w, "figures": fig, "wall_s": wall}
+
+
 def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
              settings=None, spec_path=SPEC, params_path=nl.PARAMS_FILE, osdi=None) -> dict:
     """One step-bench run at one corner; returns a result dict (raises BenchError on a failure)."""
@@ -307,35 +340,16 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         env = kit.prepare_run_folder(folder)
     else:
         raise BenchError(f"unknown model build {mode['model']!r}")
-    vic, i_cm, v_hi = trip_point(folder, corner, params, vdd, env)
-    t0 = t0_estimate(params, vdd, i_cm)
     common = dict(mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source=source,
                   netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st["vin_cm_v"],
                   trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p")
     div = float(mode.get("maxstep_divisor", 1.0))
-
-    # probe run: no step; outputs and OTA inputs start together at the higher of the Muller
-    # trip point and the high-trip sense inverter's trip point, where the common-mode loop
-    # holds the outputs at zero input (see iftrip.measure); gives the oscillation period, the
-    # OTA's input offset and the state (every net) the step run starts from
-    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common,
-                         maxstep=t0 / st["maxstep_per_period"] / div, where=f"{corner.id} {source}")
-    tprobe = st["probe_periods"] * t0
-    deck = render("step.sp.j2", title=f"probe run {source} {corner.id} {settings_name}", vstep=0.0,
-                  tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start, v_x=v_start, ic_nodes=None,
-                  save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}", tstop=f"{tprobe:.6e}",
-                  maxstep=f"{t0 / st['maxstep_per_period'] / div:.4e}", outfile="probe.raw", **common)
-    (folder / "probe.sp").write_text(deck, encoding="utf-8")
-    _, wall_probe = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
-    w = read_raw(folder / "probe.raw", STEP_VECTORS, final_state=True)
-    check_complete(w["time"], tprobe, f"{folder}/probe.sp")
-    check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start, "v(xa.xn)": v_start},
-                st["ic_tol_v"], f"{folder}/probe.sp")
-    probe = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd,
-                                  n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
+    pr = probe_run(folder, env, corner, params, vdd, st, common, div,
+                   title=f"probe run {source} {corner.id} {settings_name}", where=f"{corner.id} {source}")
+    vic, i_cm, v_hi, t0, v_start = pr["trip_v"], pr["i_cm_a"], pr["trip_hi_v"], pr["t0_est_s"], pr["start_v"]
+    w, probe, wall_probe = pr["waves"], pr["figures"], pr["wall_s"]
     period = probe["period_s"]
     vos = probe["vos_v"]
-    check_offset(vos, st["max_offset_v"], str(folder))
     ic_nodes = w["final_state"]
 
     # step run: from the probe's last state, windows in measured periods

@@ -309,8 +309,9 @@ def find_zero(points) -> dict:
     is exactly zero counts as its own bracket); otherwise DriftError (no zero bracketed, or
     more than one). Fit: a least-squares quadratic in x_cm over the bracketing pair and the
     nearest point on each side (linear if only the pair exists); its root inside the bracket
-    is the zero (DriftError if it has none there). The straight line through the pair is
-    recorded beside it.
+    is the zero; where it has not exactly one root there, the straight line through the pair
+    (whose root always lies inside) gives the zero, and ``method`` says so. The straight
+    line's zero is recorded beside it in every case.
     """
     pts = sorted(((float(p["x_cm_v"]), float(p["rate"])) for p in points), key=lambda p: p[0])
     if len(pts) < 2:
@@ -342,12 +343,18 @@ def find_zero(points) -> dict:
         c = np.polyfit(xs[sel] - lin, rs[sel], 2)
         roots = [float(r.real) + lin for r in np.roots(c) if abs(r.imag) < 1e-12]
         inside = [r for r in roots if lo <= r <= hi]
-        if len(inside) != 1:
-            raise DriftError(f"the quadratic fit near the sign change has {len(inside)} roots inside the "
-                             f"bracket [{lo:.4f}, {hi:.4f}] V (roots {roots})")
-        z = inside[0]
-        slope = float(np.polyval(np.polyder(c), z - lin))
-        method = f"least-squares quadratic over {len(sel)} points"
+        if len(inside) == 1:
+            z = inside[0]
+            slope = float(np.polyval(np.polyder(c), z - lin))
+            method = f"least-squares quadratic over {len(sel)} points"
+        else:
+            # the rates near the zero carry the fits' scatter (the extracted netlist at ss/0C:
+            # -0.0015 mV/ms at the bracket's edge in one run, +0.017 in another); the
+            # quadratic's root can then fall just outside the bracket, while the straight line
+            # through the pair always has its root inside it
+            z, slope = lin, float((rs[i + 1] - rs[i]) / (hi - lo))
+            method = (f"straight line through the bracket (the least-squares quadratic over {len(sel)} "
+                      f"points has {len(inside)} roots inside it: {np.round(roots, 4).tolist()})")
     else:
         z, slope, method = lin, float((rs[i + 1] - rs[i]) / (hi - lo)), "straight line through the bracket"
     return {"zero_v": z, "bracket_v": [float(lo), float(hi)], "method": method, "linear_zero_v": lin,
@@ -609,24 +616,11 @@ def probe_stage(ctx: Ctx) -> dict:
     def go():
         folder, env = ctx.folder("probe")
         st = ctx.st
-        vic, i_cm, v_hi = bench.trip_point(folder, ctx.corner, ctx.params, ctx.vdd, env)
-        t0 = bench.t0_estimate(ctx.params, ctx.vdd, i_cm)
-        maxstep = t0 / st["maxstep_per_period"] / ctx.div
-        v_start = bench.find_start(folder, env, round(max(vic, v_hi), 6), st, ctx.common, maxstep=maxstep,
-                                   where=f"{ctx.corner.id} {ctx.source}")
-        tprobe = st["probe_periods"] * t0
-        deck = bench.render("step.sp.j2", title=f"drift bench probe {ctx.source} {ctx.corner.id}", vstep=0.0,
-                            tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start, v_x=v_start, ic_nodes=None,
-                            save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}", tstop=f"{tprobe:.6e}",
-                            maxstep=f"{maxstep:.4e}", outfile="probe.raw", **ctx.common)
-        (folder / "probe.sp").write_text(deck, encoding="utf-8")
-        _, wall = bench.run_ngspice(folder, "probe.sp", env, st["timeout_s"])
-        w = bench.read_raw(folder / "probe.raw", VECTORS, final_state=True)
-        bench.check_complete(w["time"], tprobe, f"{folder}/probe.sp")
-        bench.check_start(w, {k: v_start for k in START_NETS}, st["ic_tol_v"], f"{folder}/probe.sp")
-        pf = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], ctx.vdd,
-                                   n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
-        bench.check_offset(pf["vos_v"], st["max_offset_v"], str(folder))
+        pr = bench.probe_run(folder, env, ctx.corner, ctx.params, ctx.vdd, st, ctx.common, ctx.div,
+                             title=f"drift bench probe {ctx.source} {ctx.corner.id}",
+                             where=f"{ctx.corner.id} {ctx.source}")
+        vic, i_cm, v_hi, t0, v_start = pr["trip_v"], pr["i_cm_a"], pr["trip_hi_v"], pr["t0_est_s"], pr["start_v"]
+        w, pf, wall = pr["waves"], pr["figures"], pr["wall_s"]
         return {"kind": "probe", "folder": str(folder), "trip_v": vic, "trip_hi_v": v_hi, "i_cm_a": i_cm,
                 "t0_est_s": t0, "start_v": v_start, "period_s": pf["period_s"], "vos_v": pf["vos_v"],
                 "x_cm_v": pf["x_cm_v"], "out_cm_v": pf["out_cm_v"], "probe_wall_s": round(wall, 1),

@@ -483,28 +483,16 @@ def probe(folder: Path, netlist_path: Path, corner: Corner, spec, params, osdi, 
     mean of every net over its last ``avg_share``."""
     vdd = float(spec.block["supply_v"])
     env = kit.prepare_run_folder(folder, psp_osdi=osdi)
-    vic, i_cm, v_hi = bench.trip_point(folder, corner, params, vdd, env)
-    t0 = bench.t0_estimate(params, vdd, i_cm)
     cell, ports = bench.subckt_ports(netlist_path)
     bench.check_ports(ports, spec.block["pins"], str(netlist_path))
     common = dict(mos=corner.mos, cap=corner.cap, temp=corner.temp_c, source="schematic",
                   netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st_bench["vin_cm_v"],
                   trise=st_bench["trise_s"], ports=ports, cell=cell,
                   cload=f"{float(spec.block['load_pf_each_output']):g}p")
-    maxstep = t0 / st_bench["maxstep_per_period"]
-    v_start = bench.find_start(folder, env, round(max(vic, v_hi), 6), st_bench, common, maxstep=maxstep,
-                               where=f"lowfreq probe {corner.id}")
-    tprobe = st_bench["probe_periods"] * t0
-    deck = bench.render("step.sp.j2", title=f"lowfreq probe {corner.id}", vstep=0.0,
-                        tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start, v_x=v_start, ic_nodes=None,
-                        save_all=True, tprint=f"{t0 / st_bench['tprint_per_period']:.4e}",
-                        tstop=f"{tprobe:.6e}", maxstep=f"{maxstep:.4e}", outfile="probe.raw", **common)
-    (folder / "probe.sp").write_text(deck, encoding="utf-8")
-    _, wall = bench.run_ngspice(folder, "probe.sp", env, st_bench["timeout_s"])
-    w = bench.read_raw(folder / "probe.raw", bench.STEP_VECTORS)
-    bench.check_complete(w["time"], tprobe, f"{folder}/probe.sp")
-    bench.check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start,
-                          "v(xa.xn)": v_start}, st_bench["ic_tol_v"], f"{folder}/probe.sp")
+    pr = bench.probe_run(folder, env, corner, params, vdd, st_bench, common, 1.0,
+                         title=f"lowfreq probe {corner.id}", where=f"lowfreq probe {corner.id}")
+    vic, v_hi, t0, v_start, tprobe, wall = (pr[k] for k in ("trip_v", "trip_hi_v", "t0_est_s", "start_v",
+                                                            "tprobe_s", "wall_s"))
     avg = net_averages(folder / "probe.raw", tprobe * (1 - avg_share), vdd)
     return dict(run_folder=str(folder), cap=corner.cap, wall_s=round(wall, 1), start_v=v_start,
                 trip_v=vic, trip_hi_v=v_hi, t0_est_s=t0, averages=avg,

@@ -674,3 +674,18 @@ def test_range_checks_against_the_analysis_fixture():
     assert ss["shoot"]["range"]["inside"] is False                  # above hi 0.26
     assert "0 analysis corners for ff" in ff["shoot"]["range"]["error"]   # recorded, not raised
     assert "shoot" not in none
+
+
+def test_find_zero_falls_back_to_the_line_when_the_quadratic_root_leaves_the_bracket():
+    """The shooting points of the extracted netlist at ss/cap_wcs/0C of one run (18 December
+    2026): the rate at the bracket's upper edge is nearly zero, and the quadratic over the
+    four points nearest the sign change has its root 1.7 mV above the bracket. The zero is
+    then the straight line's, inside the bracket, and the method says so."""
+    pts = [(0.14080, 0.2303), (0.16566, 0.1277), (0.19421, 0.0763), (0.22273, -0.0015), (0.24932, -0.0625)]
+    for order in (pts, pts[::-1]):
+        r = drift.find_zero([{"x_cm_v": x, "rate": y} for x, y in order])
+        lo, hi = r["bracket_v"]
+        assert (lo, hi) == (0.19421, 0.22273)
+        assert lo <= r["zero_v"] <= hi
+        assert r["zero_v"] == pytest.approx(r["linear_zero_v"])
+        assert r["method"].startswith("straight line through the bracket")
