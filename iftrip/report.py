@@ -329,9 +329,10 @@ def slow_state_markdown(full: dict, sims: dict, spec) -> str:
               "settles, then its drift rate of the input common mode is measured (gmin 1e-16). The zero of the rate "
               "against the mean input common mode (a least-squares quadratic over the bracketing pair and their "
               "neighbours; the straight line through the pair beside it) is the slow steady state; the bench "
-              "fails when the sign change is not bracketed exactly once. The working input range is the "
+              "fails when the sign change is not bracketed exactly once; where the quadratic's root leaves the "
+              "bracket, the line's zero is taken. The working input range is the "
               "analysis' (`make lowfreq`).", "",
-              "| netlist | corner | slow state (quadratic / line) | working range | inside | f_osc there "
+              "| netlist | corner | slow state (fit; the line's zero) | working range | inside | f_osc there "
               "| drift rate against input CM (mV, mV/ms) |",
               "|---|---|---|---|---|---|---|"]
     for src in ("schematic", "extracted"):
@@ -341,7 +342,8 @@ def slow_state_markdown(full: dict, sims: dict, spec) -> str:
             if rg is None:
                 raise ValueError(f"{src} {c['corner']}: no working-range check in the full-form file")
             pts = ", ".join(f"{p['x_cm_v'] * 1e3:.0f}: {p['rate']:+.3f}" for p in sh["points"])
-            lines.append(f"| {src} | {c['corner']} | {z['zero_v'] * 1e3:.1f} / {z['linear_zero_v'] * 1e3:.1f} mV "
+            fit = "quadratic" if z["method"].startswith("least-squares quadratic") else "line"
+            lines.append(f"| {src} | {c['corner']} | {z['zero_v'] * 1e3:.1f} mV ({fit}; {z['linear_zero_v'] * 1e3:.1f} mV) "
                          f"| {rg['lo_v'] * 1e3:.0f}–{rg['hi_v'] * 1e3:.0f} mV | {'yes' if rg['inside'] else 'NO'} "
                          f"| {sh['f_osc_at_zero_hz'] / 1e3:.2f} kHz | {pts} |")
     lines += ["", "Step bench from the slow state (every net's value at the end of a settling run started at "

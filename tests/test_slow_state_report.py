@@ -3,10 +3,12 @@
 main job's report.
 
 The committed summary is checked against what it claims (it names the commands and
-commits of the runs it was made from, and every slow state lies inside the working
-range it quotes). The writer is checked on the full-form files of the last `make
-drift-full` when they are in build/ (they are not made by the main job), and on
-garbled copies: swapped netlists, a missing range check and an undecided step fail.
+commits of the runs it was made from, every slow state lies inside the working range
+it quotes, and its tables are what the writer makes of the runs it names). The writer
+is checked on tests/cases/slow_state/: copies of the full-form files of `make
+drift-full` at commit 876a132 (18 December 2026) with their per-window series left out,
+and of the step bench's files they were compared with; and on garbled copies of them:
+swapped netlists, a missing range check and an undecided step fail.
 """
 from __future__ import annotations
 
@@ -23,7 +25,7 @@ from iftrip.spec import load_spec
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "amplifier.yaml"
 SLOW = ROOT / "reports" / "slow_state.md"
-BUILD = ROOT / "build" / "sim"
+CASES = ROOT / "tests" / "cases" / "slow_state"
 
 
 def test_committed_summary_names_its_runs_and_every_ci_corner():
@@ -40,7 +42,8 @@ def test_committed_summary_names_its_runs_and_every_ci_corner():
 def test_committed_summary_slow_states_lie_inside_the_ranges_it_quotes():
     text = SLOW.read_text(encoding="utf-8")
     n = 0
-    for m in re.finditer(r"^\| \w+ \| \S+ \| ([\d.]+) / [\d.]+ mV \| (\d+)–(\d+) mV \| (yes|NO) \|", text, re.M):
+    for m in re.finditer(r"^\| \w+ \| \S+ \| ([\d.]+) mV \((?:quadratic|line); [\d.]+ mV\) \| (\d+)–(\d+) mV \| (yes|NO) \|",
+                         text, re.M):
         z, lo, hi, inside = float(m.group(1)), float(m.group(2)), float(m.group(3)), m.group(4)
         assert (lo <= z <= hi) == (inside == "yes")
         n += 1
@@ -48,11 +51,18 @@ def test_committed_summary_slow_states_lie_inside_the_ranges_it_quotes():
 
 
 def _full():
-    paths = {s: BUILD / f"drift_{s}_full.json" for s in ("schematic", "extracted")}
-    if not all(p.is_file() for p in paths.values()):
-        pytest.fail("build/sim/drift_*_full.json are missing: run `make drift-full` (review time)")
-    return ({s: json.loads(p.read_text()) for s, p in paths.items()},
-            {s: json.loads((BUILD / f"{s}.json").read_text()) for s in ("schematic", "extracted")})
+    return ({s: json.loads((CASES / f"drift_{s}_full.json").read_text()) for s in ("schematic", "extracted")},
+            {s: json.loads((CASES / f"{s}.json").read_text()) for s in ("schematic", "extracted")})
+
+
+def test_committed_summary_tables_are_the_writers_of_the_runs_it_names():
+    full, sims = _full()
+    made = report.slow_state_markdown(full, sims, load_spec(SPEC)).splitlines()
+    have = SLOW.read_text(encoding="utf-8").splitlines()
+    rows = lambda lines: [ln for ln in lines if ln.startswith("| ")]
+    assert rows(have) == rows(made)
+    for src in ("schematic", "extracted"):
+        assert f"`{full[src]['command']}` at commit {full[src]['commit']}" in "\n".join(have)
 
 
 def test_writer_tables_carry_the_files_figures():
@@ -61,7 +71,7 @@ def test_writer_tables_carry_the_files_figures():
     for src in ("schematic", "extracted"):
         for c in full[src]["corners"]:
             z = c["shoot"]["zero"]["zero_v"] * 1e3
-            assert f"| {src} | {c['corner']} | {z:.1f} / " in text
+            assert f"| {src} | {c['corner']} | {z:.1f} mV (" in text
 
 
 @pytest.mark.parametrize("damage", ["swap", "no_range", "undecided", "sim_swap", "short_form"])

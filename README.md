@@ -158,11 +158,14 @@ check`, because they were never met: the design change that meets them makes eac
 
 ## CI
 
-`.ci/run` (what CI runs) took 23 min 51 s on 2 cores: `HOME=$(mktemp -d) CI=true taskset
--c 0,1 bash .ci/run` on a clean clone of commit fef8fd5, 17 December 2026, with `../shared`
-beside it (venv 29 s, main job about 6 min 40 s with `JOBS=2`, pytest 16 min 40 s for
-1192 tests passed and one listed miss). The brief's 60-minute CI limit leaves room for the
-benches still to come.
+`.ci/run` (what CI runs) took 36 min (2160 s) on 2 cores: `HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` on a clean clone of commit 9c21fbc, 18 December 2026, with
+`../shared` beside it (venv 38 s, main job about 13 min with `JOBS=2`, pytest 22 min for
+1527 tests passed, one listed miss, and 6 failed: the tests of the slow-state summary's
+writer read review-time files that CI does not make; they read committed copies since
+commit that followed). The low-frequency analysis, the AC network bench and the drift
+bench's short form added about 6 minutes to the main job and 5 to the tests. The brief's
+60-minute CI limit leaves room for the benches still to come.
 
 ## What is not built, and why
 
