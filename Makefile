@@ -134,8 +134,8 @@ $(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(S
 	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS)
 
 lowfreq: $(B)/lowfreq/lowfreq.json ## low-frequency analysis of the OTA inputs at every MOS corner, 0/27/70 C (DC and AC runs)
-$(B)/lowfreq/lowfreq.json: $(NET) $(OSDI) $(SPEC) $(LOWFREQ) $(BENCH) | $(VENV_DEP)
-	$(PY) -m iftrip.lowfreq --spec $(SPEC) --netlist $(NET) --out $@ --jobs $(JOBS)
+$(B)/lowfreq/lowfreq.json: $(NET) $(OSDI) $(GDS) $(SPEC) $(LOWFREQ) $(BENCH) | $(VENV_DEP)
+	$(PY) -m iftrip.lowfreq --spec $(SPEC) --netlist $(NET) --layout-json $(GDS).json --out $@ --jobs $(JOBS)
 
 acnet: $(B)/lowfreq/acnet.json ## AC bench of the feedback network alone (ideal amplifier), against the analysis
 $(B)/lowfreq/acnet.json: $(B)/lowfreq/lowfreq.json $(SPEC) $(ACNET) | $(VENV_DEP)

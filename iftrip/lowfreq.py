@@ -67,6 +67,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import itertools
+import json
 import math
 import re
 import shlex
@@ -102,7 +103,8 @@ def load_settings(path=SETTINGS) -> dict:
     a = data["analysis"]
     need = ("options", "options_check", "check_rel", "vx_start", "vx_stop", "vx_step", "prx_step", "vrm_start",
             "vrm_stop", "vrm_step", "pr_span_v", "dvo_v", "ac_hz", "range_k", "gain_freqs_hz",
-            "avg_share", "timeout_s", "kcl_dv_v", "kcl_floor_a", "kcl_iterations", "scale_m")
+            "avg_share", "timeout_s", "kcl_dv_v", "kcl_floor_a", "kcl_iterations", "scale_m",
+            "antenna_diode")
     missing = [k for k in need if k not in a]
     if missing:
         raise LowFreqError(f"{path}: analysis lacks {', '.join(missing)}")
@@ -509,6 +511,10 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
                    v_ocm: float, a: dict, options: str, env: dict) -> dict:
     """The DC and AC runs and the figures of one MOS corner and temperature."""
     vdd = float(spec.block["supply_v"])
+    ad = a["antenna_diode"]
+    if mos not in ad["dio_section"]:
+        raise LowFreqError(f"no cornerDIO section for MOS corner {mos} in the settings")
+    diode = dict(w=ad["w_um"], l=ad["l_um"], section=ad["dio_section"][mos])
     k = int(a["scale_m"])
     copies, fixed = device_copies(leak, avg, vdd)
     vx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["vx_step"])
@@ -517,7 +523,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     pr_size = dict(w=pr[0].w_um, l=pr[0].l_um, m=k * pr[0].m)
     deck = _render("lowfreq_dc.sp.j2", title=f"lowfreq DC {mos}/{temp_c:g}C", mos=mos, temp=temp_c,
                    options=options, vdd=vdd, v_x0=0.0, fixed=fixed, copies=copies, mul=params["mul_in"],
-                   sw=params["mul_sw"], vx=vx)
+                   sw=params["mul_sw"], vx=vx, diode=diode)
     (folder / "dc.sp").write_text(deck, encoding="utf-8")
     for f in ("dc_x.txt", "dc_pr.txt", "op_pr.txt"):
         (folder / f).unlink(missing_ok=True)
@@ -538,12 +544,13 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
         raise LowFreqError(f"{folder}/prtab.sp: a table point did not converge (ngspice fell back to "
                            "stepping methods)")
     v = grid(vx["start"], vx["stop"], vx["step"])
-    names = [f"i(va{c['tag'].lower()})" for c in copies] + ["i(vrmp)", "i(vrmn)"]
+    names = [f"i(va{c['tag'].lower()})" for c in copies] + ["i(vrmp)", "i(vrmn)", "i(vad)"]
     d = read_wrdata(folder / "dc_x.txt", names, rows=len(v))
     if not np.allclose(d[:, 0], v, atol=1e-9):
         raise LowFreqError(f"{folder}/dc_x.txt: the sweep is not the one asked for")
     cur = {c["tag"]: d[:, 1 + j] for j, c in enumerate(copies)}
-    i_p, i_n = d[:, -2], d[:, -1]
+    i_p, i_n = d[:, -3], d[:, -2]
+    i_diode = -d[:, -1]                 # into the node
     # currents INTO the node: the ammeter reads the current from X into the device
     dev_avg = {c["device"]: -cur[c["tag"]] for c in copies if c["bias"] == "avg"}
     dev_lo, dev_hi = {}, {}
@@ -569,6 +576,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     op = operating_point(v, i_dev + i_pr, vdd, rng["lo_v"], rng["hi_v"])
     op_lo = operating_point(v, i_dev_lo + i_pr, vdd, rng["lo_v"], rng["hi_v"])
     op_hi = operating_point(v, i_dev_hi + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    op_diode = operating_point(v, i_dev + i_pr + i_diode, vdd, rng["lo_v"], rng["hi_v"])
     vx_op = op["v_x"]
 
     # at the operating point: per-device currents, gate capacitance, pseudo-resistor conductance
@@ -577,7 +585,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     vo = dict(start=round(v_ocm - dvo, 6), stop=round(v_ocm + dvo, 6), step=dvo)
     deck = _render("lowfreq_op.sp.j2", title=f"lowfreq at the operating point {mos}/{temp_c:g}C", mos=mos,
                    temp=temp_c, options=options, vdd=vdd, v_x=round(vx_op, 6), fixed=fixed, copies=avg_copies,
-                   pr=pr_size, v_ocm=round(v_ocm, 6), ac_hz=a["ac_hz"], vrm=vrm, vo=vo)
+                   pr=pr_size, v_ocm=round(v_ocm, 6), ac_hz=a["ac_hz"], vrm=vrm, vo=vo, diode=diode)
     (folder / "op.sp").write_text(deck, encoding="utf-8")
     log, wall2 = bench.run_ngspice(folder, "op.sp", env, a["timeout_s"])
     if "lowfreq_op: done" not in log:
@@ -586,6 +594,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
         raise LowFreqError(f"{folder}/op.sp: the operating point did not converge (ngspice fell back "
                            "to stepping methods)")
     w_ac = 2 * math.pi * float(a["ac_hz"])
+    i_diode_op = -parse_echo(log, "diode", ("i",), f"{folder}/op.sp")["i"]
     devices = []
     c_gate = 0.0
     for c in avg_copies:
@@ -673,6 +682,8 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
                    i_dev_lo_a=[float(x) for x in i_dev_lo], i_dev_hi_a=[float(x) for x in i_dev_hi],
                    i_pr_a=[float(x) for x in i_pr]),
         ramp=dict(i_p_a=[float(x) for x in i_p], i_n_a=[float(x) for x in i_n]),
+        antenna_diode=dict(w_um=diode["w"], l_um=diode["l"], dio_section=diode["section"], i_at_op_a=i_diode_op,
+                           i_a=[float(x) for x in i_diode], op_with_it=op_diode),
         devices=devices, c_gate_f=c_gate,
         # i_dev_a: the leakage the devices put into the node at the operating point, which is
         # by definition what the pseudo-resistor carries away (-i_pr_a, from the refined
@@ -757,10 +768,17 @@ def verdicts(data: dict, spec) -> dict:
                                noise_uvrms=fig["noise_uvrms"]["total"]))
             if not (lo <= g <= hi):
                 gain_miss.append(dict(id=f"{c['mos']}/{cap}/{c['temp_c']:g}C", gain_db=g))
+    diode = [dict(id=c["id"], i_at_op_a=c["antenna_diode"]["i_at_op_a"],
+                  op_exists=c["antenna_diode"]["op_with_it"]["exists"],
+                  in_range=c["antenna_diode"]["op_with_it"]["in_range"],
+                  v_x=c["antenna_diode"]["op_with_it"]["v_x"])
+             for c in data["corners"] if c["antenna_diode"].get("on_node")]
     w_gain = lowest(points, lambda p: p["gain_db"])
     w_flow = highest(points, lambda p: p["f_low_hz"])
     w_noise = highest(points, lambda p: p["noise_uvrms"])
     return dict(frequency_hz=f_thd, gain_limits_db=[lo, hi], no_operating_point=no_op, gain_miss=gain_miss,
+                antenna_diode=diode,
+                antenna_diode_out_of_range=[x["id"] for x in diode if not (x["op_exists"] and x["in_range"])],
                 least_gain=w_gain, highest_f_low=w_flow, highest_noise=w_noise,
                 n_points=len(points), n_corners=len(data["corners"]))
 
@@ -806,7 +824,26 @@ def compare_runs(main: dict, check: dict, rel: float) -> list[str]:
     return bad
 
 
-def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS) -> dict:
+LAYOUT_JSON = ROOT / "build" / "layout" / "iftrip_amp.gds.json"
+
+
+def layout_diode_nets(path) -> list[str]:
+    """The nets on which the layout draws an antenna diode (its JSON sidecar, written by
+    layout/gen_layout.py with the GDS)."""
+    path = Path(path)
+    try:
+        d = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, ValueError) as e:
+        raise LowFreqError(f"{path}: cannot read the layout's sidecar: {e}") from None
+    nets = d.get("antenna_diodes") if isinstance(d, dict) else None
+    if not isinstance(nets, list) or not all(isinstance(n, str) for n in nets):
+        raise LowFreqError(f"{path}: no list of antenna-diode nets")
+    if ("XP" in nets) != ("XN" in nets):
+        raise LowFreqError(f"{path}: antenna diodes on one OTA input only ({nets})")
+    return nets
+
+
+def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, layout_json=LAYOUT_JSON) -> dict:
     """The analysis at every MOS corner and temperature; writes ``out`` only when all passed."""
     out = Path(out)
     for stale in (out, out.with_suffix(out.suffix + ".part")):
@@ -821,6 +858,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS) 
         raise LowFreqError(f"netlist not found: {netlist_path}")
     mirror_check(netlist_path)
     leak, pr, mims = node_devices(netlist_path)
+    diode_nets = layout_diode_nets(layout_json)
     points = mos_temps(spec)
     for m, _ in points:
         kit.check_corner(mos=m, cap=paired_cap(spec, m))
@@ -855,6 +893,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS) 
                 r["probe"]["averages"] = {k: round(v, 6) for k, v in pr_run["averages"].items()}
                 r["cap"] = cap_figures(r, mims, spec.cap, temp, freqs, band, models_by_cap)
                 r["c_node_f"] = {cap: f["c_node_f"] for cap, f in r["cap"].items()}
+                r["antenna_diode"]["on_node"] = NODE in diode_nets
                 res[which] = r
         except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
             bench.progress(f"end lowfreq {mos}/{temp:g}C: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
@@ -879,7 +918,8 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS) 
                                       nets=list(d.nets)) for d in leak],
                 pseudo_resistor=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, nets=list(d.nets)) for d in pr],
                 capacitors=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, m=d.m, nets=list(d.nets)) for d in mims],
-                noise_band_hz=list(band), failures=failures)
+                noise_band_hz=list(band), layout_antenna_diodes=diode_nets, layout_json=str(layout_json),
+                failures=failures)
     if failures:
         return data
     data["corners"] = [results[mt]["main"] for mt in points]
@@ -921,9 +961,11 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True)
     ap.add_argument("--run-root", default=str(ROOT / "build" / "runs"))
     ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--layout-json", default=str(LAYOUT_JSON),
+                    help="the layout's sidecar (antenna-diode nets), written with the GDS")
     x = ap.parse_args(argv)
     try:
-        data = run(x.spec, x.netlist, x.out, x.run_root, x.jobs)
+        data = run(x.spec, x.netlist, x.out, x.run_root, x.jobs, layout_json=x.layout_json)
     except (SpecError, LowFreqError, kit.KitError, bench.BenchError, nl.NetlistError) as e:
         print(f"lowfreq: ERROR: {e}", file=sys.stderr)
         return 1

@@ -249,6 +249,19 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
             f"- Highest lower -3 dB frequency: {v['highest_f_low']['f_low_hz']:.3g} Hz at {v['highest_f_low']['id']}.",
             f"- Highest added noise: {v['highest_noise']['noise_uvrms']:.3g} µVrms at {v['highest_noise']['id']} "
             f"(the noise row's limit is {spec.row('noise').limit_text()}).", ""]
+    ad = v["antenna_diode"]
+    if ad:
+        out += [f"The layout draws an antenna diode (n+ diffusion in the substrate, "
+                f"{lf['corners'][0]['antenna_diode']['w_um']:g} × {lf['corners'][0]['antenna_diode']['l_um']:g} µm) "
+                f"on {', '.join(lf['layout_antenna_diodes'])} ({lf['layout_json']}); no netlist holds it, so "
+                "every figure above and every bench is without it. With the kit's dantenna model (cornerDIO.lib), "
+                "its current and the operating point the input node would have with it:", "",
+                "| corner | diode current at the operating point above | operating point with it | in the working range |",
+                "|---|---|---|---|"]
+        for x in ad:
+            out.append(f"| {x['id']} | {_si(x['i_at_op_a'], 'A')} | {x['v_x'] * 1e3:.1f} mV"
+                       f"{'' if x['op_exists'] else ' (no stable root)'} | {'yes' if x['in_range'] else 'NO'} |")
+        out.append("")
     out += acnet_section(meta)
     out += drift_section(meta)
     return out

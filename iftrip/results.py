@@ -141,7 +141,7 @@ def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[P
         b / "sim" / "extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
                                        spec, *bench],
         b / "signoff" / "area.json": [gds, spec],
-        b / "lowfreq" / "lowfreq.json": [net, osdi, spec, *lowfreq, *bench],
+        b / "lowfreq" / "lowfreq.json": [net, osdi, gds, spec, *lowfreq, *bench],
         b / "lowfreq" / "acnet.json": [b / "lowfreq" / "lowfreq.json", spec, *acnet],
         b / "sim" / "drift_schematic.json": [net, osdi, spec, b / "lowfreq" / "lowfreq.json", *bench, *drift],
         b / "sim" / "drift_extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
@@ -322,8 +322,14 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
             raise ResultsBuildError(f"{path}: {c.get('id')}: the CAP corners are not the specification's")
     keep = ("id", "mos", "temp_c", "v_out_cm", "range", "op", "pr", "devices", "c_gate_f", "c_node_f", "cap",
             "probe", "wall_s")
-    meta = {k: lf[k] for k in ("commit", "command", "settings", "verdicts", "option_check", "noise_band_hz")}
-    meta["corners"] = [{k: c[k] for k in keep} for c in corners]
+    for k in ("layout_antenna_diodes", "layout_json"):
+        if k not in lf:
+            raise ResultsBuildError(f"{path}: no {k} (the layout's antenna diodes)")
+    meta = {k: lf[k] for k in ("commit", "command", "settings", "verdicts", "option_check", "noise_band_hz",
+                               "layout_antenna_diodes", "layout_json")}
+    meta["corners"] = [{**{k: c[k] for k in keep},
+                        "antenna_diode": {k: v for k, v in c["antenna_diode"].items() if k != "i_a"}}
+                       for c in corners]
     listed = []
     cmd = "make lowfreq"
     if v["gain_miss"]:
@@ -340,6 +346,22 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
         listed.append({"id": "no_dc_operating_point", "row": None, "kind": "function",
                        "text": "the OTA inputs have no DC operating point inside the working input range at "
                                + ", ".join(v["no_operating_point"]), "command": cmd})
+    ad = v.get("antenna_diode")
+    if ad is None:
+        raise ResultsBuildError(f"{path}: no verdict on the layout's antenna diodes")
+    if ad:
+        worst = max(ad, key=lambda x: abs(x["i_at_op_a"]))
+        least = min(ad, key=lambda x: abs(x["i_at_op_a"]))
+        out = v["antenna_diode_out_of_range"]
+        listed.append({"id": "antenna_diodes_in_no_netlist", "row": None, "kind": "analysis",
+                       "text": "the layout draws an antenna diode (n+ diffusion in the substrate) on each OTA "
+                               "input, which no netlist holds and no bench sees; with the kit's dantenna model it "
+                               f"draws {abs(least['i_at_op_a']) * 1e12:.3g} pA ({least['id']}) to "
+                               f"{abs(worst['i_at_op_a']) * 1e12:.3g} pA ({worst['id']}) out of the node at the "
+                               "operating point, against femtoamperes that the pseudo-resistor carries; with it the "
+                               "input node would have no operating point inside the working range at "
+                               f"{len(out)} of {len(ad)} corners ({', '.join(out) or 'none'})",
+                       "command": cmd})
     noise = spec.row("noise")
     hn = v["highest_noise"]
     if hn["noise_uvrms"] > noise.limit:

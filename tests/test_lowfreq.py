@@ -207,6 +207,7 @@ def _fake_data(gains_5hz: dict, in_range: dict):
         mos, temp = cid.split("/")
         corners.append({"id": cid, "mos": mos, "temp_c": float(temp[:-1]),
                         "op": {"exists": True, "in_range": in_range.get(cid, True)},
+                        "antenna_diode": {"on_node": False},
                         "cap": {"cap_typ": {"gain_db": {"5": g}, "f_low_hz": 1.0,
                                             "noise_uvrms": {"total": 1.0}}}})
     return {"corners": corners}
@@ -416,6 +417,35 @@ def test_garbled_or_missing_run_fails(tmp_path, monkeypatch, deck, damage):
         return log, wall
     with pytest.raises(L.LowFreqError):
         _run_corner(tmp_path, wrap, monkeypatch)
+
+
+def test_layout_diode_nets_good_one_sided_and_garbled(tmp_path):
+    p = tmp_path / "g.json"
+    p.write_text(json.dumps({"antenna_diodes": ["XP", "XN", "MULP"]}))
+    assert L.layout_diode_nets(p) == ["XP", "XN", "MULP"]
+    p.write_text(json.dumps({"antenna_diodes": ["XP"]}))
+    with pytest.raises(L.LowFreqError):
+        L.layout_diode_nets(p)
+    p.write_text(json.dumps({"antenna": []}))
+    with pytest.raises(L.LowFreqError):
+        L.layout_diode_nets(p)
+    p.write_text("{")
+    with pytest.raises(L.LowFreqError):
+        L.layout_diode_nets(p)
+    with pytest.raises(L.LowFreqError):
+        L.layout_diode_nets(tmp_path / "missing.json")
+
+
+def test_result_antenna_diode_current_at_op_is_on_its_curve():
+    """The diode's current at the operating point (op deck) and its DC sweep (dc deck) at
+    that voltage agree; the verdict lists it at every corner when the layout puts it on XP."""
+    data = _result()
+    for c in data["corners"]:
+        d = c["antenna_diode"]
+        on_curve = float(np.interp(c["op"]["v_x"], c["curve"]["v_x"], d["i_a"]))
+        assert d["i_at_op_a"] == pytest.approx(on_curve, rel=0.05), c["id"]
+        assert d["on_node"] == ("XP" in data["layout_antenna_diodes"])
+    assert len(data["verdicts"]["antenna_diode"]) == (15 if "XP" in data["layout_antenna_diodes"] else 0)
 
 
 def test_op_failed_recognises_ngspice_fallbacks():

@@ -745,6 +745,7 @@ def test_lowfreq_meta_lists_what_the_analysis_breaks(lf, spec):
     v = jload(lf)["verdicts"]
     ids = {e["id"] for e in listed}
     assert ("gain_at_5hz" in ids) == bool(v["gain_miss"])
+    assert ("antenna_diodes_in_no_netlist" in ids) == bool(v["antenna_diode"])
     assert ("no_dc_operating_point" in ids) == bool(v["no_operating_point"])
     assert len(meta["corners"]) == 15
 
@@ -771,7 +772,7 @@ def test_lowfreq_no_gain_miss_lists_none(lf, spec):
 
 
 @pytest.mark.parametrize("damage", ["drop_corner", "option_check", "failures", "no_commit", "cap_missing",
-                                    "no_verdicts", "not_json"])
+                                    "no_verdicts", "not_json", "no_diode_verdict"])
 def test_lowfreq_garbled_fails(lf, spec, damage):
     from iftrip.results import lowfreq_meta
     d = jload(lf)
@@ -787,6 +788,8 @@ def test_lowfreq_garbled_fails(lf, spec, damage):
         d["corners"][0]["cap"].pop("cap_wcs")
     elif damage == "no_verdicts":
         d.pop("verdicts")
+    elif damage == "no_diode_verdict":
+        d["verdicts"].pop("antenna_diode")
     if damage == "not_json":
         put(CASES / "not_json.json", lf)
     else:

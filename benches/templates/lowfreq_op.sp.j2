@@ -2,6 +2,7 @@
 * low-frequency analysis at the operating point: rendered by iftrip/lowfreq.py from
 * benches/templates/lowfreq_op.sp.j2; corner {{ mos }}/{{ temp }}C
 .lib cornerMOSlv.lib mos_{{ mos }}
+.lib cornerDIO.lib {{ diode.section }}
 .temp {{ temp }}
 .options {{ options }}
 VDD VDD 0 {{ vdd }}
@@ -15,6 +16,9 @@ V{{ n }} {{ n }} 0 {{ v }}
 VA{{ c.tag }} X XA{{ c.tag }} 0
 X{{ c.tag }} {{ c.nodes | join(" ") }} {{ c.model }} w={{ c.w }}u l={{ c.l }}u ng=1 m={{ c.m }}
 {% endfor -%}
+* the layout's antenna diode on the input node (in no netlist), alone
+VAD X XAD 0
+XDANT VSS XAD dantenna w={{ diode.w }}u l={{ diode.l }}u
 * the pseudo-resistor with its input end held at the operating point and its far end moved
 * around the output common mode {{ v_ocm }} V (middle node driven, solved by iftrip.lowfreq)
 VX2 X2 0 {{ v_x }}
@@ -37,6 +41,8 @@ let dv{{ loop.index }} = i(va{{ c.tag | lower }})
 echo "dev {{ c.tag }}: i=$&dv{{ loop.index }}"
 echo "noise {{ c.tag }}: sigs=$&@n.x{{ c.tag | lower }}.n{{ c.model }}[sigs] sigd=$&@n.x{{ c.tag | lower }}.n{{ c.model }}[sigd]"
 {% endfor -%}
+let idiode = i(vad)
+echo "diode: i=$&idiode"
 ac lin 1 {{ ac_hz }} {{ ac_hz }}
 {% for c in copies -%}
 let ar{{ loop.index }} = real(i(va{{ c.tag | lower }}))

@@ -152,19 +152,23 @@ gmin gave the same drift rates as 1e-16; the gmin artifact of the design notes w
 from ngspice's own operating point. The drift bench sets gmin 1e-16 and shows a second
 value (1e-17) giving the same rates.
 
+The layout draws an antenna diode (an n+ diffusion in the substrate) on each OTA input,
+which no netlist holds and no bench sees. `make lowfreq` gives its current with the kit's
+dantenna model and the operating point the input node would have with it; both are in
+the report, and the diode stands in the unmet list until a netlist holds it or the layout
+no longer needs it.
+
 What these figures break stands in the unmet list (the gain row at the THD row's 5 Hz at
 the hot corners, the noise that leakage alone adds); those entries do not fail `make
 check`, because they were never met: the design change that meets them makes each a gate.
 
 ## CI
 
-`.ci/run` (what CI runs) took 36 min (2160 s) on 2 cores: `HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on a clean clone of commit 9c21fbc, 18 December 2026, with
-`../shared` beside it (venv 38 s, main job about 13 min with `JOBS=2`, pytest 22 min for
-1527 tests passed, one listed miss, and 6 failed: the tests of the slow-state summary's
-writer read review-time files that CI does not make; they read committed copies since
-commit that followed). The low-frequency analysis, the AC network bench and the drift
-bench's short form added about 6 minutes to the main job and 5 to the tests. The brief's
+`.ci/run` (what CI runs) took 31 min (1848 s) on 2 cores: `HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` on a clean clone of commit c5a047e, 18 December 2026, with
+`../shared` beside it (venv 53 s, main job about 14 min with `JOBS=2`, pytest 17 min for
+1535 tests passed and one listed miss). The low-frequency analysis, the AC network bench
+and the drift bench's short form added about 6 minutes to the main job. The brief's
 60-minute CI limit leaves room for the benches still to come.
 
 ## What is not built, and why
