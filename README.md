@@ -166,7 +166,7 @@ check`, because they were never met: the design change that meets them makes eac
 
 `.ci/run` (what CI runs) took 31 min (1848 s) on 2 cores: `HOME=$(mktemp -d) CI=true
 taskset -c 0,1 bash .ci/run` on a clean clone of commit c5a047e, 18 December 2026, with
-`../shared` beside it (venv 53 s, main job about 14 min with `JOBS=2`, pytest 17 min for
+`../shared` beside it (venv 53 s, main job about 13 min with `JOBS=2`, pytest 17 min for
 1535 tests passed and one listed miss). The low-frequency analysis, the AC network bench
 and the drift bench's short form added about 6 minutes to the main job. The brief's
 60-minute CI limit leaves room for the benches still to come.
