@@ -47,16 +47,16 @@ GDS     := $(B)/layout/$(CELL).gds
 PEXNET  := $(B)/signoff/pex/magic/$(CELL)_pex.spice
 DESIGN  := design/params.yaml design/templates/amp.spice.j2
 BENCH   := benches/settings.yaml benches/templates/step.sp.j2 benches/templates/trip.sp.j2 \
-           iftrip/bench.py iftrip/measure.py iftrip/runfiles.py
-LOWFREQ := benches/lowfreq.yaml benches/templates/lowfreq_dc.sp.j2 benches/templates/lowfreq_prtab.sp.j2 \
-           benches/templates/lowfreq_op.sp.j2 benches/templates/lowfreq_pr.sp.j2 iftrip/lowfreq.py
+           iftrip/bench.py iftrip/measure.py iftrip/runfiles.py iftrip/prchain.py
+LOWFREQ := benches/lowfreq.yaml benches/templates/lowfreq_dc.sp.j2 benches/templates/lowfreq_prdev.sp.j2 \
+           benches/templates/lowfreq_op.sp.j2 iftrip/lowfreq.py iftrip/prchain.py
 ACNET   := benches/acnet.yaml benches/templates/acnet.sp.j2 iftrip/acnet.py iftrip/runfiles.py
 DRIFT   := benches/drift.yaml iftrip/drift.py
 # values of the specification, read from $(SPEC) when a recipe runs
 SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 
 .PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
-        unmet check test mc300 clean print-env lowfreq acnet drift drift-full
+        unmet check test mc300 clean print-env lowfreq acnet drift drift-full lowfreq-long
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
@@ -90,8 +90,9 @@ $(OSDI): models/psp103_limit.patch iftrip/models.py | $(VENV_DEP)
 	$(PY) -m iftrip.models
 
 sim: $(B)/sim/schematic.json ## short-form step bench on the schematic at the CI corners
-$(B)/sim/schematic.json: $(NET) $(OSDI) $(SPEC) $(BENCH) | $(VENV_DEP)
-	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(NET) --source schematic --out $@ --jobs $(JOBS)
+$(B)/sim/schematic.json: $(NET) $(OSDI) $(SPEC) $(BENCH) $(B)/sim/drift_schematic.json | $(VENV_DEP)
+	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(NET) --source schematic --out $@ --jobs $(JOBS) \
+	    --slow-state $(B)/sim/drift_schematic.json
 
 layout: $(GDS) ## draw the whole block (klayout.db with the kit's PCells)
 $(GDS): $(CDL) layout/gen_layout.py
@@ -130,8 +131,10 @@ $(B)/signoff/pex.json: $(GDS) $(CDL) $(SPEC) | $(VENV_DEP)
 	mv $@.part $@
 
 postsim: $(B)/sim/extracted.json ## the same step bench on the extracted netlist, same corners
-$(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(BENCH) | $(VENV_DEP)
-	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS)
+$(B)/sim/extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSDI) $(SPEC) $(BENCH) \
+                         $(B)/sim/drift_extracted.json | $(VENV_DEP)
+	$(PY) -m iftrip.bench --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --jobs $(JOBS) \
+	    --slow-state $(B)/sim/drift_extracted.json
 
 lowfreq: $(B)/lowfreq/lowfreq.json ## low-frequency analysis of the OTA inputs at every MOS corner, 0/27/70 C (DC and AC runs)
 $(B)/lowfreq/lowfreq.json: $(NET) $(OSDI) $(GDS) $(SPEC) $(LOWFREQ) $(BENCH) | $(VENV_DEP)
@@ -162,6 +165,15 @@ drift-full: $(B)/lowfreq/lowfreq.json $(B)/signoff/pex.json $(B)/signoff/lvs.jso
 	    --form full --slow-step --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
 	$(PY) -m iftrip.report --spec $(SPEC) --slow-state $(B)/sim/drift_schematic_full.json $(B)/sim/drift_extracted_full.json \
 	    --sim $(B)/sim/schematic.json $(B)/sim/extracted.json --out reports/slow_state.md
+
+# review time, not in CI: a 5 Hz sine at the THD row's output level at the CI corner with the longest
+# oscillation period, from the slow steady state (A), a moved start (B) and tighter settings (C); three
+# ngspice runs at a time; prints each run's projected wall time before it starts (benches/longsine.yaml);
+# writes build/sim/longsine.json and the committed summary reports/longsine.md
+lowfreq-long: $(NET) $(OSDI) $(B)/lowfreq/lowfreq.json $(B)/sim/schematic.json $(B)/sim/drift_schematic.json | $(VENV_DEP) ## 5 Hz sine at the THD row's level from the slow steady state: gain, THD, settings and start errors (review time, not in CI)
+	$(PY) -m iftrip.longsine --spec $(SPEC) --netlist $(NET) --lowfreq $(B)/lowfreq/lowfreq.json \
+	    --sim $(B)/sim/schematic.json --slow-state $(B)/sim/drift_schematic.json \
+	    --out $(B)/sim/longsine.json --report reports/longsine.md
 
 area: $(B)/signoff/area.json ## layout area (bounding box of every drawn shape) against the specification
 $(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV_DEP)

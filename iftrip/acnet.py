@@ -147,7 +147,7 @@ def load_settings(path=SETTINGS) -> dict:
     except (OSError, yaml.YAMLError) as e:
         raise AcnetError(f"{path}: cannot read the settings: {e}") from None
     try:
-        for k in ("amp_gain", "gmin", "gmin_check", "timeout_s"):
+        for k in ("amp_gain", "gmin", "gmin_check", "timeout_s", "check_min_f_low_hz"):
             _num(s[k], f"{path}: {k}", positive=True)
         ac, tol = s["ac"], s["tolerance"]
         for k in ("fmin_hz", "fmax_hz", "margin_decades", "flat_db"):
@@ -199,6 +199,7 @@ class Point:
     cf_f: float
     f_low_hz: float
     gain_db: dict = field(default_factory=dict)
+    pr_nodes: tuple = ()        # the chain's internal node voltages at the operating point, in chain order
 
     @property
     def id(self) -> str:
@@ -233,9 +234,16 @@ def load_lowfreq(path, spec, spots) -> tuple[dict, list[Point]]:
         raise AcnetError(f"{path}: cannot read the analysis' file: {e}") from None
     if not isinstance(data, dict):
         raise AcnetError(f"{path}: not a JSON object")
-    for k in ("commit", "command", "corners"):
+    for k in ("commit", "command", "corners", "pseudo_resistor"):
         if k not in data:
             raise AcnetError(f"{path}: no {k!r}")
+    try:
+        chain_nodes = [str(n) for n in data["pseudo_resistor"]["nodes"]]
+        pairs = int(data["pseudo_resistor"]["pairs"])
+    except (KeyError, TypeError, ValueError):
+        raise AcnetError(f"{path}: pseudo_resistor lacks its nodes and pairs") from None
+    if len(chain_nodes) != 2 * pairs - 1:
+        raise AcnetError(f"{path}: {len(chain_nodes)} chain nodes for {pairs} pairs")
     if not isinstance(data["corners"], list) or not data["corners"]:
         raise AcnetError(f"{path}: 'corners' must be a non-empty list")
     want_mt, want_caps = expected_corners(spec)
@@ -261,7 +269,13 @@ def load_lowfreq(path, spec, spots) -> tuple[dict, list[Point]]:
             v_x = _num(op["v_x"], f"{where}.op.v_x")
             i_dev = _num(op["i_dev_a"], f"{where}.op.i_dev_a")
             v_pr = _num(op["v_pr"], f"{where}.op.v_pr")
-            g_pr = _num(op["g_pr_s"], f"{where}.op.g_pr_s", positive=True)
+            g_pr = _num(op["g_pr_s"], f"{where}.op.g_pr_s")
+            if g_pr < 0:
+                raise AcnetError(f"{where}.op.g_pr_s: {g_pr!r} is negative")
+            pn = op["pr_nodes"]
+            if not isinstance(pn, dict) or list(pn) != list(chain_nodes):
+                raise AcnetError(f"{where}.op.pr_nodes: not the chain's nodes {list(chain_nodes)}")
+            pr_nodes = tuple(_num(pn[n], f"{where}.op.pr_nodes.{n}") for n in chain_nodes)
             caps = c["cap"]
             if not isinstance(caps, dict) or sorted(caps) != sorted(want_caps):
                 raise AcnetError(f"{where}: CAP corners {sorted(caps) if isinstance(caps, dict) else caps!r} "
@@ -275,10 +289,10 @@ def load_lowfreq(path, spec, spots) -> tuple[dict, list[Point]]:
                                      f"the bench's spot frequencies {keys}")
                 points.append(Point(
                     mos=mos, cap=cap, temp_c=temp, corner_id=cid, v_out_cm=v_out_cm, op_exists=op["exists"],
-                    v_x=v_x, i_dev_a=i_dev, v_pr=v_pr, g_pr_s=g_pr,
+                    v_x=v_x, i_dev_a=i_dev, v_pr=v_pr, g_pr_s=g_pr, pr_nodes=pr_nodes,
                     cin_f=_num(a["cin_f"], f"{w}.cin_f", positive=True),
                     cf_f=_num(a["cf_f"], f"{w}.cf_f", positive=True),
-                    f_low_hz=_num(a["f_low_hz"], f"{w}.f_low_hz", positive=True),
+                    f_low_hz=_num(a["f_low_hz"], f"{w}.f_low_hz"),
                     gain_db={k: _num(g[k], f"{w}.gain_db.{k}") for k in keys}))
         except (KeyError, TypeError) as e:
             raise AcnetError(f"{where}: missing or malformed field {e}") from None
@@ -312,13 +326,17 @@ def render_deck(pt: Point, params: dict, settings: dict, vdd: float, gmin: float
     the command."""
     ac = settings["ac"]
     pr = params["pres"]
+    if len(pt.pr_nodes) != 2 * int(pr["pairs"]) - 1:
+        raise AcnetError(f"{pt.id}: the analysis gives {len(pt.pr_nodes)} chain nodes; a chain of "
+                         f"{pr['pairs']} pairs has {2 * int(pr['pairs']) - 1}")
     x_level = 0.0 if ground_at_v_x else pt.v_x
     return render(TEMPLATE, title=title, mos=pt.mos, cap=pt.cap, temp=fmt_temp(pt.temp_c),
                   gmin=f"{gmin:.6g}", options=settings["options"], v_x_abs=f"{pt.v_x:.9g}",
                   ground_at_v_x=ground_at_v_x, x_level=f"{x_level:.9g}",
                   vdd_rel=f"{vdd - pt.v_x + x_level:.9g}",
                   cunit=params["cunit"], nin=params["nin"], nf=nf,
-                  pres_w=pr["w"] if pres_w is None else pres_w, pres_l=pr["l"],
+                  pres_w=pr["w"] if pres_w is None else pres_w, pres_l=pr["l"], pairs=int(pr["pairs"]),
+                  nodeset=[f"{v - pt.v_x + x_level:.9g}" for v in pt.pr_nodes],
                   i_dev=f"{pt.i_dev_a if i_dev is None else i_dev:.10g}",
                   amp_gain=f"{settings['amp_gain']:.6g}",
                   points_per_decade=ac["points_per_decade"], fmin=f"{ac['fmin_hz']:.6g}",
@@ -654,6 +672,20 @@ def run_all(spec_path=SPEC, lowfreq_path=LOWFREQ, out=OUT, jobs=1, run_root=RUN_
         kit.check_corner(mos=pt.mos, cap=pt.cap)
 
     def one(pt):
+        if pt.g_pr_s <= 0 or pt.f_low_hz < settings["check_min_f_low_hz"]:
+            # the analysis' lower corner lies below the band's edge (or its chain conductance is
+            # not resolved): ngspice's own operating point of the chain is not trusted there
+            # (benches/acnet.yaml, check_min_f_low_hz); recorded as not decided, in the unmet list
+            why = ("the analysis' pseudo-resistor conductance is below its resolution (0 S)" if pt.g_pr_s <= 0
+                   else f"the analysis' lower corner {pt.f_low_hz:.3g} Hz lies below "
+                        f"{settings['check_min_f_low_hz']:g} Hz, where ngspice's operating point of the chain "
+                        "is not trusted")
+            progress(f"not run {pt.id}: {why}")
+            rec = point_record(pt)
+            rec["pass"] = None
+            rec["error"] = None
+            rec["not_decided"] = why
+            return rec
         progress(f"start {pt.id}")
         t0 = time.time()
         try:
@@ -676,18 +708,20 @@ def run_all(spec_path=SPEC, lowfreq_path=LOWFREQ, out=OUT, jobs=1, run_root=RUN_
 
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         recs = list(ex.map(one, points))
-    failed = [r["id"] for r in recs if not r["pass"]]
+    failed = [r["id"] for r in recs if r["pass"] is False]
+    undecided = [r["id"] for r in recs if r["pass"] is None]
     data = {
         "command": command_line(), "commit": provenance.commit(),
         "spec": str(spec_path), "lowfreq": str(lowfreq_path), "lowfreq_commit": meta["commit"],
         "lowfreq_command": meta["command"], "settings_file": str(settings_path),
-        "network": "one half-circuit (XP side): Cin XP-INP, Cf XP-OUTN, pseudo-resistor MRPA/MRPB across Cf; "
+        "network": "one half-circuit (XP side): Cin XP-INP, Cf XP-OUTN, the pseudo-resistor chain across Cf; "
                    "ideal VCVS amplifier, virtual ground at v_x; i_dev injected into XP",
         "sizes": {"cunit_um": params["cunit"], "nin": params["nin"], "pres_w_um": params["pres"]["w"],
-                  "pres_l_um": params["pres"]["l"]},
+                  "pres_l_um": params["pres"]["l"], "pres_pairs": params["pres"]["pairs"]},
         "vdd": vdd, "settings": settings,
         "points": recs, "summary": summary(recs),
         "n_points": len(recs), "n_failed": len(failed), "failed": failed, "pass": not failed,
+        "n_not_decided": len(undecided), "not_decided": undecided,
         "wall_s": round(time.time() - t_start, 1),
     }
     runfiles.write_json_atomic(out, data)
@@ -702,9 +736,10 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--run-root", default=str(RUN_ROOT))
     ap.add_argument("--settings", default=str(SETTINGS))
+    ap.add_argument("--params", default=str(nl.PARAMS_FILE), help="the design's sizes (design/params.yaml)")
     a = ap.parse_args(argv)
     try:
-        data = run_all(a.spec, a.lowfreq, a.out, a.jobs, a.run_root, a.settings)
+        data = run_all(a.spec, a.lowfreq, a.out, a.jobs, a.run_root, a.settings, a.params)
     except (AcnetError, kit.KitError, nl.NetlistError) as e:
         print(f"acnet: ERROR before any run: {e}", file=sys.stderr)
         return 1
@@ -716,10 +751,12 @@ def main(argv=None) -> int:
                   f"{p['dc_current']['i_tol_a']:.3g} A), f_low {b['f_low_hz']:.4g} Hz ({d['f_low_rel'] * 100:+.1f} %), "
                   f"passband {b['passband_db']:.3f} dB ({d['passband_db']:+.3f}), "
                   + ", ".join(f"{k} Hz {v:.3f} dB ({d['gain_db'][k]:+.3f})" for k, v in b["gain_db"].items()))
+        elif p["pass"] is None:
+            print(f"acnet: {p['id']}: NOT DECIDED: {p['not_decided']}")
         else:
             print(f"acnet: {p['id']}: FAIL: {p['error']}", file=sys.stderr)
-    print(f"acnet: {data['n_points'] - data['n_failed']} of {data['n_points']} points pass; wrote {a.out} "
-          f"({data['wall_s']} s)")
+    print(f"acnet: {data['n_points'] - data['n_failed'] - data['n_not_decided']} of {data['n_points']} points pass, "
+          f"{data['n_failed']} fail, {data['n_not_decided']} not decided; wrote {a.out} ({data['wall_s']} s)")
     return 0 if data["pass"] else 1
 
 

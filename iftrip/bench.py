@@ -59,7 +59,7 @@ import jinja2
 import numpy as np
 import yaml
 
-from . import kit, measure, models, netlist as nl, provenance, runfiles
+from . import kit, measure, models, netlist as nl, prchain, provenance, runfiles
 from .spec import Corner, SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,8 +229,57 @@ def check_complete(t, tstop: float, where: str) -> None:
         raise BenchError(f"{where}: the run stopped at {end:.6g} s before its end {tstop:.6g} s")
 
 
+class _Dev:
+    """A MOS line of a netlist, as iftrip.prchain.find_chain reads it."""
+    def __init__(self, name, nets, w_um, l_um, m):
+        self.name, self.nets, self.w_um, self.l_um, self.m = name, nets, w_um, l_um, m
+        self.kind = "pmos"
+
+
+def _pmos_lines(text: str) -> list:
+    """The sg13_lv_pmos devices of a netlist in either of the project's simulation forms
+    (rendered or extracted): name, (d, g, s, b), W and L in um, m."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) < 6 or f[0][0] not in "XxMm" or f[5].lower() != "sg13_lv_pmos":
+            continue
+        kw = dict(x.lower().split("=", 1) for x in f[6:] if "=" in x)
+        try:
+            w = float(kw["w"].rstrip("u")) if kw.get("w", "").endswith("u") else float(kw["w"]) * 1e6
+            l_ = float(kw["l"].rstrip("u")) if kw.get("l", "").endswith("u") else float(kw["l"]) * 1e6
+        except (KeyError, ValueError):
+            raise BenchError(f"unparsed PMOS line: {line.strip()!r}") from None
+        out.append(_Dev(f[0], tuple(f[1:5]), round(w, 6), round(l_, 6), int(float(kw.get("m", "1")))))
+    return out
+
+
+def chain_ic(netlist_path, x: dict, v_out: dict) -> dict:
+    """Start values of the pseudo-resistor chains' floating nodes (``XA.<node>``): on a
+    straight line from the input node's start value ``x[node]`` to the far end's
+    ``v_out[far end]``, by position along the chain. ngspice cannot find these femtoampere
+    nodes itself (its operating point then fails and the run starts from a state of its
+    own); the chain's own DC solution (iftrip.prchain, reported by the low-frequency
+    analysis) lies within a few millivolts of this line where its currents matter (hot
+    corners), and its internal nodes settle there within microseconds at those corners."""
+    text = Path(netlist_path).read_text(encoding="utf-8", errors="replace")
+    devs = _pmos_lines(text)
+    out = {}
+    for node in ("XP", "XN"):
+        try:
+            ch = prchain.find_chain(devs, node)
+        except prchain.ChainError as e:
+            raise BenchError(f"{netlist_path}: {e}") from None
+        if ch.end not in v_out:
+            raise BenchError(f"{netlist_path}: the chain from {node} ends on {ch.end}, not an output")
+        n = len(ch.nodes) + 1
+        for k, name in enumerate(ch.nodes, 1):
+            out[f"XA.{name}"] = round(x[node] + (v_out[ch.end] - x[node]) * k / n, 6)
+    return out
+
+
 def find_start(folder: Path, env: dict, v_trip: float, st: dict, common: dict, maxstep: float,
-               where: str) -> float:
+               where: str, x_start: float | None = None) -> float:
     """The probe's start voltage: the trip point, or the first of ``start_offsets_v`` from
     it at which ngspice's initial operating point holds the .ic state.
 
@@ -238,21 +287,25 @@ def find_start(folder: Path, env: dict, v_trip: float, st: dict, common: dict, m
     fail (every stepping method), and ngspice then starts from a state of its own. Each
     attempt is a short run (``start_check_steps`` maximal steps) whose first samples are
     compared with the .ic values (:func:`check_start`); the attempts are bounded by the
-    list's length. Returns the start that held; BenchError if none did.
+    list's length. The OTA inputs start at ``x_start`` when given (the slow steady state),
+    else with the outputs; the pseudo-resistor chains' nodes between them (:func:`chain_ic`).
+    Returns the start that held; BenchError if none did.
     """
     errors = []
     for k, dv in enumerate(st["start_offsets_v"]):
         v = round(v_trip + dv, 6)
+        vx = v if x_start is None else round(float(x_start), 6)
         tstop = st["start_check_steps"] * maxstep
         deck = render("step.sp.j2", title=f"start check {where} at {v} V", vstep=0.0,
-                      tstep=float(f"{tstop:.6e}"), vos=0.0, v_out=v, v_x=v, ic_nodes=None, save_all=False,
+                      tstep=float(f"{tstop:.6e}"), vos=0.0, v_out=v, v_x=vx, ic_nodes=None, save_all=False,
+                      chain=chain_ic(common["netlist"], {"XP": vx, "XN": vx}, {"OUTP": v, "OUTN": v}),
                       tprint=f"{maxstep:.4e}", tstop=f"{tstop:.6e}", maxstep=f"{maxstep:.4e}",
                       outfile=f"start{k}.raw", **common)
         (folder / f"start{k}.sp").write_text(deck, encoding="utf-8")
         run_ngspice(folder, f"start{k}.sp", env, st["timeout_s"])
         w = read_raw(folder / f"start{k}.raw", STEP_VECTORS, min_points=2)
         try:
-            check_start(w, {n: v for n in ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)")},
+            check_start(w, {"v(outp)": v, "v(outn)": v, "v(xa.xp)": vx, "v(xa.xn)": vx},
                         st["ic_tol_v"], f"{folder}/start{k}.sp")
             return v
         except BenchError as e:
@@ -282,41 +335,98 @@ def check_start(w: dict, want: dict, tol: float, where: str) -> None:
 
 
 def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float, st: dict, common: dict,
-              div: float, title: str, where: str) -> dict:
+              div: float, title: str, where: str, x_start: float | None = None) -> dict:
     """Steps 1 to 3 of the module docstring in ``folder``: the trip points, the start state
     and the zero-input probe run (every net saved), checked as the step bench checks them
     (complete, started from its .ic state, the OTA's offset within the bench's range).
     ``common`` holds the step template's fixed fields (corner, netlist, options, sources);
     ``div`` divides the maximal step. Returns the trip points, the period estimate, the
     start voltage, the probe's waveforms (with ``final_state``, every net at its end), its
-    figures (iftrip.measure.probe_figures) and its wall time."""
+    figures (iftrip.measure.probe_figures) and its wall time. ``x_start``: where the OTA
+    inputs start (the slow steady state of iftrip.lowfreq); None starts them with the
+    outputs (the low-frequency analysis' own probes, which measure the averages it needs)."""
     vic, i_cm, v_hi = trip_point(folder, corner, params, vdd, env)
     t0 = t0_estimate(params, vdd, i_cm)
     maxstep = t0 / st["maxstep_per_period"] / div
     # outputs and OTA inputs start together at the higher of the Muller trip point and the
     # high-trip sense inverter's trip point, where the common-mode loop holds the outputs at
     # zero input (see iftrip.measure)
-    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common, maxstep=maxstep, where=where)
-    tprobe = st["probe_periods"] * t0
-    deck = render("step.sp.j2", title=title, vstep=0.0, tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start,
-                  v_x=v_start, ic_nodes=None, save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}",
-                  tstop=f"{tprobe:.6e}", maxstep=f"{maxstep:.4e}", outfile="probe.raw", **common)
-    (folder / "probe.sp").write_text(deck, encoding="utf-8")
-    _, wall = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
-    w = read_raw(folder / "probe.raw", STEP_VECTORS, final_state=True)
-    check_complete(w["time"], tprobe, f"{folder}/probe.sp")
-    check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": v_start, "v(xa.xn)": v_start},
-                st["ic_tol_v"], f"{folder}/probe.sp")
-    fig = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd,
-                                n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
+    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common, maxstep=maxstep, where=where,
+                         x_start=x_start)
+    vx = v_start if x_start is None else round(float(x_start), 6)
+    # the probe's length is in periods estimated at the trip point; from the slow steady state
+    # the oscillation can be slower (ss/0C: the inputs 50 mV above the Muller trip point), so a
+    # probe that holds too few whole periods is run ONCE more, probe_longer_factor times longer
+    wall = 0.0
+    for k, factor in enumerate((1, st["probe_longer_factor"])):
+        tprobe = st["probe_periods"] * t0 * factor
+        deck = render("step.sp.j2", title=title, vstep=0.0, tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start,
+                      v_x=vx, ic_nodes=None, save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}",
+                      chain=chain_ic(common["netlist"], {"XP": vx, "XN": vx}, {"OUTP": v_start, "OUTN": v_start}),
+                      tstop=f"{tprobe:.6e}", maxstep=f"{maxstep:.4e}", outfile="probe.raw", **common)
+        (folder / "probe.sp").write_text(deck, encoding="utf-8")
+        _, w1 = run_ngspice(folder, "probe.sp", env, st["timeout_s"])
+        wall += w1
+        w = read_raw(folder / "probe.raw", STEP_VECTORS, final_state=True)
+        check_complete(w["time"], tprobe, f"{folder}/probe.sp")
+        check_start(w, {"v(outp)": v_start, "v(outn)": v_start, "v(xa.xp)": vx, "v(xa.xn)": vx},
+                    st["ic_tol_v"], f"{folder}/probe.sp")
+        try:
+            fig = measure.probe_figures(w["time"], w["v(xa.pd)"], w["v(xa.xp)"], w["v(xa.xn)"], vdd,
+                                        n_avg=st["n_avg"], outp=w["v(outp)"], outn=w["v(outn)"])
+            break
+        except measure.MeasureError as e:
+            if k == 0 and "whole oscillation periods" in str(e):
+                continue
+            raise
     check_offset(fig["vos_v"], st["max_offset_v"], str(folder))
-    return {"trip_v": vic, "i_cm_a": i_cm, "trip_hi_v": v_hi, "t0_est_s": t0, "start_v": v_start,
+    return {"trip_v": vic, "i_cm_a": i_cm, "trip_hi_v": v_hi, "t0_est_s": t0, "start_v": v_start, "x_start_v": vx,
             "tprobe_s": tprobe, "waves": w, "figures": fig, "wall_s": wall}
 
 
+def slow_state_x(path, corner: Corner) -> dict:
+    """The slow steady state of the OTA inputs at ``corner``, where the averaged drift is zero.
+
+    From the drift bench's result (build/sim/drift_<source>.json of iftrip.drift: its
+    ``slow_state.x1_v`` per CI corner, the bench's own zero found from the analysis'
+    operating point), or from the low-frequency analysis (build/lowfreq/lowfreq.json of
+    iftrip.lowfreq: the stable operating point of its MOS corner and temperature, where
+    the devices' leakage and the pseudo-resistor chain's current balance; the drift
+    bench's own probe starts there). A missing file, corner or state fails."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, ValueError) as e:
+        raise BenchError(f"{path}: cannot read the slow state's source: {e}") from None
+    if "form" in data and "source" in data:            # the drift bench's result
+        hits = [c for c in data.get("corners", []) if c.get("corner") == corner.id]
+        if len(hits) != 1:
+            raise BenchError(f"{path}: {len(hits)} drift records for {corner.id} (one expected)")
+        ss = hits[0].get("slow_state") or {}
+        x = ss.get("x1_v")
+        if not isinstance(x, (int, float)) or not 0 < x < 1:
+            raise BenchError(f"{path}: no slow state at {corner.id}")
+        return {"v_x": round(float(x), 6), "from": "drift bench (one Newton step from the analysis)",
+                "file": str(path), "commit": data.get("commit")}
+    hits = [c for c in data.get("corners", []) if c.get("mos") == corner.mos
+            and isinstance(c.get("temp_c"), (int, float)) and abs(c["temp_c"] - corner.temp_c) < 1e-9]
+    if len(hits) != 1:
+        raise BenchError(f"{path}: {len(hits)} analysis points for {corner.mos}/{corner.temp_c:g}C (one expected)")
+    op = hits[0].get("op") or {}
+    if not op.get("exists") or not isinstance(op.get("v_x"), (int, float)) or not 0 < op["v_x"] < 1:
+        raise BenchError(f"{path}: no operating point of the inputs at {corner.mos}/{corner.temp_c:g}C")
+    return {"v_x": round(float(op["v_x"]), 6), "from": "low-frequency analysis", "in_range": bool(op.get("in_range")),
+            "file": str(path), "commit": data.get("commit")}
+
+
 def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name="production",
-             settings=None, spec_path=SPEC, params_path=nl.PARAMS_FILE, osdi=None) -> dict:
-    """One step-bench run at one corner; returns a result dict (raises BenchError on a failure)."""
+             settings=None, spec_path=SPEC, params_path=nl.PARAMS_FILE, osdi=None, lowfreq=None,
+             x_shift: float = 0.0) -> dict:
+    """One step-bench run at one corner; returns a result dict (raises BenchError on a failure).
+
+    The OTA inputs start at the slow steady state of the low-frequency analysis ``lowfreq``
+    (its file; :func:`slow_state_x`), moved by ``x_shift`` (a test's; 0 in production);
+    None starts them at the outputs' start (the spine's start, kept for tests)."""
     settings = load_settings() if settings is None else settings
     st = settings["step"]
     mode = settings[settings_name]
@@ -344,33 +454,52 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
                   netlist=str(netlist_path), options=mode["options"], vdd=vdd, vin_cm=st["vin_cm_v"],
                   trise=st["trise_s"], ports=ports, cell=cell, cload=f"{cload_pf:g}p")
     div = float(mode.get("maxstep_divisor", 1.0))
+    slow = slow_state_x(lowfreq, corner) if lowfreq is not None else None
+    x_start = None if slow is None else round(slow["v_x"] + x_shift, 6)
     pr = probe_run(folder, env, corner, params, vdd, st, common, div,
-                   title=f"probe run {source} {corner.id} {settings_name}", where=f"{corner.id} {source}")
+                   title=f"probe run {source} {corner.id} {settings_name}", where=f"{corner.id} {source}",
+                   x_start=x_start)
     vic, i_cm, v_hi, t0, v_start = pr["trip_v"], pr["i_cm_a"], pr["trip_hi_v"], pr["t0_est_s"], pr["start_v"]
     w, probe, wall_probe = pr["waves"], pr["figures"], pr["wall_s"]
     period = probe["period_s"]
     vos = probe["vos_v"]
     ic_nodes = w["final_state"]
 
-    # step run: from the probe's last state, windows in measured periods
-    tstep = float(f"{st['pre_periods'] * period:.6e}")
-    tstop = tstep + st["post_periods"] * period
-    maxstep = period / st["maxstep_per_period"] / div
-    deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
-                  vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7), ic_nodes=ic_nodes, save_all=False,
-                  tprint=f"{period / st['tprint_per_period']:.4e}", tstop=f"{tstop:.6e}",
-                  maxstep=f"{maxstep:.4e}", outfile="step.raw", **common)
-    (folder / "step.sp").write_text(deck, encoding="utf-8")
-    _, wall = run_ngspice(folder, "step.sp", env, st["timeout_s"])
-    w = read_raw(folder / "step.raw", STEP_VECTORS)
-    t = w["time"]
-    check_complete(t, tstop, f"{folder}/step.sp")
-    check_start(w, {k: ic_nodes[k[2:-1].upper()] for k in ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)")},
-                st["ic_tol_v"], f"{folder}/step.sp")
-    fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
-                               st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"],
-                               power_tol=st["power_settle_tol"], n_power=st["n_power"],
-                               acm=w["v(xa.acm)"], cub=w["v(xa.cub)"])
+    # step run: from the probe's last state, windows in measured periods; when its windows do
+    # not decide the figures, ONE run with settings' post_periods_longer after the step
+    def step(post: int, name: str):
+        tstep = float(f"{st['pre_periods'] * period:.6e}")
+        tstop = tstep + post * period
+        maxstep = period / st["maxstep_per_period"] / div
+        deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
+                      vstep=st["vstep_v"], tstep=tstep, vos=round(vos, 7), ic_nodes=ic_nodes, save_all=False,
+                      tprint=f"{period / st['tprint_per_period']:.4e}", tstop=f"{tstop:.6e}",
+                      maxstep=f"{maxstep:.4e}", outfile=f"{name}.raw", **common)
+        (folder / f"{name}.sp").write_text(deck, encoding="utf-8")
+        _, wall = run_ngspice(folder, f"{name}.sp", env, st["timeout_s"])
+        walls.append(wall)
+        w = read_raw(folder / f"{name}.raw", STEP_VECTORS)
+        t = w["time"]
+        check_complete(t, tstop, f"{folder}/{name}.sp")
+        check_start(w, {k: ic_nodes[k[2:-1].upper()] for k in ("v(outp)", "v(outn)", "v(xa.xp)", "v(xa.xn)")},
+                    st["ic_tol_v"], f"{folder}/{name}.sp")
+        fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
+                                   st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"],
+                                   power_tol=st["power_settle_tol"], n_power=st["n_power"],
+                                   acm=w["v(xa.acm)"], cub=w["v(xa.cub)"])
+        return fig, t, tstep, tstop, maxstep, wall
+
+    longer_because = None
+    walls: list[float] = []
+    try:
+        fig, t, tstep, tstop, maxstep, wall = step(st["post_periods"], "step")
+        post = st["post_periods"]
+    except measure.MeasureError as e:
+        if "not settled" not in str(e):
+            raise
+        longer_because = str(e)
+        post = st["post_periods_longer"]
+        fig, t, tstep, tstop, maxstep, wall = step(post, "step_longer")
     v_out = (ic_nodes["OUTP"] + ic_nodes["OUTN"]) / 2
     v_x = (ic_nodes["XA.XP"] + ic_nodes["XA.XN"]) / 2
     res = {
@@ -378,11 +507,14 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         "settings": settings_name, "model": mode["model"], "options": mode["options"],
         "netlist": str(netlist_path), "run_folder": str(folder),
         "vdd": vdd, "cload_pf": cload_pf, "trip_v": vic, "trip_hi_v": v_hi, "i_cm_a": i_cm,
-        "probe_start_v": v_start, "step_start_out_cm_v": round(v_out, 7), "step_start_x_cm_v": round(v_x, 7),
+        "probe_start_v": v_start, "probe_start_x_v": pr["x_start_v"],
+        "slow_state": slow, "x_shift_v": x_shift,
+        "step_start_out_cm_v": round(v_out, 7), "step_start_x_cm_v": round(v_x, 7),
         "step_start_nets": len(ic_nodes),
         "t0_est_s": t0, "period_probe_s": period, "vos_probe_v": vos, "probe_wall_s": round(wall_probe, 1),
-        "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep,
-        "points": int(len(t)), "wall_s": round(wall + wall_probe, 1),
+        "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep, "post_periods": post,
+        "longer_run_because": longer_because,
+        "points": int(len(t)), "wall_s": round(sum(walls) + wall_probe, 1),
         "figures": asdict(fig),
     }
     (folder / "result.json").write_text(json.dumps(res, indent=1), encoding="utf-8")
@@ -418,7 +550,7 @@ def command_line() -> str:
 
 
 def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name="production",
-            spec_path=SPEC) -> dict:
+            spec_path=SPEC, lowfreq=None) -> dict:
     """Run the step bench at every corner; write ``out`` only when every corner passed.
 
     Before any run: the earlier ``out`` is removed, and every corner is checked
@@ -445,7 +577,7 @@ def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name=
         folders.append(run_folder(run_root, source, settings_name, c))
         try:
             r = run_step(netlist_path, source, c, run_root, settings_name, settings,
-                         spec_path=spec_path, osdi=osdi)
+                         spec_path=spec_path, osdi=osdi, lowfreq=lowfreq)
         except (BenchError, measure.MeasureError, kit.KitError, nl.NetlistError) as e:
             progress(f"end {source} {c.id}: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
             raise
@@ -465,6 +597,7 @@ def run_all(netlist_path, source, out, run_root, corners, jobs=1, settings_name=
     runs.sort(key=lambda r: r["corner"])
     data = {"source": source, "netlist": str(Path(netlist_path).resolve()), "settings": settings_name,
             "spec": str(Path(spec_path)), "commit": provenance.commit(),
+            "lowfreq": None if lowfreq is None else str(lowfreq),
             "command": command_line(),
             "runs": runs, "failures": failures}
     if failures:
@@ -485,6 +618,9 @@ def main(argv=None) -> int:
     ap.add_argument("--only", default=None, help="run only this corner name (e.g. typical)")
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--settings", default="production", choices=("production", "reference"))
+    ap.add_argument("--slow-state", required=True,
+                    help="the drift bench's result (iftrip.drift; or the low-frequency analysis' file): the OTA "
+                         "inputs start at its slow steady state")
     a = ap.parse_args(argv)
     try:
         corners = ci_corners(a.spec, which=a.corners)
@@ -497,7 +633,8 @@ def main(argv=None) -> int:
             print(f"bench: ERROR: no corner named {a.only!r}", file=sys.stderr)
             return 1
     try:
-        data = run_all(a.netlist, a.source, a.out, a.run_root, corners, a.jobs, a.settings, a.spec)
+        data = run_all(a.netlist, a.source, a.out, a.run_root, corners, a.jobs, a.settings, a.spec,
+                       lowfreq=a.slow_state)
     except (kit.KitError, BenchError) as e:
         print(f"bench: ERROR before any run: {e}", file=sys.stderr)
         return 1

@@ -113,6 +113,7 @@ def load_settings(path=DRIFT_SETTINGS) -> dict:
             "short_vs_full": ("quantities", "rel", "abs_mv_per_ms"),
             "shoot": ("offsets_v", "settle_probe_periods", "periods", "sources"),
             "slow_step": ("post_periods_longer",),
+            "slow_state": ("max_step_v", "max_steps", "accept_out_diff_share", "accept_x_cm_mv"),
             "cross_check": ("tol_rel", "k_sigma")}
     for sec, keys in need.items():
         if not isinstance(data.get(sec), dict):
@@ -616,13 +617,16 @@ def probe_stage(ctx: Ctx) -> dict:
     def go():
         folder, env = ctx.folder("probe")
         st = ctx.st
+        slow = getattr(ctx, "slow", None)
         pr = bench.probe_run(folder, env, ctx.corner, ctx.params, ctx.vdd, st, ctx.common, ctx.div,
                              title=f"drift bench probe {ctx.source} {ctx.corner.id}",
-                             where=f"{ctx.corner.id} {ctx.source}")
+                             where=f"{ctx.corner.id} {ctx.source}",
+                             x_start=None if slow is None else slow["v_x"])
         vic, i_cm, v_hi, t0, v_start = pr["trip_v"], pr["i_cm_a"], pr["trip_hi_v"], pr["t0_est_s"], pr["start_v"]
         w, pf, wall = pr["waves"], pr["figures"], pr["wall_s"]
         return {"kind": "probe", "folder": str(folder), "trip_v": vic, "trip_hi_v": v_hi, "i_cm_a": i_cm,
-                "t0_est_s": t0, "start_v": v_start, "period_s": pf["period_s"], "vos_v": pf["vos_v"],
+                "t0_est_s": t0, "start_v": v_start, "x_start_v": pr["x_start_v"], "slow_state": slow,
+                "period_s": pf["period_s"], "vos_v": pf["vos_v"],
                 "x_cm_v": pf["x_cm_v"], "out_cm_v": pf["out_cm_v"], "probe_wall_s": round(wall, 1),
                 "state": w["final_state"], "nets": len(w["final_state"]),
                 "note": f" (period {pf['period_s'] * 1e6:.3f} us, x_cm {pf['x_cm_v'] * 1e3:.2f} mV)"}
@@ -747,6 +751,117 @@ def plan(source: str, form: str, dset: dict, slow_step: bool) -> dict:
     return {"runs": runs, "shoot": shoot, "slow_step": bool(slow_step)}
 
 
+def analysis_slope(lowfreq, corner: Corner) -> dict:
+    """The analysis' slope of the drift rate against the input common mode at its operating
+    point (iftrip.lowfreq): d(i_dev + i_pr)/dV_x there (A/V, negative where the operating point
+    is stable) over the node capacitance at the corner's CAP corner; in 1/s (mV/ms per mV)."""
+    lf = _load(lowfreq)
+    m = [x for x in lf.get("corners", []) if x.get("mos") == corner.mos and float(x.get("temp_c")) == corner.temp_c]
+    if len(m) != 1:
+        raise DriftError(f"{lowfreq}: {len(m)} analysis points for {corner.mos}/{corner.temp_c:g}C")
+    a = m[0]
+    try:
+        v = np.array(a["curve"]["v_x"], float)
+        i = np.array(a["curve"]["i_dev_a"], float) + np.array(a["curve"]["i_pr_a"], float)
+        x = float(a["op"]["v_x"])
+        c = float(a["c_node_f"][corner.cap])
+    except (KeyError, TypeError, ValueError) as e:
+        raise DriftError(f"{lowfreq}: {corner.id}: no curve, operating point or node capacitance ({e})") from None
+    k = int(np.searchsorted(v, x))
+    if not (1 <= k < len(v) - 1) or not c > 0:
+        raise DriftError(f"{lowfreq}: {corner.id}: the operating point lies at the sweep's edge")
+    didv = float((i[k + 1] - i[k - 1]) / (v[k + 1] - v[k - 1]))
+    if not didv < 0:
+        raise DriftError(f"{lowfreq}: {corner.id}: the analysis' operating point is not stable (slope {didv:.3g} A/V)")
+    return {"x_v": x, "didv_a_per_v": didv, "c_node_f": c, "per_s": didv / c, "id": a.get("id")}
+
+
+SECANT_BAND = (0.3, 3.0)     # a secant slope is used when it lies within these multiples of the analysis'
+
+
+def next_slow_x(pts: list, analysis_per_s: float) -> tuple[float, float]:
+    """The next estimate of the drift's zero from the runs so far, ``pts`` = [(shift of the
+    inputs from the probe's final state in V, the run's drift rate in mV/ms = V/s), ...], the
+    first at shift 0: with one run, a step with the analysis' slope (1/s); with more, the
+    secant through the last two. Returns (shift in V, the slope used in 1/s); a slope that is
+    not negative (no stable zero ahead) fails. The shift, not the run's mean input common
+    mode, is the variable: the mean landed 1.3 mV under the shifted start in the secant steps
+    at ff/cap_bcs/70C (schematic), so a secant through the means chased its own offset."""
+    (xa, ra) = pts[-1]
+    slope = analysis_per_s
+    if len(pts) > 1 and pts[-2][0] != xa:
+        (xp, rp) = pts[-2]
+        sec = (ra - rp) / (xa - xp)                   # (V/s) per V = 1/s
+        # a secant far from the analysis' slope is the short runs' noise (on the extracted
+        # netlist the output common mode's bursts of ACM move the input's rate over 48
+        # periods): within SECANT_BAND of the analysis' slope it is used, else the analysis'
+        lo, hi = SECANT_BAND
+        if lo * analysis_per_s >= sec >= hi * analysis_per_s:
+            slope = sec
+    if not slope < 0:
+        raise DriftError(f"slow state: the slope {slope:.3g} 1/s is not negative (no stable zero ahead)")
+    return xa - ra / slope, slope
+
+
+def refine_slow_state(ctx: Ctx, state: dict, period: float, main_fig: dict) -> dict:
+    """The slow steady state of the bench itself, from the drift run at the analysis'
+    operating point (rate r0): a first shift of the inputs with the analysis' slope,
+    -r0 / s, then secant steps through the last two runs (shift against rate); each step a
+    settle run and a drift run (the short form's length) from the probe's state moved by the
+    shift. The slow state is the last run's mean input common mode. It stops when the last run's rates, extrapolated over one period of the THD row's
+    frequency, meet the acceptance bounds (slow_state.accept_*), or after
+    slow_state.max_steps steps (bounded by count); the last run's rates are the acceptance
+    figures. The full form's shooting search (a fitted zero over a bounded list of offsets)
+    is the method this is a short form of."""
+    ds, ss_set = ctx.dset["drift"], ctx.dset["slow_state"]
+    sl = ctx.lowfreq_slope
+    period_ms = 1e3 / float(ctx.spec.row("thd").conditions["frequency_hz"])
+    lim_diff = ss_set["accept_out_diff_share"] * float(ctx.spec.row("thd").conditions["output_mvpp_diff"])
+    lim_x = ss_set["accept_x_cm_mv"]
+    pts = [(0.0, main_fig["rates"]["x_cm"]["rate"])]       # (shift from the probe's final state in V, mV/ms)
+    start = (state["XA.XP"] + state["XA.XN"]) / 2
+    steps, wall = [], 0.0
+    f1 = None
+    for n in range(int(ss_set["max_steps"])):
+        shift, slope = next_slow_x(pts, sl["per_s"])
+        if abs(shift) > ss_set["max_step_v"]:
+            raise DriftError(f"slow state: step {n + 1} moves the inputs {1e3 * shift:+.1f} mV from the probe's "
+                             f"final state, beyond {ss_set['max_step_v'] * 1e3:g} mV")
+        dx = round(shift, 7)
+        sett = transient(ctx, f"slow_state{n + 1}_settle", shifted(state, dx), period,
+                         ctx.dset["shoot"]["settle_probe_periods"], ds["gmin"], save_all=True, measure_drift=False)
+        run = transient(ctx, f"slow_state{n + 1}", sett["state"], sett["period_s"], ds["periods"]["short"], ds["gmin"])
+        f1 = run["figures"]
+        wall += sett["wall_s"] + run["wall_s"]
+        r_x = f1["rates"]["x_cm"]["rate"]
+        r_d = f1["rates"]["out_diff"]["rate"]
+        steps.append({"step": n + 1, "method": "analysis slope" if n == 0 else "secant", "slope_per_s": slope,
+                      "shift_v": dx, "x_v": round(start + dx, 7), "x_mean_v": f1["x_cm_mean_v"],
+                      "rate_x_cm": r_x, "rate_out_diff": r_d,
+                      "settle": {k: v for k, v in sett.items() if k not in ("state", "note")},
+                      "run": {k: v for k, v in run.items() if k != "note"}})
+        pts.append((dx, r_x))
+        if abs(r_x) * period_ms < lim_x and abs(r_d) * period_ms < lim_diff:
+            break
+    # the slow state: the run whose input common-mode rate is nearest zero (the short runs'
+    # rates are noisy at some corners, so the last step is not always the best)
+    last = min(reversed(steps), key=lambda st: abs(st["rate_x_cm"]))
+    f1 = last["run"]["figures"]
+    return {"method": "from the drift run at the analysis' operating point: one step with the analysis' slope, "
+                      "then secant steps through the last two runs (the analysis' slope where the secant lies "
+                      "outside 0.3 to 3 times it), each a settle run and a drift run at the step's end, until the "
+                      "acceptance bounds hold or the bounded number of steps is spent; the slow state is the run "
+                      "whose input common-mode rate is nearest zero",
+            "x0_v": main_fig["x_cm_mean_v"], "rate0_mv_per_ms": pts[0][1], "slope_per_s": sl["per_s"],
+            "analysis": sl, "steps": steps, "n_steps": len(steps),
+            # the slow state: that run's mean input common mode (the step bench starts its probe's
+            # inputs there; the drift bench's probe's own mean came within 0.1 mV of its start)
+            "x1_v": round(last["x_mean_v"], 7), "x1_mean_v": last["x_mean_v"], "x1_start_v": last["x_v"],
+            "rates_mv_per_ms": {k: f1["rates"][k]["rate"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
+            "se_mv_per_ms": {k: f1["rates"][k]["se"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
+            "f_osc_hz": f1["f_osc_hz"], "power_nw": f1["power_mean_nw"], "wall_s": round(wall, 1)}
+
+
 def corner_job(ctx: Ctx, form: str, slow_step: bool) -> dict:
     """Every run of one corner and netlist; returns the corner's record (DriftError on a failure)."""
     dset = ctx.dset
@@ -789,6 +904,8 @@ def corner_job(ctx: Ctx, form: str, slow_step: bool) -> dict:
     if errors:
         raise DriftError("; ".join(errors))
     main = rec["runs"]["drift"]["figures"]
+    rec["slow_state"] = (refine_slow_state(ctx, state, period, main)
+                         if getattr(ctx, "lowfreq_slope", None) is not None else None)
     gate_errors = []            # the gates are decided after every run of the corner, then raised together
     if "gmin_second" in rec["runs"]:
         try:
@@ -905,6 +1022,11 @@ def run_all(netlist_path, source, out, run_root, corners, form="short", jobs=MAX
 
     def one(c):
         ctx = Ctx(netlist_path, source, c, run_root, settings, dset, spec, params, osdi, slots, folders, lock)
+        # the probe starts the OTA inputs at the analysis' slow steady state (iftrip.bench)
+        # without an analysis (a test's call) the probe starts the inputs with the outputs and
+        # no slow state is sought; the main job always passes one (iftrip.results requires it)
+        ctx.slow = bench.slow_state_x(lowfreq, c) if lowfreq is not None else None
+        ctx.lowfreq_slope = analysis_slope(lowfreq, c) if lowfreq is not None else None
         return corner_job(ctx, form, slow_step)
 
     with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:

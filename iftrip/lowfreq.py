@@ -79,7 +79,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import bench, kit, measure, models, netlist as nl, provenance, runfiles
+from . import bench, kit, measure, models, netlist as nl, prchain, provenance, runfiles
 from .spec import Corner, SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,10 +101,9 @@ def load_settings(path=SETTINGS) -> dict:
     if not isinstance(data, dict) or "analysis" not in data:
         raise LowFreqError(f"{path}: missing section 'analysis'")
     a = data["analysis"]
-    need = ("options", "options_check", "check_rel", "vx_start", "vx_stop", "vx_step", "prx_step", "vrm_start",
-            "vrm_stop", "vrm_step", "pr_span_v", "dvo_v", "ac_hz", "range_k", "gain_freqs_hz",
-            "avg_share", "timeout_s", "kcl_dv_v", "kcl_floor_a", "kcl_iterations", "scale_m",
-            "antenna_diode")
+    need = ("options", "options_check", "check_rel", "vx_start", "vx_stop", "vx_step", "prx_step", "prdev_step",
+            "pr_span_v", "pr_dv_v", "pr_i_floor_a", "dvo_v", "ac_hz", "range_k", "gain_freqs_hz",
+            "avg_share", "timeout_s", "scale_m", "antenna_diode")
     missing = [k for k in need if k not in a]
     if missing:
         raise LowFreqError(f"{path}: analysis lacks {', '.join(missing)}")
@@ -114,50 +113,39 @@ def load_settings(path=SETTINGS) -> dict:
 # ---------------------------------------------------------------- the netlist
 
 def node_devices(netlist_path, node=NODE):
-    """The devices of the block on ``node``: (leak, pr, mims).
+    """The devices of the block on ``node``: (leak, chain, mims).
 
     ``leak``: MOS devices whose gate or source/drain is on the node, except the
-    pseudo-resistor; ``pr``: the pseudo-resistor's two devices (the PMOS whose
-    source is on the node with gate tied to drain, and its partner on that
-    middle node); ``mims``: the capacitors on the node."""
+    pseudo-resistor; ``chain``: the pseudo-resistor chain that starts on the node
+    (iftrip.prchain.find_chain: back-to-back pairs of diode-connected PMOS, its devices,
+    internal nodes, far end and size); ``mims``: the capacitors on the node."""
     text = Path(netlist_path).read_text(encoding="utf-8")
     _, _, devices = nl.parse(text)
-    leak, mims, pr_a = [], [], None
+    try:
+        chain = prchain.find_chain(devices, node)
+    except prchain.ChainError as e:
+        raise LowFreqError(f"{netlist_path}: {e}") from None
+    leak, mims = [], []
     for d in devices:
-        if node not in d.nets:
+        if node not in d.nets or d.name in chain.devices:
             continue
         if d.kind == "mim":
             mims.append(d)
             continue
-        dd, g, s, b = d.nets
-        if d.kind == "pmos" and g == dd and node in (dd, s) and g != node:
-            pr_a = d
-            continue
         leak.append(d)
-    if pr_a is None:
-        raise LowFreqError(f"{netlist_path}: no pseudo-resistor device on {node}")
-    mid = pr_a.nets[0]
-    partners = [d for d in devices if d is not pr_a and d.kind == "pmos" and mid in d.nets
-                and d.nets[0] == d.nets[1] == mid]
-    if len(partners) != 1:
-        raise LowFreqError(f"{netlist_path}: the pseudo-resistor's middle node {mid} has "
-                           f"{len(partners)} partner devices (one expected)")
-    pr_b = partners[0]
-    if (pr_a.w_um, pr_a.l_um, pr_a.m) != (pr_b.w_um, pr_b.l_um, pr_b.m):
-        raise LowFreqError("the pseudo-resistor's two devices differ in size")
     if not leak or len(mims) < 2:
         raise LowFreqError(f"{netlist_path}: {len(leak)} devices and {len(mims)} capacitors on {node}")
-    return leak, (pr_a, pr_b), mims
+    return leak, chain, mims
 
 
 def mirror_check(netlist_path) -> None:
     """XN must carry the same devices as XP (same kinds, sizes and terminal roles)."""
     def sig(node):
-        leak, pr, mims = node_devices(netlist_path, node)
+        leak, chain, mims = node_devices(netlist_path, node)
         s = sorted((d.kind, d.w_um, d.l_um, d.m, tuple(i for i, n in enumerate(d.nets) if n == node))
                    for d in leak)
         c = sorted((d.w_um, d.l_um, d.m) for d in mims)
-        return s, c, (pr[0].w_um, pr[0].l_um)
+        return s, c, (chain.w_um, chain.l_um, chain.m, chain.pairs)
     if sig("XP") != sig("XN"):
         raise LowFreqError(f"{netlist_path}: XN does not carry the same devices as XP")
 
@@ -240,73 +228,6 @@ def parse_echo(log: str, key: str, fields: tuple[str, ...], where: str) -> dict:
 
 
 # ---------------------------------------------------------------- solving
-
-def _interp_at(x0, x1, f, y0, y1):
-    """y between two grid points at fraction f: by its logarithm where y keeps one sign at
-    both (the devices' currents are nearly exponential in the middle node's voltage), else
-    linearly."""
-    if y0 != 0 and y1 != 0 and np.sign(y0) == np.sign(y1):
-        return float(np.sign(y0) * math.exp(math.log(abs(y0)) + f * (math.log(abs(y1)) - math.log(abs(y0)))))
-    return float(y0 + f * (y1 - y0))
-
-
-def solve_pr(iax, iam, ibm, vrm):
-    """The pseudo-resistor's middle node, from its table, per column.
-
-    ``iax[j, i]``: current from the input end into device A's source; ``iam[j, i]``:
-    current from the middle node into device A's gate and drain; ``ibm[j, i]``: current
-    from the middle node into device B's gate and drain; rows at middle-node voltage
-    vrm[j], columns one input-end (or far-end) voltage each. Each device also draws
-    current from its body (the N-well), so iax and -iam differ. KCL at the middle node:
-    iam + ibm = 0; the sum rises with the middle node's voltage (both devices are diodes
-    from it), so the root is unique. Interpolation between grid points (by logarithms of
-    the two opposite currents where they have one sign each); a root not bracketed by
-    the grid fails. Returns (current from the input end into the pair, middle-node
-    voltage, bracket (low, high) of grid points), one of each per column."""
-    iax, iam, ibm, vrm = (np.asarray(x, float) for x in (iax, iam, ibm, vrm))
-    g = iam + ibm
-    n = g.shape[1]
-    out, vm, br = np.empty(n), np.empty(n), np.empty((n, 2))
-    for i in range(n):
-        col = g[:, i]
-        if not (col[0] < 0 < col[-1]):
-            raise LowFreqError(f"pseudo-resistor: the middle node's root is not bracketed by the grid "
-                               f"({vrm[0]:g} to {vrm[-1]:g} V) in column {i}")
-        k = int(np.argmax(col >= 0))          # first point at or above zero
-        a0, a1, b0, b1 = iam[k - 1, i], iam[k, i], ibm[k - 1, i], ibm[k, i]
-        if a0 < 0 < b0 and a1 < 0 < b1 or a0 > 0 > b0 and a1 > 0 > b1:
-            la0, la1, lb0, lb1 = (math.log(abs(x)) for x in (a0, a1, b0, b1))
-            f = (la0 - lb0) / ((la0 - lb0) - (la1 - lb1))
-        else:
-            f = col[k - 1] / (col[k - 1] - col[k])
-        out[i] = _interp_at(vrm[k - 1], vrm[k], f, iax[k - 1, i], iax[k, i])
-        vm[i] = vrm[k - 1] + f * (vrm[k] - vrm[k - 1])
-        br[i] = (vrm[k - 1], vrm[k])
-    return out, vm, br
-
-
-def pr_conductance(cm: float, amm: float, cx: float, amx: float, bmm: float, bmo: float) -> tuple[float, float]:
-    """The pseudo-resistor's small-signal conductances with its middle node eliminated.
-
-    Partial derivatives at the operating point: ``cm``, ``cx``: of the current from the
-    input end into device A, by the middle node and by the input end; ``amm``, ``amx``:
-    of the current from the middle node into device A, by the middle node and by the
-    input end; ``bmm``, ``bmo``: of the current from the middle node into device B, by
-    the middle node and by the far end. KCL at the middle node, (amm + bmm) v_m + amx v_x
-    + bmo v_o = 0, eliminates v_m; the current into the input node is -(cx v_x + cm v_m).
-    Returns (G_out, G_in): d(current into the input node)/d(far end), and
-    -d(current into the input node)/d(input end); both positive for a resistor."""
-    den = amm + bmm
-    if not (den > 0 and bmo < 0 and cx > 0):
-        raise LowFreqError(f"pseudo-resistor partial conductances of unexpected sign "
-                           f"(cm {cm:.3g}, amm {amm:.3g}, cx {cx:.3g}, amx {amx:.3g}, bmm {bmm:.3g}, "
-                           f"bmo {bmo:.3g})")
-    g_out = cm * bmo / den
-    g_in = cx - cm * amx / den
-    if not (g_out > 0 and g_in > 0):
-        raise LowFreqError(f"pseudo-resistor: non-positive conductance (G_out {g_out:.3g}, G_in {g_in:.3g})")
-    return g_out, g_in
-
 
 OP_FAILED = re.compile(r"stepping failed|Transient op started|gmin stepping failed", re.I)
 
@@ -507,7 +428,7 @@ def _render(template: str, **kw) -> str:
     return bench.render(template, **kw)
 
 
-def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr, mims, avg: dict,
+def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, chain, mims, avg: dict,
                    v_ocm: float, a: dict, options: str, env: dict) -> dict:
     """The DC and AC runs and the figures of one MOS corner and temperature."""
     vdd = float(spec.block["supply_v"])
@@ -515,17 +436,19 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     if mos not in ad["dio_section"]:
         raise LowFreqError(f"no cornerDIO section for MOS corner {mos} in the settings")
     diode = dict(w=ad["w_um"], l=ad["l_um"], section=ad["dio_section"][mos])
-    k = int(a["scale_m"])
+    # the table's device is instantiated with multiplier k so that k W equals scale_m times the
+    # narrowest device (0.15 um): the same currents whatever the chain's width (a ten times wider
+    # device at k = 1000 drew enough current at the grid's extremes to stop the table converging)
+    k = max(1, int(round(a["scale_m"] * 0.15 / chain.w_um)))
     copies, fixed = device_copies(leak, avg, vdd)
     vx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["vx_step"])
-    vrm = dict(start=a["vrm_start"], stop=a["vrm_stop"], step=a["vrm_step"])
     prx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["prx_step"])
-    pr_size = dict(w=pr[0].w_um, l=pr[0].l_um, m=k * pr[0].m)
+    pr_size = dict(w=chain.w_um, l=chain.l_um, m=k * chain.m)
     deck = _render("lowfreq_dc.sp.j2", title=f"lowfreq DC {mos}/{temp_c:g}C", mos=mos, temp=temp_c,
                    options=options, vdd=vdd, v_x0=0.0, fixed=fixed, copies=copies, mul=params["mul_in"],
                    sw=params["mul_sw"], vx=vx, diode=diode)
     (folder / "dc.sp").write_text(deck, encoding="utf-8")
-    for f in ("dc_x.txt", "dc_pr.txt", "op_pr.txt"):
+    for f in ("dc_x.txt", "dc_prdev.txt"):
         (folder / f).unlink(missing_ok=True)
     log, wall1 = bench.run_ngspice(folder, "dc.sp", env, a["timeout_s"])
     if "lowfreq_dc: done" not in log:
@@ -533,16 +456,25 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     if op_failed(log):
         raise LowFreqError(f"{folder}/dc.sp: a sweep point did not converge (ngspice fell back to "
                            "stepping methods)")
-    deck = _render("lowfreq_prtab.sp.j2", title=f"lowfreq pseudo-resistor table {mos}/{temp_c:g}C", mos=mos,
-                   temp=temp_c, options=options, vdd=vdd, pr=pr_size, v_ocm=round(v_ocm, 6), vrm=vrm, prx=prx)
-    (folder / "prtab.sp").write_text(deck, encoding="utf-8")
-    log, w = bench.run_ngspice(folder, "prtab.sp", env, a["timeout_s"])
+    # the pseudo-resistor chain's device table (every node driven), from which
+    # iftrip.prchain solves the chain's floating nodes
+    tg = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["prdev_step"])
+    deck = _render("lowfreq_prdev.sp.j2", title=f"lowfreq pseudo-resistor device table {mos}/{temp_c:g}C",
+                   mos=mos, temp=temp_c, options=options, vdd=vdd, pr=pr_size, g=tg)
+    (folder / "prdev.sp").write_text(deck, encoding="utf-8")
+    log, w = bench.run_ngspice(folder, "prdev.sp", env, a["timeout_s"])
     wall1 += w
-    if "lowfreq_prtab: done" not in log:
-        raise LowFreqError(f"{folder}/prtab.sp: the run did not reach its end")
+    if "lowfreq_prdev: done" not in log:
+        raise LowFreqError(f"{folder}/prdev.sp: the run did not reach its end")
     if op_failed(log):
-        raise LowFreqError(f"{folder}/prtab.sp: a table point did not converge (ngspice fell back to "
+        raise LowFreqError(f"{folder}/prdev.sp: a table point did not converge (ngspice fell back to "
                            "stepping methods)")
+    nt = len(grid(tg["start"], tg["stop"], tg["step"]))
+    dt = read_wrdata(folder / "dc_prdev.txt", ["i(vas)", "i(vad)"], rows=nt * nt)
+    try:
+        table_pr = prchain.table_from_wrdata(dt, float(tg["start"]), float(tg["step"]), nt, float(k))
+    except prchain.ChainError as e:
+        raise LowFreqError(f"{folder}/dc_prdev.txt: {e}") from None
     v = grid(vx["start"], vx["stop"], vx["step"])
     names = [f"i(va{c['tag'].lower()})" for c in copies] + ["i(vrmp)", "i(vrmn)", "i(vad)"]
     d = read_wrdata(folder / "dc_x.txt", names, rows=len(v))
@@ -560,17 +492,14 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     i_dev = np.sum(list(dev_avg.values()), axis=0)
     i_dev_lo = np.sum(list(dev_lo.values()), axis=0)
     i_dev_hi = np.sum(list(dev_hi.values()), axis=0)
-    # pseudo-resistor table: outer VX, inner VRM
-    vr = grid(vrm["start"], vrm["stop"], vrm["step"])
-    vp = grid(prx["start"], prx["stop"], prx["step"])
-    dp = read_wrdata(folder / "dc_pr.txt", ["i(vpa)", "i(vpm)", "i(vpb)"], rows=len(vr) * len(vp))
-    if not np.allclose(dp[:len(vr), 0], vr, atol=1e-9):
-        raise LowFreqError(f"{folder}/dc_pr.txt: the inner sweep is not the one asked for")
-    iax, iam, ibm = (dp[:, j].reshape(len(vp), len(vr)).T / k for j in (1, 2, 3))
-    # into the node, on the coarser grid of the table, then onto the sweep's grid (cubic
-    # interpolation of a smooth, saturating curve)
+    # the chain's current into the node, on the coarser grid, then onto the sweep's grid
+    # (cubic interpolation of a smooth, saturating curve)
     from scipy.interpolate import CubicSpline
-    i_pr = CubicSpline(vp, -solve_pr(iax, iam, ibm, vr)[0])(v)
+    vp = grid(prx["start"], prx["stop"], prx["step"])
+    try:
+        i_pr = CubicSpline(vp, prchain.iv(table_pr, chain.pairs, vp, v_ocm))(v)
+    except prchain.ChainError as e:
+        raise LowFreqError(f"{folder}: pseudo-resistor chain: {e}") from None
     rails = (v >= 0) & (v <= vdd + 1e-9)
     rng = working_range(v[rails], i_p[rails], i_n[rails], float(a["range_k"]))
     op = operating_point(v, i_dev + i_pr, vdd, rng["lo_v"], rng["hi_v"])
@@ -582,10 +511,9 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
     # at the operating point: per-device currents, gate capacitance, pseudo-resistor conductance
     avg_copies = [c for c in copies if c["bias"] == "avg"]
     dvo = float(a["dvo_v"])
-    vo = dict(start=round(v_ocm - dvo, 6), stop=round(v_ocm + dvo, 6), step=dvo)
     deck = _render("lowfreq_op.sp.j2", title=f"lowfreq at the operating point {mos}/{temp_c:g}C", mos=mos,
                    temp=temp_c, options=options, vdd=vdd, v_x=round(vx_op, 6), fixed=fixed, copies=avg_copies,
-                   pr=pr_size, v_ocm=round(v_ocm, 6), ac_hz=a["ac_hz"], vrm=vrm, vo=vo, diode=diode)
+                   ac_hz=a["ac_hz"], diode=diode)
     (folder / "op.sp").write_text(deck, encoding="utf-8")
     log, wall2 = bench.run_ngspice(folder, "op.sp", env, a["timeout_s"])
     if "lowfreq_op: done" not in log:
@@ -612,58 +540,20 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
                             i_hi_a=float(np.interp(vx_op, v, dev_hi[dn])), c_f=cg,
                             s_gate_a2_hz=nz["sigs"] + nz["sigd"],
                             bias={n: fixed[n] for n in c["nodes"] if n in fixed}))
-    vos = grid(vo["start"], vo["stop"], vo["step"])
-    dq = read_wrdata(folder / "op_pr.txt", ["i(vpa)", "i(vpm)", "i(vpb)"], rows=len(vr) * len(vos))
-    iax2, iam2, ibm2 = (dq[:, j].reshape(len(vos), len(vr)).T / k for j in (1, 2, 3))
-    ipr_o, vm_o, br_o = solve_pr(iax2, iam2, ibm2, vr)
-    ipr_o = -ipr_o
-    g_pr_table = float((ipr_o[-1] - ipr_o[0]) / (vos[-1] - vos[0]))      # d(current into X)/d(V_far)
-    i_pr_op = float(ipr_o[len(vos) // 2])
-    v_rm = float(vm_o[len(vos) // 2])
-    lo_rm, hi_rm = (float(x) for x in br_o[len(vos) // 2])
-    lo_rm, hi_rm = lo_rm - vrm["step"], hi_rm + vrm["step"]      # the table's currents are looser
-    # the middle node refined by Newton steps on the devices' own currents and derivatives,
-    # kept inside the table's bracket (bisection where a step leaves it; bounded by count),
-    # then the small-signal conductance there
+    # the chain at the operating point: its state, and its small-signal conductances by
+    # central differences of +/- pr_dv_v on its solution (and, for comparison, over the
+    # wider +/- dvo_v)
     wall3 = 0.0
-    nudges = 0
-    dc = {"iax": float("nan"), "iam": float("nan"), "ibm": float("nan")}
-    for it in range(int(a["kcl_iterations"])):
-        deck = _render("lowfreq_pr.sp.j2", title=f"lowfreq pseudo-resistor at its operating point "
-                       f"{mos}/{temp_c:g}C", mos=mos, temp=temp_c, options=options,
-                       vdd=vdd, v_x=round(vx_op, 6), v_rm=f"{v_rm:.9f}", v_ocm=round(v_ocm, 6), pr=pr_size,
-                       ac_hz=a["ac_hz"])
-        (folder / "pr.sp").write_text(deck, encoding="utf-8")
-        log3, w3 = bench.run_ngspice(folder, "pr.sp", env, a["timeout_s"])
-        wall3 += w3
-        if "lowfreq_pr: done" not in log3:
-            raise LowFreqError(f"{folder}/pr.sp: the run did not reach its end")
-        if op_failed(log3):
-            # ngspice's Newton iteration did not converge at this point and it fell back to
-            # stepping methods; their answer is not used: move the point a little and try again
-            nudges += 1
-            v_rm = min(max(v_rm + 1e-5 * nudges * (-1) ** nudges, lo_rm), hi_rm)
-            continue
-        dc = {n: x / k for n, x in parse_echo(log3, "pr_dc", ("iax", "iam", "ibm"), f"{folder}/pr.sp").items()}
-        ss = {n: x / k for n, x in parse_echo(log3, "pr_ss", ("cm", "amm", "cx", "amx", "bmm", "bmo"),
-                                               f"{folder}/pr.sp").items()}
-        resid = dc["iam"] + dc["ibm"]          # KCL at the middle node
-        den = ss["amm"] + ss["bmm"]
-        if den <= 0:
-            raise LowFreqError(f"{folder}/pr.sp: the middle node's conductance is not positive ({den:.3g} S)")
-        if abs(resid) / den <= float(a["kcl_dv_v"]) or abs(resid) <= float(a["kcl_floor_a"]):
-            break
-        if resid < 0:                          # more current into the node than out: it lies higher
-            lo_rm = v_rm
-        else:
-            hi_rm = v_rm
-        nxt = v_rm - resid / den
-        v_rm = nxt if lo_rm < nxt < hi_rm else (lo_rm + hi_rm) / 2
-    else:
-        raise LowFreqError(f"{folder}/pr.sp: the middle node does not balance its devices after "
-                           f"{a['kcl_iterations']} steps ({dc['iam']:.4g} A and {dc['ibm']:.4g} A out of it)")
-    i_pr_op = -dc["iax"]
-    g_pr, g_pr_in = pr_conductance(ss["cm"], ss["amm"], ss["cx"], ss["amx"], ss["bmm"], ss["bmo"])
+    try:
+        sol = prchain.solve(table_pr, chain.pairs, vx_op, v_ocm)
+        fl = float(a["pr_i_floor_a"])
+        g_pr, g_pr_in = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, float(a["pr_dv_v"]), fl)
+        g_pr_table = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, dvo, fl)[0]
+    except prchain.ChainError as e:
+        raise LowFreqError(f"{folder}: pseudo-resistor chain at the operating point: {e}") from None
+    i_pr_op = sol.i_into_x
+    v_rm = float(sol.nodes[0])
+    pr_nodes = {n: round(float(x), 6) for n, x in zip(chain.nodes, sol.nodes)}
     i_dev_op = float(sum(x["i_a"] for x in devices))
     # the PR's I-V over +/- pr_span_v across it
     vpr = v - v_ocm
@@ -689,7 +579,8 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, pr
         # by definition what the pseudo-resistor carries away (-i_pr_a, from the refined
         # pseudo-resistor run); i_dev_sum_a: the devices' own currents summed at that voltage
         # (they differ by the root's interpolation on the sweep grid, a femtoampere or less)
-        op=dict(op, i_dev_a=-i_pr_op, i_dev_sum_a=i_dev_op, i_pr_a=i_pr_op, v_pr=vx_op - v_ocm, v_rm=v_rm, g_pr_s=g_pr,
+        op=dict(op, i_dev_a=-i_pr_op, i_dev_sum_a=i_dev_op, i_pr_a=i_pr_op, v_pr=vx_op - v_ocm, v_rm=v_rm,
+                pr_nodes=pr_nodes, pr_far_end_residual_v=sol.v_residual, g_pr_s=g_pr,
                 g_pr_in_s=g_pr_in, g_pr_table_s=g_pr_table,
                 r_pr_ohm=(1 / g_pr if g_pr > 0 else float("inf")),
                 bounds=dict(lo=op_lo, hi=op_hi)),
@@ -843,8 +734,10 @@ def layout_diode_nets(path) -> list[str]:
     return nets
 
 
-def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, layout_json=LAYOUT_JSON) -> dict:
-    """The analysis at every MOS corner and temperature; writes ``out`` only when all passed."""
+def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, layout_json=LAYOUT_JSON,
+        only: str | None = None) -> dict:
+    """The analysis at every MOS corner and temperature (``only``: at the one named, e.g.
+    ``ff/70C``, for a test); writes ``out`` only when all passed."""
     out = Path(out)
     for stale in (out, out.with_suffix(out.suffix + ".part")):
         stale.unlink(missing_ok=True)
@@ -857,9 +750,14 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
     if not netlist_path.is_file():
         raise LowFreqError(f"netlist not found: {netlist_path}")
     mirror_check(netlist_path)
-    leak, pr, mims = node_devices(netlist_path)
+    leak, chain, mims = node_devices(netlist_path)
+    chain_n = node_devices(netlist_path, "XN")[1]
     diode_nets = layout_diode_nets(layout_json)
     points = mos_temps(spec)
+    if only is not None:
+        points = [(m, t) for m, t in points if f"{m}/{t:g}C" == only]
+        if not points:
+            raise LowFreqError(f"no analysis point {only!r}")
     for m, _ in points:
         kit.check_corner(mos=m, cap=paired_cap(spec, m))
     for cap in spec.cap:
@@ -887,7 +785,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
                 if f.exists():
                     shutil.rmtree(f)
                 env = kit.prepare_run_folder(f)
-                r = analyse_corner(f, mos, temp, spec, params, leak, pr, mims, pr_run["averages"],
+                r = analyse_corner(f, mos, temp, spec, params, leak, chain, mims, pr_run["averages"],
                                    pr_run["v_out_cm"], a, opts, env)
                 r["probe"] = {k: v for k, v in pr_run.items() if k != "averages"}
                 r["probe"]["averages"] = {k: round(v, 6) for k, v in pr_run["averages"].items()}
@@ -916,7 +814,9 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
                 command=command_line(), settings=a, node=NODE,
                 devices_on_node=[dict(name=d.name, kind=d.kind, w_um=d.w_um, l_um=d.l_um, m=d.m,
                                       nets=list(d.nets)) for d in leak],
-                pseudo_resistor=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, nets=list(d.nets)) for d in pr],
+                pseudo_resistor=dict(devices=list(chain.devices), pairs=chain.pairs, w_um=chain.w_um,
+                                     l_um=chain.l_um, m=chain.m, nodes=list(chain.nodes), far_end=chain.end,
+                                     mirror_nodes=dict(zip(chain.nodes, chain_n.nodes))),
                 capacitors=[dict(name=d.name, w_um=d.w_um, l_um=d.l_um, m=d.m, nets=list(d.nets)) for d in mims],
                 noise_band_hz=list(band), layout_antenna_diodes=diode_nets, layout_json=str(layout_json),
                 failures=failures)
@@ -963,9 +863,11 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--layout-json", default=str(LAYOUT_JSON),
                     help="the layout's sidecar (antenna-diode nets), written with the GDS")
+    ap.add_argument("--only", default=None,
+                    help="one analysis point only, e.g. ff/70C (a test's; the main job runs them all)")
     x = ap.parse_args(argv)
     try:
-        data = run(x.spec, x.netlist, x.out, x.run_root, x.jobs, layout_json=x.layout_json)
+        data = run(x.spec, x.netlist, x.out, x.run_root, x.jobs, layout_json=x.layout_json, only=x.only)
     except (SpecError, LowFreqError, kit.KitError, bench.BenchError, nl.NetlistError) as e:
         print(f"lowfreq: ERROR: {e}", file=sys.stderr)
         return 1
@@ -981,6 +883,14 @@ def main(argv=None) -> int:
     print(f"lowfreq: gain at {v['frequency_hz']:g} Hz outside the gain row at "
           f"{len(v['gain_miss'])} of {v['n_points']} points; least {v['least_gain']['gain_db']:.2f} dB "
           f"at {v['least_gain']['id']}")
+    # the gate: both were met from the design of commit 0e3bd4c's successor on (every point),
+    # and a row once met fails when missed; the result file goes with the failure
+    if v["no_operating_point"] or v["gain_miss"]:
+        Path(x.out).unlink(missing_ok=True)
+        print(f"lowfreq: FAIL: the low-frequency gate (operating point of the inputs inside the working "
+              f"range, gain at {v['frequency_hz']:g} Hz inside the gain row, at every point) is missed; "
+              f"no result file ({x.out})", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -170,6 +170,9 @@ def render(params: dict, mode: str) -> str:
         raise NetlistError(f"unknown netlist mode {mode!r}: one of {', '.join(MODES)}")
     for key in ("cunit", "nin", "cmul", "cd"):
         _num(params[key], key)
+    pairs = params.get("pres", {}).get("pairs") if isinstance(params.get("pres"), dict) else None
+    if pairs is not None and (isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 1):
+        raise NetlistError(f"pres.pairs: {pairs!r} is not a whole number of at least 1")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:

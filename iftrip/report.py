@@ -16,6 +16,7 @@ Command line: ``python -m iftrip.report --results build/results.json --out build
 from __future__ import annotations
 
 import argparse
+import re
 import datetime as dt
 import json
 import os
@@ -84,9 +85,9 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     lo_s, hi_s = min(spans), max(spans)
     lines += ["", "These are figures of the state a few milliseconds after start: each step run covers "
               f"{lo_s[0] * 1e3:.2g} ms ({lo_s[1]}, {lo_s[2]}) to {hi_s[0] * 1e3:.2g} ms ({hi_s[1]}, {hi_s[2]}) "
-              "from the OTA inputs at the trip point, while the inputs' DC level moves on a scale of "
-              "seconds (see the low-frequency analysis and the drift bench below). The step bench runs with "
-              "ngspice's default gmin.", "",
+              "from the OTA inputs at their slow steady state (the drift bench's, found from the low-frequency "
+              "analysis' operating point; see both below), where their DC level, which otherwise moves on a "
+              "scale of seconds, holds. The step bench runs with ngspice's default gmin.", "",
               "Gain is the settled differential step response over the input step; bandwidth is the "
               "-3 dB frequency of the transform of the per-period averaged step response (the single-pole "
               "estimate 0.35 / t_rise is in the run files as f3db_rise_hz); power is "
@@ -94,9 +95,11 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               "zero-differential state before the step (the worst state) and the state under signal after it.",
               ""]
     lines += ["## Bench runs", "",
-              "Each run: a probe run with zero input from the start state (outputs and OTA inputs at "
-              "the higher of the Muller and the high-trip sense trip points), then the step run from "
-              "every net's value at the probe's end. Settling, between the last two windows of a "
+              "Each run: a probe run with zero input from the start state (outputs at the higher of the "
+              "Muller and the high-trip sense trip points, OTA inputs at the slow steady state, the "
+              "pseudo-resistor chains' nodes on the line between them), then the step run from "
+              "every net's value at the probe's end (when its windows after the step do not decide the "
+              "figures, one run with benches/settings.yaml's post_periods_longer periods after it). Settling, between the last two windows of a "
               "state: output drift before / after the step (share of the step response), power drift "
               "before / after (share of the power, over windows of the settings' n_power periods), and "
               "the mean of ACM over the last power window before the step (how much the common-mode "
@@ -202,8 +205,10 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
            "Definitions: currents are into the input node XP (XN is its mirror, checked). The working input "
            f"range is where each of the Muller C-element's two ramp currents keeps at least 1/{lf['settings']['range_k']:g} "
            "of its value at the pair's trip point (benches/lowfreq.yaml says why). The operating point is the "
-           "stable root of the devices' current plus the pseudo-resistor's (far end at the probe's output "
-           "common mode) in [0, VDD]; the bounds in brackets put each device's other terminals at the rails "
+           "stable root of the devices' current plus the pseudo-resistor chain's (far end at the probe's output "
+           "common mode; its floating nodes solved by iftrip.prchain from a table of one of its devices) in "
+           "[0, VDD]; the drift bench's probe starts the inputs there, and the drift bench finds from it the "
+           "running block's own slow steady state, from which the step bench starts. The bounds in brackets put each device's other terminals at the rails "
            "instead of their means. The gains are those of the feedback network with an ideal amplifier, "
            "|sCin / (sCf + G_pr)|; the noise is what the devices' gate shot noise and the pseudo-resistor "
            "add, input-referred, both inputs, over the noise row's band (not the row's figure, which also "
@@ -250,6 +255,10 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
             f"- Highest added noise: {v['highest_noise']['noise_uvrms']:.3g} µVrms at {v['highest_noise']['id']} "
             f"(the noise row's limit is {spec.row('noise').limit_text()}).", ""]
     ad = v["antenna_diode"]
+    if not lf["layout_antenna_diodes"]:
+        out += [f"The layout draws no antenna diode on the OTA inputs ({lf['layout_json']}: its generator adds one "
+                "only where the estimated metal-to-gate ratio needs it; the inputs' ratio is about 25 against the "
+                "kit's 200), so no junction outside the netlists loads them.", ""]
     if ad:
         out += [f"The layout draws an antenna diode (n+ diffusion in the substrate, "
                 f"{lf['corners'][0]['antenna_diode']['w_um']:g} × {lf['corners'][0]['antenna_diode']['l_um']:g} µm) "
@@ -278,7 +287,8 @@ def drift_section(meta: dict) -> list[str]:
         raise ValueError("the results hold no drift bench of both netlists")
     s0 = dr["schematic"]["settings"]
     out = ["## Drift with zero input (`make drift`, short form)", "",
-           "From the step bench's start state (probe run, then every net's value at its end), zero input, "
+           "From the OTA inputs at the low-frequency analysis' operating point (the outputs at the higher trip "
+           "point, a probe run, then every net's value at its end), zero input, "
            f"{dr['schematic']['corners'][0]['periods']} measured oscillation periods, means over "
            "whole periods in windows, drift rates by a least-squares line over the windows after the start-in "
            "(mV/ms). ngspice's gmin 1e-16; on the schematic every run is repeated at a second gmin and must "
@@ -312,10 +322,39 @@ def drift_section(meta: dict) -> list[str]:
                        f"| {x['predicted_mv_per_ms']:+.4f} mV/ms | {x['rate_mv_per_ms']:+.4f} mV/ms "
                        f"| {x['ratio']:.2f} | {'yes' if x['ok'] else 'NO'} |")
         out.append("")
+        out += [f"The slow steady state ({src}): from the drift run above, a step with the analysis' slope, "
+                "then secant steps (each a settle run and a drift run at its end; benches/drift.yaml "
+                "slow_state); the step bench starts its inputs at the last step's state:", "",
+                "| corner | analysis' op / drift there | steps: state → input CM drift (mV/ms) | slow state |",
+                "|---|---|---|---|"]
+        for c in d["corners"]:
+            ss = c["slow_state"]
+            out.append(f"| {c['corner']} | {ss['x0_v'] * 1e3:.2f} mV / {ss['rate0_mv_per_ms']:+.4f} | "
+                       + "; ".join(f"{st['x_mean_v'] * 1e3:.2f} mV → {st['rate_x_cm']:+.4f}" for st in ss.get("steps", []))
+                       + f" | {ss['x1_v'] * 1e3:.2f} mV |")
+        out.append("")
+        acc = d["acceptance"]
+        out += [f"Acceptance ({src}): the drift rates extrapolated over one period of the THD row's frequency "
+                f"({acc['period_ms']:g} ms): the differential output below {acc['out_diff_limit_mv']:g} mV (1 % of the "
+                f"THD row's output level) and the input common mode below {acc['x_cm_limit_mv']:g} mV:", "",
+                "| corner | differential output | input common mode | holds | for the record: input CM's distance "
+                "to the drift's zero (rate over the last secant's slope) |", "|---|---|---|---|---|"]
+        for a in acc["corners"]:
+            tz = a.get("x_cm_to_zero_mv")
+            out.append(f"| {a['corner']} | {a['out_diff_mv']:+.3g} mV | {a['x_cm_mv']:+.3g} mV "
+                       f"| {'yes' if a['ok'] else 'NO'} | {'n/a' if tz is None else f'{tz:.3g} mV'} |")
+        out.append("")
     out += ["### The slow steady state and the step bench from it (review time, `make drift-full`)", ""]
     if not SLOW_STATE.is_file():
         raise ValueError(f"{SLOW_STATE} is missing: it is written by `make drift-full` and committed")
     body = SLOW_STATE.read_text(encoding="utf-8").splitlines()
+    m = re.search(r"at commit ([0-9a-f]{7,40})", "\n".join(body[:5]))
+    if not m:
+        raise ValueError(f"{SLOW_STATE}: no commit in its header")
+    here = str(dr["schematic"]["commit"])
+    if not here.startswith(m.group(1)[:12]) and not m.group(1).startswith(here[:12]):
+        out += [f"**This summary was written at commit {m.group(1)}, not at this report's ({here}): its figures "
+                "are of the design of that commit (`make drift-full` was not rerun since).**", ""]
     out += [ln.replace("# ", "#### ", 1) if ln.startswith("# ") else
             (ln.replace("## ", "#### ", 1) if ln.startswith("## ") else ln) for ln in body]
     out.append("")
@@ -413,8 +452,12 @@ def acnet_section(meta: dict) -> list[str]:
            f"f_low within {t['f_low_rel']:.0%}, gains within {t['gain_db']:g} dB, and the DC output (with the "
            "analysis' leakage injected) at the analysis' output common mode within a current: the output's "
            "offset times the pseudo-resistor's conductance, at most the larger of "
-           f"{t['i_rel']:.0%} of the leakage and {t['i_abs_a'] * 1e15:g} fA. Every point passed (the bench's "
-           "command fails otherwise).", "",
+           f"{t['i_rel']:.0%} of the leakage and {t['i_abs_a'] * 1e15:g} fA. Points are checked where the "
+           f"analysis' lower corner is at least {ac['settings']['check_min_f_low_hz']:g} Hz: "
+           f"{len(ac['points'])} of {ac['n_points']}, each passed (the bench's command fails otherwise). Not decided "
+           f"at the other {len(ac['not_decided'])} (ngspice's own operating point of the pseudo-resistor chain's "
+           "femtoampere nodes is not trusted there: it failed or put the output millivolts off; the unmet list "
+           "names them): " + (", ".join(ac["not_decided"]) or "none") + ".", "",
            "| point | f_low bench / analysis | difference | largest gain difference (0.5, 5, 100 Hz) "
            "| DC output, bench − analysis | as a current / tolerance |",
            "|---|---|---|---|---|---|"]

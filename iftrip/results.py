@@ -121,10 +121,10 @@ def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[P
               r / "iftrip" / "netlist.py"]
     bench = [r / "benches" / "settings.yaml", r / "benches" / "templates" / "step.sp.j2",
              r / "benches" / "templates" / "trip.sp.j2", r / "iftrip" / "bench.py",
-             r / "iftrip" / "measure.py", r / "iftrip" / "runfiles.py"]
+             r / "iftrip" / "measure.py", r / "iftrip" / "runfiles.py", r / "iftrip" / "prchain.py"]
     lowfreq = [r / "benches" / "lowfreq.yaml", *(r / "benches" / "templates" / f"lowfreq_{k}.sp.j2"
-                                                 for k in ("dc", "prtab", "op", "pr")),
-               r / "iftrip" / "lowfreq.py"]
+                                                 for k in ("dc", "prdev", "op")),
+               r / "iftrip" / "lowfreq.py", r / "iftrip" / "prchain.py"]
     acnet = [r / "benches" / "acnet.yaml", r / "benches" / "templates" / "acnet.sp.j2", r / "iftrip" / "acnet.py",
              r / "iftrip" / "runfiles.py"]
     drift = [r / "benches" / "drift.yaml", r / "iftrip" / "drift.py"]
@@ -133,13 +133,13 @@ def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[P
         cdl: design,
         osdi: [r / "models" / "psp103_limit.patch", r / "iftrip" / "models.py"],
         gds: [cdl, r / "layout" / "gen_layout.py"],
-        b / "sim" / "schematic.json": [net, osdi, spec, *bench],
+        b / "sim" / "schematic.json": [net, osdi, spec, *bench, b / "sim" / "drift_schematic.json"],
         b / "signoff" / "drc.json": [gds],
         b / "signoff" / "lvs.json": [gds, cdl, spec],
         b / "signoff" / "guardring.txt": [gds, r / "layout" / "check_guard_ring.py"],
         b / "signoff" / "pex.json": [gds, cdl, spec],
         b / "sim" / "extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
-                                       spec, *bench],
+                                       spec, *bench, b / "sim" / "drift_extracted.json"],
         b / "signoff" / "area.json": [gds, spec],
         b / "lowfreq" / "lowfreq.json": [net, osdi, gds, spec, *lowfreq, *bench],
         b / "lowfreq" / "acnet.json": [b / "lowfreq" / "lowfreq.json", spec, *acnet],
@@ -206,11 +206,51 @@ def collect(build: Path, spec_path=SPEC) -> dict:
     meta["lowfreq"], more = lowfreq_meta(spec, build / "lowfreq" / "lowfreq.json")
     listed += more
     meta["acnet"] = acnet_meta(build / "lowfreq" / "acnet.json", meta["lowfreq"])
+    if meta["acnet"]["not_decided"]:
+        nd = meta["acnet"]["not_decided"]
+        listed.append({"id": "acnet_not_decided", "row": None, "kind": "check",
+                       "text": f"the AC network bench checked the analysis only where its lower corner reaches "
+                               f"the band ({meta['acnet']['n_points'] - len(nd)} of {meta['acnet']['n_points']} "
+                               f"points); not decided at {len(nd)} ({', '.join(nd)}): there ngspice's own operating "
+                               "point of the pseudo-resistor chain's femtoampere nodes is not trusted (it failed or "
+                               "moved the DC output by millivolts), or the analysis' chain conductance is not "
+                               "resolved (0 S)",
+                       "command": "make acnet"})
     meta["drift"] = {}
     for src in ("schematic", "extracted"):
         meta["drift"][src], more = drift_meta(spec, build / "sim" / f"drift_{src}.json", src)
         listed += more
     return {"schema": 1, "meta": meta, "rows": rows, "listed": listed}
+
+
+DRIFT_X_CM_MV = 5.0      # the issue's bound on the input common mode's drift over one 5 Hz period
+
+
+def drift_acceptance(spec, rows: list[dict]) -> dict:
+    """Per corner, the drift rates (mV/ms) from the slow steady state (the drift bench's run at
+    its refined state, ``slow_state``) extrapolated over one period of the THD row's
+    frequency: |out_diff| below 1 % of the THD row's differential output level (peak to
+    peak) and |x_cm| below DRIFT_X_CM_MV; both must hold at every corner."""
+    thd = spec.row("thd").conditions
+    period_ms = 1e3 / float(thd["frequency_hz"])
+    lim_diff = 0.01 * float(thd["output_mvpp_diff"])
+    out = []
+    for r in rows:
+        rates = r["slow_state"]["rates_mv_per_ms"]
+        if not all(_finite(rates.get(k)) for k in ("out_diff", "x_cm")):
+            raise ResultsBuildError(f"{r['corner']}: no drift rates from the slow state")
+        rd = rates["out_diff"] * period_ms
+        rx = rates["x_cm"] * period_ms
+        st = r["slow_state"].get("steps") or [{}]
+        slope = st[-1].get("slope_per_s")
+        # for the record: where the inputs relax exponentially (time constant 1/|slope|, a few
+        # milliseconds at the hot corners), the distance to the drift's zero bounds how far they move
+        to_zero = abs(rates["x_cm"] / slope) * 1e3 if _finite(slope) and slope else None
+        out.append({"corner": r["corner"], "x_v": r["slow_state"]["x1_v"], "out_diff_mv": rd, "x_cm_mv": rx,
+                    "x_cm_to_zero_mv": to_zero,
+                    "ok": bool(abs(rd) < lim_diff and abs(rx) < DRIFT_X_CM_MV)})
+    return {"period_ms": period_ms, "out_diff_limit_mv": lim_diff, "x_cm_limit_mv": DRIFT_X_CM_MV,
+            "corners": out}
 
 
 def drift_meta(spec, path: Path, source: str) -> tuple[dict, list[dict]]:
@@ -238,6 +278,12 @@ def drift_meta(spec, path: Path, source: str) -> tuple[dict, list[dict]]:
                    "rates_mv_per_ms": {k: r[k]["rate"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
                    "se_mv_per_ms": {k: r[k]["se"] for k in ("x_cm", "out_cm", "out_diff", "x_diff")},
                    "wall_s": c["runs"]["drift"]["wall_s"], "gmin": c["runs"]["drift"]["gmin"]}
+            ss = c["slow_state"]
+            row["slow_state"] = {k: ss[k] for k in ("method", "x0_v", "rate0_mv_per_ms", "slope_per_s", "x1_v",
+                                                    "x1_mean_v", "rates_mv_per_ms", "se_mv_per_ms", "f_osc_hz",
+                                                    "power_nw", "wall_s")}
+            row["slow_state"]["steps"] = [{k: st[k] for k in ("step", "method", "slope_per_s", "x_v", "x_mean_v",
+                                                             "rate_x_cm", "rate_out_diff")} for st in ss["steps"]]
         except (KeyError, TypeError) as e:
             raise ResultsBuildError(f"{path}: {c.get('corner')}: no drift figures ({e})") from None
         if not all(_finite(v) for v in row["rates_mv_per_ms"].values()):
@@ -260,6 +306,20 @@ def drift_meta(spec, path: Path, source: str) -> tuple[dict, list[dict]]:
     meta["corners"] = rows
     meta["cross_check"] = cc
     listed = []
+    # the acceptance figures of the drift from the slow steady state (the bench's probe starts the
+    # inputs there): extrapolated over one period of the THD row's frequency, the differential
+    # output's drift below 1 % of the THD row's output level and the input common mode's below
+    # DRIFT_X_CM_MV
+    meta["acceptance"] = drift_acceptance(spec, rows)
+    miss = [a for a in meta["acceptance"]["corners"] if not a["ok"]]
+    if miss:
+        acc = meta["acceptance"]
+        listed.append({"id": f"drift_from_slow_state_{source}", "row": None, "kind": "drift bench",
+                       "text": f"from the slow steady state ({source}), extrapolated over {acc['period_ms']:g} ms: "
+                               + "; ".join(f"{a['corner']}: output differential {a['out_diff_mv']:+.3g} mV "
+                                           f"(limit {acc['out_diff_limit_mv']:g}), input common mode "
+                                           f"{a['x_cm_mv']:+.3g} mV (limit {acc['x_cm_limit_mv']:g})" for a in miss),
+                       "command": f"make drift (build/sim/drift_{source}.json)"})
     bad = [x for x in cc["corners"] if x.get("ok") is not True]
     if bad:
         listed.append({"id": f"drift_cross_check_{source}", "row": None, "kind": "check",
@@ -284,14 +344,21 @@ def acnet_meta(path: Path, lowfreq: dict) -> dict:
         raise ResultsBuildError(f"{path}: the AC network bench did not pass: failed {d.get('failed')!r}"[:400])
     want = {f"{c['mos']}/{cap}/{c['temp_c']:g}C" for c in lowfreq["corners"] for cap in c["cap"]}
     have = [p.get("id") for p in pts]
-    if sorted(have) != sorted(want) or any(p.get("pass") is not True for p in pts):
+    if sorted(have) != sorted(want) or any(p.get("pass") not in (True, None) for p in pts):
         raise ResultsBuildError(f"{path}: the bench's points are not the analysis' {len(want)} points, "
-                                "each passed")
+                                "each passed or not decided")
+    for p in pts:
+        a_ = p.get("analysis", {})
+        if p.get("pass") is None and not (p.get("not_decided") and (
+                a_.get("g_pr_s") == 0 or a_.get("f_low_hz", 1e9) < d.get("settings", {}).get("check_min_f_low_hz", 0))):
+            raise ResultsBuildError(f"{path}: {p.get('id')}: not decided without the reason the bench allows")
     if d.get("lowfreq_commit") != lowfreq["commit"]:
         raise ResultsBuildError(f"{path}: made from an analysis of commit {d.get('lowfreq_commit')}, "
                                 f"not the one collected ({lowfreq['commit']})")
     keep = {k: d[k] for k in ("commit", "command", "network", "settings", "summary", "n_points", "wall_s")}
-    keep["points"] = [{k: p[k] for k in ("id", "bench", "analysis", "diff", "checks", "dc_current")} for p in pts]
+    keep["points"] = [{k: p[k] for k in ("id", "bench", "analysis", "diff", "checks", "dc_current")}
+                      for p in pts if p.get("pass") is True]
+    keep["not_decided"] = [p["id"] for p in pts if p.get("pass") is None]
     return keep
 
 
@@ -332,6 +399,13 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
                        for c in corners]
     listed = []
     cmd = "make lowfreq"
+    # the gain row at the THD row's frequency and the inputs' operating point were met at
+    # every point from the chained pseudo-resistor on (design/lowfreq-fix.md): a miss is a
+    # failed gate (iftrip.lowfreq exits 1 and writes no file), never a listed item
+    if v["gain_miss"] or v["no_operating_point"]:
+        raise ResultsBuildError(f"{path}: the low-frequency gate is missed (gain at {v['frequency_hz']:g} Hz: "
+                                f"{[m['id'] for m in v['gain_miss']]}; no operating point in range: "
+                                f"{v['no_operating_point']})")
     if v["gain_miss"]:
         f = v["frequency_hz"]
         listed.append({"id": "gain_at_5hz", "row": "gain", "kind": "low-frequency analysis",

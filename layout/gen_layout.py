@@ -91,6 +91,55 @@ CAP_BX_MIN = 4 * P  # bottom-plate stack at least this far right of the top-plat
 LIMITS = {"w_min": 150, "w_max": 10000, "l_min": 130, "l_max": 20000}
 
 
+# Antenna (rules Ant.b / Ant.d of the kit's antenna deck, $PDK_ROOT/ihp-sg13g2/libs.tech/
+# klayout/tech/drc/rule_decks/antenna.drc).  The ratio limits are read from the deck's rule
+# file sg13g2_tech_default.json beside it (the deck lets that file's values win over the
+# PCell library's sg13g2_tech_mod.json); these are the values that file held when this was
+# written, used only where it cannot be found (the JSON summary names the source).
+ANT_RULE_FILE = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
+                             "rule_decks", "sg13g2_tech_default.json")
+ANT_RULES_FALLBACK = {"Ant_b": 200.0, "Ant_d": 20.0}
+# A net gets a diode when its estimated ratio exceeds this fraction of the deck limit.  The
+# estimate follows the deck's connectivity per layer from the generator's own shapes (see
+# Drawer.antenna_ratios) and matched a copy of the deck's ratio computation within rounding
+# on every gate net compared (layout/README.md, "Antenna diodes"), but it knows nothing of
+# shapes drawn without a net and the plan of the second pass can differ from the first;
+# half the limit leaves a factor two for that while the amplifier's OTA inputs stay far
+# below it (about 24 of 200).
+ANT_FRACTION = 0.5
+ANT_DIFF_PROTECT = 0.2   # um2 of S/D diffusion above which a net counts as protected
+#                          (the deck: more than 0.16 um2 on the net; 0.04 um2 margin)
+# cumulative-ratio layers in the deck's order, with the part of a gate net that they see:
+# "dev" = one gate with its own Metal1 pad and Metal2 column, "chan" = the Metal3 track of
+# one channel with the gates whose columns land on it, "net" = the whole net (Metal4 trunks
+# join the channels, cap plates hang on via stacks from the tracks)
+ANT_METALS = (("Metal1", "dev"), ("Metal2", "dev"), ("Metal3", "chan"), ("Metal4", "net"),
+              ("Metal5", "net"), ("TopMetal1", "net"), ("TopMetal2", "net"))
+ANT_VIAS = (("Via1", "dev"), ("Via2", "dev"), ("Via3", "chan"), ("Via4", "net"),
+            ("TopVia1", "net"), ("TopVia2", "net"))
+
+
+def kit_antenna_rules():
+    """({'Ant_b': .., 'Ant_d': ..}, source) from the kit's rule file, found through
+    PDK_ROOT or KLAYOUT_PATH; the fallback constants otherwise."""
+    cands = []
+    if os.environ.get("PDK_ROOT"):
+        cands.append(os.path.join(os.environ["PDK_ROOT"], ANT_RULE_FILE))
+    for k in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep):
+        if k:
+            cands.append(os.path.join(k, "tech", "drc", "rule_decks",
+                                      os.path.basename(ANT_RULE_FILE)))
+    for c in cands:
+        if os.path.isfile(c):
+            try:
+                with open(c) as f:
+                    r = json.load(f)["drc_rules"]
+                return {k: float(r[k]) for k in ANT_RULES_FALLBACK}, c
+            except (ValueError, KeyError, TypeError) as e:
+                raise GenError("cannot read the antenna ratios from %s: %s" % (c, e))
+    return dict(ANT_RULES_FALLBACK), "fallback constants (kit rule file not found)"
+
+
 X_VDD = -1300      # VDD strap centre (device rows start at x = 0)
 X_VSS_OFF = 1300   # VSS strap centre beyond the right end of the rows
 TRACK_GAP = 300    # Metal3 end-to-end gap between two nets sharing a track
@@ -1185,11 +1234,17 @@ class Drawer:
         self.g, self.pl, self.ly, self.top = gen, pl, ly, top
         self.li = {k: ly.layer(*v) for k, v in L.items()}
         self.net_area = {}   # net -> layer -> um2 (routing drawn here)
+        # for the antenna estimate: areas per part of a net as the deck's layer-by-layer
+        # connectivity sees it, key ("gate", device) / ("col", column index) /
+        # ("chan", channel band, net) -> layer -> um2; and every gate terminal as
+        # (device, net, channel band, column index, gate um2)
+        self.frag_area = {}
+        self.gate_terms = []
         self.cap_shield_x = {}   # channel band -> x of the cap-array shields tied to it
         self.shield_count = {"metal3_tracks": 0, "metal4_wires": 0, "cap_between_arrays": 0,
                              "cap_between_rows": 0, "cap_row_tie_stacks": 0}
 
-    def rect(self, layer, b, net=None):
+    def rect(self, layer, b, net=None, frag=None):
         b = tuple(int(v) for v in b)
         if b[2] <= b[0] or b[3] <= b[1]:
             raise GenError("internal: empty rectangle on %s: %r" % (layer, b))
@@ -1198,23 +1253,27 @@ class Drawer:
                 raise GenError("internal: off-grid rectangle on %s: %r" % (layer, b))
         self.top.shapes(self.li[layer]).insert(db.Box(*b))
         if net is not None:
+            area = (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
             a = self.net_area.setdefault(net, {})
-            a[layer] = a.get(layer, 0.0) + (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+            a[layer] = a.get(layer, 0.0) + area
+            if frag is not None:
+                f = self.frag_area.setdefault(frag, {})
+                f[layer] = f.get(layer, 0.0) + area
 
     def text(self, layer, s, x, y):
         self.top.shapes(self.li[layer]).insert(db.Text(s, db.Trans(int(x), int(y))))
 
-    def via(self, layer, x, y, net=None):
-        self.rect(layer, (x - HV, y - HV, x + HV, y + HV), net)
+    def via(self, layer, x, y, net=None, frag=None):
+        self.rect(layer, (x - HV, y - HV, x + HV, y + HV), net, frag)
 
-    def vwire(self, layer, x, y0, y1, net=None):
+    def vwire(self, layer, x, y0, y1, net=None, frag=None):
         a, b = wire_extent(y0, y1)
-        self.rect(layer, (x - WIRE // 2, a, x + WIRE // 2, b), net)
+        self.rect(layer, (x - WIRE // 2, a, x + WIRE // 2, b), net, frag)
         return a, b
 
-    def hwire(self, layer, y, x0, x1, net=None):
+    def hwire(self, layer, y, x0, x1, net=None, frag=None):
         a, b = wire_extent(x0, x1)
-        self.rect(layer, (a, y - WIRE // 2, b, y + WIRE // 2), net)
+        self.rect(layer, (a, y - WIRE // 2, b, y + WIRE // 2), net, frag)
         return a, b
 
     # ---- rows ------------------------------------------------------------------------
@@ -1236,10 +1295,13 @@ class Drawer:
                 return ych + sign * v
             for pm in b["pms"]:
                 xg = pm.gs * P
+                is_mos = pm.dev.kind != "ndiode"
+                gfrag = ("gate", pm.dev.name)
                 for layer, bx, term in pm.local_shapes():
                     net = pm.dev.terms.get(term)
                     yy = sorted((Y(bx[1]), Y(bx[3])))
-                    self.rect(layer, (xg + bx[0], yy[0], xg + bx[2], yy[1]), net)
+                    self.rect(layer, (xg + bx[0], yy[0], xg + bx[2], yy[1]), net,
+                              gfrag if is_mos and term == "G" else None)
                 if pm.dev.kind != "ndiode":
                     t = pm.t
                     dx = xg + pm.pcell_dx
@@ -1261,7 +1323,11 @@ class Drawer:
                     net = pm.dev.terms[key]
                     x = (pm.gs + pm.rel[key]) * P
                     y = Y(pm.via_y[key])
-                    self.via("Via1", x, y, net)
+                    gate = is_mos and key == "G"
+                    self.via("Via1", x, y, net, gfrag if gate else None)
+                    if gate:
+                        self.gate_terms.append((pm.dev.name, net, j, len(self.cols),
+                                                pm.t.gate_area))
                     self.cols.append((x, y, j, net))
             # well and implant for p rows
             if b["kind"] == "p" and b["pms"]:
@@ -1371,9 +1437,9 @@ class Drawer:
                     self.via("Via2", x, ty, net)
                     self.rect("Metal4", (x - PADX // 2, ty - PADX // 2, x + PADX // 2,
                                          ty + PADX // 2), net)
-                    self.via("Via3", x, ty, net)
+                    self.via("Via3", x, ty, net, ("chan", j, net))
                     self.rect("Metal3", (x - PADX // 2, ty - PADX // 2, x + PADX // 2,
-                                         ty + PADX // 2), net)
+                                         ty + PADX // 2), net, ("chan", j, net))
                     self.cols.append((x, ty, j, net))
 
     def draw_cap_shields(self):
@@ -1472,16 +1538,53 @@ class Drawer:
         d = self.net_area.setdefault(net, {})
         d[layer] = d.get(layer, 0.0) + a
 
+    # ---- antenna estimate ------------------------------------------------------------
+    def antenna_ratios(self):
+        """Estimated cumulative antenna ratios of every non-power net that drives gates,
+        from the shapes drawn here, as the kit's antenna deck computes them: for each
+        layer (Metal1 .. TopMetal2 for Ant.b/e, Via1 .. TopVia2 for Ant.d/f) the deck
+        connects the layers up to that one and divides the layer's area on the piece of
+        net that a gate sits on by the gate area on that piece (KLayout evaluate_nets with
+        the gate as primary layer), then sums over the layers per gate.  With this
+        routing a gate's piece is the gate alone with its Metal1 pad and Metal2 column
+        up to Metal2/Via2, one channel's Metal3 track with the gates whose columns land
+        on it for Metal3/Via3, and the whole net from Metal4/Via4 on (ANT_METALS).
+        Returns {net: {"gate_um2", "ratio", "via_ratio", "worst_gate"}}, the ratios
+        being the largest over the net's gates."""
+        power = (self.g.vdd, self.g.vss)
+        tot, chan = {}, {}
+        for name, net, j, ci, ga in self.gate_terms:
+            tot[net] = tot.get(net, 0.0) + ga
+            chan[(net, j)] = chan.get((net, j), 0.0) + ga
+        out = {}
+        for name, net, j, ci, ga in self.gate_terms:
+            if net in power:
+                continue
+            dev = dict(self.frag_area.get(("gate", name), {}))
+            for layer, a in self.frag_area.get(("col", ci), {}).items():
+                dev[layer] = dev.get(layer, 0.0) + a
+            parts = {"dev": (dev, ga),
+                     "chan": (self.frag_area.get(("chan", j, net), {}), chan[(net, j)]),
+                     "net": (self.net_area.get(net, {}), tot[net])}
+            r = [sum(parts[k][0].get(layer, 0.0) / parts[k][1] for layer, k in table)
+                 for table in (ANT_METALS, ANT_VIAS)]
+            e = out.setdefault(net, {"gate_um2": tot[net], "ratio": -1.0, "via_ratio": 0.0,
+                                     "worst_gate": None})
+            if r[0] > e["ratio"]:
+                e["ratio"], e["worst_gate"] = r[0], name
+            e["via_ratio"] = max(e["via_ratio"], r[1])
+        return out
+
     # ---- routing ---------------------------------------------------------------------
     def draw_routing(self):
         pl, g = self.pl, self.g
         self.x_vdd = X_VDD
         self.x_vss = pl.x_right + X_VSS_OFF
         # Metal2 columns
-        for (x, y, j, net) in self.cols:
+        for ci, (x, y, j, net) in enumerate(self.cols):
             ty = pl.bands[j]["tracks"][net]
-            self.vwire("Metal2", x, y, ty, net)
-            self.via("Via2", x, ty, net)
+            self.vwire("Metal2", x, y, ty, net, ("col", ci))
+            self.via("Via2", x, ty, net, ("col", ci))
         # Metal3 tracks
         self.track_ext = {}
         for j, b in enumerate(pl.bands):
@@ -1503,7 +1606,7 @@ class Drawer:
             ys = [pl.bands[j]["tracks"][net] for j in chans]
             self.vwire("Metal4", x, min(ys), max(ys), net)
             for j in chans:
-                self.via("Via3", x, pl.bands[j]["tracks"][net], net)
+                self.via("Via3", x, pl.bands[j]["tracks"][net], net, ("chan", j, net))
         self.draw_shields()
 
     def draw_shields(self):
@@ -1559,7 +1662,7 @@ class Drawer:
                     x0 = edge + HV + ENDCAP
                 else:
                     x1 = edge - HV - ENDCAP
-            self.hwire("Metal3", ty, x0, x1, net)
+            self.hwire("Metal3", ty, x0, x1, net, ("chan", j, net))
             # name each internal net once, by a text on its own track (no pin shape, so
             # neither LVS nor Magic makes it a port), so that extracted netlists keep
             # the schematic's net names (benches set initial conditions and probe them)
@@ -1668,6 +1771,48 @@ def _make_layout():
     return ly
 
 
+def _plan_and_draw(gen, ly, name, limits, max_aspect, diodes):
+    """Choose the row width limit that gives the smallest area (aspect ratio bounded),
+    plan with it and draw the block into a new top cell.  Returns (best, plan, top
+    cell, Drawer) with best = (key, width limit, cap arrays wide)."""
+    best = None
+    last_err = None
+    for wide in (True, False):
+        for wl in limits:
+            try:
+                # the track order is left out while searching (it costs time and
+                # moves no more than a shield track per channel)
+                pl = gen.plan(int(wl), diodes, wide, order_tracks=False)
+            except GenError as e:
+                last_err = e
+                continue
+            w = pl.x_right + 2 * (1300 + STRAP_W + RING_GAP + 600)
+            h = pl.top + 2 * (RING_GAP + 600)
+            aspect = max(w, h) / float(min(w, h))
+            area = w * h * 1e-6
+            key = (aspect > max_aspect, area, wl, not wide)
+            if best is None or key < best[0]:
+                best = (key, wl, wide)
+    if best is None:
+        raise last_err or GenError("no row width limit to try")
+    pl = gen.plan(int(best[1]), diodes, best[2])
+
+    top = ly.create_cell(name)
+    dr = Drawer(gen, pl, ly, top)
+    dr.draw_rows()
+    dr.draw_strips()
+    dr.draw_caps()
+    dr.draw_cap_shields()
+    dr.draw_routing()
+    dr.draw_power()
+    dr.ring_bounds()
+    sides = dr.pin_sides()
+    dr.draw_tracks(sides)
+    dr.draw_ring_and_pins()
+    dr.draw_pin_shapes()
+    return best, pl, top, dr
+
+
 def generate(netlist, cell, out, params_path=None):
     t0 = time.time()
     params = {}
@@ -1689,57 +1834,52 @@ def generate(netlist, cell, out, params_path=None):
     gen = Generator(circuit, params)
     gen.build_templates(ly)
 
-    # choose the row width limit that gives the smallest area (aspect ratio bounded)
     max_aspect = float(params.get("max_aspect", 2.0))
     limits = params.get("width_limits") or list(range(20000, 160001, 5000))
-    diodes = []
     diode_mode = params.get("antenna_diodes", "auto")
     if diode_mode is False:      # YAML reads a bare 'off' as false
         diode_mode = "off"
     if diode_mode not in ("auto", "off"):
         raise GenError("antenna_diodes must be auto or off")
-    if diode_mode == "auto":
-        gate, diff = gen.net_diffusion()
-        for net in gen._net_order():
-            if net in gate and not gen.is_power(net) and diff.get(net, 0.0) <= 0.2:
-                diodes.append(Device("ANTD_%d" % len(diodes), "ndiode", {"A": net}, 0, 0))
-    best = None
-    for wide in (True, False):
-        for wl in limits:
-            try:
-                # the track order is left out while searching (it costs time and
-                # moves no more than a shield track per channel)
-                pl = gen.plan(int(wl), diodes, wide, order_tracks=False)
-            except GenError as e:
-                last_err = e
-                continue
-            w = pl.x_right + 2 * (1300 + STRAP_W + RING_GAP + 600)
-            h = pl.top + 2 * (RING_GAP + 600)
-            aspect = max(w, h) / float(min(w, h))
-            area = w * h * 1e-6
-            key = (aspect > max_aspect, area, wl, not wide)
-            if best is None or key < best[0]:
-                best = (key, wl, wide)
-    if best is None:
-        raise last_err
-    pl = gen.plan(int(best[1]), diodes, best[2])
+    rules, rule_src = kit_antenna_rules()
+    limit_b, limit_d = ANT_FRACTION * rules["Ant_b"], ANT_FRACTION * rules["Ant_d"]
+    gate, diff = gen.net_diffusion()
+    # nets the deck would judge without a diode: they drive gates and carry (almost) no
+    # source/drain diffusion
+    bare = [net for net in gen._net_order()
+            if net in gate and not gen.is_power(net) and diff.get(net, 0.0) <= ANT_DIFF_PROTECT]
 
-    top = ly.create_cell(circuit.name)
-    dr = Drawer(gen, pl, ly, top)
-    dr.draw_rows()
-    dr.draw_strips()
-    dr.draw_caps()
-    dr.draw_cap_shields()
-    dr.draw_routing()
-    dr.draw_power()
-    dr.ring_bounds()
-    sides = dr.pin_sides()
-    dr.draw_tracks(sides)
-    dr.draw_ring_and_pins()
-    dr.draw_pin_shapes()
+    def over(est):
+        return [n for n in bare if n in est and
+                (est[n]["ratio"] > limit_b or est[n]["via_ratio"] > limit_d)]
+
+    # Two passes at most: the diodes take room in the rows, so they must be in the plan,
+    # but whether a net needs one is known only from the drawn routing.  Pass 1 plans and
+    # draws without diodes; if a net's estimate exceeds the threshold, pass 2 plans and
+    # draws again with a diode on each such net.
+    diodes = []
+    passes = 0
+    for _ in range(2):
+        passes += 1
+        best, pl, top, dr = _plan_and_draw(gen, ly, circuit.name, limits, max_aspect, diodes)
+        est = dr.antenna_ratios()
+        if diode_mode == "off" or diodes:
+            break
+        need = over(est)
+        if not need:
+            break
+        ly.delete_cell(top.cell_index())
+        diodes = [Device("ANTD_%d" % i, "ndiode", {"A": n}, 0, 0) for i, n in enumerate(need)]
+    diode_nets = [d.terms["A"] for d in diodes]
+    # nets over the threshold without a diode: with 'off', those the rule would protect;
+    # with 'auto', only if the second plan moved a net over it (reported, not redone)
+    unprotected = [n for n in over(est) if n not in diode_nets]
+    if unprotected and diode_mode == "auto":
+        sys.stderr.write("gen_layout: warning: antenna estimate over %g of Ant.b/Ant.d "
+                         "without a diode after %d passes: %s\n"
+                         % (ANT_FRACTION, passes, ", ".join(unprotected)))
 
     # antenna estimate for the JSON summary
-    gate, diff = gen.net_diffusion()
     ant = {}
     for net, areas in dr.net_area.items():
         if net in gate and not gen.is_power(net):
@@ -1747,6 +1887,12 @@ def generate(netlist, cell, out, params_path=None):
             ant[net] = {"metal_um2": round(sum(areas.values()), 3),
                         "min_gate_um2": round(ga, 4),
                         "diff_um2": round(diff.get(net, 0.0), 4)}
+            e = est.get(net)
+            if e:
+                ant[net].update({"gate_um2": round(e["gate_um2"], 4),
+                                 "ratio": round(e["ratio"], 2),
+                                 "via_ratio": round(e["via_ratio"], 3),
+                                 "worst_gate": e["worst_gate"]})
 
     outdir = os.path.dirname(os.path.abspath(out))
     if not os.path.isdir(outdir):
@@ -1758,7 +1904,11 @@ def generate(netlist, cell, out, params_path=None):
                     "pmos": sum(d.kind == "pmos" for d in circuit.devices),
                     "cap_cmim_units": sum(d.m for d in circuit.devices if d.kind == "cap"),
                     "cap_cmim_lines": sum(d.kind == "cap" for d in circuit.devices)},
-        "antenna_diodes": [d.terms["A"] for d in diodes],
+        "antenna_diodes": diode_nets,
+        "antenna_rule": {"mode": diode_mode, "Ant_b": rules["Ant_b"], "Ant_d": rules["Ant_d"],
+                         "fraction": ANT_FRACTION, "diff_protect_um2": ANT_DIFF_PROTECT,
+                         "source": rule_src, "passes": passes,
+                         "over_threshold_without_diode": unprotected},
         "slices": pl.k, "row_width_limit_um": um(best[1]), "cap_arrays_wide": best[2],
         "width_um": um(x1 - x0), "height_um": um(y1 - y0),
         "area_um2": round(um(x1 - x0) * um(y1 - y0), 2),

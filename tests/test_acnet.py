@@ -28,6 +28,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from iftrip import acnet, netlist as nl
 from iftrip.bench import BenchError
@@ -44,6 +45,9 @@ def ctx():
     spec = load_spec(SPEC)
     settings = acnet.load_settings()
     params = nl.load_params()
+    # the fixture's network has one pair (tests/cases/acnet/make_fixture.py): the bench's
+    # decks here are rendered with one pair too
+    params["pres"] = dict(params["pres"], pairs=1)
     _, points = acnet.load_lowfreq(FIXTURE, spec, settings["ac"]["spot_hz"])
     return types.SimpleNamespace(spec=spec, settings=settings, params=params, vdd=float(spec.block["supply_v"]),
                                  points={p.id: p for p in points}, tol=settings["tolerance"])
@@ -442,8 +446,17 @@ def _mutations():
     def not_finite(d):
         d["corners"][2]["op"]["v_x"] = float("nan")
 
-    def g_zero(d):
-        d["corners"][2]["op"]["g_pr_s"] = 0.0
+    def g_negative(d):
+        d["corners"][2]["op"]["g_pr_s"] = -1e-15
+
+    def pr_nodes_missing(d):
+        d["corners"][2]["op"].pop("pr_nodes")
+
+    def pr_nodes_wrong(d):
+        d["corners"][2]["op"]["pr_nodes"] = {"RMX": 0.2}
+
+    def no_pseudo_resistor(d):
+        d.pop("pseudo_resistor")
 
     def exists_text(d):
         d["corners"][2]["op"]["exists"] = "yes"
@@ -455,7 +468,7 @@ def _mutations():
         d.pop("commit")
 
     return [drop, extra, dup, temp, mos, cap_missing, cap_extra, gain_key, id_wrong, field_missing, not_finite,
-            g_zero, exists_text, no_corners, no_commit]
+            g_negative, pr_nodes_missing, pr_nodes_wrong, no_pseudo_resistor, exists_text, no_corners, no_commit]
 
 
 @pytest.mark.parametrize("mutate", _mutations(), ids=lambda f: f.__name__)
@@ -565,8 +578,17 @@ def test_cli_all_points_and_one_failing(tmp_path):
     lf = tmp_path / "lowfreq.json"
     lf.write_text(json.dumps(d), encoding="utf-8")
     out = tmp_path / "acnet.json"
+    # the fixture's network has one pair: the design's sizes with pres.pairs = 1, and every
+    # point checked (check_min_f_low_hz below the fixture's lowest f_low)
+    params = yaml.safe_load((ROOT / "design" / "params.yaml").read_text(encoding="utf-8"))
+    params["pres"]["pairs"] = 1
+    (tmp_path / "params.yaml").write_text(yaml.safe_dump(params), encoding="utf-8")
+    st = yaml.safe_load((ROOT / "benches" / "acnet.yaml").read_text(encoding="utf-8"))
+    st["check_min_f_low_hz"] = 1e-6
+    (tmp_path / "acnet.yaml").write_text(yaml.safe_dump(st), encoding="utf-8")
     rc = acnet.main(["--spec", str(SPEC), "--lowfreq", str(lf), "--out", str(out), "--jobs", "3",
-                     "--run-root", str(tmp_path / "runs")])
+                     "--run-root", str(tmp_path / "runs"), "--params", str(tmp_path / "params.yaml"),
+                     "--settings", str(tmp_path / "acnet.yaml")])
     assert rc == 1
     data = json.loads(out.read_text())
     assert data["failed"] == ["sf/cap_bcs/27C"] and data["n_points"] == 45 and not data["pass"]

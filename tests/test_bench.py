@@ -237,8 +237,15 @@ def test_bench_reads_the_spec_it_is_given(tmp_path):
     nl.write(nl.PARAMS_FILE, "sim", net)
     out = tmp_path / "sim.json"
     rc = bench.main(["--spec", str(other), "--netlist", str(net), "--source", "schematic", "--out",
-                     str(out), "--run-root", str(tmp_path / "runs"), "--only", "typical"])
+                     str(out), "--run-root", str(tmp_path / "runs"), "--only", "typical",
+                     "--slow-state", str(tmp_path / "none.json")])
     assert rc == 1 and not out.exists()
+
+
+def test_bench_without_a_slow_state_fails(tmp_path):
+    """--slow-state is required, and a file that does not hold the corner fails the run."""
+    with pytest.raises(SystemExit):
+        bench.main(["--netlist", "x.spice", "--source", "schematic", "--out", str(tmp_path / "o.json")])
 
 
 # --------------------------------------------------------------------------
@@ -253,7 +260,7 @@ class _Fake:
         self.events = events if events is not None else []
 
     def __call__(self, netlist_path, source, corner, run_root, settings_name, settings, spec_path=None,
-                 osdi=None):
+                 osdi=None, lowfreq=None):
         self.calls.append(corner.name)
         self.events.append(f"run {corner.name}")
         folder = bench.run_folder(run_root, source, settings_name, corner)

@@ -43,8 +43,10 @@ def production():
 @pytest.fixture(scope="module")
 def reference(production, tmp_path_factory):
     typ, _ = production
+    # from the same slow steady state as the production run (the main job's drift bench)
     return bench.run_step(NETLIST, "schematic", typ, tmp_path_factory.mktemp("reference"),
-                          settings_name="reference")
+                          settings_name="reference",
+                          lowfreq=ROOT / "build" / "sim" / "drift_schematic.json")
 
 
 def test_reference_is_tighter(production, reference):

@@ -638,10 +638,11 @@ def test_a_netlist_with_other_ports_fails_every_corner(tmp_path, monkeypatch, fa
 
 @pytest.mark.slow
 def test_short_form_at_the_typical_corner(tmp_path):
-    """The short form at tt/cap_typ/27C on the schematic, run for real: it passes, starts
-    from the step bench's state (same probe period as build/sim/schematic.json, when that
-    exists), the gmin pair agrees, and the inputs drift up from the trip point (the net gate
-    current into XP is positive below about 0.21 V at this corner)."""
+    """The short form at tt/cap_typ/27C on the schematic, run for real without an analysis
+    (so its probe starts the inputs with the outputs, at the trip point, and no slow state
+    is sought): it passes, the gmin pair agrees, and the inputs drift up from the trip point
+    (the net gate current into XP is positive below about 0.21 V at this corner). The main
+    job's drift bench, with the analysis, is read by tests/test_start_state.py."""
     net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
     if not net.is_file():
         pytest.fail(f"{net} is missing: run the main job (make) first")
@@ -654,11 +655,8 @@ def test_short_form_at_the_typical_corner(tmp_path):
     assert 0.2 < f["rates"]["x_cm"]["rate"] < 2.0
     assert abs(f["rates"]["out_cm"]["rate"]) < 0.05 and abs(f["rates"]["out_diff"]["rate"]) < 0.05
     assert all(g["ok"] for g in c["gmin_check"].values())
-    step = ROOT / "build" / "sim" / "schematic.json"
-    if step.is_file():
-        runs = {r["corner"]: r for r in json.loads(step.read_text())["runs"]}
-        if c["corner"] in runs:
-            assert c["probe"]["period_s"] == pytest.approx(runs[c["corner"]]["period_probe_s"], rel=1e-9)
+    assert c["probe"]["x_start_v"] == pytest.approx(c["probe"]["start_v"], abs=1e-9)
+    assert c["slow_state"] is None
 
 
 def test_range_checks_against_the_analysis_fixture():
@@ -689,3 +687,41 @@ def test_find_zero_falls_back_to_the_line_when_the_quadratic_root_leaves_the_bra
         assert lo <= r["zero_v"] <= hi
         assert r["zero_v"] == pytest.approx(r["linear_zero_v"])
         assert r["method"].startswith("straight line through the bracket")
+
+
+# ------------------------------------------------------------ the slow state's steps
+
+def test_next_slow_x_first_step_uses_the_analysis_slope():
+    from iftrip.drift import next_slow_x
+    # at the probe's state (shift 0) drifting -0.88 mV/ms (= V/s), analysis slope -95 1/s:
+    # the zero 9.26 mV lower
+    x, s = next_slow_x([(0.0, -0.88)], -95.0)
+    assert s == -95.0 and x == pytest.approx(-0.88 / 95.0, abs=1e-9)
+
+
+def test_next_slow_x_secant_in_both_orders():
+    from iftrip.drift import next_slow_x
+    # a linear drift r = -174 (x - 0.2155) V/s: from two points the secant lands on 0.2155
+    r = lambda x: -174.0 * (x + 0.0057)
+    for pts in ([(0.0, r(0.0)), (-0.0093, r(-0.0093))], [(-0.0093, r(-0.0093)), (0.0, r(0.0))]):
+        x, s = next_slow_x(pts, -95.0)
+        assert x == pytest.approx(-0.0057, abs=1e-9) and s == pytest.approx(-174.0)
+
+
+def test_next_slow_x_rising_slope_fails():
+    from iftrip.drift import DriftError, next_slow_x
+    # a rising secant is outside the band: the analysis' slope is used
+    x, s = next_slow_x([(0.0, -0.1), (0.01, 1.1)], -95.0)
+    assert s == -95.0
+    with pytest.raises(DriftError):
+        next_slow_x([(0.0, -0.1)], 5.0)
+
+
+def test_next_slow_x_noisy_secant_falls_back_to_the_analysis_slope():
+    from iftrip.drift import next_slow_x
+    # a secant of -3 1/s against the analysis' -13 1/s (outside 0.3 to 3 times): the analysis' is used
+    x, s = next_slow_x([(0.0, 0.146), (0.006, 0.128)], -13.0)
+    assert s == -13.0 and x == pytest.approx(0.006 + 0.128 / 13.0, abs=1e-9)
+    # within the band the secant is used
+    x, s = next_slow_x([(0.0, 0.146), (0.006, 0.026)], -13.0)
+    assert s == pytest.approx(-20.0) and x == pytest.approx(0.006 + 0.026 / 20.0, abs=1e-9)

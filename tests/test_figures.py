@@ -85,7 +85,9 @@ def uniform_mean(t, y, a, b, n=20001):
 @pytest.mark.parametrize("source", ["schematic", "extracted"])
 def test_power_against_return_current(source):
     for corner, r in sim_runs(source).items():
-        w = bench.read_raw(Path(r["run_folder"]) / "step.raw", bench.STEP_VECTORS)
+        # the run the figures come from: the longer one after the step when the first was undecided
+        raw = "step_longer.raw" if r.get("longer_run_because") else "step.raw"
+        w = bench.read_raw(Path(r["run_folder"]) / raw, bench.STEP_VECTORS)
         t, pd, ivss = w["time"], w["v(xa.pd)"], w["i(vss)"]
         edges = measure.rising_edges(t, pd, r["vdd"] / 2)
         n = bench.load_settings()["step"]["n_avg"]
@@ -148,6 +150,9 @@ def _separate_power_run(source, which, folder):
                         cap=corner.cap, temp=corner.temp_c, netlist=str(netlist.resolve()),
                         options=st["production"]["options"], vdd=step["vdd"], vin_cm=st["step"]["vin_cm_v"],
                         ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p", v_start=step["probe_start_v"],
+                        v_x=step["probe_start_x_v"],
+                        chain=bench.chain_ic(netlist, {"XP": step["probe_start_x_v"], "XN": step["probe_start_x_v"]},
+                                             {"OUTP": step["probe_start_v"], "OUTN": step["probe_start_v"]}),
                         k0=k0, k1=k1, tprint=f"{period / 500:.4e}", tstop=f"{(k1 + 4) * period:.6e}",
                         maxstep=f"{period / st['step']['maxstep_per_period']:.4e}")
     (folder / "power.sp").write_text(deck)
@@ -236,6 +241,8 @@ def sine_run(request, tmp_path_factory):
                         options=mode["options"], vdd=step["vdd"], vamp=vamp, freq=f"{freq:.6g}",
                         vin_cm=st["step"]["vin_cm_v"], ports=ports, cell=cell, cload=f"{step['cload_pf']:g}p",
                         v_out=step["step_start_out_cm_v"], v_x=step["step_start_x_cm_v"], tprint=f"{period / 500:.4e}", tstop=f"{tstop:.6e}",
+                        chain=bench.chain_ic(netlist, {"XP": step["step_start_x_cm_v"], "XN": step["step_start_x_cm_v"]},
+                                             {"OUTP": step["step_start_out_cm_v"], "OUTN": step["step_start_out_cm_v"]}),
                         maxstep=f"{period / st['step']['maxstep_per_period']:.4e}", outfile="sine.raw")
     (folder / "sine.sp").write_text(deck)
     bench.run_ngspice(folder, "sine.sp", env, 3600)

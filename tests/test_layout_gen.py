@@ -10,7 +10,10 @@ with the kit's rcfile.  A missing tool, kit or report is a failure, not a skip.
 Cost: the whole module took 10 min 0 s (37 tests, seven DRC runs) on 2026-12-17 with
 generator d5c6551 on 8 cores that other jobs kept at a load of 5 to 6; the DRC runs
 dominate.  (Before the random cases, measured earlier on 2 cores: about 2.5 minutes,
-32 tests, four DRC runs.)
+32 tests, four DRC runs.)  With the antenna tests below (ANT_PAIR: generator with
+antenna_diodes auto and off, two DRC runs): 42 tests, nine DRC runs, 4 min 18 s and
+4 min 29 s in two runs on 2026-12-18 (`pytest -x -q tests/test_layout_gen.py`; load
+average 5.5 from other jobs at the end of the second).
 
 Random netlists: tests/cases/layout/random_<seed>.cdl, seeds 1 to 10 taken as they came
 (40 to 80 device lines), written by tests/cases/layout/make_random.py;
@@ -24,7 +27,9 @@ listed miss, and the three are chosen by content, not by result: seeds 3 and 9 h
 most cap_cmim lines (6 and 7; cap rows and the antenna ratios of cap plates are where
 earlier versions failed and where the lost random round had Ant.e items), seed 10 has
 the most devices (80) and antenna diodes (3).  The other seven (1, 2, 4, 5, 6, 7, 8) run
-the same test with IFTRIP_LAYOUT_RANDOM=all.  A case that fails goes into RANDOM_MISSES
+the same test with IFTRIP_LAYOUT_RANDOM=all.  (The antenna-diode counts above are from
+the diffusion-only rule of d5c6551; with the ratio estimate of 2026-12-18 only seed 9
+gets one, on N21.)  A case that fails goes into RANDOM_MISSES
 (xfail, not strict, naming the rule(s) and the run that found it) and into RANDOM_CI; it
 is never dropped or swapped for a passing seed.
 """
@@ -528,6 +533,89 @@ def test_generator_is_deterministic(built, tmp_path):
                                             db.Region(t.begin_shapes_rec(li)).merged().each())
                 for li in ly.layer_indexes()}
     assert geometry(gds) == geometry(b["gds"])
+
+
+# --------------------------------------------------------------------------------------
+# antenna diodes: only on nets whose estimated ratio needs one
+# --------------------------------------------------------------------------------------
+ANT_PAIR = """.SUBCKT ant_pair INA INB OA OB VDD VSS
+* GA: one minimum gate (0.15 x 0.13 um = 0.0195 um2) on a 10 x 10 um cap top plate
+MA OA GA VSS VSS sg13_lv_nmos W=0.15u L=0.13u
+CA GA INA cap_cmim w=10u l=10u m=1
+MPA OA OA VDD VDD sg13_lv_pmos W=1u L=0.5u
+* GB: the same plate on 10 x 2 um = 20 um2 of gate
+MB OB GB VSS VSS sg13_lv_nmos W=10u L=2u
+CB GB INB cap_cmim w=10u l=10u m=1
+MPB OB OB VDD VDD sg13_lv_pmos W=1u L=0.5u
+.ENDS
+"""
+
+
+@pytest.fixture(scope="module")
+def antenna_pair(tmp_path_factory):
+    """ANT_PAIR drawn with antenna_diodes auto (the default) and off."""
+    d = tmp_path_factory.mktemp("antenna_pair")
+    cdl = d / "ant_pair.cdl"
+    cdl.write_text(ANT_PAIR)
+    off = d / "off.yaml"
+    off.write_text("antenna_diodes: off\n")
+    out = {}
+    for mode, params in (("auto", None), ("off", str(off))):
+        sub = d / mode
+        sub.mkdir()
+        p, gds = generate(str(cdl), "ant_pair", str(sub), params)
+        assert p.returncode == 0, p.stdout + p.stderr
+        out[mode] = {"gds": gds, "dir": str(sub), "summary": json.load(open(gds + ".json"))}
+    return out
+
+
+def diode_rule_holds(summary):
+    """The nets with a diode are exactly the non-power gate nets with at most the
+    protecting diffusion whose estimated Ant.b or Ant.d ratio exceeds the fraction
+    of the limit (antenna_diodes auto)."""
+    r = summary["antenna_rule"]
+    want = sorted(n for n, e in summary["antenna_estimate"].items()
+                  if e["diff_um2"] <= r["diff_protect_um2"] and
+                  (e["ratio"] > r["fraction"] * r["Ant_b"] or
+                   e["via_ratio"] > r["fraction"] * r["Ant_d"]))
+    return sorted(summary["antenna_diodes"]) == want, want
+
+
+def test_antenna_diode_where_metal_over_tiny_gate(antenna_pair):
+    """GA and GB both carry no diffusion and the same cap plate (the old rule, diffusion
+    only, put a diode on both).  GA's plate over 0.0195 um2 of gate needs a diode, GB's
+    over 20 um2 does not; the estimate gives the total gate area per net."""
+    s = antenna_pair["auto"]["summary"]
+    est, rule = s["antenna_estimate"], s["antenna_rule"]
+    assert est["GA"]["diff_um2"] == 0 and est["GB"]["diff_um2"] == 0
+    assert est["GA"]["gate_um2"] == pytest.approx(0.0195)
+    assert est["GB"]["gate_um2"] == pytest.approx(20.0)
+    assert est["GA"]["ratio"] > rule["Ant_b"], est["GA"]
+    assert est["GB"]["ratio"] < 0.1 * rule["fraction"] * rule["Ant_b"], est["GB"]
+    assert s["antenna_diodes"] == ["GA"]
+    assert rule["mode"] == "auto" and rule["passes"] == 2
+    assert rule["over_threshold_without_diode"] == []
+    assert diode_rule_holds(s)[0], diode_rule_holds(s)
+    o = antenna_pair["off"]["summary"]
+    assert o["antenna_diodes"] == [] and o["antenna_rule"]["passes"] == 1
+    assert o["antenna_rule"]["over_threshold_without_diode"] == ["GA"]
+
+
+def test_antenna_pair_drc(antenna_pair):
+    """The kit's DRC is clean with the one diode the estimate asked for; with
+    antenna_diodes off it reports Ant.b on the one gate of GA and nothing else, so the
+    diode is needed there (and the gate of GB passes without one)."""
+    a = antenna_pair["auto"]
+    assert run_drc(a["gds"], os.path.join(a["dir"], "drc")) == {}
+    o = antenna_pair["off"]
+    counts = run_drc(o["gds"], os.path.join(o["dir"], "drc"))
+    assert counts and all(k.startswith("Ant.b_") for k in counts), counts
+    assert set(counts.values()) == {1} and "Ant.b_TopMetal1" in counts, counts
+
+
+@pytest.mark.parametrize("key", sorted(BUILDS))
+def test_antenna_diodes_follow_the_estimate(built, key):
+    assert diode_rule_holds(built[key]["summary"])[0], diode_rule_holds(built[key]["summary"])
 
 
 # --------------------------------------------------------------------------------------

@@ -23,6 +23,7 @@ import numpy as np
 import pytest
 
 from iftrip import lowfreq as L
+from iftrip import netlist as nl
 from iftrip.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,63 +86,9 @@ def test_pr_noise_takes_the_larger_term():
 
 # ------------------------------------------------------------ solving
 
-def _diode_table(vx, vo, vrm, i0=1e-15, nut=0.035, body=0.0):
-    """A synthetic pair of diode-like devices: A from X to the middle node, B from the
-    middle node to the far end (the same exponential law the devices follow); device A
-    also draws ``body`` from its body at its source."""
-    vrm = np.asarray(vrm)[:, None]
-    vx = np.asarray(vx)[None, :]
-    a = i0 * (np.exp((vx - vrm) / nut) - 1) + 0 * vrm       # X -> middle node through A
-    iax = a + body
-    iam = -a
-    ibm = i0 * (1 - np.exp((vo - vrm) / nut)) + 0 * vx      # middle node -> far end through B
-    return iax, iam, ibm
-
-
-def test_solve_pr_finds_the_middle_node_and_current_of_a_symmetric_pair():
-    vx = np.array([0.1, 0.2, 0.3])
-    vo = 0.2
-    vrm = np.linspace(-0.3, 0.8, 1101)
-    iax, iam, ibm = _diode_table(vx, vo, vrm)
-    cur, vm, br = L.solve_pr(iax, iam, ibm, vrm)
-    assert abs(cur[1]) < 1e-18                 # no bias, no current
-    assert cur[2] > 0 > cur[0]                 # X above the far end: current from X into the pair
-    assert np.all(br[:, 0] <= vm) and np.all(vm <= br[:, 1])
-    # the middle node of two equal diodes in series sits halfway (in current): A's and B's
-    # currents agree there
-    for i in (0, 2):
-        a = 1e-15 * (math.exp((vx[i] - vm[i]) / 0.035) - 1)
-        b = 1e-15 * (1 - math.exp((vo - vm[i]) / 0.035))
-        assert a == pytest.approx(b, rel=1e-3)
-
-
-def test_solve_pr_adds_the_body_current_at_the_input_end():
-    vx = np.array([0.25])
-    vrm = np.linspace(-0.3, 0.8, 1101)
-    no_body = L.solve_pr(*_diode_table(vx, 0.2, vrm), vrm)[0][0]
-    with_body = L.solve_pr(*_diode_table(vx, 0.2, vrm, body=5e-15), vrm)[0][0]
-    assert with_body - no_body == pytest.approx(5e-15, rel=1e-3)
-
-
-def test_solve_pr_fails_when_the_root_is_outside_the_grid():
-    vx = np.array([0.2])
-    vrm = np.linspace(0.5, 0.8, 31)          # the root lies near 0.2 V, below the grid
-    with pytest.raises(L.LowFreqError):
-        L.solve_pr(*_diode_table(vx, 0.2, vrm), vrm)
-
-
-def test_pr_conductance_series_formula_and_signs():
-    # two equal conductances g in series, no body current: A's current at X is minus its
-    # current at the middle node
-    g = 2e-13
-    go, gi = L.pr_conductance(cm=-g, amm=g, cx=g, amx=-g, bmm=g, bmo=-g)
-    assert go == pytest.approx(g / 2) and gi == pytest.approx(g / 2)
-    # unequal: 1/G = 1/g1 + 1/g2
-    g1, g2 = 1e-13, 3e-13
-    go, gi = L.pr_conductance(cm=-g1, amm=g1, cx=g1, amx=-g1, bmm=g2, bmo=-g2)
-    assert go == pytest.approx(1 / (1 / g1 + 1 / g2)) and gi == pytest.approx(go)
-    with pytest.raises(L.LowFreqError):
-        L.pr_conductance(cm=-g, amm=-3 * g, cx=g, amx=-g, bmm=g, bmo=-g)      # a wrong sign fails
+# the pseudo-resistor chain's solution (iftrip.prchain) has its own tests in
+# tests/test_prchain.py, against analytic devices, the earlier middle-node method and
+# ngspice's operating point of a whole chain
 
 
 def test_operating_point_stable_root_inside_and_outside_the_range():
@@ -276,11 +223,13 @@ def test_node_devices_of_the_design():
     net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
     if not net.is_file():
         pytest.fail(f"{net} is missing: run `make netlist` first")
-    leak, pr, mims = L.node_devices(net)
+    leak, chain, mims = L.node_devices(net)
     L.mirror_check(net)
-    # every device gated by XP is there, and the pseudo-resistor is not among them
+    # every device gated by XP is there, and the pseudo-resistor chain is not among them
     assert all("XP" in d.nets for d in leak)
-    assert {d.name for d in pr} == {"XMRPA", "XMRPB"}
+    n = nl.load_params()["pres"]["pairs"]
+    assert chain.pairs == n and chain.devices[0] == "XMRPA0" and chain.devices[-1] == f"XMRPB{n - 1}"
+    assert chain.end == "OUTN" and not set(chain.devices) & {d.name for d in leak}
     gate_area = {k: sum(d.w_um * d.l_um * d.m for d in leak if d.kind == k) for k in ("pmos", "nmos")}
     assert gate_area["pmos"] == pytest.approx(52.8) and gate_area["nmos"] == pytest.approx(13.2)
 
@@ -289,7 +238,7 @@ def test_node_devices_missing_pseudo_resistor_fails(tmp_path):
     net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
     text = net.read_text()
     bad = tmp_path / "bad.spice"
-    bad.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("XMRPA")) + "\n")
+    bad.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("XMRPA0")) + "\n")
     with pytest.raises(L.LowFreqError):
         L.node_devices(bad)
 
@@ -318,27 +267,42 @@ def test_result_option_check_agrees():
 
 
 def test_result_pseudo_resistor_iv_covers_its_span_and_both_directions():
+    """The chain's I-V spans +/-0.3 V across it and carries current into the node; out of
+    it as well wherever its conductance at the operating point is resolved (where it is
+    saturated by its devices' body current, tt/70C, ss/70C and fs/70C, it only pushes
+    current into both ends)."""
     for c in _result()["corners"]:
         v = np.array(c["curve"]["v_x"]) - c["v_out_cm"]
         assert v[0] <= -0.3 and v[-1] >= 0.3
-        assert c["pr"]["i_max_into_node_a"] > 0 and c["pr"]["i_max_out_of_node_a"] > 0
+        assert c["pr"]["i_max_into_node_a"] > 0
+        if c["op"]["g_pr_s"] > 0:
+            assert c["pr"]["i_max_out_of_node_a"] > 0, c["id"]
 
 
-def test_result_conductance_agrees_with_the_table_difference():
-    """The small-signal conductance (ngspice's derivatives at the solved middle node) and
-    the finite difference of the solved table over +/- dvo_v: two ways to the same number,
-    within 35 % plus what the model's resolution of the reversed device's current
-    (kcl_floor_a, at both ends of the difference) allows. This is a coarse consistency
-    check that catches a factor of 2 (the table's difference came 30 % above the
-    derivative at sf/70C, where the pair carries 39 fA on the steep part of its curve,
-    and within 15 % elsewhere, 18 December 2026); the AC bench of the network
-    (tests/test_acnet.py) is the independent check of the conductance."""
+def test_result_conductance_agrees_with_the_wider_difference():
+    """The chain's conductance at the operating point from central differences of
+    +/- pr_dv_v and of +/- dvo_v on its solution: the same number within 35 % plus what the
+    resolution floor allows at both ends (a coarse consistency check that catches a factor
+    of 2; the AC bench of the network, tests/test_acnet.py, is the independent check)."""
     data = _result()
     st = data["settings"]
     for c in data["corners"]:
         o = c["op"]
-        tol = 0.35 * o["g_pr_s"] + 2 * st["kcl_floor_a"] / (2 * st["dvo_v"])
+        tol = 0.35 * o["g_pr_s"] + 2 * st["pr_i_floor_a"] / (2 * st["pr_dv_v"])
         assert abs(o["g_pr_s"] - o["g_pr_table_s"]) <= tol, c["id"]
+
+
+def test_result_chain_nodes_lie_between_or_above_the_ends():
+    """The chain's internal nodes at the operating point: every one is reported, in chain
+    order, and none lies below both ends by more than a millivolt (the devices' body
+    currents flow into the chain, so its nodes float up, never down)."""
+    data = _result()
+    nodes = data["pseudo_resistor"]["nodes"]
+    for c in data["corners"]:
+        pn = c["op"]["pr_nodes"]
+        assert list(pn) == nodes
+        lo = min(c["op"]["v_x"], c["v_out_cm"])
+        assert all(v >= lo - 1e-3 for v in pn.values()), c["id"]
 
 
 def test_result_gain_and_f_low_recomputed_independently():
@@ -368,21 +332,20 @@ def _corner_inputs():
     c = next(x for x in data["corners"] if x["id"] == "tt/27C")
     spec = load_spec(SPEC)
     net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
-    leak, pr, mims = L.node_devices(net)
-    from iftrip import netlist as nl
-    return data, c, spec, nl.load_params(), leak, pr, mims
+    leak, chain, mims = L.node_devices(net)
+    return data, c, spec, nl.load_params(), leak, chain, mims
 
 
 def _run_corner(tmp_path, wrap=None, monkeypatch=None):
     from iftrip import bench, kit
-    data, c, spec, params, leak, pr, mims = _corner_inputs()
+    data, c, spec, params, leak, chain, mims = _corner_inputs()
     a = L.load_settings()
     if wrap is not None:
         real = bench.run_ngspice
         monkeypatch.setattr(bench, "run_ngspice", lambda folder, deck, env, t: wrap(real, folder, deck, env, t))
     f = tmp_path / "run"
     env = kit.prepare_run_folder(f)
-    return c, L.analyse_corner(f, "tt", 27.0, spec, params, leak, pr, mims, c["probe"]["averages"],
+    return c, L.analyse_corner(f, "tt", 27.0, spec, params, leak, chain, mims, c["probe"]["averages"],
                                c["v_out_cm"], a, a["options"], env)
 
 
@@ -393,8 +356,8 @@ def test_one_corner_reproduces_the_result_file(tmp_path):
 
 
 @pytest.mark.parametrize("deck, damage", [
-    ("dc.sp", "truncate:dc_x.txt"), ("prtab.sp", "truncate:dc_pr.txt"), ("op.sp", "truncate:op_pr.txt"),
-    ("dc.sp", "log:no-end"), ("op.sp", "log:no-end"), ("pr.sp", "log:no-end"),
+    ("dc.sp", "truncate:dc_x.txt"), ("prdev.sp", "truncate:dc_prdev.txt"),
+    ("dc.sp", "log:no-end"), ("op.sp", "log:no-end"), ("prdev.sp", "log:no-end"),
     ("op.sp", "log:stepping"), ("dc.sp", "log:stepping"), ("op.sp", "log:garble-dev"),
 ])
 def test_garbled_or_missing_run_fails(tmp_path, monkeypatch, deck, damage):
@@ -464,3 +427,31 @@ def test_verdicts_highest_f_low_and_noise_in_both_orders():
         v = L.verdicts(data, spec)
         assert v["highest_f_low"]["id"].startswith(hi["mos"]) and v["highest_f_low"]["f_low_hz"] == 12.0
         assert v["highest_noise"]["noise_uvrms"] == 300.0
+
+
+# ------------------------------------------------------------ the gate (command's exit code)
+
+@pytest.mark.parametrize("miss", ["none", "gain_low", "gain_high", "op"])
+def test_command_fails_the_gate_and_leaves_no_file(tmp_path, monkeypatch, miss):
+    """iftrip.lowfreq exits 1 and removes its file when one point misses the gain row at
+    5 Hz (just past either limit) or the operating point; with no miss it exits 0."""
+    data = json.loads(RESULT.read_text(encoding="utf-8")) if RESULT.is_file() else pytest.fail(
+        f"{RESULT} is missing: run `make lowfreq` first")
+    spec = load_spec(SPEC)
+    lo, hi = spec.row("gain").lower, spec.row("gain").upper
+    v = data["verdicts"]
+    if miss == "gain_low":
+        v["gain_miss"] = [{"id": "tt/cap_typ/27C", "gain_db": lo - 0.01}]
+    elif miss == "gain_high":
+        v["gain_miss"] = [{"id": "tt/cap_typ/27C", "gain_db": hi + 0.01}]
+    elif miss == "op":
+        v["no_operating_point"] = ["fs/70C"]
+    out = tmp_path / "lowfreq.json"
+
+    def fake_run(*a, **k):
+        out.write_text(json.dumps(data), encoding="utf-8")
+        return data
+    monkeypatch.setattr(L, "run", fake_run)
+    rc = L.main(["--netlist", "x.spice", "--out", str(out)])
+    assert rc == (0 if miss == "none" else 1)
+    assert out.is_file() == (miss == "none")

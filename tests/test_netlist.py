@@ -35,12 +35,12 @@ CASES = ROOT / "tests" / "cases" / "netlist"
 
 # Device count of the small form, by kind, counted from the structure the
 # template's header describes:
-#   pseudo-resistors 4 P | Muller C-elements 2 x (2 P + 2 N) + 2 MIM |
+#   pseudo-resistors 2 chains x 6 pairs x 2 P = 24 P (design/params.yaml pres.pairs = 6) | Muller C-elements 2 x (2 P + 2 N) + 2 MIM |
 #   inverters MUL->SP/SM and SP->SPB, SM->SMB 4 x (1 P + 1 N) |
 #   MCswap 4 P + 4 N + 1 MIM (CD) | PD inverter 1 P + 1 N |
 #   output sense 4 x (1 P + 1 N) | NOR 2 P + 2 N | NAND 2 P + 2 N |
 #   output drivers 2 x (7 P + 7 N) | Cin, Cf 4 MIM
-EXPECTED = {"pmos": 4 + 4 + 4 + 4 + 1 + 4 + 2 + 2 + 14,        # 39
+EXPECTED = {"pmos": 24 + 4 + 4 + 4 + 1 + 4 + 2 + 2 + 14,       # 59
             "nmos": 4 + 4 + 4 + 1 + 4 + 2 + 2 + 14,            # 35
             "mim": 2 + 1 + 4}                                   # 7
 
@@ -161,7 +161,11 @@ def test_sizes_are_the_parameters(rendered, params, mode):
     assert devs["CFP"][3:] == (params["cunit"], params["cunit"], 1)
     assert devs["CD"][3:5] == (params["cd"], params["cd"])
     assert devs["CMULP"][3:5] == (params["cmul"], params["cmul"])
-    assert devs["MRPA"][3:5] == (params["pres"]["w"], params["pres"]["l"])
+    n = params["pres"]["pairs"]
+    for s_ in ("P", "N"):
+        for k in range(n):
+            for ab in ("A", "B"):
+                assert devs[f"MR{s_}{ab}{k}"][3:5] == (params["pres"]["w"], params["pres"]["l"])
     assert devs["MN1P"][3:5] == (params["mul_in"]["wn"], params["mul_in"]["ln"])
     assert devs["MP1P"][3:5] == (params["mul_in"]["wp"], params["mul_in"]["lp"])
 
@@ -187,21 +191,28 @@ def test_cin_over_cf_is_20(rendered, mode):
 
 
 @pytest.mark.parametrize("mode", ["sim", "cdl"])
-def test_pseudo_resistor_across_each_cf(rendered, mode):
+def test_pseudo_resistor_across_each_cf(rendered, params, mode):
+    """Read with this file's own expressions: from each input node a chain of back-to-back
+    pairs of diode-connected PMOS (pres.pairs of them) whose last source is the opposite
+    output; every inner node carries exactly the two chain devices."""
     devs = read_devices(rendered[mode], mode)
     pm = [d for d in devs if d[1] == "pmos"]
     for x, out in (("XP", "OUTN"), ("XN", "OUTP")):
-        # two diode-connected PMOS sharing a middle node, one to x and one to out
-        found = False
-        for a in pm:
-            da, ga, sa, _ = a[2]
-            if sa != x or da != ga:
-                continue
-            for b in pm:
-                db, gb, sb, _ = b[2]
-                if b is not a and sb == out and db == gb == da:
-                    found = True
-        assert found, f"no pseudo-resistor between {x} and {out}"
+        node, pairs, used = x, 0, set()
+        for _ in range(50):
+            a = [d for d in pm if d[2][2] == node and d[2][0] == d[2][1] != node and d[0] not in used]
+            assert len(a) == 1, f"{node}: {len(a)} chain devices with their source on it"
+            mid = a[0][2][0]
+            b = [d for d in pm if d is not a[0] and d[2][0] == d[2][1] == mid]
+            assert len(b) == 1, f"middle node {mid}: {len(b)} partners"
+            used |= {a[0][0], b[0][0]}
+            pairs += 1
+            node = b[0][2][2]
+            if node == out:
+                break
+            on = [d for d in devs if node in d[2][:3]]
+            assert len(on) == 2, f"inner node {node} carries {len(on)} devices"
+        assert node == out and pairs == params["pres"]["pairs"], f"no chain of pres.pairs pairs from {x} to {out}"
 
 
 def test_no_ideal_element(rendered):

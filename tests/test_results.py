@@ -744,21 +744,28 @@ def test_lowfreq_meta_lists_what_the_analysis_breaks(lf, spec):
     meta, listed = lowfreq_meta(spec, lf)
     v = jload(lf)["verdicts"]
     ids = {e["id"] for e in listed}
-    assert ("gain_at_5hz" in ids) == bool(v["gain_miss"])
+    assert not v["gain_miss"] and not v["no_operating_point"]      # the gate held (else no file)
+    assert not {"gain_at_5hz", "no_dc_operating_point"} & ids
     assert ("antenna_diodes_in_no_netlist" in ids) == bool(v["antenna_diode"])
-    assert ("no_dc_operating_point" in ids) == bool(v["no_operating_point"])
     assert len(meta["corners"]) == 15
 
 
-def test_lowfreq_gain_miss_at_one_point_is_listed_with_its_corner(lf, spec):
-    from iftrip.results import lowfreq_meta
+@pytest.mark.parametrize("which", ["gain", "op"])
+def test_lowfreq_gate_miss_at_one_point_fails(lf, spec, which):
+    """The gain at 5 Hz and the operating point are a gate since the six-pair chain met them:
+    one point missing either (just past the gain row's lower limit, or an operating point out
+    of range) fails the results, never a listed item."""
+    from iftrip.results import ResultsBuildError, lowfreq_meta
     d = jload(lf)
-    d["verdicts"]["gain_miss"] = [{"id": "tt/cap_typ/27C", "gain_db": 24.49}]
-    d["verdicts"]["least_gain"] = {"id": "tt/cap_typ/27C", "gain_db": 24.49}
+    lo = spec.row("gain").lower
+    if which == "gain":
+        d["verdicts"]["gain_miss"] = [{"id": "tt/cap_typ/27C", "gain_db": lo - 0.01}]
+        d["verdicts"]["least_gain"] = {"id": "tt/cap_typ/27C", "gain_db": lo - 0.01}
+    else:
+        d["verdicts"]["no_operating_point"] = ["fs/70C"]
     jsave(lf, d)
-    _, listed = lowfreq_meta(spec, lf)
-    e = next(x for x in listed if x["id"] == "gain_at_5hz")
-    assert "tt/cap_typ/27C" in e["text"] and "24.49 dB" in e["text"] and e["row"] == "gain"
+    with pytest.raises(ResultsBuildError):
+        lowfreq_meta(spec, lf)
 
 
 def test_lowfreq_no_gain_miss_lists_none(lf, spec):
@@ -838,8 +845,10 @@ def test_drift_meta_reads_every_ci_corner(b, spec, src):
     for c in meta["corners"]:
         raw = next(x for x in d["corners"] if x["corner"] == c["corner"])
         assert c["rates_mv_per_ms"]["x_cm"] == raw["runs"]["drift"]["figures"]["rates"]["x_cm"]["rate"]
-    assert ({e["id"] for e in listed} == {f"drift_cross_check_{src}"}) == any(
-        not x["ok"] for x in d["cross_check"]["corners"])
+    ids = {e["id"] for e in listed}
+    assert (f"drift_cross_check_{src}" in ids) == any(not x["ok"] for x in d["cross_check"]["corners"])
+    assert (f"drift_from_slow_state_{src}" in ids) == any(not a["ok"] for a in meta["acceptance"]["corners"])
+    assert ids <= {f"drift_cross_check_{src}", f"drift_from_slow_state_{src}"}
 
 
 @pytest.mark.parametrize("src", SIM)
@@ -880,7 +889,11 @@ def test_drift_cross_check_miss_at_one_corner_is_listed(b, spec, which):
         x["ok"] = i != which
     jsave(p, d)
     _, listed = drift_meta(spec, p, "schematic")
-    assert len(listed) == 1 and d["cross_check"]["corners"][which]["corner"] in listed[0]["text"]
+    cc = [e for e in listed if e["id"] == "drift_cross_check_schematic"]
+    assert len(cc) == 1 and d["cross_check"]["corners"][which]["corner"] in cc[0]["text"]
+    for c in d["cross_check"]["corners"]:
+        if c["corner"] != d["cross_check"]["corners"][which]["corner"]:
+            assert c["corner"] not in cc[0]["text"]
 
 
 def test_schematic_drift_without_the_gmin_pair_fails(b, spec):
@@ -891,3 +904,38 @@ def test_schematic_drift_without_the_gmin_pair_fails(b, spec):
     jsave(p, d)
     with pytest.raises(ResultsBuildError, match="gmin"):
         drift_meta(spec, p, "schematic")
+
+
+# ------------------------------------------------------------ drift acceptance from the slow state
+
+def _acc_rows(rates):
+    return [{"corner": c, "slow_state": {"x1_v": 0.22, "rates_mv_per_ms": {"x_cm": x, "out_diff": d,
+                                                                          "out_cm": 0.0, "x_diff": 0.0}}}
+            for c, (x, d) in rates.items()]
+
+
+def test_drift_acceptance_limits_come_from_the_spec(spec):
+    from iftrip.results import DRIFT_X_CM_MV, drift_acceptance
+    acc = drift_acceptance(spec, _acc_rows({"a": (0.0, 0.0)}))
+    thd = spec.row("thd").conditions
+    assert acc["period_ms"] == pytest.approx(1e3 / thd["frequency_hz"])
+    assert acc["out_diff_limit_mv"] == pytest.approx(0.01 * thd["output_mvpp_diff"])
+    assert acc["x_cm_limit_mv"] == DRIFT_X_CM_MV == 5.0
+
+
+@pytest.mark.parametrize("term", ["out_diff", "x_cm"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_acceptance_one_corner_just_past_fails(spec, term, sign):
+    """Three corners inside, one just past the limit on one term and one side: only that
+    corner fails; just inside it passes."""
+    from iftrip.results import drift_acceptance
+    acc0 = drift_acceptance(spec, _acc_rows({"a": (0.0, 0.0)}))
+    lim = acc0["out_diff_limit_mv"] if term == "out_diff" else acc0["x_cm_limit_mv"]
+    per = acc0["period_ms"]
+    for k, expect in ((1.001, False), (0.999, True)):
+        rate = sign * k * lim / per
+        r = {"tt": (0.001, -0.001), "ss": (-0.002, 0.0), "ff": (0.0, 0.002)}
+        r["ff"] = (rate, 0.0) if term == "x_cm" else (0.0, rate)
+        acc = drift_acceptance(spec, _acc_rows(r))
+        ok = {a["corner"]: a["ok"] for a in acc["corners"]}
+        assert ok["ff"] is expect and ok["tt"] and ok["ss"]

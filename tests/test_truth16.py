@@ -98,7 +98,9 @@ def run_states(corner, tmp_path, netlist=NETLIST):
     states = list(itertools.product((0, 1), repeat=4))
     deck = bench.render("truth16.sp.j2", mos=corner.mos, cap=corner.cap, temp=corner.temp_c,
                         netlist=str(netlist.resolve()), vdd=vdd, ports=ports, cell=cell,
-                        vlow=VLOW, vhigh=VHIGH, vx=round(vx, 6), states=states)
+                        vlow=VLOW, vhigh=VHIGH, vx=round(vx, 6), states=states,
+                        chain=bench.chain_ic(netlist, {"XP": round(vx, 6), "XN": round(vx, 6)},
+                                             {"OUTP": round(vx, 6), "OUTN": round(vx, 6)}))
     (folder / "t16.sp").write_text(deck)
     r = subprocess.run(["ngspice", "-b", "t16.sp"], cwd=folder, env=env, capture_output=True,
                        text=True, timeout=600)

@@ -1,6 +1,6 @@
 * {{ title }}
 * AC bench of the feedback network alone: one half-circuit (the XP side of the block:
-* Cin from INP to XP, Cf from XP to OUTN, the pseudo-resistor MRPA/MRPB across Cf, as in
+* Cin from INP to XP, Cf from XP to OUTN, the pseudo-resistor chain across Cf, as in
 * design/templates/amp.spice.j2, at the block's sizes from design/params.yaml), closed by an
 * IDEAL amplifier (EAMP, a VCVS: allowed in a bench, never in the block) whose virtual ground
 * holds X at the analysis' operating point v_x; IDEV injects the analysis' leakage i_dev
@@ -32,9 +32,15 @@ VIN IN 0 DC {{ x_level }} AC 1
 * feedback network: top plates on X, as in the block
 XCIN X IN cap_cmim w={{ cunit }}u l={{ cunit }}u m={{ nin }}
 XCF X OUT cap_cmim w={{ cunit }}u l={{ cunit }}u m={{ nf }}
-* pseudo-resistor across Cf: two diode-connected PMOS back to back, bodies at VDD
-XMRPA RMP RMP X VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
-XMRPB RMP RMP OUT VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
+* pseudo-resistor across Cf: a chain of {{ pairs }} back-to-back pairs of diode-connected PMOS,
+* bodies at VDD, as in the block (X -A0- RM0 -B0- RJ1 -A1- RM1 ... -B{{ pairs - 1 }}- OUT)
+{%- for k in range(pairs) %}
+XMRA{{ k }} RM{{ k }} RM{{ k }} {{ "X" if k == 0 else "RJ" ~ k }} VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
+XMRB{{ k }} RM{{ k }} RM{{ k }} {{ "OUT" if k == pairs - 1 else "RJ" ~ (k + 1) }} VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
+{%- endfor %}
+* the chain's floating nodes start ngspice's operating point at the analysis' solution
+* (iftrip.prchain; ngspice alone does not find these femtoampere nodes)
+.nodeset {% for k in range(pairs) %}v(RM{{ k }})={{ nodeset[2 * k] }} {% if k < pairs - 1 %}v(RJ{{ k + 1 }})={{ nodeset[2 * k + 1] }} {% endif %}{% endfor %}
 * the analysis' leakage of the OTA's devices, as a current into X
 IDEV 0 X DC {{ i_dev }}
 * ideal amplifier: OUT = gain * (REF - X), REF at v_x ({{ x_level }} V in this deck's reference)
@@ -42,7 +48,7 @@ VREF REF 0 {{ x_level }}
 EAMP OUT 0 REF X {{ amp_gain }}
 .control
 op
-echo "acnet_op: v_out=$&v(out) v_x=$&v(x) v_rmp=$&v(rmp)"
+echo "acnet_op: v_out=$&v(out) v_x=$&v(x) v_rmp=$&v(rm0)"
 ac dec {{ points_per_decade }} {{ fmin }} {{ fmax }}
 let gdb = db(v(out)/v(in))
 wrdata {{ grid_file }} gdb

@@ -19,18 +19,6 @@ X{{ c.tag }} {{ c.nodes | join(" ") }} {{ c.model }} w={{ c.w }}u l={{ c.l }}u n
 * the layout's antenna diode on the input node (in no netlist), alone
 VAD X XAD 0
 XDANT VSS XAD dantenna w={{ diode.w }}u l={{ diode.l }}u
-* the pseudo-resistor with its input end held at the operating point and its far end moved
-* around the output common mode {{ v_ocm }} V (middle node driven, solved by iftrip.lowfreq)
-VX2 X2 0 {{ v_x }}
-VRM RM 0 0
-VPO PO 0 {{ v_ocm }}
-* device A: ammeters at its source (the input end) and at its gate and drain (the middle node);
-* the two differ by what the device draws from its body (the N-well at VDD)
-VPA X2 XPA 0
-VPM RM XPM 0
-XPRA XPM XPM XPA VDD sg13_lv_pmos w={{ pr.w }}u l={{ pr.l }}u ng=1 m={{ pr.m }}
-VPB RM XPB 0
-XPRB XPB XPB PO VDD sg13_lv_pmos w={{ pr.w }}u l={{ pr.l }}u ng=1 m={{ pr.m }}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -49,8 +37,6 @@ let ar{{ loop.index }} = real(i(va{{ c.tag | lower }}))
 let ai{{ loop.index }} = imag(i(va{{ c.tag | lower }}))
 echo "ac {{ c.tag }}: re=$&ar{{ loop.index }} im=$&ai{{ loop.index }}"
 {% endfor -%}
-dc VRM {{ vrm.start }} {{ vrm.stop }} {{ vrm.step }} VPO {{ vo.start }} {{ vo.stop }} {{ vo.step }}
-wrdata op_pr.txt i(vpa) i(vpm) i(vpb)
 echo "lowfreq_op: done"
 .endc
 .end

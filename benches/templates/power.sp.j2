@@ -15,7 +15,11 @@ VINN INN 0 {{ vin_cm }}
 XA {{ ports | join(" ") }} {{ cell }}
 CLP OUTP 0 {{ cload }}
 CLN OUTN 0 {{ cload }}
-.ic v(OUTP)={{ v_start }} v(OUTN)={{ v_start }} v(XA.XP)={{ v_start }} v(XA.XN)={{ v_start }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+.ic v(OUTP)={{ v_start }} v(OUTN)={{ v_start }} v(XA.XP)={{ v_x }} v(XA.XN)={{ v_x }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+{% if chain is defined and chain %}
+* the pseudo-resistor chains' floating nodes, on the line from the inputs to the outputs (iftrip.bench.chain_ic)
+.ic {% for k, v in chain.items() %}v({{ k }})={{ v }} {% endfor %}
+{% endif %}
 .control
 save v(XA.PD) i(VDD)
 tran {{ tprint }} {{ tstop }} 0 {{ maxstep }}

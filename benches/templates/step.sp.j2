@@ -20,10 +20,15 @@ CLN OUTN 0 {{ cload }}
 .ic {% for k, v in ic_nodes.items() %}v({{ k }})={{ v }} {% endfor %}
 {% else %}
 * initial state: outputs at common mode {{ v_out }} V and OTA inputs at {{ v_x }} V, each pair split
-* by the differential offset vos ({{ vos }} V); the probe run starts here with vos = 0, at the
-* higher of the Muller and high-trip sense trip points; the loop starts in its pull-up phase
-* (MUL low, PD low)
+* by the differential offset vos ({{ vos }} V); the probe run starts here with vos = 0, the outputs
+* at the higher of the Muller and high-trip sense trip points and the inputs at the slow steady
+* state of the low-frequency analysis (or with the outputs, for that analysis' own probes); the
+* loop starts in its pull-up phase (MUL low, PD low)
 .ic v(OUTP)={{ v_out + vos / 2 }} v(OUTN)={{ v_out - vos / 2 }} v(XA.XP)={{ v_x + vos / 2 }} v(XA.XN)={{ v_x - vos / 2 }} v(XA.MULP)=0 v(XA.MULN)=0 v(XA.SP)={{ vdd }} v(XA.SM)={{ vdd }} v(XA.SPB)=0 v(XA.SMB)=0 v(XA.PDA)={{ vdd }} v(XA.PD)=0
+{% if chain is defined and chain %}
+* the pseudo-resistor chains' floating nodes, on the line from the inputs to the outputs
+.ic {% for k, v in chain.items() %}v({{ k }})={{ v }} {% endfor %}
+{% endif %}
 {% endif %}
 .control
 {% if save_all %}

@@ -21,6 +21,15 @@ VON OUTN 0 {{ vlow }}
 VXP XA.XP 0 {{ vx }}
 VXN XA.XN 0 {{ vx }}
 VPDA XA.PDA 0 {{ vdd / 2 }}
+{%- if chain is defined %}
+* the pseudo-resistor chains' floating nodes held at the inputs' voltage: ngspice's operating
+* point does not find these femtoampere nodes of a six-pair chain (every stepping method
+* failed); the table reads the output networks' currents, nanoamperes and up, which the
+* chains' currents do not reach
+{%- for k, v in chain.items() %}
+VCH{{ loop.index }} {{ k }} 0 {{ v }}
+{%- endfor %}
+{%- endif %}
 .control
 {% for s in states %}
 alter VSP dc={{ vdd if s[0] else 0 }}

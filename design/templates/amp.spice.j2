@@ -6,7 +6,8 @@
 
     Structure (thesis "Digital-Based Analog Processing in Nanoscale CMOS ICs
     for IoT Applications", chapter 3 section 3.1 and chapter 4 section 4.1):
-      feedback network   Cin = nin unit MIMs, Cf = 1 unit MIM, MOS pseudo-resistor across each Cf
+      feedback network   Cin = nin unit MIMs, Cf = 1 unit MIM, a chain of pres.pairs back-to-back
+                         diode-connected PMOS pairs (the pseudo-resistor) across each Cf
       input stage        two Muller C-elements (inputs XP/XN and PD) loaded by C_MUL
       inverters          MUL -> SP/SM (the digital IN+/IN- of the truth table), SP -> SPB, SM -> SMB
       MCswap             inverting C-element of SPB/SMB, current-limited by devices gated by XP/XN,
@@ -51,11 +52,16 @@ X{{ name }} {{ top }} {{ bot }} cap_cmim w={{ side }}u l={{ side }}u m={{ m }}
 {{ mim("CINN", "XN", "INN", p.cunit, p.nin) }}
 {{ mim("CFP", "XP", "OUTN", p.cunit, 1) }}
 {{ mim("CFN", "XN", "OUTP", p.cunit, 1) }}
-* pseudo-resistors across Cf: two diode-connected PMOS back to back, bodies at VDD
-{{ pmos("MRPA", "RMP", "RMP", "XP", p.pres.w, p.pres.l) }}
-{{ pmos("MRPB", "RMP", "RMP", "OUTN", p.pres.w, p.pres.l) }}
-{{ pmos("MRNA", "RMN", "RMN", "XN", p.pres.w, p.pres.l) }}
-{{ pmos("MRNB", "RMN", "RMN", "OUTP", p.pres.w, p.pres.l) }}
+* pseudo-resistors across Cf: a chain of p.pres.pairs back-to-back pairs of diode-connected
+* PMOS, bodies at VDD: X -A0- RM0 -B0- RJ1 -A1- RM1 ... -B(n-1)- OUT (iftrip/prchain.py)
+{%- for s, x, o in [("P", "XP", "OUTN"), ("N", "XN", "OUTP")] %}
+{%- for k in range(p.pres.pairs) %}
+{%- set left = x if k == 0 else "RJ" ~ s ~ k %}
+{%- set right = o if k == p.pres.pairs - 1 else "RJ" ~ s ~ (k + 1) %}
+{{ pmos("MR" ~ s ~ "A" ~ k, "RM" ~ s ~ k, "RM" ~ s ~ k, left, p.pres.w, p.pres.l) }}
+{{ pmos("MR" ~ s ~ "B" ~ k, "RM" ~ s ~ k, "RM" ~ s ~ k, right, p.pres.w, p.pres.l) }}
+{%- endfor %}
+{%- endfor %}
 {% for s, x in [("P", "XP"), ("N", "XN")] -%}
 * Muller C-element on {{ x }} and PD
 {{ pmos("MP2" ~ s, "NP1" ~ s, "PD", "VDD", p.mul_sw.wp, p.mul_sw.l) }}

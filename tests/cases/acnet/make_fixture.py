@@ -22,6 +22,11 @@ only, the way the analysis computes them, by a path of its own (not the AC bench
   CAP corner per um^2, CJSW = 40e-18 F/um, TC1 = 3.6e-6, TC2 = 2e-9, TNOM = 27;
 - f_low = g_pr / (2 pi cf) and the gains of H = -s cin / (s cf + g_pr).
 
+The fixture's network has ONE pair (the design's chain has pres.pairs of them): it says so
+in its ``pseudo_resistor`` entry, and tests/test_acnet.py runs the bench with one pair on it.
+Each corner's ``op.pr_nodes`` gives the pair's middle node halfway between its ends, a
+start for ngspice's operating point (.nodeset), not a solution.
+
 The ground of these decks is at v_x (all sources relative to it), as in the bench: see
 iftrip/acnet.py on why. One corner (sf/70C) is marked op.exists = false to exercise that
 path. Run from the repository: ``.venv/bin/python tests/cases/acnet/make_fixture.py``.
@@ -142,12 +147,14 @@ def main() -> int:
             tid = str(int(t)) if t.is_integer() else f"{t:g}"
             corners.append({"mos": mos, "temp_c": t, "id": f"{mos}/{tid}C", "v_out_cm": v_x - v_pr,
                             "op": {"exists": not (mos == "sf" and t == 70.0), "v_x": v_x, "i_dev_a": -i0,
-                                   "v_pr": v_pr, "g_pr_s": g},
+                                   "v_pr": v_pr, "g_pr_s": g, "pr_nodes": {"RM0": round(v_x - v_pr / 2, 6)}},
                             "cap": caps})
             print(f"{mos}/{tid}C v_x {v_x} v_pr {v_pr * 1e3:+.3f} mV i_dev {-i0:+.4e} A g {g:.4e} S "
                   f"f_low(typ) {caps['cap_typ']['f_low_hz']:.4g} Hz")
     data = {"commit": provenance.commit(),
             "command": "python tests/cases/acnet/make_fixture.py (a stand-in for iftrip.lowfreq)",
+            "pseudo_resistor": {"pairs": 1, "nodes": ["RM0"], "w_um": params["pres"]["w"],
+                                "l_um": params["pres"]["l"]},
             "corners": corners}
     OUT.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {OUT}")

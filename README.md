@@ -8,8 +8,9 @@ customer's specification is the Amplifier brief (a copy taken by command is in
 `tests/fixtures/`); its table is `spec/amplifier.yaml`, the only place limits are read
 from.
 
-**State: the spine, with its gates tightened.** The small, untrimmed form of the
-amplifier runs end to end: netlist from a template, short-form benches, layout, DRC, LVS,
+**State: the spine, with the inputs' DC operating point and the gain at 5 Hz held at every
+corner** (a six-pair pseudo-resistor chain, `design/lowfreq-fix.md`). The small, untrimmed
+form of the amplifier runs end to end: netlist from a template, short-form benches, layout, DRC, LVS,
 extraction, re-simulation, area, report. Every step removes its earlier result before it
 runs, `python -m iftrip.results` refuses an input older than its sources, and every step
 that reads limits, corners, supply or pins takes the one specification path the Makefile
@@ -48,9 +49,9 @@ used as named; none was replaced.
 | folder | what |
 |---|---|
 | `spec/amplifier.yaml` | the specification table as data: rows, limits, conditions, corners, CI short form, Monte Carlo, and everything not built yet |
-| `design/` | `params.yaml` (sizes) and `templates/amp.spice.j2` (the transistor netlist, ngspice and CDL forms) |
+| `design/` | `params.yaml` (sizes) and `templates/amp.spice.j2` (the transistor netlist, ngspice and CDL forms); `lowfreq-fix.md`, the note that compares the ways to hold the inputs' operating point and the gain at 5 Hz (its variant runs: `design/options/run_pairs.sh`) |
 | `benches/` | ngspice bench templates (step, trip point, 16 states, sine, the low-frequency analysis' DC/AC decks, the feedback network's AC bench) and their settings: `settings.yaml` (step bench), `lowfreq.yaml`, `acnet.yaml`, `drift.yaml` |
-| `reports/` | short reports written by review-time targets and committed: `slow_state.md` (`make drift-full`) |
+| `reports/` | short reports written by review-time targets and committed: `slow_state.md` (`make drift-full`), `longsine.md` (`make lowfreq-long`) |
 | `models/` | the patch that makes the voltage-limited build of the kit's PSP 103 model (a numerical aid; see below) |
 | `layout/` | the netlist-driven layout generator (klayout.db with the kit's PCells) and the guard-ring rule script |
 | `iftrip/` | the Python around the tools: netlist rendering, kit checks, benches and measurements (`bench.py`, `measure.py`, `lowfreq.py`, `acnet.py`, `drift.py`), sign-off gates (`signoff/`), results, report, unmet list |
@@ -59,12 +60,13 @@ used as named; none was replaced.
 
 ## The circuit (small form)
 
-Seventy-four MOS devices and seven MIM capacitor lines (`design/templates/amp.spice.j2`),
+Ninety-four MOS devices and seven MIM capacitor lines (`design/templates/amp.spice.j2`),
 after the thesis *Digital-Based Analog Processing in Nanoscale CMOS ICs for IoT
 Applications* (chapter 3, section 3.1; chapter 4, section 4.1):
 
 - feedback network: Cin = 20 unit MIMs, Cf = 1 unit (Cin/Cf = 20), a pseudo-resistor of
-  two back-to-back diode-connected PMOS across each Cf;
+  chain of six back-to-back pairs of diode-connected PMOS across each Cf (`pres.pairs`;
+  `design/lowfreq-fix.md` compares the ways to hold the gain at 5 Hz and says why six pairs);
 - input stage: two Muller C-elements whose input devices (gates XP, XN) ramp the
   capacitors C_MUL; inverters turn the ramps into the truth table's IN+ and IN- (nodes SP, SM);
 - MCswap: an inverting C-element of the inverted signs, current-limited by devices gated by the
@@ -91,8 +93,9 @@ step bench (`iftrip/bench.py`) runs, per corner:
 
 1. the trip points (input tied to output, `op`) of the Muller pair, whose current sets the
    period estimate, and of the high-trip output sense inverter;
-2. a probe run with zero input, from the outputs and OTA inputs at the higher of those two
-   trip points: with zero input the output common mode drifts up through the sense
+2. a probe run with zero input, from the outputs at the higher of those two trip points
+   and the OTA inputs at their slow steady state (below; the pseudo-resistor chains'
+   floating nodes on the line between them): with zero input the output common mode drifts up through the sense
    inverters' dead band until the high-trip inverters fire ACM, which then holds it, and
    power is higher in that held state than in the dead band (the spine started at the
    Muller trip point and so judged the dead-band power at tt and ss;
@@ -139,28 +142,43 @@ steps of the main job measure it (figures in `build/report.md`):
   and the pseudo-resistor add. The analysis is repeated at a second gmin and must agree.
 - `make acnet` (`iftrip/acnet.py`, seconds): an AC bench of the feedback network alone (real
   cap_cmim and pseudo-resistor devices, an ideal amplifier in the bench, the analysis'
-  leakage injected) checks the analysis at every one of its points.
+  leakage injected) checks the analysis where its lower corner reaches the band; at the
+  other points ngspice's own operating point of the chain's femtoampere nodes is not
+  trusted, and they stand in the unmet list as not decided.
 - `make drift` (`iftrip/drift.py`, short form in the main job; `make drift-full` at review
   time): zero input, gmin 1e-16 with a second value shown to add no drift, at the CI
   corners on the schematic and the extracted netlist; the drift of the inputs' and the
   outputs' common mode and of the differential output, cross-checked against the
-  analysis' net current times the node capacitance; and the input common mode at which
-  the drift is zero, with the step bench run from there.
+  analysis' net current times the node capacitance. Its probe starts the inputs at the
+  analysis' operating point; one Newton step with the analysis' slope gives the bench's own
+  slow steady state, where a second drift run gives the acceptance figures (drift over one
+  5 Hz period) and from which the step bench then starts (`make sim` and `make postsim`
+  read it). `make drift-full` (review time) runs the shooting search that this step is a
+  short form of.
+- `make lowfreq-long` (`iftrip/longsine.py`, review time, not in CI, about 40 minutes on
+  three cores): a 5 Hz sine at the THD row's output level at the CI corner where it costs
+  least (the longest oscillation period), from the drift bench's slow steady state; two
+  sine periods of settling, one measured; gain and THD, with the same run from a start
+  moved by `benches/longsine.yaml`'s `moved_start_v` and one at tighter settings, and both
+  differences judged (`reports/longsine.md` says when it last ran, on which commit, and
+  what it found). It does not gate the THD row.
 
-From the bench's start state (the probe's end, every net set by `.ic`), ngspice's default
-gmin gave the same drift rates as 1e-16; the gmin artifact of the design notes was seen
+From an `.ic` start state (the spine's drift bench), ngspice's default gmin gave the same
+drift rates as 1e-16; the gmin artifact of the design notes was seen
 from ngspice's own operating point. The drift bench sets gmin 1e-16 and shows a second
 value (1e-17) giving the same rates.
 
-The layout draws an antenna diode (an n+ diffusion in the substrate) on each OTA input,
-which no netlist holds and no bench sees. `make lowfreq` gives its current with the kit's
-dantenna model and the operating point the input node would have with it; both are in
-the report, and the diode stands in the unmet list until a netlist holds it or the layout
-no longer needs it.
+The layout draws no antenna diode on the OTA inputs: the generator adds one only where its
+estimate of the kit's antenna ratio needs it (`layout/README.md`), and the inputs' ratio
+is about 25 against the kit's 200. (The spine's layout drew one on each input, which the
+kit's dantenna model says leaks 16 to 136 pA.)
 
-What these figures break stands in the unmet list (the gain row at the THD row's 5 Hz at
-the hot corners, the noise that leakage alone adds); those entries do not fail `make
-check`, because they were never met: the design change that meets them makes each a gate.
+The low-frequency gate: `make lowfreq` fails, and writes no file, when the inputs have no
+operating point inside the working range or the gain at the THD row's 5 Hz leaves the gain
+row at any of its 45 points; both held at every point from the six-pair chain on. What the
+figures still break stands in the unmet list (the noise that leakage alone adds, the AC
+bench's points not decided, the drift from the slow state where it misses); those entries
+do not fail `make check`, because they were never met.
 
 ## CI
 

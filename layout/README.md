@@ -23,7 +23,8 @@ $PYTHON_EXE layout/gen_layout.py --netlist tests/cases/amp_draft.cdl --cell iftr
     --out build/amp.gds [--params P.yaml]
 ```
 
-Output: the GDS and `<out>.json` (area, slices, pins, antenna diodes, run time).  On any
+Output: the GDS and `<out>.json` (area, slices, pins, antenna diodes with the estimate
+behind them, run time).  On any
 input it cannot handle the generator prints `gen_layout: error: ...`, exits 2 and writes
 nothing.  Optional parameters (YAML mapping): `vdd`, `vss` (net names; default: the
 PMOS and NMOS bulk nets), `width_limits` (list of row-width limits in nm to try),
@@ -128,11 +129,37 @@ All coordinates are integers in nm on the 5 nm grid.
   port's track runs to the left or right block edge with a pin rectangle and the port
   name as text on Metal3 (30/2, 30/25); VDD and VSS are texts on the Metal2 straps
   (10/25).
-* **Antenna.** A net that drives gates and has at most 0.2 um² of source/drain diffusion
-  (the deck counts a net as protected above 0.16 um²) gets a 0.48 × 0.48 um n+ diffusion
-  with a contact in an NMOS row (no device for LVS or Magic).  In the draft these are the
-  two OTA input nodes XP and XN, whose TopMetal1 cap plates broke Ant.b_TopMetal1 without
-  them.  Such a diode adds junction leakage to that node.
+* **Antenna.** The kit's antenna deck (`antenna.drc` beside the kit's DRC; limits in
+  `sg13g2_tech_default.json` there) judges each gate by a cumulative ratio: for each
+  layer from Metal1 to TopMetal2 (Ant.b without a diode, limit 200; Ant.e with one,
+  20000) it connects the layers up to that one, divides the layer's area on the piece of
+  net that holds the gate by the total gate area on that piece (KLayout `evaluate_nets`
+  with the gate as primary layer), and sums over the layers; the same for Via1 to
+  TopVia2 (Ant.d, limit 20; Ant.f, 500).  A net with more than 0.16 um² of diffusion
+  counts as protected.  The generator estimates these ratios from its own shapes
+  (`Drawer.antenna_ratios`): with this routing a gate's piece is, up to Metal2/Via2, the
+  gate with its own Metal1 pad and Metal2 column; at Metal3/Via3, the channel's Metal3
+  track with every gate whose column lands on it; from Metal4/Via4 on, the whole net
+  (trunks join the channels, cap plates hang on via stacks from the tracks).  A net gets
+  a 0.48 × 0.48 um n+ diffusion with a contact in an NMOS row (no device for LVS or
+  Magic) only if it drives gates, has at most 0.2 um² of source/drain diffusion and its
+  estimated metal or via ratio exceeds half the deck's Ant.b or Ant.d limit (read from the
+  kit's rule file through `PDK_ROOT` or `KLAYOUT_PATH`; constants 200 and 20 if that file
+  is not found, and the JSON then says so).  Half, because the estimate knows only the
+  shapes the generator draws with a net and the second plan below can route a net a little
+  differently; the OTA inputs of the amplifier sit at about 24 against that threshold of 100
+  (figures under "Antenna diodes" below).  The diodes take room in the rows, so
+  they must be in the plan: the generator plans and draws without diodes, estimates,
+  and if some net is over the threshold plans and draws once more with a diode on each
+  such net (two passes at most; a net that only the second plan pushes over the threshold
+  is listed in the JSON and named in a warning, not redrawn).  `antenna_diodes: off` draws
+  none.  In the JSON, `antenna_diodes` lists the nets that got one; `antenna_estimate`
+  gives per non-power gate net `gate_um2` (total gate area), `ratio` and `via_ratio` (the
+  largest estimated cumulative ratio over the net's gates), `worst_gate`, besides the
+  older `metal_um2` (all drawn layers of the net summed), `min_gate_um2` and `diff_um2`;
+  `antenna_rule` gives the limits, the fraction, the rule file read, the passes and
+  `over_threshold_without_diode` (with `off`: the nets the rule would have protected).  A
+  diode adds junction leakage to its node.
 
 ## Results
 
@@ -191,7 +218,8 @@ strip between the rows tied by its own stack) and the ten random netlists below.
 random netlists whose files were not kept had reported one item each of Ant.e_Metal5,
 Ant.e_TopMetal1 and Ant.e_TopMetal2 on two of them; those cases are lost, so that
 report cannot be run again, and the ten kept netlists below did not reproduce it (the
-antenna-diode choice still looks at diffusion area only, see Limits).  The netlist of
+antenna-diode choice then looked at diffusion area only; it now estimates each net's
+ratios, see "Antenna diodes" below).  The netlist of
 10 um wide, 20 um long devices of the earlier round was not run again.
 
 ### Random netlists (run of 17 December 2026)
@@ -239,7 +267,8 @@ to 6, so they are longer than on an idle machine.  All ten pass every gate, so n
 a listed miss (`RANDOM_MISSES` in `tests/test_layout_gen.py` is empty).  In CI,
 `test_random_netlists_all_generate` runs the generator on all ten and
 `test_random_signoff` runs DRC, LVS and the ring on seeds 3, 9 and 10 (the two with the
-most cap lines and the one with the most devices and antenna diodes; the module
+most cap lines and the one with the most devices and antenna diodes, counted under the
+diffusion-only rule of the table; the module
 docstring gives the reason); `IFTRIP_LAYOUT_RANDOM=all` runs it on all ten.  A case
 that fails later stays in as a listed miss (xfail, not strict, naming the rule and the
 run).
@@ -249,6 +278,53 @@ partly filled arrays and where the PCell plate overhangs the MIM, TM1.a where th
 did not line up with the PCell plate, M1.c1 at an added contact, an LVS mismatch from
 the PCell fault below, and a landing too wide for a single 2.5 um cap.  Each was fixed
 in the generator.
+
+### Antenna diodes (run of 18 December 2026)
+
+Generator of commit fef8fd5 with the ratio estimate described under "Antenna" above
+(uncommitted at the time of the run), started as in "Running it"
+(`$PYTHON_EXE layout/gen_layout.py --netlist X.cdl --cell C --out DIR/X.gds
+[--params off.yaml]`, `off.yaml` holding `antenna_diodes: off`), each layout checked by
+the project's DRC gate `.venv/bin/python -m iftrip.signoff.drc DIR/X.gds DIR/drc` (the
+kit's deck, default rules plus antenna, no density, one thread), one or two runs at a
+time on 8 cores.  Wall times: generator as printed by it, DRC as measured with
+`/usr/bin/time` around the gate.
+
+| netlist | diodes drawn | nets over the threshold: total gate, estimated ratio | DRC items | gen / DRC (s) |
+|---|---|---|---|---|
+| `build/netlist/iftrip_amp.cdl` (74 MOS, md5 bc6afd00) | none | none; XP 66 um², 24.1; XN 66 um², 24.0 | 0 | 0.5 / 21 |
+| same, all 16 devices with gate XP or XN at W=0.15u L=0.13u (scratch copy) | XP, XN | XP 0.156 um², 9815; XN 0.156 um², 9822 | 0 | 1.1 / 18 |
+| same variant, `antenna_diodes: off` | none | XP 9816, XN 9794 (listed in `over_threshold_without_diode`) | 80: Ant.b_Metal3, _Metal4, _Metal5, _TopMetal1, _TopMetal2, 16 each (the 16 gates) | 0.8 / 18 |
+| `chain8.cdl` (the amplifier with the P-side pseudo-resistor as a chain of 8 stages, 16 devices, the N side unchanged; a file outside the repository) | none | none; XP 25.4, XN 25.3 | 0 | 0.6 / 22 |
+| `random_1` … `random_10` | only `random_9`: N21 | `random_9` N21 0.224 um², 364 | 0 on all ten | 0.4–1.5 / 32–50 |
+| `random_9`, `antenna_diodes: off` | none | N21 362 | 2: Ant.b_TopMetal1, Ant.b_TopMetal2 (N21's gate) | 0.7 / 48 |
+
+On the amplifier netlist every other net that drives gates has more than 0.2 um² of
+source/drain diffusion, so the deck counts it protected; their estimated ratios run up
+to 374 (ACM; SPB 300, SM 256, PDA 234, PD 202: those nets pass only because of their
+diffusion).  The diffusion-only rule put diodes on XP and XN of that netlist and 12
+diodes on eight of the ten random netlists; now only the nets above get one.  On the
+test cases: the draft keeps its diodes on XP and XN (0.9 um² of gate each, ratios 1280
+and 1276; the same geometry as the diffusion-only rule drew, 79.4 × 108.2 um: XOR of all
+layers empty), `cap_rows.cdl` keeps the one on A (736), `corners.cdl` keeps the one on
+IN (116: over the threshold of 100, under the limit; with `off` the DRC gate gave 0 items
+in 20 s, so that diode is the cost of the margin), `small_mix.cdl` loses both (A 9.7,
+B 20.2).  The `klayout -zz` form of "Running it" was run once, on `cap_rows.cdl` (two
+passes): same geometry as the `$PYTHON_EXE` form (XOR of all layers empty).
+`tests/test_layout_gen.py` checks the rule on a two-net case (`ANT_PAIR`: the same
+10 × 10 um cap plate over one minimum gate and over 20 um² of gate; only the first gets a
+diode, DRC clean, and with `off` the kit reports Ant.b on that one gate only) and on the
+three builds; `.venv/bin/python -m pytest -x -q tests/test_layout_gen.py` (from the
+repository root) gave 42 passed in 4 min 18 s and again in 4 min 29 s (load average 5.5
+from other jobs at the end of the second).
+
+The estimate was compared with a copy of the deck's own ratio computation (the layer
+definitions, connections and per-layer `evaluate_nets` of `antenna.drc`, run with
+`klayout -b`, KLayout 0.30.8, printing each gate's sums; scratch work, not in the
+repository) on all the layouts above plus the three builds, `ant_pair` auto and off and
+`corners` with `off`: 357 nets, total gate area, cumulative metal ratio and via ratio
+equal within the JSON's rounding (largest difference 0.0001).  That comparison covers
+the non-power gate nets only.
 
 Measured wall times on this machine (8 cores, shared with other work), as recorded
 with commit d5c6551 on 17 December 2026 (not measured again, except where said):
@@ -306,6 +382,9 @@ different KLayout versions, the cause was not traced).
   since placement is in netlist order.  Metal2 columns of neighbouring slots are not
   shielded (the order only shortens their side-by-side stretches).
 * Not run here: density and fill (chip-level), klayout-pex or any RC extraction, LEF.
-  The antenna-diode choice uses diffusion area only, not an estimate of each net's metal
-  ratio.  (The extracted netlist is re-simulated by the main job: `make postsim` runs
-  `iftrip/bench.py` on `build/signoff/pex/magic/iftrip_amp_pex.spice`.)
+  The antenna estimate covers the non-power nets that drive gates; gates on VDD or VSS
+  are left to the taps' diffusion (on `corners.cdl` the deck's sums reach about 16100
+  on a minimum gate tied to VSS, against the Ant.e limit of 20000, from the scratch
+  comparison under "Antenna diodes"; not acted on).  (The extracted netlist is
+  re-simulated by the main job: `make postsim` runs `iftrip/bench.py` on
+  `build/signoff/pex/magic/iftrip_amp_pex.spice`.)
