@@ -467,8 +467,8 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
 
     # step run: from the probe's last state, windows in measured periods; when its windows do
     # not decide the figures, ONE run with settings' post_periods_longer after the step
-    def step(post: int, name: str):
-        tstep = float(f"{st['pre_periods'] * period:.6e}")
+    def step(pre: int, post: int, n_power: int, name: str):
+        tstep = float(f"{pre * period:.6e}")
         tstop = tstep + post * period
         maxstep = period / st["maxstep_per_period"] / div
         deck = render("step.sp.j2", title=f"step bench {source} {corner.id} {settings_name}",
@@ -485,21 +485,21 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
                     st["ic_tol_v"], f"{folder}/{name}.sp")
         fig = measure.step_figures(t, w["v(outp)"], w["v(outn)"], w["v(xa.pd)"], w["i(vdd)"], vdd, tstep,
                                    st["vstep_v"], n_avg=st["n_avg"], settle_tol=st["settle_tol"],
-                                   power_tol=st["power_settle_tol"], n_power=st["n_power"],
+                                   power_tol=st["power_settle_tol"], n_power=n_power,
                                    acm=w["v(xa.acm)"], cub=w["v(xa.cub)"])
         return fig, t, tstep, tstop, maxstep, wall
 
     longer_because = None
     walls: list[float] = []
+    pre, post, n_power = st["pre_periods"], st["post_periods"], st["n_power"]
     try:
-        fig, t, tstep, tstop, maxstep, wall = step(st["post_periods"], "step")
-        post = st["post_periods"]
+        fig, t, tstep, tstop, maxstep, wall = step(pre, post, n_power, "step")
     except measure.MeasureError as e:
         if "not settled" not in str(e):
             raise
         longer_because = str(e)
-        post = st["post_periods_longer"]
-        fig, t, tstep, tstop, maxstep, wall = step(post, "step_longer")
+        pre, post, n_power = st["pre_periods_longer"], st["post_periods_longer"], st["n_power_longer"]
+        fig, t, tstep, tstop, maxstep, wall = step(pre, post, n_power, "step_longer")
     v_out = (ic_nodes["OUTP"] + ic_nodes["OUTN"]) / 2
     v_x = (ic_nodes["XA.XP"] + ic_nodes["XA.XN"]) / 2
     res = {
@@ -512,7 +512,8 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         "step_start_out_cm_v": round(v_out, 7), "step_start_x_cm_v": round(v_x, 7),
         "step_start_nets": len(ic_nodes),
         "t0_est_s": t0, "period_probe_s": period, "vos_probe_v": vos, "probe_wall_s": round(wall_probe, 1),
-        "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep, "post_periods": post,
+        "tstep_s": tstep, "tstop_s": tstop, "maxstep_s": maxstep, "pre_periods": pre, "post_periods": post,
+        "n_power": n_power,
         "longer_run_because": longer_because,
         "points": int(len(t)), "wall_s": round(sum(walls) + wall_probe, 1),
         "figures": asdict(fig),
