@@ -335,7 +335,8 @@ def check_start(w: dict, want: dict, tol: float, where: str) -> None:
 
 
 def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float, st: dict, common: dict,
-              div: float, title: str, where: str, x_start: float | None = None) -> dict:
+              div: float, title: str, where: str, x_start: float | None = None,
+              period_hint: float | None = None) -> dict:
     """Steps 1 to 3 of the module docstring in ``folder``: the trip points, the start state
     and the zero-input probe run (every net saved), checked as the step bench checks them
     (complete, started from its .ic state, the OTA's offset within the bench's range).
@@ -347,6 +348,10 @@ def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float,
     outputs (the low-frequency analysis' own probes, which measure the averages it needs)."""
     vic, i_cm, v_hi = trip_point(folder, corner, params, vdd, env)
     t0 = t0_estimate(params, vdd, i_cm)
+    # from the slow steady state the oscillation can be slower than the trip point's estimate:
+    # the period the drift bench measured there (``period_hint``) sets the probe's length when
+    # it is the longer (the maximal step stays the estimate's, the finer)
+    t_len = max(t0, period_hint) if period_hint else t0
     maxstep = t0 / st["maxstep_per_period"] / div
     # outputs and OTA inputs start together at the higher of the Muller trip point and the
     # high-trip sense inverter's trip point, where the common-mode loop holds the outputs at
@@ -359,7 +364,7 @@ def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float,
     # probe that holds too few whole periods is run ONCE more, probe_longer_factor times longer
     wall = 0.0
     for k, factor in enumerate((1, st["probe_longer_factor"])):
-        tprobe = st["probe_periods"] * t0 * factor
+        tprobe = st["probe_periods"] * t_len * factor
         deck = render("step.sp.j2", title=title, vstep=0.0, tstep=float(f"{tprobe:.6e}"), vos=0.0, v_out=v_start,
                       v_x=vx, ic_nodes=None, save_all=True, tprint=f"{t0 / st['tprint_per_period']:.4e}",
                       chain=chain_ic(common["netlist"], {"XP": vx, "XN": vx}, {"OUTP": v_start, "OUTN": v_start}),
@@ -406,7 +411,9 @@ def slow_state_x(path, corner: Corner) -> dict:
         x = ss.get("x1_v")
         if not isinstance(x, (int, float)) or not 0 < x < 1:
             raise BenchError(f"{path}: no slow state at {corner.id}")
-        return {"v_x": round(float(x), 6), "from": "drift bench (one Newton step from the analysis)",
+        f = ss.get("f_osc_hz")
+        return {"v_x": round(float(x), 6), "from": "drift bench (steps from the analysis' operating point)",
+                "period_s": (1.0 / f) if isinstance(f, (int, float)) and f > 0 else None,
                 "file": str(path), "commit": data.get("commit")}
     hits = [c for c in data.get("corners", []) if c.get("mos") == corner.mos
             and isinstance(c.get("temp_c"), (int, float)) and abs(c["temp_c"] - corner.temp_c) < 1e-9]
@@ -458,7 +465,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
     x_start = None if slow is None else round(slow["v_x"] + x_shift, 6)
     pr = probe_run(folder, env, corner, params, vdd, st, common, div,
                    title=f"probe run {source} {corner.id} {settings_name}", where=f"{corner.id} {source}",
-                   x_start=x_start)
+                   x_start=x_start, period_hint=None if slow is None else slow.get("period_s"))
     vic, i_cm, v_hi, t0, v_start = pr["trip_v"], pr["i_cm_a"], pr["trip_hi_v"], pr["t0_est_s"], pr["start_v"]
     w, probe, wall_probe = pr["waves"], pr["figures"], pr["wall_s"]
     period = probe["period_s"]
@@ -498,7 +505,12 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         if "not settled" not in str(e):
             raise
         longer_because = str(e)
-        pre, post, n_power = st["pre_periods_longer"], st["post_periods_longer"], st["n_power_longer"]
+        if "pre-step" in str(e):
+            # the state before the step: more and longer power windows before it, the same after
+            n_power = st["n_power_longer"]
+            pre, post = st["pre_periods_longer"], max(st["post_periods"], 2 * n_power)
+        else:
+            pre, post = st["pre_periods"], st["post_periods_longer"]
         fig, t, tstep, tstop, maxstep, wall = step(pre, post, n_power, "step_longer")
     v_out = (ic_nodes["OUTP"] + ic_nodes["OUTN"]) / 2
     v_x = (ic_nodes["XA.XP"] + ic_nodes["XA.XN"]) / 2

@@ -103,7 +103,10 @@ step bench (`iftrip/bench.py`) runs, per corner:
    the measured period and the OTA's input offset;
 3. the step run, started from every net's value at the probe's end (the settings'
    `pre_periods` measured periods before a 5 mV differential step, about 100 mV at the
-   output, and `post_periods` after it; `benches/settings.yaml`).
+   output, and `post_periods` after it; `benches/settings.yaml`). When its windows do not
+   decide the figures, one longer run (`pre_periods_longer`, `post_periods_longer`, power
+   windows of `n_power_longer` periods) is measured the same way; undecided again, the
+   corner fails.
 
 Gain, the -3 dB frequency (from the transform of the step response) and supply power are
 measured over whole oscillation periods. A run fails, and no result file is written, if
@@ -182,12 +185,11 @@ do not fail `make check`, because they were never met.
 
 ## CI
 
-`.ci/run` (what CI runs) took 31 min (1848 s) on 2 cores: `HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on a clean clone of commit c5a047e, 18 December 2026, with
-`../shared` beside it (venv 53 s, main job about 13 min with `JOBS=2`, pytest 17 min for
-1535 tests passed and one listed miss). The low-frequency analysis, the AC network bench
-and the drift bench's short form added about 6 minutes to the main job. The brief's
-60-minute CI limit leaves room for the benches still to come.
+`.ci/run` is what CI runs: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with
+`../shared` beside it. It prints its wall time and each step's at the end; the closing note
+of each issue records the run on its last commit (command, cores, commit, time, tests
+passed and listed misses), so that no figure here goes stale. The brief's limit is 60
+minutes on this machine kind's two cores; the main job runs with `JOBS=2` there.
 
 ## What is not built, and why
 
