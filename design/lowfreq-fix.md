@@ -197,7 +197,13 @@ corners.
   at 0.25 V against 0.2 % at the trip point, ss/0C).
   - The bandwidth from the slow steady state is lower than from the trip point:
     extracted ss/cap_wcs/0C 55 Hz (limit 20 Hz).
-  - `make lowfreq-long` measures the THD at 5 Hz from the slow state.
+  - `make lowfreq-long` measured the THD at 5 Hz from the drift bench's slow state at
+    ss/cap_wcs/0C, the cheapest CI corner (inputs at 223.7 mV, 40 mV above the trip point;
+    run of 18 December 2026 on this design, `reports/longsine.md`):
+    - 1.38 % THD, with the gain at 5 Hz 25.79 dB;
+    - a start 10 mV lower gave 1.37 % and 25.86 dB;
+    - tighter settings gave 1.37 % and 25.84 dB.
+    - It does not gate the THD row (3 %), which needs its own bench at every corner.
 - **The gain at 0.5 Hz.** At ff/70C it is about 17.5 dB, the band's lower edge. The issue
   asks for 5 Hz; the 0.5 Hz figure is in the report for each point.
 - **Mismatch.** The leakage difference between XP and XN has no DC path wherever the chain
