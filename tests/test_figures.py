@@ -90,7 +90,10 @@ def test_power_against_return_current(source):
         w = bench.read_raw(Path(r["run_folder"]) / raw, bench.STEP_VECTORS)
         t, pd, ivss = w["time"], w["v(xa.pd)"], w["i(vss)"]
         edges = measure.rising_edges(t, pd, r["vdd"] / 2)
-        n = bench.load_settings()["step"]["n_avg"]
+        # the figures' own windows: the last n_power periods of each state (iftrip.measure; the
+        # run records n_power, the longer run's own where it ran); over shorter windows the
+        # common-mode loop's bursts on the extracted netlist move the mean by a few per cent
+        n = r.get("n_power") or bench.load_settings()["step"]["n_power"]
         a1, b1 = measure.last_periods(edges, r["tstep_s"], n)
         a3, b3 = measure.last_periods(edges, t[-1], n)
         p_pre = uniform_mean(t, ivss, a1, b1) * r["vdd"] * 1e9

@@ -4,8 +4,10 @@ This note compares ways to give the OTA input nodes XP and XN a DC operating poi
 the block sets itself at every corner, and to keep the gain row at the THD row's 5 Hz.
 It weighs each one with numbers and says why the chosen one won.
 
-Every figure below comes from one of these runs on 18 December 2026 (commit: the one that
-adds this note):
+Every figure below comes from one of these runs on 18 December 2026:
+- the analysis and the pairs runs on the tree of commit 8124592, which adds this note (the
+  analysis gave the same figures on every later build);
+- the benches from the main job at commit d82dc29.
 
 - **design**: the main job, `make` (`make lowfreq` for the analysis, `make acnet`,
   `make drift`). That is the low-frequency analysis (`iftrip.lowfreq`) at the 15
@@ -127,22 +129,23 @@ Six pairs, the design, give 25.76 dB (1.26 dB of margin), and eight pairs 25.96 
 
 **Step bench, side by side with the spine.** The spine's figures are from the main job at
 commit 0e3bd4c, run at the start of this session, with the inputs started at the trip
-point. The design's are from the main job on this commit, with the inputs started at the
+point. The design's are from the main job at commit d82dc29 (`make`, `JOBS=4`; the same
+sources as this note's commit but for the documents), with the inputs started at the
 drift bench's slow steady state. The limits are the specification's: gain 26 ± 1.5 dB,
 bandwidth ≥ 20 Hz, power ≤ 500 nW.
 
 | source | corner | spine: gain / f3dB / power | design: inputs start at | design: gain / f3dB / power |
 |---|---|---|---|---|
 | schematic | tt/cap_typ/27C | 26.00 dB / 5862 Hz / 26.58 nW | 214.2 mV | 25.95 dB / 1473 Hz / 24.92 nW |
-| schematic | ss/cap_wcs/0C | 25.93 dB / 370 Hz / 1.90 nW | 223.7 mV | 25.77 dB / 270 Hz / 1.53 nW |
+| schematic | ss/cap_wcs/0C | 25.93 dB / 370 Hz / 1.90 nW | 223.7 mV | 25.72 dB / 292 Hz / 1.53 nW |
 | schematic | ff/cap_bcs/70C | 25.97 dB / 24045 Hz / 199.02 nW | 215.0 mV | 25.95 dB / 7792 Hz / 196.69 nW |
-| extracted | tt/cap_typ/27C | 25.95 dB / 1314 Hz / 21.81 nW | 212.7 mV | 25.89 dB / 655 Hz / 20.48 nW |
-| extracted | ss/cap_wcs/0C | 25.84 dB / 136 Hz / 1.65 nW | 215.5 mV | 25.98 dB / 75 Hz / 1.54 nW |
-| extracted | ff/cap_bcs/70C | 25.82 dB / 6085 Hz / 186.10 nW | 212.2 mV | 25.82 dB / 3131 Hz / 189.20 nW |
+| extracted | tt/cap_typ/27C | 25.95 dB / 1314 Hz / 21.81 nW | 216.0 mV | 25.90 dB / 628 Hz / 20.35 nW |
+| extracted | ss/cap_wcs/0C | 25.84 dB / 136 Hz / 1.65 nW | 222.8 mV | 25.97 dB / 62 Hz / 1.38 nW |
+| extracted | ff/cap_bcs/70C | 25.82 dB / 6085 Hz / 186.10 nW | 212.7 mV | 25.81 dB / 3128 Hz / 189.08 nW |
 
 - The gain, bandwidth and power rows hold at every point.
-- The bandwidth is lower from the slow state, 31 to 40 mV above the Muller trip point,
-  than from the trip point: by a factor of 1.4 to 4.
+- The bandwidth is lower from the slow state, 32 to 40 mV above the Muller trip point,
+  than from the trip point: by a factor of 1.3 to 4.
 - On the schematic at tt/27C and ff/70C and extracted at ff/70C, the step bench needed
   its longer run after the step
   (benches/settings.yaml, post_periods_longer): from the slow state the power after the
@@ -158,16 +161,17 @@ corner reaches the band (ff/70C, f_low within 2.2 %, gains within 0.2 dB).
 **Drift from the slow steady state.** This is `make drift`, the short form at the CI
 corners.
 - The slow state is the run nearest zero drift among up to three steps from the
-  analysis' operating point. The analysis' operating point lies 6 to 18 mV above the
+  analysis' operating point. The analysis' operating point lies 6 to 11 mV above the
   running block's zero.
 - Extrapolated over 200 ms, the bounds are:
   - the differential output under 2 mV (1 % of 200 mVpp);
   - the input common mode under 5 mV.
-- They hold at ss/cap_wcs/0C on both netlists and miss elsewhere:
+- They hold at ss/cap_wcs/0C on the schematic and miss elsewhere:
   - schematic tt/27C: differential output −5.9 mV;
   - schematic ff/70C: input common mode +22.5 mV and differential output −6.8 mV;
-  - extracted tt/27C: input common mode +22.6 mV and differential output +9.6 mV;
-  - extracted ff/70C: differential output +137 mV.
+  - extracted tt/27C: input common mode +5.7 mV and differential output +14.8 mV;
+  - extracted ss/0C: differential output +12.4 mV;
+  - extracted ff/70C: differential output +123 mV.
   - The report and the unmet list give each figure.
 - Two causes.
   - At the hot corners the inputs relax with a time constant of 3 to 6 ms, so a
