@@ -507,8 +507,10 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         longer_because = str(e)
         if "pre-step" in str(e):
             # the state before the step: more and longer power windows before it, the same after
+            # (three windows' worth after the step: the period after it can be longer than the
+            # probe's, and two whole windows must fit after the step)
             n_power = st["n_power_longer"]
-            pre, post = st["pre_periods_longer"], max(st["post_periods"], 2 * n_power)
+            pre, post = st["pre_periods_longer"], max(st["post_periods"], 3 * n_power)
         else:
             pre, post = st["pre_periods"], st["post_periods_longer"]
         fig, t, tstep, tstop, maxstep, wall = step(pre, post, n_power, "step_longer")
