@@ -56,7 +56,7 @@ DRIFT   := benches/drift.yaml iftrip/drift.py
 SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 
 .PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
-        unmet check test mc300 clean print-env lowfreq acnet drift drift-full lowfreq-long
+        unmet check test mc300 clean print-env lowfreq acnet drift drift-full lowfreq-long cases
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
@@ -203,9 +203,24 @@ check: $(B)/results.json | $(VENV_DEP) ## fail if a binding row in the results m
 unmet: | $(VENV_DEP) ## print the unmet list
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json
 
-test: all ## the tests: pytest, then the row check on the main job's results
+test: all ## the tests: pytest, the handed-over cases, then the row check on the main job's results
 	$(PY) -m pytest -q -ra tests
+	$(MAKE) --no-print-directory cases
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json --check
+
+# Cases handed over with the issues, in the shared folder beside the repository
+# (IFTRIP_SHARED overrides it). Each run.sh is run from the project's root after the main
+# job and exits 0 only when its expectation holds; a missing case fails. The list is fixed.
+SHARED  ?= $(if $(IFTRIP_SHARED),$(IFTRIP_SHARED),../shared)
+CASES   := c-drc-empty c-lowfreq-undecided c-antenna-diode-inputs
+cases: all ## run the handed-over cases (../shared/cases: $(CASES)); fails if one is missing or fails
+	@fail=0; for c in $(CASES); do \
+	    f=$(SHARED)/cases/$$c/run.sh; \
+	    if [ ! -f "$$f" ]; then echo "cases: $$c: FAIL: $$f is missing"; fail=1; continue; fi; \
+	    echo "cases: start $$c"; t0=$$(date +%s); \
+	    if PYTHON=$(PY) bash "$$f"; then echo "cases: end $$c: pass after $$(( $$(date +%s) - t0 )) s"; \
+	    else echo "cases: end $$c: FAIL after $$(( $$(date +%s) - t0 )) s"; fail=1; fi; \
+	done; exit $$fail
 
 mc300: ## the 300-run Monte Carlo (not built yet: fails)
 	@echo "mc300: the 300-run Monte Carlo is not built yet (it needs trim and auto-zero); see make unmet" >&2

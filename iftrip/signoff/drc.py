@@ -30,7 +30,19 @@ The verdict passes only when all of these hold:
     hold items;
   * exit code 0 with the pass line and zero items, or exit code 1 with
     violations (which fails the gate);
-  * zero items in total.
+  * zero items in total;
+  * the layout gave the deck something to check (zero items found in nothing is
+    no pass). Read with klayout.db, independently of the deck: under the top
+    cell (every level of the hierarchy, flat) at least one shape other than a
+    text lies on a polygon layer of the main deck (the layers are the rule
+    files' ``get_polygons(L, D)`` and ``labels(L, D)`` definitions, read from
+    the kit at run time), and no shape
+    other than a text lies on a layer that no table reads (such geometry would
+    go unchecked; texts carry no geometry and are recorded, not judged);
+  * the deck's own count agrees: the main and antenna table logs each hold one
+    "Total no. of polygons in the design is N" line, N equal to the shapes
+    that klayout.db counts on the layers that table defines (non-text shapes
+    on its polygon layers, texts on its label layers), and N > 0.
 """
 from __future__ import annotations
 
@@ -51,6 +63,11 @@ NOT_RUN = {"density": "chip-level rule set (AFil, GFil, M1.j ... TM2.c); the kit
                       "only fills inside a seal ring, so density is checked on a finished tile, "
                       "not on this block"}
 TIMEOUT_S = 1800
+#: The kit's rule files that define the layers each logging table reads (main: the
+#: deck's layers_def.drc, which ihp-sg13g2.drc includes; antenna: its own definitions).
+DECK_LAYER_FILES = {"main": "rule_decks/layers_def.drc", "antenna": "rule_decks/antenna.drc"}
+_LAYER_DEF = re.compile(r"\b(get_polygons|labels)\((\d+),\s*(\d+)\)")
+_DECK_COUNT = re.compile(r"Total no\. of polygons in the design is (\S+)")
 
 
 @dataclass
@@ -67,6 +84,12 @@ class DrcResult:
     reports: list[str] = field(default_factory=list)
     tables_run: list[str] = field(default_factory=list)
     not_run: dict[str, str] = field(default_factory=lambda: dict(NOT_RUN))
+    # what the layout gave the deck (klayout.db, flat under the top cell): shapes per
+    # "layer/datatype" on layers the main deck reads, non-text shapes on layers no table
+    # reads, and per logging table the count expected from the layout and the deck's own
+    shapes_read: dict[str, int] = field(default_factory=dict)
+    shapes_unread: dict[str, int] = field(default_factory=dict)
+    deck_polygons: dict[str, dict] = field(default_factory=dict)
     errors: list[str] = field(default_factory=list)
 
 
@@ -81,6 +104,107 @@ def _top_cell_of(gds: Path) -> str:
     if len(tops) != 1:
         raise SignoffError(f"{gds} has {len(tops)} top cells ({tops}): give topcell")
     return tops[0]
+
+
+def deck_layers(kit: str = KIT) -> dict[str, dict[str, set]]:
+    """Per logging table, the (layer, datatype) pairs its rule file defines as polygon
+    layers and as label layers. A rule file that is missing or defines none fails."""
+    drc_dir = kit_root(kit) / "libs.tech/klayout/tech/drc"
+    out = {}
+    for table, rel in DECK_LAYER_FILES.items():
+        path = drc_dir / rel
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as exc:
+            raise SignoffError(f"kit rule file {path} unreadable: {exc}") from exc
+        poly, lab = set(), set()
+        for fn, layer, dt in _LAYER_DEF.findall(text):
+            (poly if fn == "get_polygons" else lab).add((int(layer), int(dt)))
+        if not poly:
+            raise SignoffError(f"kit rule file {path}: no layer definitions found")
+        out[table] = {"polygons": poly, "labels": lab}
+    return out
+
+
+def layout_shapes(gds, topcell: str) -> dict[tuple[int, int], tuple[int, int]]:
+    """Flat under ``topcell``: (non-text shapes, texts) per (layer, datatype)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:
+        raise SignoffError(f"cannot read {gds}: {exc}") from exc
+    top = ly.cell(topcell)
+    if top is None:
+        raise SignoffError(f"top cell {topcell!r} not in {Path(gds).name}")
+    counts = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        n_shapes = n_texts = 0
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.shape().is_text():
+                n_texts += 1
+            else:
+                n_shapes += 1
+            it.next()
+        if n_shapes or n_texts:
+            key = (info.layer, info.datatype)
+            a, b = counts.get(key, (0, 0))
+            counts[key] = (a + n_shapes, b + n_texts)
+    return counts
+
+
+def _key(ld) -> str:
+    return f"{ld[0]}/{ld[1]}"
+
+
+def check_input(res: DrcResult, gds, topcell: str, kit: str = KIT) -> dict[str, int]:
+    """What the layout gives the deck (see the module text). Fills ``res.shapes_read`` and
+    ``res.shapes_unread``, appends to ``res.errors``; returns per logging table the count
+    of shapes it should log."""
+    layers = deck_layers(kit)
+    counts = layout_shapes(gds, topcell)
+    main = layers["main"]
+    read_any = set().union(*(t["polygons"] | t["labels"] for t in layers.values()))
+    res.shapes_read = {_key(k): (n if k in main["polygons"] else 0) + (t if k in main["labels"] else 0)
+                       for k, (n, t) in sorted(counts.items())
+                       if (k in main["polygons"] and n) or (k in main["labels"] and t)}
+    res.shapes_unread = {_key(k): n for k, (n, _t) in sorted(counts.items()) if n and k not in read_any}
+    if not any(n for k, (n, _t) in counts.items() if k in main["polygons"]):
+        res.errors.append(f"top cell {topcell} holds no shape on a polygon layer the deck reads "
+                          f"({sum(n + t for n, t in counts.values())} shapes in all): nothing was checked")
+    if res.shapes_unread:
+        res.errors.append(f"shapes on layers that no DRC table reads, left unchecked: {res.shapes_unread}")
+    return {table: sum((n if k in t["polygons"] else 0) + (tx if k in t["labels"] else 0)
+                       for k, (n, tx) in counts.items())
+            for table, t in layers.items()}
+
+
+def deck_counts(res: DrcResult, run_dir: Path, stem: str, expected: dict[str, int]) -> None:
+    """The deck's own "Total no. of polygons" line of each logging table against the
+    layout's count (appends to ``res.errors``)."""
+    for table, want in expected.items():
+        log = run_dir / f"{stem}_{table}.log"
+        if not log.is_file():
+            continue                                   # reported as a missing table log
+        found = _DECK_COUNT.findall(log.read_text(errors="replace"))
+        entry = {"expected": want, "logged": None}
+        res.deck_polygons[table] = entry
+        if len(found) != 1:
+            res.errors.append(f"table log {log.name}: {len(found)} 'Total no. of polygons' lines, expected one")
+            continue
+        try:
+            n = int(found[0])
+        except ValueError:
+            res.errors.append(f"table log {log.name}: cannot parse the polygon count {found[0]!r}")
+            continue
+        entry["logged"] = n
+        if n <= 0:
+            res.errors.append(f"table {table}: the deck read {n} polygons: nothing was checked")
+        elif n != want:
+            res.errors.append(f"table {table}: the deck read {n} polygons, the layout holds {want} "
+                              "on the layers it defines")
 
 
 def run_drc(gds, run_dir, topcell: str | None = None, kit: str = KIT,
@@ -100,6 +224,9 @@ def run_drc(gds, run_dir, topcell: str | None = None, kit: str = KIT,
         if topcell is None:
             topcell = _top_cell_of(gds)
         res.topcell = topcell
+        check_input(res, gds, topcell, kit)
+        if res.errors:                 # nothing (or not all) for the deck to check: no run
+            return res
         fresh_dir(run_dir)
         cmd = [python_exe(), str(script), f"--path={gds}", f"--run_dir={run_dir}",
                f"--topcell={topcell}", "--antenna", "--no_density", "--mp=1", "--density_thr=1"]
@@ -107,7 +234,7 @@ def run_drc(gds, run_dir, topcell: str | None = None, kit: str = KIT,
     except SignoffError as exc:
         res.errors.append(str(exc))
         return res
-    return parse_drc_run(run_dir, gds, topcell)
+    return parse_drc_run(run_dir, gds, topcell, kit)
 
 
 def _read_lyrdb(path: Path):
@@ -143,13 +270,15 @@ def _count_items(db) -> tuple[int, dict[str, int], set[str]]:
     return n_items, per, set(names.values())
 
 
-def parse_drc_run(run_dir, gds, topcell: str) -> DrcResult:
+def parse_drc_run(run_dir, gds, topcell: str, kit: str = KIT) -> DrcResult:
     """Parse a finished DRC run folder strictly (see the module text for the terms)."""
     run_dir = Path(run_dir)
     gds = Path(gds)
     res = DrcResult(False, str(gds), topcell, str(run_dir))
     errs = res.errors
     try:
+        expected = check_input(res, gds, topcell, kit)
+        deck_counts(res, run_dir, f"{gds.stem}_{topcell}", expected)
         rec = read_record(run_dir, "drc")
         res.exit_code, res.seconds = rec["exit_code"], rec["seconds"]
         if res.exit_code not in (0, 1):

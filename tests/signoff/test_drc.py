@@ -255,3 +255,113 @@ def test_non_empty_run_folder_fails(inv_gds, tmp_path):
 
 def test_cli_exits_nonzero_on_miss(tmp_path, capsys):
     assert drc_main([str(tmp_path / "none.gds"), str(tmp_path / "run"), "--topcell", TOP]) == 1
+
+
+# ---- the layout gave the deck nothing (or not all) to check: fails ---------------
+
+def _empty_gds(path, with_text=False):
+    """A GDS with one top cell TOP holding nothing (or only a label)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(TOP)
+    if with_text:
+        top.shapes(ly.layer(63, 0)).insert(kdb.Text("A", 0, 0))
+        top.shapes(ly.layer(8, 25)).insert(kdb.Text("A", 0, 0))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+def test_deck_layers_read_from_the_kit(kit_env):
+    from iftrip.signoff.drc import deck_layers
+    lay = deck_layers()
+    assert set(lay) == {"main", "antenna"}
+    # drawing layers of the inverter (Activ, GatPoly, Metal1, MIM) and the text layer
+    assert {(1, 0), (5, 0), (8, 0), (36, 0)} <= lay["main"]["polygons"]
+    assert (63, 0) in lay["main"]["labels"] and (63, 0) not in lay["main"]["polygons"]
+    assert (999, 0) not in lay["main"]["polygons"] | lay["main"]["labels"]
+
+
+def test_empty_layout_fails_without_running_the_deck(kit_env, tmp_path):
+    r = run_drc(_empty_gds(tmp_path / "empty.gds"), tmp_path / "run")
+    assert not r.passed and r.exit_code is None
+    assert any("nothing was checked" in e for e in r.errors), r.errors
+    assert drc_main([str(tmp_path / "empty.gds"), str(tmp_path / "run2")]) == 1
+
+
+def test_layout_of_labels_only_fails(kit_env, tmp_path):
+    r = run_drc(_empty_gds(tmp_path / "labels.gds", with_text=True), tmp_path / "run")
+    assert not r.passed and any("nothing was checked" in e for e in r.errors), r.errors
+
+
+def test_one_shape_on_an_unread_layer_fails(inv_gds, tmp_path):
+    """The clean cell plus one box on a layer no table reads: everything else is checked."""
+    from signoff_helpers import gds_add_box
+    gds = gds_add_box(inv_gds, tmp_path / "cell" / f"{TOP}.gds", (999, 0), (0, 0, 0.5, 0.5))
+    r = run_drc(gds, tmp_path / "run")
+    assert not r.passed and r.shapes_unread == {"999/0": 1}, (r.shapes_unread, r.errors)
+    assert r.shapes_read                     # the rest is on the deck's layers
+
+
+def test_every_shape_moved_to_unread_layers_fails(inv_gds, tmp_path):
+    from signoff_helpers import gds_edit
+
+    def move(ly, top):
+        for li in list(ly.layer_indexes()):
+            info = ly.get_info(li)
+            ly.set_info(li, type(info)(info.layer + 900, info.datatype))
+    gds = gds_edit(inv_gds, tmp_path / "cell" / f"{TOP}.gds", move)
+    r = run_drc(gds, tmp_path / "run")
+    assert not r.passed
+    assert any("nothing was checked" in e for e in r.errors) and r.shapes_unread
+
+
+def test_clean_run_logs_the_layouts_count(drc_clean):
+    r = drc_clean
+    for table in ("main", "antenna"):
+        e = r.deck_polygons[table]
+        assert e["logged"] == e["expected"] > 0, r.deck_polygons
+    assert r.shapes_unread == {} and sum(r.shapes_read.values()) == r.deck_polygons["main"]["expected"]
+
+
+def _table_log(run, gds, table):
+    return run / f"{_stem(gds)}_{table}.log"
+
+
+@pytest.mark.parametrize("table", ["main", "antenna"])
+@pytest.mark.parametrize("delta", [-1, +1])
+def test_deck_count_one_off_fails(clean_copy, table, delta):
+    run, gds = clean_copy
+    p = _table_log(run, gds, table)
+    text = p.read_text()
+    m = re.search(r"Total no\. of polygons in the design is (\d+)", text)
+    p.write_text(text.replace(m.group(0), f"Total no. of polygons in the design is {int(m.group(1)) + delta}"))
+    r = _reparse(run, gds)
+    assert not r.passed and any(f"table {table}: the deck read" in e for e in r.errors), r.errors
+
+
+@pytest.mark.parametrize("table", ["main", "antenna"])
+def test_deck_count_line_missing_fails(clean_copy, table):
+    run, gds = clean_copy
+    p = _table_log(run, gds, table)
+    p.write_text("".join(ln for ln in p.read_text().splitlines(keepends=True)
+                         if "Total no. of polygons" not in ln))
+    r = _reparse(run, gds)
+    assert not r.passed and any("'Total no. of polygons' lines" in e for e in r.errors), r.errors
+
+
+def test_deck_count_line_garbled_fails(clean_copy):
+    run, gds = clean_copy
+    p = _table_log(run, gds, "main")
+    p.write_text(re.sub(r"(Total no\. of polygons in the design is )\d+", r"\1many", p.read_text()))
+    r = _reparse(run, gds)
+    assert not r.passed and any("cannot parse the polygon count" in e for e in r.errors), r.errors
+
+
+def test_clean_run_read_against_an_empty_layout_fails(clean_copy, tmp_path):
+    """The clean cell's run folder judged as the run of an empty layout of the same name."""
+    run, gds = clean_copy
+    empty = _empty_gds(tmp_path / "empty" / gds.name)
+    r = _reparse(run, empty)
+    assert not r.passed and any("nothing was checked" in e for e in r.errors), r.errors
