@@ -440,6 +440,11 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
     # narrowest device (0.15 um): the same currents whatever the chain's width (a ten times wider
     # device at k = 1000 drew enough current at the grid's extremes to stop the table converging)
     k = max(1, int(round(a["scale_m"] * 0.15 / chain.w_um)))
+    floor = float(a["pr_i_floor_a"])
+    if floor < ngspice_abstol(options) / k:
+        raise LowFreqError(f"pr_i_floor_a {floor:g} A claims a finer current than the device table "
+                           f"resolves: ngspice's abstol {ngspice_abstol(options):g} A over the table "
+                           f"device's multiplier {k}")
     copies, fixed = device_copies(leak, avg, vdd)
     vx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["vx_step"])
     prx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["prx_step"])
@@ -546,9 +551,8 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
     wall3 = 0.0
     try:
         sol = prchain.solve(table_pr, chain.pairs, vx_op, v_ocm)
-        fl = float(a["pr_i_floor_a"])
-        g_pr, g_pr_in = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, float(a["pr_dv_v"]), fl)
-        g_pr_table = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, dvo, fl)[0]
+        g_pr, g_pr_in = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, float(a["pr_dv_v"]), floor)
+        g_pr_table = prchain.conductance(table_pr, chain.pairs, vx_op, v_ocm, dvo, floor)[0]
     except prchain.ChainError as e:
         raise LowFreqError(f"{folder}: pseudo-resistor chain at the operating point: {e}") from None
     i_pr_op = sol.i_into_x
@@ -561,8 +565,14 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
     if not (vpr[0] <= -span and vpr[-1] >= span):
         raise LowFreqError(f"the sweep covers {vpr[0]:.3f} to {vpr[-1]:.3f} V across the pseudo-resistor, "
                            f"less than +/-{span} V")
-    # small-signal conductance at zero bias, from the I-V (for the record)
+    # small-signal conductance at zero bias, from the I-V (for the record): central
+    # differences over two sweep steps, resolved only above the floor over that span
     g0 = -float(np.interp(0.0, vpr[1:-1], (i_pr[2:] - i_pr[:-2]) / (v[2:] - v[:-2])))
+    g0_res = floor / (2 * float(a["vx_step"]))
+    # the chain's conductance at the operating point, resolved only above the floor over the
+    # +/- pr_dv_v difference (prchain.conductance gives 0 below it): below, an upper bound
+    g_res = floor / (2 * float(a["pr_dv_v"]))
+    g_pr_ok = g_pr > 0
     sel = np.abs(vpr) <= span + 1e-9
     return dict(
         mos=mos, temp_c=temp_c, id=f"{mos}/{temp_c:g}C", options=options,
@@ -580,22 +590,34 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
         # pseudo-resistor run); i_dev_sum_a: the devices' own currents summed at that voltage
         # (they differ by the root's interpolation on the sweep grid, a femtoampere or less)
         op=dict(op, i_dev_a=-i_pr_op, i_dev_sum_a=i_dev_op, i_pr_a=i_pr_op, v_pr=vx_op - v_ocm, v_rm=v_rm,
-                pr_nodes=pr_nodes, pr_far_end_residual_v=sol.v_residual, g_pr_s=g_pr,
-                g_pr_in_s=g_pr_in, g_pr_table_s=g_pr_table,
-                r_pr_ohm=(1 / g_pr if g_pr > 0 else float("inf")),
+                pr_nodes=pr_nodes, pr_far_end_residual_v=sol.v_residual,
+                # below the resolution a conductance is no figure (null) but an upper bound
+                g_pr_s=(g_pr if g_pr_ok else None), g_pr_resolved=g_pr_ok,
+                g_pr_max_s=(g_pr if g_pr_ok else g_res), g_pr_resolution_s=g_res,
+                r_pr_ohm=(1 / g_pr if g_pr_ok else None), r_pr_min_ohm=1 / (g_pr if g_pr_ok else g_res),
+                g_pr_in_s=(g_pr_in if g_pr_in > 0 else None),
+                g_pr_table_s=(g_pr_table if g_pr_table > 0 else None),
+                g_pr_table_resolution_s=floor / (2 * dvo),
                 bounds=dict(lo=op_lo, hi=op_hi)),
         pr=dict(span_v=span, i_max_into_node_a=float(i_pr[sel].max()),
-                i_max_out_of_node_a=float(-i_pr[sel].min()), g_zero_bias_s=g0,
-                r_zero_bias_ohm=(1 / g0 if g0 > 0 else float("inf"))),
+                i_max_out_of_node_a=float(-i_pr[sel].min()),
+                # resolved where |G| is above the resolution (a negative figure is recorded as
+                # it is); below it, |G| <= the resolution and |R| >= its inverse
+                g_zero_bias_s=(g0 if abs(g0) > g0_res else None), g_zero_bias_resolved=abs(g0) > g0_res,
+                g_zero_bias_resolution_s=g0_res,
+                r_zero_bias_ohm=(1 / g0 if abs(g0) > g0_res else None),
+                r_zero_bias_abs_min_ohm=(None if abs(g0) > g0_res else 1 / g0_res)),
     )
 
 
 def cap_figures(res: dict, mims, caps, temp_c: float, freqs, band, models_by_cap) -> dict:
     """Per CAP corner: Cin, Cf, node capacitance, f_low, gains and noise."""
     out = {}
-    g = res["op"]["g_pr_s"]
+    ok = res["op"]["g_pr_resolved"]
+    g_max = res["op"]["g_pr_max_s"]            # the figure, or its upper bound
+    g_min = g_max if ok else 0.0               # the least the conductance can be
     s_leak = sum(d["s_gate_a2_hz"] for d in res["devices"])
-    s_pr = pr_noise_density(g, res["op"]["i_pr_a"], temp_c)
+    s_pr = pr_noise_density(g_max, res["op"]["i_pr_a"], temp_c)
     for cap in caps:
         model = models_by_cap[cap]
         c_in = c_f = 0.0
@@ -607,13 +629,21 @@ def cap_figures(res: dict, mims, caps, temp_c: float, freqs, band, models_by_cap
                 c_f += c
         if not (c_in > 0 and c_f > 0):
             raise LowFreqError("no Cin or no Cf on the input node")
+        # where the conductance is below the resolution, f_low is an upper bound and each
+        # gain a range: from the bound (least gain) to the ideal passband (no conductance)
+        rng = {f"{f:g}": [gain_db(f, c_in, c_f, g_max), gain_db(f, c_in, c_f, g_min)] for f in freqs}
         out[cap] = dict(
             cin_f=c_in, cf_f=c_f, c_node_f=c_in + c_f + res["c_gate_f"],
-            f_low_hz=f_low_hz(g, c_f),
-            gain_db={f"{f:g}": gain_db(f, c_in, c_f, g) for f in freqs},
+            f_low_hz=(f_low_hz(g_max, c_f) if ok else None), f_low_resolved=ok,
+            f_low_max_hz=f_low_hz(g_max, c_f),
+            gain_db={k: (lo if ok else None) for k, (lo, _hi) in rng.items()},
+            gain_range_db=rng,
             passband_db=20 * math.log10(c_in / c_f),
+            # with an unresolved conductance the pseudo-resistor's term (4kT G where it governs)
+            # is taken at the bound: the noise figures are then upper bounds
             noise_uvrms=dict(leak=noise_uvrms(s_leak, c_in, band), pr=noise_uvrms(s_pr, c_in, band),
                              total=noise_uvrms(s_leak + s_pr, c_in, band)),
+            noise_is_bound=not ok,
         )
     return out
 
@@ -654,18 +684,24 @@ def verdicts(data: dict, spec) -> dict:
         if not (c["op"]["exists"] and c["op"]["in_range"]):
             no_op.append(c["id"])
         for cap, fig in c["cap"].items():
-            g = fig["gain_db"][key]
-            points.append(dict(id=f"{c['mos']}/{cap}/{c['temp_c']:g}C", gain_db=g, f_low_hz=fig["f_low_hz"],
-                               noise_uvrms=fig["noise_uvrms"]["total"]))
-            if not (lo <= g <= hi):
-                gain_miss.append(dict(id=f"{c['mos']}/{cap}/{c['temp_c']:g}C", gain_db=g))
+            g_lo, g_hi = fig["gain_range_db"][key]
+            pid = f"{c['mos']}/{cap}/{c['temp_c']:g}C"
+            points.append(dict(id=pid, gain_db=g_lo, gain_range_db=[g_lo, g_hi],
+                               gain_is_bound=not fig["f_low_resolved"], f_low_hz=fig["f_low_hz"],
+                               f_low_max_hz=fig["f_low_max_hz"], f_low_resolved=fig["f_low_resolved"],
+                               noise_uvrms=fig["noise_uvrms"]["total"], noise_is_bound=fig["noise_is_bound"]))
+            # the whole range must lie inside the row: a range that reaches past a limit is a
+            # miss (not decided is never a pass)
+            if not (lo <= g_lo and g_hi <= hi):
+                gain_miss.append(dict(id=pid, gain_db=g_lo, gain_range_db=[g_lo, g_hi],
+                                      decided=not (g_lo < lo <= g_hi or g_lo <= hi < g_hi)))
     diode = [dict(id=c["id"], i_at_op_a=c["antenna_diode"]["i_at_op_a"],
                   op_exists=c["antenna_diode"]["op_with_it"]["exists"],
                   in_range=c["antenna_diode"]["op_with_it"]["in_range"],
                   v_x=c["antenna_diode"]["op_with_it"]["v_x"])
              for c in data["corners"] if c["antenna_diode"].get("on_node")]
     w_gain = lowest(points, lambda p: p["gain_db"])
-    w_flow = highest(points, lambda p: p["f_low_hz"])
+    w_flow = highest(points, lambda p: p["f_low_max_hz"])
     w_noise = highest(points, lambda p: p["noise_uvrms"])
     return dict(frequency_hz=f_thd, gain_limits_db=[lo, hi], no_operating_point=no_op, gain_miss=gain_miss,
                 antenna_diode=diode,
@@ -708,7 +744,11 @@ def compare_runs(main: dict, check: dict, rel: float) -> list[str]:
         if c1["op"]["exists"] != c2["op"]["exists"] or c1["op"]["in_range"] != c2["op"]["in_range"]:
             bad.append(f"{w}: operating point verdict differs")
         cmp(f"{w} v_x", c1["op"]["v_x"], c2["op"]["v_x"])
-        cmp(f"{w} g_pr", c1["op"]["g_pr_s"], c2["op"]["g_pr_s"])
+        if c1["op"]["g_pr_resolved"] != c2["op"]["g_pr_resolved"]:
+            # one resolved, one not: they agree only if the resolved one is near the bound
+            cmp(f"{w} g_pr (resolved in one run only)", c1["op"]["g_pr_max_s"], c2["op"]["g_pr_max_s"])
+        elif c1["op"]["g_pr_resolved"]:
+            cmp(f"{w} g_pr", c1["op"]["g_pr_s"], c2["op"]["g_pr_s"])
         cmp(f"{w} i_dev", c1["op"]["i_dev_a"], c2["op"]["i_dev_a"],
             scale=max(abs(x["i_a"]) for x in c1["devices"]))
         cmp(f"{w} c_gate", c1["c_gate_f"], c2["c_gate_f"])
@@ -716,6 +756,18 @@ def compare_runs(main: dict, check: dict, rel: float) -> list[str]:
 
 
 LAYOUT_JSON = ROOT / "build" / "layout" / "iftrip_amp.gds.json"
+
+
+def ngspice_abstol(options: str) -> float:
+    """ngspice's abstol in an option string ('gmin=1e-16 abstol=1e-13'), else its default
+    1e-12 A."""
+    m = re.search(r"\babstol\s*=\s*(\S+)", options or "", re.I)
+    if not m:
+        return 1e-12
+    try:
+        return float(m.group(1))
+    except ValueError:
+        raise LowFreqError(f"options {options!r}: unparsed abstol") from None
 
 
 def layout_diode_nets(path) -> list[str]:
@@ -798,7 +850,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
             raise
         o = res["main"]["op"]
         bench.progress(f"end lowfreq {mos}/{temp:g}C: pass after {time.time() - t0:.0f} s (V_x {o['v_x']:.3f} V, "
-                       f"in range {o['in_range']}, R_pr {o['r_pr_ohm']:.3g} ohm)")
+                       f"in range {o['in_range']}, R_pr {fmt_r(o)} ohm)")
         return res
 
     results, failures = {}, []
@@ -827,6 +879,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
     bad = compare_runs(data, check, float(a["check_rel"]))
     data["option_check"] = dict(options=a["options_check"], rel=a["check_rel"], differences=bad,
                                 corners=[dict(id=c["id"], v_x=c["op"]["v_x"], g_pr_s=c["op"]["g_pr_s"],
+                                              g_pr_max_s=c["op"]["g_pr_max_s"],
                                               i_dev_a=c["op"]["i_dev_a"], c_gate_f=c["c_gate_f"])
                                          for c in check["corners"]])
     if bad:
@@ -837,20 +890,34 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
     return data
 
 
+def fmt_r(op: dict) -> str:
+    """The chain's resistance at the operating point: the figure, or '>=' its bound."""
+    return f"{op['r_pr_ohm']:.3g}" if op["g_pr_resolved"] else f">={op['r_pr_min_ohm']:.3g}"
+
+
+def fmt_f_low(fig: dict) -> str:
+    return f"{fig['f_low_hz']:.3g}" if fig["f_low_resolved"] else f"<={fig['f_low_max_hz']:.3g}"
+
+
+def fmt_gain(rng) -> str:
+    lo, hi = rng
+    return f"{lo:.2f}" if lo == hi else f"{lo:.2f}..{hi:.2f}"
+
+
 def table(data: dict) -> str:
     """The printed table: one line per MOS corner and temperature, the CAP corners' f_low."""
     lines = ["corner     V_x op   range lo-hi     in  I_dev(op)  I_pr max in/out   R_pr(op)   "
              "f_low typ/bcs/wcs (Hz)      gain 0.5/5/100 Hz (cap_typ, dB)  noise (uVrms)"]
     for c in data["corners"]:
         o, r, p = c["op"], c["range"], c["pr"]
-        fl = "/".join(f"{c['cap'][k]['f_low_hz']:.3g}" for k in ("cap_typ", "cap_bcs", "cap_wcs"))
-        g = c["cap"]["cap_typ"]["gain_db"]
-        gs = "/".join(f"{g[k]:.2f}" for k in g)
+        fl = "/".join(fmt_f_low(c["cap"][k]) for k in ("cap_typ", "cap_bcs", "cap_wcs"))
+        g = c["cap"]["cap_typ"]["gain_range_db"]
+        gs = "/".join(fmt_gain(g[k]) for k in g)
         nz = max(v["noise_uvrms"]["total"] for v in c["cap"].values())
         lines.append(f"{c['id']:<9} {o['v_x']:.4f}{'' if o['exists'] else '!'}  {r['lo_v']:.3f}-{r['hi_v']:.3f}  "
                      f"{'yes' if o['in_range'] else 'NO ':<3} {o['i_dev_a'] * 1e12:8.3f}p  "
                      f"{p['i_max_into_node_a'] * 1e15:6.1f}f/{p['i_max_out_of_node_a'] * 1e15:6.1f}f  "
-                     f"{o['r_pr_ohm']:9.3g}  {fl:<24} {gs:<30} {nz:8.3g}")
+                     f"{fmt_r(o):>9}  {fl:<24} {gs:<30} {nz:8.3g}")
     return "\n".join(lines)
 
 
@@ -880,9 +947,11 @@ def main(argv=None) -> int:
     v = data["verdicts"]
     print(f"lowfreq: operating point outside the working range or missing at: "
           f"{', '.join(v['no_operating_point']) or 'none'}")
+    lg = v["least_gain"]
+    # a point whose gain is a range counts as outside unless the whole range is inside
     print(f"lowfreq: gain at {v['frequency_hz']:g} Hz outside the gain row at "
-          f"{len(v['gain_miss'])} of {v['n_points']} points; least {v['least_gain']['gain_db']:.2f} dB "
-          f"at {v['least_gain']['id']}")
+          f"{len(v['gain_miss'])} of {v['n_points']} points; least {'>= ' if lg['gain_is_bound'] else ''}"
+          f"{lg['gain_db']:.2f} dB at {lg['id']}")
     # the gate: both were met from the design of commit 0e3bd4c's successor on (every point),
     # and a row once met fails when missed; the result file goes with the failure
     if v["no_operating_point"] or v["gain_miss"]:

@@ -16,6 +16,7 @@ Command line: ``python -m iftrip.report --results build/results.json --out build
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import datetime as dt
 import json
@@ -173,19 +174,31 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
 
 
 def _si(x, unit=""):
-    """A number with an SI prefix (f, p, n, ... T), three significant digits."""
-    if x is None or not isinstance(x, (int, float)) or x != x:
-        return "n/a"
+    """A number with an SI prefix (f, p, n, ... T), three significant digits. A value that
+    is no figure (None, NaN, infinite) is an error, never printed as 'n/a' or 'inf': a
+    quantity below what a bench resolves is printed as a bound (:func:`_bound`)."""
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ValueError(f"{x!r} is not a finite figure (a quantity below the resolution is a bound)")
     if x == 0:
         return f"0 {unit}".rstrip()
-    if abs(x) == float("inf"):
-        return f"inf {unit}".rstrip()
     prefixes = [(1e12, "T"), (1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"),
                 (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a")]
     for f, pfx in prefixes:
         if abs(x) >= f:
             return f"{x / f:.3g} {pfx}{unit}".rstrip()
     return f"{x:.3g} {unit}".rstrip()
+
+
+def _bound(resolved: bool, value, bound, unit: str, sense: str) -> str:
+    """The figure where it is resolved, else the bound with its sense ('≤' or '≥')."""
+    if sense not in ("≤", "≥"):
+        raise ValueError(f"unknown sense {sense!r}")
+    return _si(value, unit) if resolved else f"{sense} {_si(bound, unit)}"
+
+
+def _gain_range(rng) -> str:
+    lo, hi = rng
+    return f"{lo:.2f} dB" if lo == hi else f"{lo:.2f} to {hi:.2f} dB"
 
 
 def lowfreq_section(meta: dict, spec) -> list[str]:
@@ -226,7 +239,9 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
                    f"[{b['lo']['v_x'] * 1e3:.0f}–{b['hi']['v_x'] * 1e3:.0f}] | {'yes' if o['in_range'] else 'NO'} "
                    f"| {_si(o['i_dev_a'], 'A')} | {_si(big['i_a'], 'A')} ({big['name']}) | {_si(c['c_gate_f'], 'F')} "
                    f"| {_si(p['i_max_into_node_a'], 'A')} / {_si(p['i_max_out_of_node_a'], 'A')} "
-                   f"| {_si(o['r_pr_ohm'], 'Ω')} | {_si(p['r_zero_bias_ohm'], 'Ω')} | {c['probe']['wall_s']:.0f} s |")
+                   f"| {_bound(o['g_pr_resolved'], o['r_pr_ohm'], o['r_pr_min_ohm'], 'Ω', '≥')} "
+                   f"| {_bound(p['g_zero_bias_resolved'], p['r_zero_bias_ohm'], p['r_zero_bias_abs_min_ohm'], 'Ω', '≥')}"
+                   f"{'' if p['g_zero_bias_resolved'] else ' (magnitude)'} | {c['probe']['wall_s']:.0f} s |")
     names = [d["name"] for d in lf["corners"][0]["devices"]]
     out += ["", "Current into XP of each device at the operating point (the device alone, its other terminals "
             "at the probe's means):", "",
@@ -234,26 +249,39 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
     for c in lf["corners"]:
         cur = {d["name"]: d["i_a"] for d in c["devices"]}
         out.append(f"| {c['id']} | " + " | ".join(_si(cur[n], "A") for n in names) + " |")
-    out += ["", "Per CAP corner: Cin and Cf from the kit's cap_cmim model, the lower -3 dB frequency "
+    res_g = lf["corners"][0]["op"]["g_pr_resolution_s"]
+    out += ["", f"R_pr is the chain's small-signal resistance (central differences of ±{lf['settings']['pr_dv_v'] * 1e3:g} mV "
+            f"at the operating point, ±{lf['settings']['vx_step'] * 2e3:g} mV at 0 V on its I-V). A difference of the "
+            f"chain's currents within the device table's resolution ({_si(lf['settings']['pr_i_floor_a'], 'A')}, "
+            "benches/lowfreq.yaml says why) resolves no conductance: there the resistance is given as a lower bound "
+            f"(≥, {_si(1 / res_g, 'Ω')} at the operating point), the lower -3 dB frequency as an upper bound (≤) and "
+            "each gain as a range, from the bound to the ideal passband; the pseudo-resistor's noise is then taken "
+            "at the bound (an upper bound, marked ≤).", "",
+            "Per CAP corner: Cin and Cf from the kit's cap_cmim model, the lower -3 dB frequency "
             "G_pr / (2π Cf), the network's gain and the added noise:", "",
             "| corner | Cin / Cf | f_low | gain 0.5 Hz | gain 5 Hz | gain 100 Hz | noise: leakage / pseudo-R / total |",
             "|---|---|---|---|---|---|---|"]
     for c in lf["corners"]:
         for cap, f in c["cap"].items():
-            g = f["gain_db"]
+            g = f["gain_range_db"]
             n = f["noise_uvrms"]
+            le = "≤ " if f["noise_is_bound"] else ""
             out.append(f"| {c['mos']}/{cap}/{c['temp_c']:g}C | {_si(f['cin_f'], 'F')} / {_si(f['cf_f'], 'F')} "
-                       f"| {f['f_low_hz']:.3g} Hz | {g['0.5']:.2f} dB | {g['5']:.2f} dB | {g['100']:.2f} dB "
-                       f"| {n['leak']:.3g} / {n['pr']:.3g} / {n['total']:.3g} µVrms |")
+                       f"| {_bound(f['f_low_resolved'], f['f_low_hz'], f['f_low_max_hz'], 'Hz', '≤')} "
+                       f"| {_gain_range(g['0.5'])} | {_gain_range(g['5'])} | {_gain_range(g['100'])} "
+                       f"| {n['leak']:.3g} / {le}{n['pr']:.3g} / {le}{n['total']:.3g} µVrms |")
     lo, hi = v["gain_limits_db"]
     out += ["", f"- Operating point outside the working range or missing at: "
             f"{', '.join(v['no_operating_point']) or 'none'}.",
             f"- Gain at {v['frequency_hz']:g} Hz (the THD row's frequency) against the gain row "
             f"({lo:g} to {hi:g} dB): outside at {len(v['gain_miss'])} of {v['n_points']} points"
             + (f" ({', '.join(m['id'] for m in v['gain_miss'])})" if v["gain_miss"] else "")
-            + f"; least {v['least_gain']['gain_db']:.2f} dB at {v['least_gain']['id']}.",
-            f"- Highest lower -3 dB frequency: {v['highest_f_low']['f_low_hz']:.3g} Hz at {v['highest_f_low']['id']}.",
-            f"- Highest added noise: {v['highest_noise']['noise_uvrms']:.3g} µVrms at {v['highest_noise']['id']} "
+            + f"; least {'≥ ' if v['least_gain']['gain_is_bound'] else ''}{v['least_gain']['gain_db']:.2f} dB "
+            f"at {v['least_gain']['id']} (a point counts as inside only when its whole range is).",
+            f"- Highest lower -3 dB frequency: {'' if v['highest_f_low']['f_low_resolved'] else '≤ '}"
+            f"{v['highest_f_low']['f_low_max_hz']:.3g} Hz at {v['highest_f_low']['id']}.",
+            f"- Highest added noise: {'≤ ' if v['highest_noise']['noise_is_bound'] else ''}"
+            f"{v['highest_noise']['noise_uvrms']:.3g} µVrms at {v['highest_noise']['id']} "
             f"(the noise row's limit is {spec.row('noise').limit_text()}).", ""]
     ad = v["antenna_diode"]
     if not lf["layout_antenna_diodes"]:
@@ -440,34 +468,63 @@ def slow_state_markdown(full: dict, sims: dict, spec) -> str:
 
 
 def acnet_section(meta: dict) -> list[str]:
-    """The AC bench of the feedback network against the analysis, point by point."""
+    """The AC bench of the feedback network against the analysis, point by point: every
+    point decided by the feed method, the op method where it also ran."""
     ac = meta.get("acnet")
     if not ac:
         raise ValueError("the results hold no AC network bench")
-    t = ac["settings"]["tolerance"]
+    st = ac["settings"]
+    t = st["tolerance"]
+    pts = ac["points"]
+    n_op = sum(1 for p in pts if "op" in p["methods"])
     out = ["### The analysis checked by an AC bench of the network (`make acnet`)", "",
            f"Made by `{ac['command']}` at commit {ac['commit']}, {ac['n_points']} points, {ac['wall_s']:.0f} s. "
-           f"{ac['network'][0].upper() + ac['network'][1:]}. The kit's cap_cmim and PMOS models, ngspice's "
-           f"gmin {ac['settings']['gmin']:g} (every point again at {ac['settings']['gmin_check']:g}: no "
-           f"difference allowed beyond {t['gmin_f_low_rel']:.1%} in f_low). Tolerances (benches/acnet.yaml): "
-           f"f_low within {t['f_low_rel']:.0%}, gains within {t['gain_db']:g} dB, and the DC output (with the "
-           "analysis' leakage injected) at the analysis' output common mode within a current: the output's "
-           "offset times the pseudo-resistor's conductance, at most the larger of "
-           f"{t['i_rel']:.0%} of the leakage and {t['i_abs_a'] * 1e15:g} fA. Points are checked where the "
-           f"analysis' lower corner is at least {ac['settings']['check_min_f_low_hz']:g} Hz: "
-           f"{len(ac['points'])} of {ac['n_points']}, each passed (the bench's command fails otherwise). Not decided "
-           f"at the other {len(ac['not_decided'])} (ngspice's own operating point of the pseudo-resistor chain's "
-           "femtoampere nodes is not trusted there: it failed or put the output millivolts off; the unmet list "
-           "names them): " + (", ".join(ac["not_decided"]) or "none") + ".", "",
-           "| point | f_low bench / analysis | difference | largest gain difference (0.5, 5, 100 Hz) "
-           "| DC output, bench − analysis | as a current / tolerance |",
-           "|---|---|---|---|---|---|"]
-    for p in ac["points"]:
-        b, a, d = p["bench"], p["analysis"], p["diff"]
-        gmax = max(d["gain_db"].values(), key=abs)
-        out.append(f"| {p['id']} | {b['f_low_hz']:.4g} / {a['f_low_hz']:.4g} Hz | {d['f_low_rel']:+.1%} "
-                   f"| {gmax:+.3f} dB | {d['v_out_dc_v'] * 1e3:+.2f} mV "
-                   f"| {_si(d['i_err_a'], 'A')} / {_si(p['dc_current']['i_tol_a'], 'A')} |")
+           f"{ac['network'][0].upper() + ac['network'][1:]}. The kit's cap_cmim and PMOS models. Every point is "
+           "decided by the feed method: every node of the pseudo-resistor chain, X and the output held at the "
+           f"analysis' DC solution through a DC feed (a source behind {st['feed_l_h']:g} H: a short at DC, an open "
+           "in the AC range), so ngspice solves none of the chain's femtoampere nodes; the feeds' currents are the "
+           "analysis' KCL misses, and the AC analysis is the network linearised at the analysis' operating point. "
+           f"Each point runs again at gmin {st['gmin_check']:g} with {st['feed_l_check_h']:g} H (against "
+           f"{st['gmin']:g} and {st['feed_l_h']:g} H) and must agree. Where the analysis' lower corner is resolved "
+           f"and at least {st['check_min_f_low_hz']:g} Hz ({n_op} of {ac['n_points']} points), ngspice's own "
+           "operating point of the network is run and judged as well (op method). Tolerances (benches/acnet.yaml): "
+           f"the current at X and at each chain node at most the larger of {t['i_rel']:.0%} of the leakage and "
+           f"{_si(t['i_abs_a'], 'A')}; f_low within {t['f_low_rel']:.0%} where the analysis resolves it, else at "
+           f"most its bound plus {t['f_low_rel']:.0%}; each gain inside the analysis' value or range widened by "
+           f"{t['gain_db']:g} dB, and upward by the bench's own peaking above its passband (the analysis' formula "
+           f"has no peaking); the passband within {t['gain_db']:g} dB of 20 log10(Cin/Cf). "
+           f"All {ac['n_points']} points pass (the results refuse a bench file with a failed point); none is left undecided "
+           "(the bench's command fails otherwise).", "",
+           "| point | methods | f_low bench / analysis | current at X / tolerance | largest at a chain node / tolerance "
+           "| gain 0.5 / 5 / 100 Hz, bench (analysis) | peaking |",
+           "|---|---|---|---|---|---|---|"]
+    for p in pts:
+        fd, a = p["feed"], p["analysis"]
+        b = fd["bench"]
+        fb = _bound(not b["f_low_is_bound"], b["f_low_hz"], b["f_low_max_hz"], "Hz", "≤")
+        fa = _bound(a["f_low_resolved"], a["f_low_hz"], a["f_low_max_hz"], "Hz", "≤")
+        gains = " / ".join(f"{fd['gains'][k]['bench_db']:.2f} ({_gain_range(fd['gains'][k]['range_db'])})"
+                           for k in fd["gains"])
+        out.append(f"| {p['id']} | {' + '.join(p['methods'])} | {fb} / {fa} "
+                   f"| {_si(fd['dc_current']['i_feed_a'], 'A')} / {_si(fd['dc_current']['i_tol_a'], 'A')} "
+                   f"| {_si(fd['chain_nodes']['i_feed_a'], 'A')} ({fd['chain_nodes']['worst_analysis_node']}) / "
+                   f"{_si(fd['chain_nodes']['i_tol_a'], 'A')} | {gains} | {b['peak_db']:.2f} dB |")
+    sm = ac["summary"]
+    out += ["", f"- Highest lower corner, bench: {'≤ ' if sm['f_low_highest_bench_hz']['is_bound'] else ''}"
+            f"{sm['f_low_highest_bench_hz']['value']:.4g} Hz at {sm['f_low_highest_bench_hz']['at']}; analysis: "
+            f"{'≤ ' if sm['f_low_highest_analysis_hz']['is_bound'] else ''}"
+            f"{sm['f_low_highest_analysis_hz']['value']:.4g} Hz at {sm['f_low_highest_analysis_hz']['at']}.",
+            f"- Least margin of a current check: {sm['i_over_tol_highest']['value']:.2f} of its tolerance at "
+            f"{sm['i_over_tol_highest']['at']}.",
+            f"- Largest gain difference (op method: bench minus analysis; feed method: the distance outside its allowed interval): "
+            f"{sm['gain_diff_largest_db']['value']:+.3f} dB at {sm['gain_diff_largest_db']['at']}; highest peaking "
+            f"{sm['peak_db_highest']['value']:.2f} dB at {sm['peak_db_highest']['at']}."]
+    for p in pts:
+        if "op" in p["methods"]:
+            o = p["op"]
+            out.append(f"- Op method at {p['id']}: f_low {o['bench']['f_low_hz']:.4g} Hz, DC output "
+                       f"{o['diff']['v_out_dc_v'] * 1e3:+.2f} mV off the analysis' (as a current "
+                       f"{_si(o['dc_current']['i_err_a'], 'A')}, tolerance {_si(o['dc_current']['i_tol_a'], 'A')}).")
     out.append("")
     return out
 

@@ -206,16 +206,6 @@ def collect(build: Path, spec_path=SPEC) -> dict:
     meta["lowfreq"], more = lowfreq_meta(spec, build / "lowfreq" / "lowfreq.json")
     listed += more
     meta["acnet"] = acnet_meta(build / "lowfreq" / "acnet.json", meta["lowfreq"])
-    if meta["acnet"]["not_decided"]:
-        nd = meta["acnet"]["not_decided"]
-        listed.append({"id": "acnet_not_decided", "row": None, "kind": "check",
-                       "text": f"the AC network bench checked the analysis only where its lower corner reaches "
-                               f"the band ({meta['acnet']['n_points'] - len(nd)} of {meta['acnet']['n_points']} "
-                               f"points); not decided at {len(nd)} ({', '.join(nd)}): there ngspice's own operating "
-                               "point of the pseudo-resistor chain's femtoampere nodes is not trusted (it failed or "
-                               "moved the DC output by millivolts), or the analysis' chain conductance is not "
-                               "resolved (0 S)",
-                       "command": "make acnet"})
     meta["drift"] = {}
     for src in ("schematic", "extracted"):
         meta["drift"][src], more = drift_meta(spec, build / "sim" / f"drift_{src}.json", src)
@@ -333,8 +323,8 @@ def drift_meta(spec, path: Path, source: str) -> tuple[dict, list[dict]]:
 
 def acnet_meta(path: Path, lowfreq: dict) -> dict:
     """The AC bench of the feedback network against the analysis: it must have run every
-    point of the analysis and passed each (the bench's command fails otherwise; a file
-    that says otherwise is refused here too)."""
+    point of the analysis and passed each; no point may be left undecided (the bench's
+    command fails otherwise; a file that says otherwise is refused here too)."""
     d = _load(path)
     for key in ("commit", "command"):
         if not isinstance(d.get(key), str) or not d[key].strip():
@@ -344,21 +334,16 @@ def acnet_meta(path: Path, lowfreq: dict) -> dict:
         raise ResultsBuildError(f"{path}: the AC network bench did not pass: failed {d.get('failed')!r}"[:400])
     want = {f"{c['mos']}/{cap}/{c['temp_c']:g}C" for c in lowfreq["corners"] for cap in c["cap"]}
     have = [p.get("id") for p in pts]
-    if sorted(have) != sorted(want) or any(p.get("pass") not in (True, None) for p in pts):
+    if sorted(have) != sorted(want) or any(p.get("pass") is not True for p in pts):
         raise ResultsBuildError(f"{path}: the bench's points are not the analysis' {len(want)} points, "
-                                "each passed or not decided")
-    for p in pts:
-        a_ = p.get("analysis", {})
-        if p.get("pass") is None and not (p.get("not_decided") and (
-                a_.get("g_pr_s") == 0 or a_.get("f_low_hz", 1e9) < d.get("settings", {}).get("check_min_f_low_hz", 0))):
-            raise ResultsBuildError(f"{path}: {p.get('id')}: not decided without the reason the bench allows")
+                                "each decided and passed")
+    if d.get("n_not_decided", 0) != 0 or d.get("not_decided", []) != []:
+        raise ResultsBuildError(f"{path}: points not decided: {d.get('not_decided')!r}"[:400])
     if d.get("lowfreq_commit") != lowfreq["commit"]:
         raise ResultsBuildError(f"{path}: made from an analysis of commit {d.get('lowfreq_commit')}, "
                                 f"not the one collected ({lowfreq['commit']})")
     keep = {k: d[k] for k in ("commit", "command", "network", "settings", "summary", "n_points", "wall_s")}
-    keep["points"] = [{k: p[k] for k in ("id", "bench", "analysis", "diff", "checks", "dc_current")}
-                      for p in pts if p.get("pass") is True]
-    keep["not_decided"] = [p["id"] for p in pts if p.get("pass") is None]
+    keep["points"] = pts
     return keep
 
 
@@ -411,9 +396,11 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
         listed.append({"id": "gain_at_5hz", "row": "gain", "kind": "low-frequency analysis",
                        "text": f"missed at {f:g} Hz (the THD row's frequency) at {len(v['gain_miss'])} of "
                                f"{v['n_points']} corner points ({', '.join(m['id'] for m in v['gain_miss'])}): "
-                               f"least {v['least_gain']['gain_db']:.2f} dB at {v['least_gain']['id']} "
+                               f"least {'>= ' if v['least_gain']['gain_is_bound'] else ''}"
+                               f"{v['least_gain']['gain_db']:.2f} dB at {v['least_gain']['id']} "
                                f"(feedback network with an ideal amplifier; the pseudo-resistor's lower corner "
-                               f"reaches {v['highest_f_low']['f_low_hz']:.3g} Hz at {v['highest_f_low']['id']}); "
+                               f"reaches {'' if v['highest_f_low']['f_low_resolved'] else '<= '}"
+                               f"{v['highest_f_low']['f_low_max_hz']:.3g} Hz at {v['highest_f_low']['id']}); "
                                f"limit {spec.row('gain').limit_text()}",
                        "command": cmd})
     if v["no_operating_point"]:
@@ -441,12 +428,23 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
     if hn["noise_uvrms"] > noise.limit:
         listed.append({"id": "noise_from_leakage", "row": "noise", "kind": "low-frequency analysis",
                        "text": f"above the limit before the OTA's own noise is counted: the input devices' gate shot noise and the "
-                               f"pseudo-resistors alone add {hn['noise_uvrms']:.3g} µVrms at {hn['id']} "
+                               f"pseudo-resistors alone add {'<= ' if hn['noise_is_bound'] else ''}"
+                               f"{hn['noise_uvrms']:.3g} µVrms at {hn['id']} "
                                f"over {lf['noise_band_hz'][0]:g}-{lf['noise_band_hz'][1]:g} Hz (least over corners "
-                               f"{min(f['noise_uvrms']['total'] for c in corners for f in c['cap'].values()):.3g} "
-                               f"µVrms); limit {noise.limit_text()}",
+                               f"{least_noise_text(corners)}); limit {noise.limit_text()}",
                        "command": cmd})
     return meta, listed
+
+
+def least_noise_text(corners) -> str:
+    """The least added noise over the analysis' points, with '<=' where that point's figure
+    is an upper bound (its pseudo-resistor conductance below the resolution)."""
+    pts = [(f["noise_uvrms"]["total"], f.get("noise_is_bound", False), f"{c['mos']}/{cap}/{c['temp_c']:g}C")
+           for c in corners for cap, f in c["cap"].items()]
+    if not pts:
+        raise ResultsBuildError("no noise figures")
+    val, bound, pid = min(pts, key=lambda x: x[0])
+    return f"{'<= ' if bound else ''}{val:.3g} µVrms at {pid}"
 
 
 def mim_lines_and_units(cdl: Path) -> dict:

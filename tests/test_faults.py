@@ -502,7 +502,7 @@ def _job_pr_widened(copy: Path, env: dict, times: dict) -> dict:
                             "--out", str(out), "--run-root", str(copy / "build" / "runs"), "--only", point,
                             "--jobs", "1", "--layout-json", str(need_main("layout/iftrip_amp.gds.json"))],
                            copy, TIMEOUT["lowfreq"], env, times, f"lowfreq {point}")
-    m = re.findall(r"^lowfreq: gain at (\S+) Hz outside the gain row at (\d+) of (\d+) points; least (\S+) dB "
+    m = re.findall(r"^lowfreq: gain at (\S+) Hz outside the gain row at (\d+) of (\d+) points; least (?:>= )?(\S+) dB "
                    r"at (\S+)$", stdout, re.M)
     o = re.findall(r"^lowfreq: operating point outside the working range or missing at: (.*)$", stdout, re.M)
     if len(m) != 1 or len(o) != 1:

@@ -149,13 +149,20 @@ def test_highest_fails_on_a_non_finite_value():
 
 
 def _fake_data(gains_5hz: dict, in_range: dict):
+    """Analysis data of resolved points; a gain given as (lo, hi) is an unresolved point's
+    range (its f_low then a bound)."""
     corners = []
     for cid, g in gains_5hz.items():
         mos, temp = cid.split("/")
+        rng = list(g) if isinstance(g, tuple) else [g, g]
+        ok = rng[0] == rng[1]
         corners.append({"id": cid, "mos": mos, "temp_c": float(temp[:-1]),
                         "op": {"exists": True, "in_range": in_range.get(cid, True)},
                         "antenna_diode": {"on_node": False},
-                        "cap": {"cap_typ": {"gain_db": {"5": g}, "f_low_hz": 1.0,
+                        "cap": {"cap_typ": {"gain_db": {"5": rng[0] if ok else None},
+                                            "gain_range_db": {"5": rng},
+                                            "f_low_hz": 1.0 if ok else None, "f_low_max_hz": 1.0,
+                                            "f_low_resolved": ok, "noise_is_bound": not ok,
                                             "noise_uvrms": {"total": 1.0}}}})
     return {"corners": corners}
 
@@ -169,6 +176,29 @@ def test_verdicts_gain_just_past_each_edge_of_the_row_fails_at_that_corner_only(
         assert [m["id"] for m in v["gain_miss"]] == ["ff/cap_typ/70C"]
     v = L.verdicts(_fake_data({"tt/27C": lo + 0.01, "ff/70C": hi - 0.01}, {}), spec)
     assert v["gain_miss"] == []
+
+
+def test_verdicts_gain_range_reaching_past_an_edge_is_a_miss_not_decided():
+    """An unresolved point's gain is a range: inside the row only when the whole range is.
+    A range that reaches past either edge is a miss marked not decided; one wholly past
+    is a decided miss; one wholly inside passes."""
+    spec = load_spec(SPEC)
+    lo, hi = spec.row("gain").lower, spec.row("gain").upper
+    for rng, want in (((lo - 0.01, 26.0), False), ((26.0, hi + 0.01), False),
+                      ((lo - 0.5, lo - 0.01), True), ((lo + 0.01, hi - 0.01), None)):
+        v = L.verdicts(_fake_data({"tt/27C": 26.0, "ff/70C": rng}, {}), spec)
+        if want is None:
+            assert v["gain_miss"] == [], rng
+        else:
+            assert [(m["id"], m["decided"]) for m in v["gain_miss"]] == [("ff/cap_typ/70C", want)], rng
+
+
+def test_verdicts_least_gain_is_the_low_end_of_a_range_in_both_orders():
+    spec = load_spec(SPEC)
+    for order in (("tt/27C", "ff/70C"), ("ff/70C", "tt/27C")):
+        v = L.verdicts(_fake_data({order[0]: 25.9, order[1]: (25.0, 26.02)}, {}), spec)
+        assert v["least_gain"]["id"].startswith(order[1].split("/")[0])
+        assert v["least_gain"]["gain_db"] == 25.0 and v["least_gain"]["gain_is_bound"]
 
 
 def test_verdicts_least_gain_in_both_orders():
@@ -275,7 +305,7 @@ def test_result_pseudo_resistor_iv_covers_its_span_and_both_directions():
         v = np.array(c["curve"]["v_x"]) - c["v_out_cm"]
         assert v[0] <= -0.3 and v[-1] >= 0.3
         assert c["pr"]["i_max_into_node_a"] > 0
-        if c["op"]["g_pr_s"] > 0:
+        if c["op"]["g_pr_resolved"]:
             assert c["pr"]["i_max_out_of_node_a"] > 0, c["id"]
 
 
@@ -288,8 +318,42 @@ def test_result_conductance_agrees_with_the_wider_difference():
     st = data["settings"]
     for c in data["corners"]:
         o = c["op"]
+        if not o["g_pr_resolved"]:
+            continue                   # a bound: the unresolved points have their own test
         tol = 0.35 * o["g_pr_s"] + 2 * st["pr_i_floor_a"] / (2 * st["pr_dv_v"])
-        assert abs(o["g_pr_s"] - o["g_pr_table_s"]) <= tol, c["id"]
+        assert abs(o["g_pr_s"] - (o["g_pr_table_s"] or 0.0)) <= tol, c["id"]
+
+
+def test_result_unresolved_figures_are_bounds_never_zero_or_infinite():
+    """Where the chain's conductance is below the resolution, no figure is stored as 0 or
+    infinite: the conductance and resistance are null with their bounds, f_low is null with
+    its upper bound G_res / (2 pi Cf), and each gain a range from the bound to the ideal
+    passband; where resolved, the bound fields equal the figures."""
+    data = _result()
+    st = data["settings"]
+    g_res = st["pr_i_floor_a"] / (2 * st["pr_dv_v"])
+    for c in data["corners"]:
+        o = c["op"]
+        assert o["g_pr_resolution_s"] == pytest.approx(g_res, rel=1e-12)
+        if o["g_pr_resolved"]:
+            assert o["g_pr_s"] > g_res and o["g_pr_max_s"] == o["g_pr_s"] and o["r_pr_ohm"] == 1 / o["g_pr_s"]
+        else:
+            assert o["g_pr_s"] is None and o["r_pr_ohm"] is None
+            assert o["g_pr_max_s"] == g_res and o["r_pr_min_ohm"] == pytest.approx(1 / g_res)
+        for f in c["cap"].values():
+            assert f["f_low_resolved"] == o["g_pr_resolved"]
+            assert f["f_low_max_hz"] == pytest.approx(o["g_pr_max_s"] / (2 * math.pi * f["cf_f"]), rel=1e-12)
+            for k, (lo, hi) in f["gain_range_db"].items():
+                assert lo <= hi and math.isfinite(lo) and math.isfinite(hi)
+                if o["g_pr_resolved"]:
+                    assert lo == hi == f["gain_db"][k] and f["f_low_hz"] == f["f_low_max_hz"]
+                else:
+                    assert f["gain_db"][k] is None and f["f_low_hz"] is None
+                    assert hi == pytest.approx(f["passband_db"], abs=1e-12)
+    for c in data["corners"]:
+        p = c["pr"]
+        assert (p["g_zero_bias_s"] is None) == (not p["g_zero_bias_resolved"])
+        assert (p["r_zero_bias_abs_min_ohm"] is None) == p["g_zero_bias_resolved"]
 
 
 def test_result_chain_nodes_lie_between_or_above_the_ends():
@@ -307,12 +371,12 @@ def test_result_chain_nodes_lie_between_or_above_the_ends():
 
 def test_result_gain_and_f_low_recomputed_independently():
     for c in _result()["corners"]:
-        g = c["op"]["g_pr_s"]
+        g = c["op"]["g_pr_max_s"]
         for cap, f in c["cap"].items():
             w = 2 * math.pi * 5
             h = f["cin_f"] * w / math.sqrt((w * f["cf_f"]) ** 2 + g ** 2)
-            assert f["gain_db"]["5"] == pytest.approx(20 * math.log10(h), abs=1e-6)
-            assert f["f_low_hz"] * 2 * math.pi * f["cf_f"] == pytest.approx(g, rel=1e-9)
+            assert f["gain_range_db"]["5"][0] == pytest.approx(20 * math.log10(h), abs=1e-6)
+            assert f["f_low_max_hz"] * 2 * math.pi * f["cf_f"] == pytest.approx(g, rel=1e-9)
 
 
 def test_result_verdict_lists_each_corner_where_the_gain_row_misses_at_5_hz():
@@ -322,7 +386,8 @@ def test_result_verdict_lists_each_corner_where_the_gain_row_misses_at_5_hz():
     for c in data["corners"]:
         for cap, f in c["cap"].items():
             cid = f"{c['mos']}/{cap}/{c['temp_c']:g}C"
-            assert (cid in miss) == (not row.lower <= f["gain_db"]["5"] <= row.upper)
+            lo, hi = f["gain_range_db"]["5"]
+            assert (cid in miss) == (not (row.lower <= lo and hi <= row.upper))
 
 
 # ------------------------------------------------------------ one real corner, and garbled runs
@@ -352,7 +417,8 @@ def _run_corner(tmp_path, wrap=None, monkeypatch=None):
 def test_one_corner_reproduces_the_result_file(tmp_path):
     c, r = _run_corner(tmp_path)
     assert r["op"]["v_x"] == pytest.approx(c["op"]["v_x"], abs=1e-4)
-    assert r["op"]["g_pr_s"] == pytest.approx(c["op"]["g_pr_s"], rel=0.02)
+    assert r["op"]["g_pr_resolved"] == c["op"]["g_pr_resolved"]
+    assert r["op"]["g_pr_max_s"] == pytest.approx(c["op"]["g_pr_max_s"], rel=0.02)
 
 
 @pytest.mark.parametrize("deck, damage", [
@@ -422,10 +488,11 @@ def test_verdicts_highest_f_low_and_noise_in_both_orders():
     for first_high in (True, False):
         data = _fake_data({"tt/27C": 26.0, "ff/70C": 26.0}, {})
         hi, lo = (data["corners"][0], data["corners"][1]) if first_high else (data["corners"][1], data["corners"][0])
-        hi["cap"]["cap_typ"]["f_low_hz"], lo["cap"]["cap_typ"]["f_low_hz"] = 12.0, 0.1
+        for c, f in ((hi, 12.0), (lo, 0.1)):
+            c["cap"]["cap_typ"]["f_low_hz"] = c["cap"]["cap_typ"]["f_low_max_hz"] = f
         hi["cap"]["cap_typ"]["noise_uvrms"]["total"], lo["cap"]["cap_typ"]["noise_uvrms"]["total"] = 300.0, 50.0
         v = L.verdicts(data, spec)
-        assert v["highest_f_low"]["id"].startswith(hi["mos"]) and v["highest_f_low"]["f_low_hz"] == 12.0
+        assert v["highest_f_low"]["id"].startswith(hi["mos"]) and v["highest_f_low"]["f_low_max_hz"] == 12.0
         assert v["highest_noise"]["noise_uvrms"] == 300.0
 
 
@@ -455,3 +522,26 @@ def test_command_fails_the_gate_and_leaves_no_file(tmp_path, monkeypatch, miss):
     rc = L.main(["--netlist", "x.spice", "--out", str(out)])
     assert rc == (0 if miss == "none" else 1)
     assert out.is_file() == (miss == "none")
+
+
+def test_floor_finer_than_the_tables_abstol_fails(tmp_path):
+    """A current floor below ngspice's abstol over the table device's multiplier claims a
+    resolution the table does not have: the analysis refuses it before any run."""
+    from iftrip import kit
+    data, c, spec, params, leak, chain, mims = _corner_inputs()
+    a = dict(L.load_settings())
+    k = max(1, int(round(a["scale_m"] * 0.15 / chain.w_um)))
+    a["pr_i_floor_a"] = 0.9 * L.ngspice_abstol(a["options"]) / k
+    f = tmp_path / "run"
+    env = kit.prepare_run_folder(f)
+    with pytest.raises(L.LowFreqError, match="abstol"):
+        L.analyse_corner(f, "tt", 27.0, spec, params, leak, chain, mims, c["probe"]["averages"],
+                         c["v_out_cm"], a, a["options"], env)
+    assert not (f / "dc.sp").exists()
+
+
+def test_ngspice_abstol_read_from_options():
+    assert L.ngspice_abstol("gmin=1e-16") == 1e-12
+    assert L.ngspice_abstol("gmin=1e-16 abstol=1e-14") == 1e-14
+    with pytest.raises(L.LowFreqError):
+        L.ngspice_abstol("abstol=x")

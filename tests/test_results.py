@@ -819,10 +819,16 @@ def test_acnet_meta_refuses_a_failed_or_partial_bench(b, spec):
     p = b / "lowfreq" / "acnet.json"
     good = jload(p)
     assert acnet_meta(p, lfm)["n_points"] == 45
-    for damage in ("fail_one", "drop_one", "pass_false", "no_command", "other_analysis"):
+    for damage in ("fail_one", "drop_one", "pass_false", "no_command", "other_analysis", "one_not_decided",
+                   "not_decided_listed"):
         d = json.loads(json.dumps(good))
         if damage == "fail_one":
             d["points"][7]["pass"] = False
+        elif damage == "one_not_decided":
+            # an undecided point is never a pass, even where the file's verdict says pass
+            d["points"][7]["pass"] = None
+        elif damage == "not_decided_listed":
+            d["n_not_decided"], d["not_decided"] = 1, [d["points"][7]["id"]]
         elif damage == "drop_one":
             d["points"].pop(0)
         elif damage == "pass_false":
@@ -939,3 +945,41 @@ def test_drift_acceptance_one_corner_just_past_fails(spec, term, sign):
         acc = drift_acceptance(spec, _acc_rows(r))
         ok = {a["corner"]: a["ok"] for a in acc["corners"]}
         assert ok["ff"] is expect and ok["tt"] and ok["ss"]
+
+
+def test_least_noise_text_takes_the_least_in_both_orders_and_marks_bounds():
+    """The unmet list's least added noise over the analysis' points: the least figure in
+    either order, '<=' where that point's figure is an upper bound."""
+    from iftrip.results import least_noise_text
+
+    def corner(mos, total, bound):
+        return {"mos": mos, "temp_c": 27.0,
+                "cap": {"cap_typ": {"noise_uvrms": {"total": total}, "noise_is_bound": bound}}}
+    for order in ((("tt", 50.0, True), ("ff", 300.0, False)), (("ff", 300.0, False), ("tt", 50.0, True))):
+        txt = least_noise_text([corner(*c) for c in order])
+        assert txt == "<= 50 µVrms at tt/cap_typ/27C", txt
+    assert least_noise_text([corner("tt", 50.0, False), corner("ff", 60.0, True)]) == "50 µVrms at tt/cap_typ/27C"
+    with pytest.raises(ResultsBuildError):
+        least_noise_text([])
+
+
+def test_report_prints_no_unresolved_figure_as_zero_or_infinite():
+    """The report's number format refuses a value that is no figure (None, NaN, inf): a
+    quantity below what a bench resolves is printed as a bound with its sense."""
+    from iftrip import report
+    for bad in (None, float("inf"), float("-inf"), float("nan"), True):
+        with pytest.raises(ValueError):
+            report._si(bad, "Ω")
+    assert report._bound(False, None, 2e12, "Ω", "≥") == "≥ 2 TΩ"
+    assert report._bound(True, 1.46e12, 2e12, "Ω", "≥") == "1.46 TΩ"
+    assert report._bound(False, None, 0.818, "Hz", "≤") == "≤ 818 mHz"
+    with pytest.raises(ValueError):
+        report._bound(False, None, 1.0, "Hz", "<")
+
+
+def test_main_report_has_no_zero_hz_or_infinite_cells():
+    """build/report.md (the main job's): no lower corner printed as 0 Hz, no resistance as
+    inf, no 'n/a' figure."""
+    text = (ROOT / "build" / "report.md").read_text(encoding="utf-8") if (ROOT / "build" / "report.md").is_file() \
+        else pytest.fail("build/report.md is missing: run the main job first")
+    assert "| 0 Hz |" not in text and "inf Ω" not in text and "n/a" not in text

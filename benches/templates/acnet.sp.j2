@@ -4,8 +4,18 @@
 * design/templates/amp.spice.j2, at the block's sizes from design/params.yaml), closed by an
 * IDEAL amplifier (EAMP, a VCVS: allowed in a bench, never in the block) whose virtual ground
 * holds X at the analysis' operating point v_x; IDEV injects the analysis' leakage i_dev
-* INTO X, so the DC output shows where the pseudo-resistor puts the output. Rendered by
-* iftrip/acnet.py.
+* INTO X. Rendered by iftrip/acnet.py.
+{%- if method == "feed" %}
+* Method "feed": every node of the chain, and X, is held at the analysis' DC solution
+* through a DC feed (a source at the node's voltage in series with an inductor of
+* {{ feed_l }} H: a short at DC, an open in AC), and the amplifier's output is offset to the
+* analysis' v_out_cm (VOB). ngspice solves no floating node at DC; the feeds' currents are
+* the analysis' KCL misses at the nodes, and the AC analysis is the network linearised at
+* the analysis' operating point.
+{%- else %}
+* Method "op": ngspice's own operating point of the chain (started at the analysis'
+* solution by .nodeset), so the DC output shows where the pseudo-resistor puts the output.
+{%- endif %}
 *
 {%- if ground_at_v_x %}
 * Reference: ngspice's node 0 sits at the DC level of X (v_x = {{ v_x_abs }} V absolute).
@@ -38,17 +48,39 @@ XCF X OUT cap_cmim w={{ cunit }}u l={{ cunit }}u m={{ nf }}
 XMRA{{ k }} RM{{ k }} RM{{ k }} {{ "X" if k == 0 else "RJ" ~ k }} VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
 XMRB{{ k }} RM{{ k }} RM{{ k }} {{ "OUT" if k == pairs - 1 else "RJ" ~ (k + 1) }} VDD sg13_lv_pmos w={{ pres_w }}u l={{ pres_l }}u ng=1 m=1
 {%- endfor %}
+{%- if method == "feed" %}
+* DC feeds: each chain node and X held at the analysis' solution (the source at the node's
+* voltage in this deck's reference, the inductor a short at DC and an open in AC)
+VFX FX 0 DC {{ x_level }}
+LFX FX X {{ feed_l }}
+{%- for n in range(chain | length) %}
+VF{{ chain[n] }} F{{ chain[n] }} 0 DC {{ nodeset[n] }}
+LF{{ chain[n] }} F{{ chain[n] }} {{ chain[n] }} {{ feed_l }}
+{%- endfor %}
+{%- else %}
 * the chain's floating nodes start ngspice's operating point at the analysis' solution
 * (iftrip.prchain; ngspice alone does not find these femtoampere nodes)
 .nodeset {% for k in range(pairs) %}v(RM{{ k }})={{ nodeset[2 * k] }} {% if k < pairs - 1 %}v(RJ{{ k + 1 }})={{ nodeset[2 * k + 1] }} {% endif %}{% endfor %}
+{%- endif %}
 * the analysis' leakage of the OTA's devices, as a current into X
 IDEV 0 X DC {{ i_dev }}
 * ideal amplifier: OUT = gain * (REF - X), REF at v_x ({{ x_level }} V in this deck's reference)
 VREF REF 0 {{ x_level }}
+{%- if method == "feed" %}
+* its output offset to the analysis' v_out_cm at DC (X and REF both at v_x there)
+VOB OB 0 DC {{ v_out_rel }}
+EAMP OUT OB REF X {{ amp_gain }}
+{%- else %}
 EAMP OUT 0 REF X {{ amp_gain }}
+{%- endif %}
 .control
 op
 echo "acnet_op: v_out=$&v(out) v_x=$&v(x) v_rmp=$&v(rm0)"
+{%- if method == "feed" %}
+* the feeds' currents (into each source's + terminal: the current the network pushes into the
+* node beyond what it carries away)
+echo "acnet_feed: X=$&i(vfx){% for n in chain %} {{ n }}=$&i(vf{{ n | lower }}){% endfor %}"
+{%- endif %}
 ac dec {{ points_per_decade }} {{ fmin }} {{ fmax }}
 let gdb = db(v(out)/v(in))
 wrdata {{ grid_file }} gdb

@@ -143,11 +143,21 @@ steps of the main job measure it (figures in `build/report.md`):
   range (defined in `benches/lowfreq.yaml`); the input node's DC operating point; the lower
   -3 dB frequency, the network's gain at 0.5, 5 and 100 Hz and the noise that the leakage
   and the pseudo-resistor add. The analysis is repeated at a second gmin and must agree.
+  Its device table resolves a current only to 1e-15 A (ngspice's abstol over the table
+  device's multiplier; `benches/lowfreq.yaml` says how that was measured): where the chain's
+  conductance lies below what that resolves, it is stored and printed as a bound (R ≥,
+  f_low ≤, each gain as a range from the bound to the ideal passband), never as 0 Hz or an
+  infinite resistance, and the gate counts a point as inside the gain row only when its
+  whole range is.
 - `make acnet` (`iftrip/acnet.py`, seconds): an AC bench of the feedback network alone (real
   cap_cmim and pseudo-resistor devices, an ideal amplifier in the bench, the analysis'
-  leakage injected) checks the analysis where its lower corner reaches the band; at the
-  other points ngspice's own operating point of the chain's femtoampere nodes is not
-  trusted, and they stand in the unmet list as not decided.
+  leakage injected) decides every one of the 45 points. At each it holds every node of the
+  chain at the analysis' DC solution through a DC feed (a source behind an inductor, a short
+  at DC and an open in the AC range), so ngspice solves none of the chain's femtoampere
+  nodes; the feeds' currents are the analysis' KCL misses, and the AC analysis is the real
+  network linearised there. Where the analysis' lower corner is resolved and reaches the
+  band, ngspice's own operating point of the network is run and judged as well. The
+  command fails when any point fails; no point is left undecided.
 - `make drift` (`iftrip/drift.py`, short form in the main job; `make drift-full` at review
   time): zero input, gmin 1e-16 with a second value shown to add no drift, at the CI
   corners on the schematic and the extracted netlist; the drift of the inputs' and the
@@ -179,9 +189,9 @@ kit's dantenna model says leaks 16 to 136 pA.)
 The low-frequency gate: `make lowfreq` fails, and writes no file, when the inputs have no
 operating point inside the working range or the gain at the THD row's 5 Hz leaves the gain
 row at any of its 45 points; both held at every point from the six-pair chain on. What the
-figures still break stands in the unmet list (the noise that leakage alone adds, the AC
-bench's points not decided, the drift from the slow state where it misses); those entries
-do not fail `make check`, because they were never met.
+figures still break stands in the unmet list (the noise that leakage alone adds, the drift
+from the slow state where it misses); those entries do not fail `make check`, because they
+were never met.
 
 ## CI
 

@@ -83,8 +83,14 @@ Why the chain works, and what it costs:
 - **Where it saturates.** At tt/70C, ss/70C and fs/70C the chain is saturated by its
   devices' own body (junction) current. Its internal nodes float above both ends and it
   pushes that current into the input, 0.09 to 0.23 pA.
-  - Its small-signal conductance there is below what the analysis resolves (0 S, infinite
-    resistance). The lower corner is 0 Hz.
+  - Its small-signal conductance there is below what the analysis resolves. The analysis'
+    device table resolves a current only to 1e-15 A (ngspice's abstol over the table
+    device's multiplier; `benches/lowfreq.yaml`), so over its ±1 mV difference it resolves
+    no conductance under 5e-13 S: the resistance is at least 2 TΩ and the lower corner at
+    most 0.82 Hz (cap_typ), bounds, not figures. The AC bench of the network, which
+    linearises the chain at the analysis' solution, puts the lower corner at 1.3e-5 Hz
+    (ss/cap_wcs/70C) to 0.38 Hz (ff/cap_bcs/27C) at the points where the analysis gives
+    only a bound (`make acnet`, on the tree of the commit that adds this paragraph).
   - The one pair of the spine was saturated the same way at ss/70C and fs/70C.
   - There the inputs' operating point is held by the gate-leakage conductance alone, as
     everywhere.
@@ -98,10 +104,13 @@ Why the chain works, and what it costs:
     - against analytic devices;
     - against ngspice's operating point of a whole six-pair chain at ff/70C, where its
       currents are picoamperes (`tests/test_prchain.py`).
-  - The AC bench of the network now checks only the points where the lower corner
-    reaches the band (ff/70C, 3 of 45 points). At the others ngspice's operating point of
-    the chain failed or put the output millivolts off. They stand in the unmet list as
-    not decided.
+  - The AC bench of the network decides all 45 points. ngspice's own operating point of
+    the chain failed or put the output millivolts off wherever the lower corner lies
+    below the band, so the bench holds every node of the chain at the analysis' solution
+    through DC feeds and linearises the network there; the feeds' currents are the
+    analysis' KCL misses (at most 0.78 of their tolerance, ff/27C). Where the lower corner
+    reaches the band (ff/70C, 3 points) ngspice's own operating point is run and judged
+    as well.
 - **Device count.** From 74 MOS to 94 MOS.
 
 ## Attempts, and why six pairs
@@ -155,8 +164,11 @@ bandwidth ≥ 20 Hz, power ≤ 500 nW.
 - the inputs have an operating point inside the working range;
 - the gain at 5 Hz lies in the gain row, least 25.76 dB at ff/cap_bcs/70C.
 
-The AC bench of the network confirms the analysis at the three points where the lower
-corner reaches the band (ff/70C, f_low within 2.2 %, gains within 0.2 dB).
+The AC bench of the network confirms the analysis at all 45 points (`make acnet`, on the
+tree of the commit that adds this sentence): f_low within 2.2 % where the analysis
+resolves it (ff/70C) and under the analysis' bound elsewhere (at most 0.42 of it), every
+gain inside the analysis' value or range widened by 0.3 dB and by the network's own
+peaking, which reaches 0.41 dB (sf/cap_bcs/0C) with six pairs.
 
 **Drift from the slow steady state.** This is `make drift`, the short form at the CI
 corners.
