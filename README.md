@@ -8,8 +8,28 @@ customer's specification is the Amplifier brief (a copy taken by command is in
 `tests/fixtures/`); its table is `spec/amplifier.yaml`, the only place limits are read
 from.
 
-**State: the spine, with the inputs' DC operating point and the gain at 5 Hz held at every
-corner** (a six-pair pseudo-resistor chain, `design/lowfreq-fix.md`). The small, untrimmed
+**State: the spine, with a six-pair pseudo-resistor chain** (`design/lowfreq-fix.md`).
+
+What is shown at every corner is the feedback network's part, with an ideal amplifier:
+the low-frequency analysis (`make lowfreq`, checked by `make acnet`) puts the inputs' DC
+operating point inside the working range and the network's gain at 5 Hz inside the gain
+row at all 45 of its points. The running block does not hold its differential output's
+DC level at 5 Hz. With zero input, the drift bench (`make drift`: the CI corners
+tt/cap_typ/27C, ss/cap_wcs/0C and ff/cap_bcs/70C, schematic and extracted) extrapolates
+the differential output's drift over one period of the THD row's 5 Hz (200 ms) to
+−5.9, +0.56 and −6.8 mV on the schematic and +19, −5.2 and +128 mV extracted, against the
+project's own acceptance of 2 mV (1 % of the THD row's 200 mVpp): it holds at 1 of the 6
+points. Its cross-check of the inputs' common-mode drift against the analysis' net current
+fails at all 6, by factors of 2.7 to 917, two with the opposite sign. (Main job on the
+tree committed as 3f25083, `make JOBS=6` on this machine kind, no random draw;
+`build/report.md` of each run gives its own figures.) This is not mended: the analysis and the drift bench do not agree on the inputs' net current, and
+the chain leaves the output's DC level without a restoring path on the time scale of a
+5 Hz period (its resistance is at least 2 TΩ at 14 of 15 corners, `build/report.md`).
+What could hold it is not built (the auto-zero phase) or costs the lower corner (a
+stronger DC path: `design/lowfreq-fix.md` weighs the chain's length against it). The misses stand in the unmet list
+(`drift_from_slow_state_*`, `drift_cross_check_*`).
+
+The small, untrimmed
 form of the amplifier runs end to end: netlist from a template, short-form benches, layout, DRC, LVS,
 extraction, re-simulation, area, report. Every step removes its earlier result before it
 runs, `python -m iftrip.results` refuses an input older than its sources, and every step
@@ -188,7 +208,8 @@ kit's dantenna model says leaks 16 to 136 pA.)
 
 The low-frequency gate: `make lowfreq` fails, and writes no file, when the inputs have no
 operating point inside the working range or the gain at the THD row's 5 Hz leaves the gain
-row at any of its 45 points; both held at every point from the six-pair chain on. What the
+row at any of its 45 points; both held at every point from the six-pair chain on, for the
+feedback network with an ideal amplifier (the running block's drift is above). What the
 figures still break stands in the unmet list (the noise that leakage alone adds, the drift
 from the slow state where it misses); those entries do not fail `make check`, because they
 were never met.
