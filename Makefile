@@ -95,10 +95,13 @@ $(B)/sim/schematic.json: $(NET) $(OSDI) $(SPEC) $(BENCH) $(B)/sim/drift_schemati
 	    --slow-state $(B)/sim/drift_schematic.json
 
 layout: $(GDS) ## draw the whole block (klayout.db with the kit's PCells)
+# no antenna diode on the OTA inputs: their DC level is set by femtoamperes, which a diode's
+# picoamperes would swamp, and neither LVS nor the extraction sees it (the generator fails instead)
+NO_JUNCTION_NETS := XP,XN
 $(GDS): $(CDL) layout/gen_layout.py
 	@mkdir -p $(dir $@)
 	rm -f $@
-	$(PYTHON_EXE) layout/gen_layout.py --netlist $(CDL) --cell $(CELL) --out $@
+	$(PYTHON_EXE) layout/gen_layout.py --netlist $(CDL) --cell $(CELL) --out $@ --no-junction-nets $(NO_JUNCTION_NETS)
 
 drc: $(B)/signoff/drc.json ## kit DRC: main, antenna and maximal rule tables (density is chip-level, not run)
 $(B)/signoff/drc.json: $(GDS) | $(VENV_DEP)

@@ -429,8 +429,15 @@ def _render(template: str, **kw) -> str:
 
 
 def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, chain, mims, avg: dict,
-                   v_ocm: float, a: dict, options: str, env: dict) -> dict:
-    """The DC and AC runs and the figures of one MOS corner and temperature."""
+                   v_ocm: float, a: dict, options: str, env: dict, diode_on_node: bool = False) -> dict:
+    """The DC and AC runs and the figures of one MOS corner and temperature.
+
+    ``diode_on_node``: the layout draws an antenna diode on the input node (its sidecar
+    says so). The block is then judged as drawn: the diode's current (the kit's dantenna
+    model, cathode on the node, anode on the substrate) is part of the node's current for
+    the operating point and every figure at it, and its shot noise part of the leakage's.
+    Without it, the diode's current and the operating point it would give are recorded
+    only (``antenna_diode.op_with_it``)."""
     vdd = float(spec.block["supply_v"])
     ad = a["antenna_diode"]
     if mos not in ad["dio_section"]:
@@ -507,9 +514,11 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
         raise LowFreqError(f"{folder}: pseudo-resistor chain: {e}") from None
     rails = (v >= 0) & (v <= vdd + 1e-9)
     rng = working_range(v[rails], i_p[rails], i_n[rails], float(a["range_k"]))
-    op = operating_point(v, i_dev + i_pr, vdd, rng["lo_v"], rng["hi_v"])
-    op_lo = operating_point(v, i_dev_lo + i_pr, vdd, rng["lo_v"], rng["hi_v"])
-    op_hi = operating_point(v, i_dev_hi + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    # the diode drawn on the node is part of the block as drawn: in every judged figure
+    i_drawn = i_diode if diode_on_node else np.zeros_like(i_diode)
+    op = operating_point(v, i_dev + i_drawn + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    op_lo = operating_point(v, i_dev_lo + i_drawn + i_pr, vdd, rng["lo_v"], rng["hi_v"])
+    op_hi = operating_point(v, i_dev_hi + i_drawn + i_pr, vdd, rng["lo_v"], rng["hi_v"])
     op_diode = operating_point(v, i_dev + i_pr + i_diode, vdd, rng["lo_v"], rng["hi_v"])
     vx_op = op["v_x"]
 
@@ -583,7 +592,9 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
                    i_pr_a=[float(x) for x in i_pr]),
         ramp=dict(i_p_a=[float(x) for x in i_p], i_n_a=[float(x) for x in i_n]),
         antenna_diode=dict(w_um=diode["w"], l_um=diode["l"], dio_section=diode["section"], i_at_op_a=i_diode_op,
-                           i_a=[float(x) for x in i_diode], op_with_it=op_diode),
+                           i_a=[float(x) for x in i_diode], op_with_it=op_diode, on_node=diode_on_node,
+                           # its shot noise, 2q|I| (A^2/Hz), counted with the leakage where drawn
+                           s_a2_hz=2 * Q * abs(i_diode_op)),
         devices=devices, c_gate_f=c_gate,
         # i_dev_a: the leakage the devices put into the node at the operating point, which is
         # by definition what the pseudo-resistor carries away (-i_pr_a, from the refined
@@ -617,6 +628,8 @@ def cap_figures(res: dict, mims, caps, temp_c: float, freqs, band, models_by_cap
     g_max = res["op"]["g_pr_max_s"]            # the figure, or its upper bound
     g_min = g_max if ok else 0.0               # the least the conductance can be
     s_leak = sum(d["s_gate_a2_hz"] for d in res["devices"])
+    if res["antenna_diode"]["on_node"]:
+        s_leak += res["antenna_diode"]["s_a2_hz"]
     s_pr = pr_noise_density(g_max, res["op"]["i_pr_a"], temp_c)
     for cap in caps:
         model = models_by_cap[cap]
@@ -805,6 +818,12 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
     leak, chain, mims = node_devices(netlist_path)
     chain_n = node_devices(netlist_path, "XN")[1]
     diode_nets = layout_diode_nets(layout_json)
+    # a junction on a node of the pseudo-resistor chain is not modelled here: the analysis
+    # could not judge the block as drawn, so it fails (never a pass without it)
+    on_chain = sorted(set(diode_nets) & (set(chain.nodes) | set(chain_n.nodes)))
+    if on_chain:
+        raise LowFreqError(f"{layout_json}: the layout draws an antenna diode on the pseudo-resistor chain's "
+                           f"node(s) {on_chain}, which this analysis does not model")
     points = mos_temps(spec)
     if only is not None:
         points = [(m, t) for m, t in points if f"{m}/{t:g}C" == only]
@@ -838,12 +857,11 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
                     shutil.rmtree(f)
                 env = kit.prepare_run_folder(f)
                 r = analyse_corner(f, mos, temp, spec, params, leak, chain, mims, pr_run["averages"],
-                                   pr_run["v_out_cm"], a, opts, env)
+                                   pr_run["v_out_cm"], a, opts, env, diode_on_node=NODE in diode_nets)
                 r["probe"] = {k: v for k, v in pr_run.items() if k != "averages"}
                 r["probe"]["averages"] = {k: round(v, 6) for k, v in pr_run["averages"].items()}
                 r["cap"] = cap_figures(r, mims, spec.cap, temp, freqs, band, models_by_cap)
                 r["c_node_f"] = {cap: f["c_node_f"] for cap, f in r["cap"].items()}
-                r["antenna_diode"]["on_node"] = NODE in diode_nets
                 res[which] = r
         except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
             bench.progress(f"end lowfreq {mos}/{temp:g}C: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
@@ -944,6 +962,9 @@ def main(argv=None) -> int:
         print(f"lowfreq: no result file written ({x.out})", file=sys.stderr)
         return 1
     print(table(data))
+    if NODE in data["layout_antenna_diodes"]:
+        print(f"lowfreq: the layout draws an antenna diode on {', '.join(data['layout_antenna_diodes'])} "
+              f"({x.layout_json}): its current is part of every figure above (the block as drawn)")
     v = data["verdicts"]
     print(f"lowfreq: operating point outside the working range or missing at: "
           f"{', '.join(v['no_operating_point']) or 'none'}")

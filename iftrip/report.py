@@ -285,15 +285,17 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
             f"(the noise row's limit is {spec.row('noise').limit_text()}).", ""]
     ad = v["antenna_diode"]
     if not lf["layout_antenna_diodes"]:
-        out += [f"The layout draws no antenna diode on the OTA inputs ({lf['layout_json']}: its generator adds one "
-                "only where the estimated metal-to-gate ratio needs it; the inputs' ratio is about 25 against the "
-                "kit's 200), so no junction outside the netlists loads them.", ""]
+        out += [f"The layout draws no antenna diode on the OTA inputs ({lf['layout_json']}: the generator may draw "
+                "none there and fails where its antenna estimate would need one; the Makefile's NO_JUNCTION_NETS), "
+                "so no junction outside the netlists loads them; a diode that a layout's sidecar lists on them "
+                "would be counted in every figure of this analysis.", ""]
     if ad:
         out += [f"The layout draws an antenna diode (n+ diffusion in the substrate, "
                 f"{lf['corners'][0]['antenna_diode']['w_um']:g} × {lf['corners'][0]['antenna_diode']['l_um']:g} µm) "
-                f"on {', '.join(lf['layout_antenna_diodes'])} ({lf['layout_json']}); no netlist holds it, so "
-                "every figure above and every bench is without it. With the kit's dantenna model (cornerDIO.lib), "
-                "its current and the operating point the input node would have with it:", "",
+                f"on {', '.join(lf['layout_antenna_diodes'])} ({lf['layout_json']}); no netlist holds it, so LVS, "
+                "the extraction and the step and drift benches are without it, while every figure of this analysis "
+                "counts it (the block as drawn). With the kit's dantenna model (cornerDIO.lib), its current and the "
+                "operating point with it:", "",
                 "| corner | diode current at the operating point above | operating point with it | in the working range |",
                 "|---|---|---|---|"]
         for x in ad:

@@ -416,12 +416,12 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
         out = v["antenna_diode_out_of_range"]
         listed.append({"id": "antenna_diodes_in_no_netlist", "row": None, "kind": "analysis",
                        "text": "the layout draws an antenna diode (n+ diffusion in the substrate) on each OTA "
-                               "input, which no netlist holds and no bench sees; with the kit's dantenna model it "
+                               "input, which no netlist holds, so LVS, the extraction and the step and drift benches "
+                               "do not see it (the low-frequency analysis counts it: with the kit's dantenna model it "
                                f"draws {abs(least['i_at_op_a']) * 1e12:.3g} pA ({least['id']}) to "
-                               f"{abs(worst['i_at_op_a']) * 1e12:.3g} pA ({worst['id']}) out of the node at the "
-                               "operating point, against femtoamperes that the pseudo-resistor carries; with it the "
-                               "input node would have no operating point inside the working range at "
-                               f"{len(out)} of {len(ad)} corners ({', '.join(out) or 'none'})",
+                               f"{abs(worst['i_at_op_a']) * 1e12:.3g} pA ({worst['id']}) at the operating point; "
+                               f"out of the working range at {len(out)} of {len(ad)} corners"
+                               f"{' (' + ', '.join(out) + ')' if out else ''})",
                        "command": cmd})
     noise = spec.row("noise")
     hn = v["highest_noise"]

@@ -1813,8 +1813,14 @@ def _plan_and_draw(gen, ly, name, limits, max_aspect, diodes):
     return best, pl, top, dr
 
 
-def generate(netlist, cell, out, params_path=None):
+def generate(netlist, cell, out, params_path=None, no_junction_nets=()):
+    """Draw ``cell`` of ``netlist`` into ``out``. ``no_junction_nets``: nets on which no
+    antenna diode may be drawn (nets whose DC level femtoamperes set, such as an
+    amplifier's inputs: a diode's picoamperes would move it, and neither LVS nor the
+    extraction sees the diode); where the antenna estimate of such a net needs one, the
+    generator fails instead of drawing it."""
     t0 = time.time()
+    no_junction = set(no_junction_nets or ())
     params = {}
     if params_path:
         if not os.path.isfile(params_path):
@@ -1866,6 +1872,15 @@ def generate(netlist, cell, out, params_path=None):
         if diode_mode == "off" or diodes:
             break
         need = over(est)
+        barred = sorted(set(need) & no_junction)
+        if barred:
+            raise GenError("the antenna estimate of %s needs a diode (ratio over %g of Ant.b %g or Ant.d %g: "
+                           "%s), but no junction may be drawn on %s (--no-junction-nets); change the "
+                           "routing instead"
+                           % (", ".join(barred), ANT_FRACTION, rules["Ant_b"], rules["Ant_d"],
+                              "; ".join("%s %.1f / %.2f" % (n, est[n]["ratio"], est[n]["via_ratio"])
+                                        for n in barred),
+                              "them" if len(barred) > 1 else "it"))
         if not need:
             break
         ly.delete_cell(top.cell_index())
@@ -1907,6 +1922,7 @@ def generate(netlist, cell, out, params_path=None):
         "antenna_diodes": diode_nets,
         "antenna_rule": {"mode": diode_mode, "Ant_b": rules["Ant_b"], "Ant_d": rules["Ant_d"],
                          "fraction": ANT_FRACTION, "diff_protect_um2": ANT_DIFF_PROTECT,
+                         "no_junction_nets": sorted(no_junction),
                          "source": rule_src, "passes": passes,
                          "over_threshold_without_diode": unprotected},
         "slices": pl.k, "row_width_limit_um": um(best[1]), "cap_arrays_wide": best[2],
@@ -1949,9 +1965,12 @@ def _main_cli(argv):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--params")
+    ap.add_argument("--no-junction-nets", default="",
+                    help="comma-separated nets on which no antenna diode may be drawn (fails instead)")
     a = ap.parse_args(argv)
     try:
-        s = generate(a.netlist, a.cell, a.out, a.params)
+        s = generate(a.netlist, a.cell, a.out, a.params,
+                     [n for n in a.no_junction_nets.split(",") if n.strip()])
     except GenError as e:
         sys.stderr.write("gen_layout: error: %s\n" % e)
         return 2

@@ -90,11 +90,13 @@ def run(cmd, cwd=None):
                           timeout=TIMEOUT)
 
 
-def generate(cdl, cell, outdir, params=None):
+def generate(cdl, cell, outdir, params=None, no_junction_nets=None):
     gds = os.path.join(outdir, cell + ".gds")
     cmd = [python_exe(), GEN, "--netlist", cdl, "--cell", cell, "--out", gds]
     if params:
         cmd += ["--params", params]
+    if no_junction_nets:
+        cmd += ["--no-junction-nets", no_junction_nets]
     p = run(cmd)
     return p, gds
 
@@ -567,6 +569,23 @@ def antenna_pair(tmp_path_factory):
         assert p.returncode == 0, p.stdout + p.stderr
         out[mode] = {"gds": gds, "dir": str(sub), "summary": json.load(open(gds + ".json"))}
     return out
+
+
+@pytest.mark.parametrize("nets, fails", [("GA", True), ("GB", False), ("GB,GA", True)])
+def test_no_junction_net_that_needs_a_diode_fails_the_generator(tmp_path, nets, fails):
+    """A net named in --no-junction-nets gets no antenna diode: where its estimate needs
+    one (GA, a cap plate over one minimum gate) the generator fails and writes no GDS;
+    where it does not (GB) the layout is drawn and GA still gets its diode."""
+    cdl = tmp_path / "ant_pair.cdl"
+    cdl.write_text(ANT_PAIR)
+    p, gds = generate(str(cdl), "ant_pair", str(tmp_path), no_junction_nets=nets)
+    if fails:
+        assert p.returncode != 0 and "no junction may be drawn on" in p.stderr and "GA" in p.stderr, p.stderr
+        assert not os.path.exists(gds)
+    else:
+        assert p.returncode == 0, p.stdout + p.stderr
+        s = json.load(open(gds + ".json"))
+        assert s["antenna_diodes"] == ["GA"] and s["antenna_rule"]["no_junction_nets"] == ["GB"]
 
 
 def diode_rule_holds(summary):

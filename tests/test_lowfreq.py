@@ -14,6 +14,7 @@ Independent numbers used here, not computed with the module's code:
 from __future__ import annotations
 
 import json
+import re
 import math
 import os
 import shutil
@@ -545,3 +546,52 @@ def test_ngspice_abstol_read_from_options():
     assert L.ngspice_abstol("gmin=1e-16 abstol=1e-14") == 1e-14
     with pytest.raises(L.LowFreqError):
         L.ngspice_abstol("abstol=x")
+
+
+def test_antenna_diode_on_a_chain_node_fails_before_any_run(tmp_path):
+    """A layout sidecar that puts an antenna diode on a node of the pseudo-resistor chain:
+    the analysis does not model a junction there, so it fails (never judges without it)."""
+    net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
+    if not net.is_file():
+        pytest.fail(f"{net} is missing: run the main job first")
+    _, chain, _ = L.node_devices(net)
+    side = tmp_path / "gds.json"
+    side.write_text(json.dumps({"antenna_diodes": [chain.nodes[0]]}))
+    with pytest.raises(L.LowFreqError, match="chain"):
+        L.run(SPEC, net, tmp_path / "out.json", tmp_path / "runs", layout_json=side, only="tt/27C")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_makefile_bars_junctions_on_the_analysed_input_nodes():
+    """The layout is generated with no antenna diode allowed on the nodes this analysis
+    judges (XP and its mirror XN): the Makefile's NO_JUNCTION_NETS names exactly them, and
+    the layout recipe passes it to the generator."""
+    text = (ROOT / "Makefile").read_text(encoding="utf-8")
+    m = re.findall(r"^NO_JUNCTION_NETS\s*:=\s*(\S+)\s*$", text, re.M)
+    assert len(m) == 1 and set(m[0].split(",")) == {L.NODE, "XN"}
+    assert "--no-junction-nets $(NO_JUNCTION_NETS)" in text
+
+
+def test_antenna_diodes_on_the_inputs_fail_the_gate(tmp_path, capsys):
+    """The layout's sidecar with an antenna diode on XP and XN (what the generator would
+    write if it drew them): the analysis judges the block as drawn, the diode's current
+    moves the inputs' operating point out of the working range at ss/0C, and the gate
+    fails with no result file. The same point without the diode passes (the main job)."""
+    net = ROOT / "build" / "netlist" / "iftrip_amp.spice"
+    side_main = ROOT / "build" / "layout" / "iftrip_amp.gds.json"
+    for f in (net, side_main):
+        if not f.is_file():
+            pytest.fail(f"{f} is missing: run the main job first")
+    d = json.loads(side_main.read_text())
+    d["antenna_diodes"] = ["XP", "XN"]
+    side = tmp_path / "gds.json"
+    side.write_text(json.dumps(d))
+    out = tmp_path / "lowfreq.json"
+    rc = L.main(["--netlist", str(net), "--out", str(out), "--run-root", str(tmp_path / "runs"),
+                 "--layout-json", str(side), "--only", "ss/0C"])
+    text = capsys.readouterr()
+    assert rc == 1 and not out.exists()
+    assert re.search(r"^lowfreq: operating point outside the working range or missing at: ss/0C$", text.out, re.M)
+    assert "part of every figure above" in text.out
+    main = next(c for c in _result()["corners"] if c["id"] == "ss/0C")
+    assert main["op"]["in_range"] and not main["antenna_diode"]["on_node"]

@@ -201,10 +201,17 @@ drift rates as 1e-16; the gmin artifact of the design notes was seen
 from ngspice's own operating point. The drift bench sets gmin 1e-16 and shows a second
 value (1e-17) giving the same rates.
 
-The layout draws no antenna diode on the OTA inputs: the generator adds one only where its
-estimate of the kit's antenna ratio needs it (`layout/README.md`), and the inputs' ratio
-is about 25 against the kit's 200. (The spine's layout drew one on each input, which the
-kit's dantenna model says leaks 16 to 136 pA.)
+The layout draws no antenna diode on the OTA inputs, and may draw none there: the generator
+adds one only where its estimate of the kit's antenna ratio needs it (`layout/README.md`),
+and on the nets the Makefile names in `NO_JUNCTION_NETS` (XP and XN) it fails instead,
+because such a diode is a device that neither LVS nor the extraction sees and whose
+picoamperes would swamp the femtoamperes that set those nodes. The inputs' ratio is about
+25 against the kit's 200. The low-frequency analysis judges the block as drawn: where the
+layout's sidecar lists a diode on the inputs, its current (the kit's dantenna model) is
+part of the operating point and every figure, so the gate fails when it moves the inputs
+out of the working range; a diode listed on a node of the pseudo-resistor chain, which the
+analysis does not model, fails the analysis. (The spine's layout drew one on each input,
+which the kit's dantenna model says leaks 16 to 136 pA.)
 
 The low-frequency gate: `make lowfreq` fails, and writes no file, when the inputs have no
 operating point inside the working range or the gain at the THD row's 5 Hz leaves the gain

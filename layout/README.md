@@ -28,7 +28,10 @@ behind them, run time).  On any
 input it cannot handle the generator prints `gen_layout: error: ...`, exits 2 and writes
 nothing.  Optional parameters (YAML mapping): `vdd`, `vss` (net names; default: the
 PMOS and NMOS bulk nets), `width_limits` (list of row-width limits in nm to try),
-`max_aspect` (default 2), `antenna_diodes` (`auto` or `off`).
+`max_aspect` (default 2), `antenna_diodes` (`auto` or `off`).  Option `--no-junction-nets
+A,B` (command line): nets on which no antenna diode may be drawn; where the estimate of such
+a net needs one, the generator fails (exit 2, no GDS) instead of drawing it.  The main job
+passes the amplifier's OTA inputs, XP and XN (the Makefile's `NO_JUNCTION_NETS`).
 
 Sign-off commands used by the tests (outputs in a run folder outside the repository):
 
@@ -159,7 +162,8 @@ All coordinates are integers in nm on the 5 nm grid.
   older `metal_um2` (all drawn layers of the net summed), `min_gate_um2` and `diff_um2`;
   `antenna_rule` gives the limits, the fraction, the rule file read, the passes and
   `over_threshold_without_diode` (with `off`: the nets the rule would have protected).  A
-  diode adds junction leakage to its node.
+  diode adds junction leakage to its node, and it is no device for LVS or the extraction, so
+  no net named in `--no-junction-nets` (listed in `antenna_rule.no_junction_nets`) gets one.
 
 ## Results
 
