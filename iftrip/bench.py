@@ -334,6 +334,33 @@ def check_start(w: dict, want: dict, tol: float, where: str) -> None:
                                      for k, (a, b) in bad.items()))
 
 
+def probe_period(t0: float, period_hint: float | None) -> float:
+    """The period the probe's length is counted in: the longer of the trip point's estimate
+    ``t0`` and the period the drift bench measured at the slow steady state (``period_hint``,
+    when given): from the slow steady state the oscillation can be slower."""
+    return max(t0, period_hint) if period_hint else t0
+
+
+def start_voltage(v_trip: float, v_trip_hi: float) -> float:
+    """Where outputs and OTA inputs start (before :func:`find_start`'s offsets): the higher of
+    the Muller trip point and the high-trip sense inverter's trip point, where the
+    common-mode loop holds the outputs at zero input (see iftrip.measure); to 1 uV."""
+    return round(max(v_trip, v_trip_hi), 6)
+
+
+def longer_windows(st: dict, pre_step: bool) -> tuple[int, int, int]:
+    """(pre_periods, post_periods, n_power) of the ONE longer step run after a run whose
+    windows did not settle. Not settled before the step (``pre_step``): more and longer power
+    windows before it (``pre_periods_longer``, ``n_power_longer``) and after it at least
+    ``post_periods`` or three windows' worth, whichever is more (the period after the step
+    can be longer than the probe's, and two whole windows must fit after it). Not settled
+    after it: ``post_periods_longer`` after the step, the rest as before."""
+    if pre_step:
+        n_power = st["n_power_longer"]
+        return st["pre_periods_longer"], max(st["post_periods"], 3 * n_power), n_power
+    return st["pre_periods"], st["post_periods_longer"], st["n_power"]
+
+
 def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float, st: dict, common: dict,
               div: float, title: str, where: str, x_start: float | None = None,
               period_hint: float | None = None) -> dict:
@@ -351,12 +378,12 @@ def probe_run(folder: Path, env: dict, corner: Corner, params: dict, vdd: float,
     # from the slow steady state the oscillation can be slower than the trip point's estimate:
     # the period the drift bench measured there (``period_hint``) sets the probe's length when
     # it is the longer (the maximal step stays the estimate's, the finer)
-    t_len = max(t0, period_hint) if period_hint else t0
+    t_len = probe_period(t0, period_hint)
     maxstep = t0 / st["maxstep_per_period"] / div
     # outputs and OTA inputs start together at the higher of the Muller trip point and the
     # high-trip sense inverter's trip point, where the common-mode loop holds the outputs at
     # zero input (see iftrip.measure)
-    v_start = find_start(folder, env, round(max(vic, v_hi), 6), st, common, maxstep=maxstep, where=where,
+    v_start = find_start(folder, env, start_voltage(vic, v_hi), st, common, maxstep=maxstep, where=where,
                          x_start=x_start)
     vx = v_start if x_start is None else round(float(x_start), 6)
     # the probe's length is in periods estimated at the trip point; from the slow steady state
@@ -505,14 +532,7 @@ def run_step(netlist_path, source: str, corner: Corner, run_root, settings_name=
         if "not settled" not in str(e):
             raise
         longer_because = str(e)
-        if "pre-step" in str(e):
-            # the state before the step: more and longer power windows before it, the same after
-            # (three windows' worth after the step: the period after it can be longer than the
-            # probe's, and two whole windows must fit after the step)
-            n_power = st["n_power_longer"]
-            pre, post = st["pre_periods_longer"], max(st["post_periods"], 3 * n_power)
-        else:
-            pre, post = st["pre_periods"], st["post_periods_longer"]
+        pre, post, n_power = longer_windows(st, "pre-step" in str(e))
         fig, t, tstep, tstop, maxstep, wall = step(pre, post, n_power, "step_longer")
     v_out = (ic_nodes["OUTP"] + ic_nodes["OUTN"]) / 2
     v_x = (ic_nodes["XA.XP"] + ic_nodes["XA.XN"]) / 2

@@ -803,15 +803,23 @@ def next_slow_x(pts: list, analysis_per_s: float) -> tuple[float, float]:
     return xa - ra / slope, slope
 
 
+def slow_state_step(steps: list[dict]) -> dict:
+    """The step of the slow-state search that is taken as the slow state: the one whose input
+    common-mode drift rate ``rate_x_cm`` is nearest zero; of two equally near, the later (the
+    short runs' rates are noisy at some corners, so the last step is not always the best)."""
+    return min(reversed(steps), key=lambda st: abs(st["rate_x_cm"]))
+
+
 def refine_slow_state(ctx: Ctx, state: dict, period: float, main_fig: dict) -> dict:
     """The slow steady state of the bench itself, from the drift run at the analysis'
     operating point (rate r0): a first shift of the inputs with the analysis' slope,
     -r0 / s, then secant steps through the last two runs (shift against rate); each step a
     settle run and a drift run (the short form's length) from the probe's state moved by the
-    shift. The slow state is the last run's mean input common mode. It stops when the last run's rates, extrapolated over one period of the THD row's
+    shift. It stops when the last run's rates, extrapolated over one period of the THD row's
     frequency, meet the acceptance bounds (slow_state.accept_*), or after
-    slow_state.max_steps steps (bounded by count); the last run's rates are the acceptance
-    figures. The full form's shooting search (a fitted zero over a bounded list of offsets)
+    slow_state.max_steps steps (bounded by count). The slow state is the mean input common
+    mode of the run whose input common-mode rate is nearest zero (:func:`slow_state_step`);
+    that run's rates are the acceptance figures. The full form's shooting search (a fitted zero over a bounded list of offsets)
     is the method this is a short form of."""
     ds, ss_set = ctx.dset["drift"], ctx.dset["slow_state"]
     sl = ctx.lowfreq_slope
@@ -843,9 +851,7 @@ def refine_slow_state(ctx: Ctx, state: dict, period: float, main_fig: dict) -> d
         pts.append((dx, r_x))
         if abs(r_x) * period_ms < lim_x and abs(r_d) * period_ms < lim_diff:
             break
-    # the slow state: the run whose input common-mode rate is nearest zero (the short runs'
-    # rates are noisy at some corners, so the last step is not always the best)
-    last = min(reversed(steps), key=lambda st: abs(st["rate_x_cm"]))
+    last = slow_state_step(steps)
     f1 = last["run"]["figures"]
     return {"method": "from the drift run at the analysis' operating point: one step with the analysis' slope, "
                       "then secant steps through the last two runs (the analysis' slope where the secant lies "

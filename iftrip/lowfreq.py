@@ -365,6 +365,26 @@ def pr_noise_density(g: float, i_pr: float, temp_c: float) -> float:
     return max(4 * KB * (temp_c + 273.15) * g, 2 * Q * abs(i_pr))
 
 
+def device_bounds(copies, cur) -> tuple[dict, dict]:
+    """Per device with a copy at the probe's averages: the least and the greatest current
+    INTO the node over its rail-combination copies, at each sweep point. ``copies`` as
+    :func:`device_copies` gives them; ``cur[tag]`` the current from the node into that copy
+    (the ammeter's reading), per sweep point. Returns ({device: least}, {device: greatest})."""
+    lo, hi = {}, {}
+    for dname in dict.fromkeys(c["device"] for c in copies if c["bias"] == "avg"):
+        bs = np.array([-cur[c["tag"]] for c in copies if c["device"] == dname and c["bias"] != "avg"])
+        lo[dname], hi[dname] = bs.min(axis=0), bs.max(axis=0)
+    return lo, hi
+
+
+def pr_extremes(i_pr) -> dict:
+    """The chain's largest current into the node and out of it over the given points of its
+    I-V (``i_pr``: current INTO the node): {i_max_into_node_a: greatest i_pr,
+    i_max_out_of_node_a: -least i_pr}."""
+    i_pr = np.asarray(i_pr, float)
+    return dict(i_max_into_node_a=float(i_pr.max()), i_max_out_of_node_a=float(-i_pr.min()))
+
+
 # ---------------------------------------------------------------- probe
 
 def net_averages(raw_path: Path, tfrom: float, vdd: float) -> dict:
@@ -497,10 +517,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
     i_diode = -d[:, -1]                 # into the node
     # currents INTO the node: the ammeter reads the current from X into the device
     dev_avg = {c["device"]: -cur[c["tag"]] for c in copies if c["bias"] == "avg"}
-    dev_lo, dev_hi = {}, {}
-    for dname in dev_avg:
-        bs = np.array([-cur[c["tag"]] for c in copies if c["device"] == dname and c["bias"] != "avg"])
-        dev_lo[dname], dev_hi[dname] = bs.min(axis=0), bs.max(axis=0)
+    dev_lo, dev_hi = device_bounds(copies, cur)
     i_dev = np.sum(list(dev_avg.values()), axis=0)
     i_dev_lo = np.sum(list(dev_lo.values()), axis=0)
     i_dev_hi = np.sum(list(dev_hi.values()), axis=0)
@@ -610,8 +627,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
                 g_pr_table_s=(g_pr_table if g_pr_table > 0 else None),
                 g_pr_table_resolution_s=floor / (2 * dvo),
                 bounds=dict(lo=op_lo, hi=op_hi)),
-        pr=dict(span_v=span, i_max_into_node_a=float(i_pr[sel].max()),
-                i_max_out_of_node_a=float(-i_pr[sel].min()),
+        pr=dict(span_v=span, **pr_extremes(i_pr[sel]),
                 # resolved where |G| is above the resolution (a negative figure is recorded as
                 # it is); below it, |G| <= the resolution and |R| >= its inverse
                 g_zero_bias_s=(g0 if abs(g0) > g0_res else None), g_zero_bias_resolved=abs(g0) > g0_res,

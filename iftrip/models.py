@@ -50,6 +50,12 @@ class ModelBuildError(RuntimeError):
     pass
 
 
+def up_to_date(target: Path, inputs) -> bool:
+    """True when ``target`` exists and is newer than the newest of ``inputs`` (a build
+    older than any one input is rebuilt)."""
+    return target.is_file() and target.stat().st_mtime > max(p.stat().st_mtime for p in inputs)
+
+
 def build(out=OUT_DIR, root: Path | None = None) -> Path:
     """Build (or reuse, if newer than its inputs) build/models/psp103_lim.osdi."""
     root = kit.kit_root() if root is None else Path(root)
@@ -65,7 +71,7 @@ def build(out=OUT_DIR, root: Path | None = None) -> Path:
     out = Path(out)
     osdi = out / OSDI_NAME
     inputs = [PATCH, *sorted(src.iterdir())]
-    if osdi.is_file() and osdi.stat().st_mtime > max(p.stat().st_mtime for p in inputs):
+    if up_to_date(osdi, inputs):
         return osdi
     work = out / "psp103_src"
     if work.exists():

@@ -221,6 +221,20 @@ class Solution:
     v_residual: float = 0.0     # V(Xn) - v_o of the solution taken
 
 
+def nearer(ra: tuple, rb: tuple) -> tuple:
+    """Of the two ends of the final bracket (each (V(Xn) - v_o, ...) as solve's shooting
+    gives it), the one whose far end lies nearer v_o: the least |residual|; a tie keeps
+    ``ra``."""
+    return ra if abs(ra[0]) <= abs(rb[0]) else rb
+
+
+def currents_differ(ia: float, ib: float, i_rel: float, i_abs: float) -> bool:
+    """True when the input currents at the two ends of the bracket differ by more than
+    ``i_rel`` of the larger magnitude, or ``i_abs``, whichever is more (the current is then
+    not decided)."""
+    return abs(ia - ib) > max(i_rel * max(abs(ia), abs(ib)), i_abs)
+
+
 def solve(t: Table, pairs: int, v_x: float, v_o: float, scan: int = 81, bisect: int = 80,
           i_rel: float = 1e-3, i_abs: float = 1e-19, guess: float | None = None) -> Solution:
     """The chain's DC state with its ends at v_x and v_o.
@@ -268,9 +282,9 @@ def solve(t: Table, pairs: int, v_x: float, v_o: float, scan: int = 81, bisect: 
         else:
             b, gb = mid, gm
     ra, rb = g(a), g(b)
-    best = ra if abs(ra[0]) <= abs(rb[0]) else rb
+    best = nearer(ra, rb)
     ia, ib = ra[2], rb[2]
-    if abs(ia - ib) > max(i_rel * max(abs(ia), abs(ib)), i_abs):
+    if currents_differ(ia, ib, i_rel, i_abs):
         raise ChainError(f"chain from {v_x:.4f} V to {v_o:.4f} V: the input current is not decided "
                          f"({ia:.4g} against {ib:.4g} A at the two ends of the bracket)")
     sol = Solution(v_x, v_o, -0.5 * (ia + ib), best[1], 0.5 * (a + b))

@@ -82,10 +82,8 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
         lines.append(f"| area | {row.limit_text()} | {e['source']} | "
                      + " | ".join("" for _ in spec.corner_ids("ci_short"))
                      + f" | {fmt(e['value'], row.unit)} ({e.get('notes', '')}) | `{e['command']}` |")
-    spans = [(r["tstop_s"], r["corner"], src) for src, runs in meta["runs"].items() for r in runs]
-    lo_s, hi_s = min(spans), max(spans)
     lines += ["", "These are figures of the state a few milliseconds after start: each step run covers "
-              f"{lo_s[0] * 1e3:.2g} ms ({lo_s[1]}, {lo_s[2]}) to {hi_s[0] * 1e3:.2g} ms ({hi_s[1]}, {hi_s[2]}) "
+              f"{step_span_text(meta['runs'])} "
               "from the OTA inputs at their slow steady state (the drift bench's, found from the low-frequency "
               "analysis' operating point; see both below), where their DC level, which otherwise moves on a "
               "scale of seconds, holds. The step bench runs with ngspice's default gmin.", "",
@@ -173,6 +171,33 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
     return "\n".join(lines)
 
 
+def step_run_span(runs: dict) -> tuple[tuple, tuple]:
+    """The shortest and the longest step run over every source's runs (``runs``: source to
+    its list of runs), each as (tstop_s, corner, source), in that order."""
+    spans = [(r["tstop_s"], r["corner"], src) for src, rs in runs.items() for r in rs]
+    return min(spans), max(spans)
+
+
+def step_span_text(runs: dict) -> str:
+    """'<shortest> ms (corner, source) to <longest> ms (corner, source)' of the step runs."""
+    lo_s, hi_s = step_run_span(runs)
+    return f"{lo_s[0] * 1e3:.2g} ms ({lo_s[1]}, {lo_s[2]}) to {hi_s[0] * 1e3:.2g} ms ({hi_s[1]}, {hi_s[2]})"
+
+
+def largest_device(devices: list[dict]) -> dict:
+    """The device of an analysis point with the largest |current into XP| (``i_a``)."""
+    return max(devices, key=lambda d: abs(d["i_a"]))
+
+
+def largest_default_gmin_change(full: dict) -> float | None:
+    """The largest |change| of the input common mode's drift rate (mV/ms) that ngspice's
+    default gmin made against gmin 1e-16, over both netlists' corners of the full-form files;
+    None when no corner ran at the default gmin."""
+    dg = [abs(c["gmin_default_artifact"]["x_cm"]["diff"]) for src in ("schematic", "extracted")
+          for c in full[src]["corners"] if "gmin_default_artifact" in c]
+    return max(dg) if dg else None
+
+
 def _si(x, unit=""):
     """A number with an SI prefix (f, p, n, ... T), three significant digits. A value that
     is no figure (None, NaN, infinite) is an error, never printed as 'n/a' or 'inf': a
@@ -233,7 +258,7 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
     for c in lf["corners"]:
         o, r, p = c["op"], c["range"], c["pr"]
         b = o["bounds"]
-        big = max(c["devices"], key=lambda d: abs(d["i_a"]))
+        big = largest_device(c["devices"])
         out.append(f"| {c['id']} | {c['v_out_cm'] * 1e3:.1f} mV | {r['lo_v'] * 1e3:.0f}–{r['hi_v'] * 1e3:.0f} mV "
                    f"({r['trip_v'] * 1e3:.0f}) | {o['v_x'] * 1e3:.1f} mV{'' if o['exists'] else ' (no stable root)'} "
                    f"[{b['lo']['v_x'] * 1e3:.0f}–{b['hi']['v_x'] * 1e3:.0f}] | {'yes' if o['in_range'] else 'NO'} "
@@ -355,7 +380,8 @@ def drift_section(meta: dict) -> list[str]:
         out.append("")
         out += [f"The slow steady state ({src}): from the drift run above, a step with the analysis' slope, "
                 "then secant steps (each a settle run and a drift run at its end; benches/drift.yaml "
-                "slow_state); the step bench starts its inputs at the last step's state:", "",
+                "slow_state); the slow state is the step whose input common-mode drift is nearest zero, and the "
+                "step bench starts its inputs there:", "",
                 "| corner | analysis' op / drift there | steps: state → input CM drift (mV/ms) | slow state |",
                 "|---|---|---|---|"]
         for c in d["corners"]:
@@ -458,11 +484,10 @@ def slow_state_markdown(full: dict, sims: dict, spec) -> str:
             dtxt = f"{gd['default']:+.4f}" if gd else "not run"
             lines.append(f"| {src} | {c['corner']} | {sv['full']:+.4f} | {sv['short']:+.4f} "
                          f"(tolerance {sv['tol']:.3g}, {'holds' if sv['ok'] else 'FAILS'}) | {gtxt} | {dtxt} |")
-    dg = [abs(c["gmin_default_artifact"]["x_cm"]["diff"]) for src in ("schematic", "extracted")
-          for c in full[src]["corners"] if "gmin_default_artifact" in c]
-    if dg:
+    dg = largest_default_gmin_change(full)
+    if dg is not None:
         lines += ["", f"ngspice's default gmin (1e-12 S) changed the input common mode's drift rate by at most "
-                  f"{max(dg):.2g} mV/ms against gmin 1e-16 in these runs, which start from the .ic state of the "
+                  f"{dg:.2g} mV/ms against gmin 1e-16 in these runs, which start from the .ic state of the "
                   "probe's end; the design notes' gmin artifact (about 1 mV/ms) was measured from ngspice's own "
                   "operating point."]
     lines.append("")

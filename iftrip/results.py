@@ -411,29 +411,48 @@ def lowfreq_meta(spec, path: Path) -> tuple[dict, list[dict]]:
     if ad is None:
         raise ResultsBuildError(f"{path}: no verdict on the layout's antenna diodes")
     if ad:
-        worst = max(ad, key=lambda x: abs(x["i_at_op_a"]))
-        least = min(ad, key=lambda x: abs(x["i_at_op_a"]))
-        out = v["antenna_diode_out_of_range"]
-        listed.append({"id": "antenna_diodes_in_no_netlist", "row": None, "kind": "analysis",
-                       "text": "the layout draws an antenna diode (n+ diffusion in the substrate) on each OTA "
-                               "input, which no netlist holds, so LVS, the extraction and the step and drift benches "
-                               "do not see it (the low-frequency analysis counts it: with the kit's dantenna model it "
-                               f"draws {abs(least['i_at_op_a']) * 1e12:.3g} pA ({least['id']}) to "
-                               f"{abs(worst['i_at_op_a']) * 1e12:.3g} pA ({worst['id']}) at the operating point; "
-                               f"out of the working range at {len(out)} of {len(ad)} corners"
-                               f"{' (' + ', '.join(out) + ')' if out else ''})",
-                       "command": cmd})
-    noise = spec.row("noise")
-    hn = v["highest_noise"]
-    if hn["noise_uvrms"] > noise.limit:
-        listed.append({"id": "noise_from_leakage", "row": "noise", "kind": "low-frequency analysis",
-                       "text": f"above the limit before the OTA's own noise is counted: the input devices' gate shot noise and the "
-                               f"pseudo-resistors alone add {'<= ' if hn['noise_is_bound'] else ''}"
-                               f"{hn['noise_uvrms']:.3g} µVrms at {hn['id']} "
-                               f"over {lf['noise_band_hz'][0]:g}-{lf['noise_band_hz'][1]:g} Hz (least over corners "
-                               f"{least_noise_text(corners)}); limit {noise.limit_text()}",
-                       "command": cmd})
+        listed.append(antenna_diode_listed(ad, v["antenna_diode_out_of_range"], cmd))
+    noise = noise_listed(spec.row("noise"), v["highest_noise"], lf["noise_band_hz"], corners, cmd)
+    if noise is not None:
+        listed.append(noise)
     return meta, listed
+
+
+def antenna_diode_span(ad: list[dict]) -> tuple[dict, dict]:
+    """The points of the analysis' antenna-diode verdict with the least and with the greatest
+    |diode current at the operating point| (``i_at_op_a``), in that order."""
+    return (min(ad, key=lambda x: abs(x["i_at_op_a"])), max(ad, key=lambda x: abs(x["i_at_op_a"])))
+
+
+def antenna_diode_listed(ad: list[dict], out: list[str], cmd: str) -> dict:
+    """The unmet list's entry for the antenna diodes the layout draws on the OTA inputs: the
+    least and the greatest |diode current| at the operating point over the analysis' points
+    (:func:`antenna_diode_span`), and the points whose operating point leaves the range."""
+    least, worst = antenna_diode_span(ad)
+    return {"id": "antenna_diodes_in_no_netlist", "row": None, "kind": "analysis",
+            "text": "the layout draws an antenna diode (n+ diffusion in the substrate) on each OTA "
+                    "input, which no netlist holds, so LVS, the extraction and the step and drift benches "
+                    "do not see it (the low-frequency analysis counts it: with the kit's dantenna model it "
+                    f"draws {abs(least['i_at_op_a']) * 1e12:.3g} pA ({least['id']}) to "
+                    f"{abs(worst['i_at_op_a']) * 1e12:.3g} pA ({worst['id']}) at the operating point; "
+                    f"out of the working range at {len(out)} of {len(ad)} corners"
+                    f"{' (' + ', '.join(out) + ')' if out else ''})",
+            "command": cmd}
+
+
+def noise_listed(noise, hn: dict, band, corners, cmd: str) -> dict | None:
+    """The unmet list's entry for the noise that leakage and the pseudo-resistors add, when
+    the analysis' highest (``hn``, its verdict ``highest_noise``) is above the noise row's
+    limit; None when it is not."""
+    if not hn["noise_uvrms"] > noise.limit:
+        return None
+    return {"id": "noise_from_leakage", "row": "noise", "kind": "low-frequency analysis",
+            "text": f"above the limit before the OTA's own noise is counted: the input devices' gate shot noise and the "
+                    f"pseudo-resistors alone add {'<= ' if hn['noise_is_bound'] else ''}"
+                    f"{hn['noise_uvrms']:.3g} µVrms at {hn['id']} "
+                    f"over {band[0]:g}-{band[1]:g} Hz (least over corners "
+                    f"{least_noise_text(corners)}); limit {noise.limit_text()}",
+            "command": cmd}
 
 
 def least_noise_text(corners) -> str:

@@ -16,7 +16,9 @@
   flipped fail where it matters, and the tests say where it cannot be seen;
 - the bench's reference (ngspice's ground at v_x) against the block's (ground at VSS);
 - a corner set that differs from the specification's fails before any run;
-- the worst-over-points values on unequal inputs in both orders;
+- the worst-over-points values on unequal inputs in both orders, and within a point: the
+  chain node with the largest feed current, the grid's peak, the line farthest off the
+  grid, the DC tolerance's and the consistency checks' larger terms;
 - the command: zero jobs refused, a missing input, every point of the fixture decided and
   passed (exit 0), and with one point's analysis f_low doubled exactly that point fails
   (exit 1); points the analysis does not resolve are run, never left undecided.
@@ -28,6 +30,7 @@ chain has six, see ``ctx``). ngspice run folders go under pytest's tmp_path of e
 from __future__ import annotations
 
 import copy
+import dataclasses
 import json
 import math
 import types
@@ -196,7 +199,35 @@ def test_read_grid_bad_fails(ctx, tmp_path, mangle):
         acnet.read_grid(p, ctx.settings)
 
 
-@pytest.mark.parametrize("case", ["above_grid", "not_flat", "two_crossings"])
+@pytest.mark.parametrize("bad", [0, 500, -1])
+def test_read_grid_names_the_line_farthest_off_the_grid(ctx, tmp_path, bad):
+    """A frequency 1 % off the grid fails, and the message names that line (the one
+    farthest off the grid), wherever it stands: the first, a middle or the last line."""
+    f = acnet.grid(ctx.settings)
+    db = ideal_db(f, 0.2)
+    k = bad % len(f)
+    f2 = f.copy()
+    f2[k] *= 1.01
+    write_grid(tmp_path / "g.txt", f2, db)
+    with pytest.raises(acnet.AcnetError, match=rf": line {k + 1} at "):
+        acnet.read_grid(tmp_path / "g.txt", ctx.settings)
+
+
+@pytest.mark.parametrize("f_bump", [3.0, 300.0])
+def test_grid_figures_peak_is_the_greatest_gain(ctx, f_bump):
+    """A 0.5 dB bump of the gain above the passband (a Gaussian in log f, at 3 Hz or at
+    300 Hz): peak_db is its height above the passband and f_peak_hz its frequency, the
+    greatest gain of the grid, not the least (the grid's first point)."""
+    f = acnet.grid(ctx.settings)
+    db = ideal_db(f, 0.2) + 0.5 * np.exp(-((np.log10(f) - math.log10(f_bump)) / 0.2) ** 2)
+    fig = acnet.grid_figures(f, db, ctx.settings, "g")
+    k = int(np.abs(np.log10(f / f_bump)).argmin())
+    assert fig["f_peak_hz"] == f[k]
+    assert fig["peak_db"] == pytest.approx(db[k] - db[-1], rel=1e-12, abs=0)
+    assert fig["peak_db"] == pytest.approx(0.5, abs=0.03)     # less the high-pass's 0.02 dB at 3 Hz
+
+
+@pytest.mark.parametrize("case", ["above_grid", "not_flat", "not_flat_rising", "two_crossings"])
 def test_grid_figures_bad_fails(ctx, case):
     f = acnet.grid(ctx.settings)
     m = ctx.settings["ac"]["margin_decades"]
@@ -204,10 +235,14 @@ def test_grid_figures_bad_fails(ctx, case):
         db = ideal_db(f, f[-1] / 10 ** (m / 2))
     elif case == "not_flat":      # a second pole in the last decade
         db = ideal_db(f, 0.2) - 10 * np.log10(1 + (f / f[-1]) ** 2)
+    elif case == "not_flat_rising":   # a zero in the last decade: the gain rises instead
+        db = ideal_db(f, 0.2) + 10 * np.log10(1 + (f / f[-1]) ** 2)
     else:                         # a notch below the -3 dB level after the first crossing
         db = ideal_db(f, 0.2)
         db[(f > 5) & (f < 6)] -= 10
-    with pytest.raises(acnet.AcnetError):
+    # the gain falling or rising over the last decade: the span between its greatest and
+    # its least value there is what fails
+    with pytest.raises(acnet.AcnetError, match="does not reach the passband" if case.startswith("not_flat") else None):
         acnet.grid_figures(f, db, ctx.settings, "g")
 
 
@@ -365,6 +400,31 @@ def test_compare_feed_currents_just_past(ctx, pid, side):
     t = acnet.dc_current_tolerance(pt, ctx.tol)
     _just(ctx, pt, lambda b, k: b["i_feed_a"].update(X=side * t * k), "dc_current")
     _just(ctx, pt, lambda b, k: b["i_feed_a"].update(RM0=side * t * k), "chain_nodes")
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_compare_feed_worst_chain_node_is_the_largest_current(ctx, order, sign):
+    """Feeds at three chain nodes (0.1, 0.5 and 0.3 of the DC tolerance, the middle one of
+    either sign), given in both orders: the node judged and recorded is the one with the
+    largest |current|, its current kept with its sign; with that node's current just past
+    the tolerance (the other two within it) the check fails."""
+    pt = ctx.points["tt/cap_typ/27C"]
+    t = acnet.dc_current_tolerance(pt, ctx.tol)
+    names = ["RM0", "RJ1", "RM1"]
+    pt = dataclasses.replace(pt, pr_node_names=["M0", "J1", "M1"])
+
+    def feeds(k):
+        vals = {"RM0": 0.1 * t, "RJ1": sign * k * t, "RM1": 0.3 * t}
+        return {"X": 0.0, **{n: vals[n] for n in names[::order]}}
+
+    r = acnet.compare_feed({**perfect_feed(pt), "i_feed_a": feeds(0.5)}, pt, ctx.tol)
+    cn = r["chain_nodes"]
+    assert cn["worst_deck_node"] == "RJ1" and cn["worst_analysis_node"] == "J1"
+    assert cn["i_feed_a"] == sign * 0.5 * t and r["diff"]["i_feed_node_worst_a"] == sign * 0.5 * t
+    assert cn["i_over_tol"] == pytest.approx(0.5, rel=1e-12) and r["checks"]["chain_nodes"]
+    r = acnet.compare_feed({**perfect_feed(pt), "i_feed_a": feeds(1 + EPS)}, pt, ctx.tol)
+    assert r["chain_nodes"]["worst_deck_node"] == "RJ1" and not r["checks"]["chain_nodes"]
 
 
 @pytest.mark.parametrize("side", [+1, -1])
@@ -554,6 +614,9 @@ def test_compare_runs(ctx):
     assert acnet.compare_runs({**a, **bnd}, {**a, **bnd}, tol)["pass"]
     r = acnet.compare_runs(a, {**a, "i_feed_a": {"X": 2e-18, "RM0": 1e-17}}, tol)
     assert r["diff"]["i_feed_max_abs_a"] == pytest.approx(2e-18, rel=1e-9, abs=0) and r["pass"]
+    # the largest change of a feed's current, whichever feed it is at (here RM0, X moving less)
+    r = acnet.compare_runs(a, {**a, "i_feed_a": {"X": 1e-18, "RM0": 1.3e-17}}, tol)
+    assert r["diff"]["i_feed_max_abs_a"] == pytest.approx(3e-18, rel=1e-9, abs=0) and r["pass"]
 
 
 # ----------------------------------------------------------- real ngspice runs, mutations
@@ -910,6 +973,22 @@ def test_garbled_analysis_file_fails(ctx, tmp_path):
 # ------------------------------------------------------------------- worst over points
 
 
+# two magnitudes whose difference lies above 1e-9 of the smaller and within 1e-9 of the
+# larger (found by search; exact decimal forms of the doubles)
+SAME_A, SAME_B = 0.00019598783855645928, 0.00019598783875244711
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_same_is_relative_to_the_larger_magnitude(order):
+    """The analysis file's consistency checks take two figures as the same within 1e-9 of
+    the larger magnitude: a pair just inside that but past 1e-9 of the smaller is the same,
+    in both orders; a pair 2e-9 apart is not."""
+    a, b = (SAME_A, SAME_B)[::order]
+    assert abs(a - b) > 1e-9 * min(abs(a), abs(b)) and abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+    assert acnet._same(a, b)
+    assert not acnet._same(*(1.0, 1.0 + 2e-9)[::order])
+
+
 @pytest.mark.parametrize("order", [+1, -1])
 def test_highest_and_largest_both_orders(order):
     items = [("a", 0.3), ("b", 3.0), ("c", -5.0)][::order]
@@ -1020,7 +1099,7 @@ def _cli(tmp_path, lf, name):
     params["pres"]["pairs"] = 1
     (tmp_path / "params.yaml").write_text(yaml.safe_dump(params), encoding="utf-8")
     out = tmp_path / f"{name}.json"
-    rc = acnet.main(["--spec", str(SPEC), "--lowfreq", str(lf), "--out", str(out), "--jobs", "3",
+    rc = acnet.main(["--spec", str(SPEC), "--lowfreq", str(lf), "--out", str(out), "--jobs", "2",
                      "--run-root", str(tmp_path / f"runs_{name}"), "--params", str(tmp_path / "params.yaml")])
     return rc, json.loads(out.read_text())
 

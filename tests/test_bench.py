@@ -4,6 +4,9 @@ Garbled and missing inputs of iftrip.bench (waveform files, ngspice logs,
 completion, the probe figures) must raise BenchError or MeasureError, never
 give a figure. The waveform tests write real ngspice binary raw files from a
 tiny RC deck (a few milliseconds of ngspice) and then damage copies of them.
+The start voltage (the higher trip point), the probe's period (the longer of
+estimate and measurement) and the longer step run's windows are checked on
+unequal inputs in both orders.
 """
 
 import re
@@ -401,3 +404,42 @@ def test_start_check_just_past_its_tolerance(block_raw, off, ok):
         else:
             with pytest.raises(bench.BenchError, match=f"did not start from its initial state: {re.escape(k)}"):
                 bench.check_start(w, ww, 0.002, "blk")
+
+
+# ------------------------------------------------------------------ start state and run lengths,
+# on unequal inputs in both orders
+
+
+@pytest.mark.parametrize("vic, v_hi", [(0.2104, 0.2391), (0.2391, 0.2104)])
+def test_start_voltage_is_the_higher_trip_point(vic, v_hi):
+    """Outputs and OTA inputs start at the higher of the Muller trip point and the
+    high-trip sense inverter's, whichever of the two it is, rounded to 1 uV."""
+    assert bench.start_voltage(vic, v_hi) == 0.2391
+    assert bench.start_voltage(0.21040049, 0.2) == 0.2104
+
+
+@pytest.mark.parametrize("t0, hint, want", [(40e-6, 55e-6, 55e-6), (55e-6, 40e-6, 55e-6),
+                                             (40e-6, None, 40e-6)])
+def test_probe_period_is_the_longer_of_estimate_and_measured(t0, hint, want):
+    """The probe's length is counted in the longer of the trip point's period estimate
+    and the period measured at the slow steady state (either may be the longer); without
+    a measured period, in the estimate."""
+    assert bench.probe_period(t0, hint) == want
+
+
+ST = {"pre_periods": 24, "post_periods": 60, "n_power": 8, "pre_periods_longer": 80,
+      "post_periods_longer": 160, "n_power_longer": 32}
+
+
+@pytest.mark.parametrize("post, n_longer, want_post", [(60, 32, 96), (120, 32, 120), (60, 16, 60)])
+def test_longer_windows_before_the_step(post, n_longer, want_post):
+    """Not settled before the step: the longer run has pre_periods_longer before it, power
+    windows of n_power_longer periods, and after it post_periods or three such windows,
+    whichever is more (3 x 32 = 96 above 60; 120 above 96; 60 above 3 x 16 = 48)."""
+    st = dict(ST, post_periods=post, n_power_longer=n_longer)
+    assert bench.longer_windows(st, True) == (80, want_post, n_longer)
+
+
+def test_longer_windows_after_the_step():
+    """Not settled after the step: post_periods_longer after it, the rest as the first run."""
+    assert bench.longer_windows(ST, False) == (24, 160, 8)

@@ -15,6 +15,9 @@ cut-down extraction):
 - the worst or greatest value over corners is checked on unequal inputs in both orders
   (fails if least and greatest, or nearest and farthest, are swapped);
 - the zero of the slow state fails when the runs do not bracket it, or bracket more than one;
+- the slow state of the step search (refine_slow_state, its runs replaced by scripted rates)
+  is the step whose input common-mode rate is nearest zero, in several orders; the search
+  stops at the first step inside the acceptance bounds and fails on a step beyond its bound;
 - a failing corner leaves no result file and marks the run folders.
 
 Tests marked ``slow`` run the short form at one corner with ngspice (about a minute).
@@ -725,3 +728,94 @@ def test_next_slow_x_noisy_secant_falls_back_to_the_analysis_slope():
     # within the band the secant is used
     x, s = next_slow_x([(0.0, 0.146), (0.006, 0.026)], -13.0)
     assert s == pytest.approx(-20.0) and x == pytest.approx(0.006 + 0.026 / 20.0, abs=1e-9)
+
+
+# ------------------------------------------------------------ the slow state taken from the steps
+
+def _steps(rates):
+    return [{"step": i + 1, "rate_x_cm": r, "x_mean_v": 0.2 + 0.001 * i} for i, r in enumerate(rates)]
+
+
+@pytest.mark.parametrize("rates,nearest", [
+    ([0.3, -0.05, 0.5], -0.05), ([0.5, -0.05, 0.3], -0.05),      # nearest zero in the middle, both orders
+    ([-0.05, 0.3, 0.5], -0.05), ([0.5, 0.3, -0.05], -0.05),      # first, last
+    ([-0.9, 0.04, 0.3], 0.04), ([0.3, 0.04, -0.9], 0.04),        # the farthest is negative
+])
+def test_slow_state_step_is_the_step_nearest_zero_in_both_orders(rates, nearest):
+    """drift.slow_state_step on unequal rates in both orders: the step whose input common-mode
+    rate is nearest zero (not the farthest, not the least or greatest signed rate)."""
+    st = drift.slow_state_step(_steps(rates))
+    assert st["rate_x_cm"] == nearest and st["step"] == rates.index(nearest) + 1
+
+
+def test_slow_state_step_of_two_equally_near_is_the_later():
+    for rates in ([0.1, -0.1], [-0.1, 0.1]):
+        assert drift.slow_state_step(_steps(rates))["step"] == 2
+
+
+def _slow_ctx(max_steps=3, max_step_v=0.05):
+    """What refine_slow_state reads of its context: the drift settings (slow_state section set
+    here), the analysis' slope and the specification."""
+    from types import SimpleNamespace
+    dset = drift.load_settings()
+    dset["slow_state"] = {"max_step_v": max_step_v, "max_steps": max_steps, "accept_out_diff_share": 0.01,
+                          "accept_x_cm_mv": 5.0}
+    return SimpleNamespace(dset=dset, spec=load_spec(bench.SPEC),
+                           lowfreq_slope={"per_s": -100.0, "x_v": 0.2, "didv_a_per_v": -1e-10,
+                                          "c_node_f": 1e-12, "id": "tt/27C"})
+
+
+def _fake_transient(monkeypatch, rates_x, rates_d):
+    """drift.transient replaced: a settle run returns its start state; the n-th drift run
+    (kind slow_state<n>) returns the n-th of ``rates_x`` and ``rates_d`` (mV/ms) with its
+    start's input common mode as its mean."""
+    def fake(ctx, kind, ic, period, n_periods, gmin, save_all=False, measure_drift=True):
+        x = (ic["XA.XP"] + ic["XA.XN"]) / 2
+        if not measure_drift:
+            return {"kind": kind, "state": dict(ic), "period_s": period, "wall_s": 1.0}
+        n = int(kind[len("slow_state"):]) - 1
+        rates = {"x_cm": rates_x[n], "out_cm": 0.0, "out_diff": rates_d[n], "x_diff": 0.0}
+        return {"kind": kind, "wall_s": 1.0,
+                "figures": {"x_cm_mean_v": x, "f_osc_hz": 10e3, "power_mean_nw": 30.0,
+                            "rates": {k: {"rate": v, "se": 1e-4} for k, v in rates.items()}}}
+    monkeypatch.setattr(drift, "transient", fake)
+
+
+STATE = {"OUTP": 0.18, "OUTN": 0.18, "XA.XP": 0.2, "XA.XN": 0.2}
+
+
+@pytest.mark.parametrize("rates_x", [[0.3, -0.05, 0.5], [0.5, -0.05, 0.3], [-0.9, 0.04, 0.3],
+                                     [0.3, 0.04, -0.9], [0.5, 0.3, -0.05], [-0.05, 0.3, 0.5]])
+def test_refine_slow_state_takes_the_step_nearest_zero_in_both_orders(monkeypatch, rates_x):
+    """refine_slow_state with the runs replaced: three steps whose differential output drifts
+    too fast to stop early, unequal input common-mode rates in both orders; the slow state
+    (x1_v and the acceptance rates) is the step whose rate is nearest zero."""
+    _fake_transient(monkeypatch, rates_x, [1.0, 1.0, 1.0])
+    main = {"rates": {"x_cm": {"rate": 0.1}}, "x_cm_mean_v": 0.2}
+    r = drift.refine_slow_state(_slow_ctx(), STATE, 100e-6, main)
+    k = min(range(3), key=lambda i: abs(rates_x[i]))
+    assert r["n_steps"] == 3
+    assert r["rates_mv_per_ms"]["x_cm"] == rates_x[k]
+    assert r["x1_mean_v"] == r["steps"][k]["x_mean_v"] and r["x1_start_v"] == r["steps"][k]["x_v"]
+    assert len({st["x_mean_v"] for st in r["steps"]}) == 3          # the steps are told apart by their state
+
+
+def test_refine_slow_state_stops_at_the_first_step_inside_the_bounds(monkeypatch):
+    """Over one 200 ms period of the THD row's 5 Hz, 5 mV of input common mode is 0.025 mV/ms
+    and 1 % of 200 mV differential is 0.01 mV/ms: a step just inside both stops the search;
+    a step just past either does not."""
+    main = {"rates": {"x_cm": {"rate": 0.1}}, "x_cm_mean_v": 0.2}
+    for rx, rd, n in ((0.0249, 0.0099, 1), (-0.0249, -0.0099, 1), (0.0251, 0.0099, 3), (0.0249, -0.0101, 3)):
+        _fake_transient(monkeypatch, [rx, rx, rx], [rd, rd, rd])
+        assert drift.refine_slow_state(_slow_ctx(), STATE, 100e-6, main)["n_steps"] == n, (rx, rd)
+
+
+def test_refine_slow_state_fails_on_a_step_beyond_its_bound(monkeypatch):
+    """A first step of 5.1 mV (a rate of 0.51 mV/ms over the analysis' -100 1/s) against a bound
+    of 5 mV fails; 4.9 mV runs."""
+    _fake_transient(monkeypatch, [0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
+    ctx = _slow_ctx(max_step_v=0.005)
+    with pytest.raises(drift.DriftError, match="beyond 5 mV"):
+        drift.refine_slow_state(ctx, STATE, 100e-6, {"rates": {"x_cm": {"rate": 0.51}}, "x_cm_mean_v": 0.2})
+    r = drift.refine_slow_state(ctx, STATE, 100e-6, {"rates": {"x_cm": {"rate": 0.49}}, "x_cm_mean_v": 0.2})
+    assert r["n_steps"] == 1 and r["steps"][0]["shift_v"] == pytest.approx(0.0049)

@@ -18,6 +18,7 @@ import re
 import math
 import os
 import shutil
+import types
 from pathlib import Path
 
 import numpy as np
@@ -78,11 +79,17 @@ def test_noise_matches_the_design_notes_figure():
 
 
 def test_pr_noise_takes_the_larger_term():
+    """The pseudo-resistor's noise density is the larger of 4kT G and 2q|I|, whichever of
+    the two is the larger (compared relatively: the densities lie between 1e-33 and 1e-29
+    A^2/Hz, far below pytest.approx's default absolute tolerance)."""
     g, t = 1e-13, 27.0
-    thermal = 4 * L.KB * 300.15 * g
-    assert L.pr_noise_density(g, 0.0, t) == pytest.approx(thermal)
-    assert L.pr_noise_density(g, 1e-12, t) == pytest.approx(2 * L.Q * 1e-12)
-    assert L.pr_noise_density(g, -1e-12, t) == pytest.approx(2 * L.Q * 1e-12)
+    thermal = 4 * L.KB * 300.15 * g              # 1.7e-33 A^2/Hz
+    shot = 2 * L.Q * 1e-12                        # 3.2e-31 A^2/Hz
+    assert L.pr_noise_density(g, 0.0, t) == pytest.approx(thermal, rel=1e-12, abs=0)
+    assert L.pr_noise_density(g, 1e-12, t) == pytest.approx(shot, rel=1e-12, abs=0)
+    assert L.pr_noise_density(g, -1e-12, t) == pytest.approx(shot, rel=1e-12, abs=0)
+    # the thermal term the larger: 1000 times the conductance (1.7e-30 against 3.2e-31)
+    assert L.pr_noise_density(1000 * g, 1e-12, t) == pytest.approx(1000 * thermal, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------ solving
@@ -102,6 +109,22 @@ def test_operating_point_stable_root_inside_and_outside_the_range():
     # and just past the lower edge
     op = L.operating_point(v, -1e-12 * (v - 0.0999), 0.5, 0.10, 0.26)
     assert op["exists"] and not op["in_range"]
+
+
+@pytest.mark.parametrize("roots, want", [((0.1705, 0.3005, 0.4505), 0.1705),
+                                          ((0.0505, 0.1205, 0.1905), 0.1905)])
+def test_operating_point_is_the_stable_root_nearest_the_middle(roots, want):
+    """Two stable roots (a cubic current, falling through zero at its outer roots) around
+    the middle of the working range [0.10, 0.26] V (0.18 V): the nearer is taken, once
+    the lower root (0.1705 against 0.4505 V) and once the upper (0.1905 against 0.0505 V);
+    taking the farther would give the other."""
+    a, b, c = roots
+    v = np.linspace(0, 0.5, 501)
+    op = L.operating_point(v, -1e-9 * (v - a) * (v - b) * (v - c), 0.5, 0.10, 0.26)
+    assert op["exists"] and op["in_range"]
+    assert op["v_x"] == pytest.approx(want, abs=1e-5)
+    assert sorted(op["stable_roots"]) == pytest.approx([a, c], abs=1e-5)
+    assert op["unstable_roots"] == pytest.approx([b], abs=1e-5)
 
 
 def test_operating_point_unstable_root_is_no_operating_point():
@@ -131,6 +154,21 @@ def test_working_range_of_weak_inversion_currents():
     # swapped currents put the edges on the wrong sides: lo would lie above hi
     with pytest.raises(L.LowFreqError):
         L.working_range(v, i_n * 0 - 1e-12, i_n, 10)
+
+
+@pytest.mark.parametrize("which", ["p", "n"])
+def test_working_range_names_the_least_ramp_currents(which):
+    """Ramp currents that are not positive everywhere fail, and the message gives each
+    current's least value over the sweep (the negative sample), whichever of the two holds
+    it."""
+    v = np.linspace(0, 0.5, 11)
+    i_p = np.linspace(2e-9, 1e-9, 11)
+    i_n = np.linspace(1e-9, 3e-9, 11)
+    (i_p if which == "p" else i_n)[4] = -5e-13
+    with pytest.raises(L.LowFreqError) as e:
+        L.working_range(v, i_p, i_n, 10)
+    least = (-5e-13, 1e-9) if which == "p" else (1e-9, -5e-13)
+    assert f"(least {least[0]:.3g} A and {least[1]:.3g} A)" in str(e.value)
 
 
 # ------------------------------------------------------------ worst values, both orders
@@ -495,6 +533,123 @@ def test_verdicts_highest_f_low_and_noise_in_both_orders():
         v = L.verdicts(data, spec)
         assert v["highest_f_low"]["id"].startswith(hi["mos"]) and v["highest_f_low"]["f_low_max_hz"] == 12.0
         assert v["highest_noise"]["noise_uvrms"] == 300.0
+
+
+def test_device_bounds_are_the_least_and_greatest_current_into_the_node():
+    """Per device, the least and the greatest current INTO the node over its rail-bias
+    copies, point by point (the ammeter reads the current out of the node, so the sign
+    turns): at the three points the least comes from copy b1, b1 and b0 (both orders), and
+    the greatest from the other."""
+    copies = [{"tag": t, "device": d, "bias": b} for t, d, b in
+              (("D1_avg", "D1", "avg"), ("D1_b0", "D1", "b0"), ("D1_b1", "D1", "b1"),
+               ("D2_avg", "D2", "avg"), ("D2_b0", "D2", "b0"), ("D2_b1", "D2", "b1"),
+               ("D2_b2", "D2", "b2"))]
+    cur = {"D1_avg": np.zeros(3), "D2_avg": np.zeros(3),
+           "D1_b0": np.array([1e-15, -2e-15, 3e-15]), "D1_b1": np.array([2e-15, -1e-15, -4e-15]),
+           "D2_b0": np.array([5e-16, 0.0, -1e-16]), "D2_b1": np.array([-5e-16, 1e-16, 0.0]),
+           "D2_b2": np.array([0.0, -1e-16, 1e-16])}
+    lo, hi = L.device_bounds(copies, cur)
+    assert list(lo) == list(hi) == ["D1", "D2"]
+    assert lo["D1"].tolist() == [-2e-15, 1e-15, -3e-15]
+    assert hi["D1"].tolist() == [-1e-15, 2e-15, 4e-15]
+    assert lo["D2"].tolist() == [-5e-16, -1e-16, -1e-16]
+    assert hi["D2"].tolist() == [5e-16, 1e-16, 1e-16]
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_pr_extremes_in_both_orders(order):
+    """The chain's largest current into the node is the greatest of its I-V, the largest
+    out of it minus the least, with the curve given in either order; a curve of one sign
+    gives a negative figure for the other direction."""
+    i = np.array([3e-15, -1e-15, 5e-16, -2.5e-16])[::order]
+    assert L.pr_extremes(i) == {"i_max_into_node_a": 3e-15, "i_max_out_of_node_a": 1e-15}
+    assert L.pr_extremes(np.array([1e-15, 2e-15])[::order]) == {"i_max_into_node_a": 2e-15,
+                                                                 "i_max_out_of_node_a": -1e-15}
+
+
+def _mim(nets, w, l, m=1):
+    return types.SimpleNamespace(nets=nets, w_um=w, l_um=l, m=m)
+
+
+@pytest.mark.parametrize("resolved", [True, False])
+def test_cap_figures_gain_range_runs_from_the_least_gain_up(resolved):
+    """The gain at each frequency is a range from the least gain (at the greatest
+    conductance the chain can have: the figure, or its bound where it is not resolved)
+    to the greatest (the figure again, or the ideal passband with no conductance); f_low's
+    bound is that of the greatest conductance. Checked against |s Cin / (s Cf + G)|
+    written out here."""
+    g, cap = 2e-13, "cap_typ"
+    model = L.mim_model(cap)
+    mims = [_mim(("INP", "XP"), 20.0, 20.0, 4), _mim(("OUTN", "XP"), 10.0, 10.0, 1)]
+    cin, cf = L.mim_cap(model, 20.0, 20.0, 4, 27.0), L.mim_cap(model, 10.0, 10.0, 1, 27.0)
+    res = {"op": {"g_pr_resolved": resolved, "g_pr_max_s": g, "i_pr_a": 1e-15},
+           "devices": [{"s_gate_a2_hz": 1e-31}], "c_gate_f": 1e-15,
+           "antenna_diode": {"on_node": False, "s_a2_hz": 0.0}}
+    out = L.cap_figures(res, mims, [cap], 27.0, [0.5, 5.0], (0.5, 100.0), {cap: model})[cap]
+
+    def gain(f, gg):
+        w = 2 * math.pi * f
+        return 20 * math.log10(cin * w / math.sqrt((w * cf) ** 2 + gg ** 2))
+
+    for f in (0.5, 5.0):
+        lo, hi = out["gain_range_db"][f"{f:g}"]
+        assert lo == pytest.approx(gain(f, g), abs=1e-9)
+        assert hi == pytest.approx(gain(f, g if resolved else 0.0), abs=1e-9)
+        assert lo <= hi and (lo == hi) == resolved
+    assert lo < 20 * math.log10(cin / cf) - 1e-3          # the bound's gain at 5 Hz is below the passband
+    assert out["f_low_max_hz"] == pytest.approx(g / (2 * math.pi * cf), rel=1e-12, abs=0)
+    assert out["f_low_hz"] == (out["f_low_max_hz"] if resolved else None)
+
+
+def _corner_for_runs(cid, v_x, i_dev, i_a, g=1e-13, c_gate=1e-15):
+    return {"id": cid, "op": {"exists": True, "in_range": True, "v_x": v_x, "g_pr_resolved": True,
+                              "g_pr_s": g, "g_pr_max_s": g, "i_dev_a": i_dev},
+            "devices": [{"i_a": x} for x in i_a], "c_gate_f": c_gate}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_compare_runs_tolerance_is_relative_to_the_larger(swap):
+    """The option check's relative tolerance is taken of the larger magnitude: V_x 0.2 and
+    0.221 V (0.021 V apart: within 10 % of 0.221, not of 0.2) agree at rel 0.1, in either
+    run's order; 0.2 and 0.25 V do not. The devices' current is judged against the largest
+    device current when that is larger: 1.0e-14 and 1.5e-14 A agree with a 1e-12 A device
+    beside a 1e-15 A one (in both orders), not with devices of 1e-15 A only."""
+    def check(a, b, **kw):
+        x, y = (b, a) if swap else (a, b)
+        return L.compare_runs({"corners": [_corner_for_runs("tt/27C", **{**kw, **x})]},
+                              {"corners": [_corner_for_runs("tt/27C", **{**kw, **y})]}, 0.1)
+
+    base = dict(i_dev=1e-14, i_a=[1e-12, -1e-15])
+    assert check({"v_x": 0.2}, {"v_x": 0.221}, **base) == []
+    assert [m.split(":")[0] for m in check({"v_x": 0.2}, {"v_x": 0.25}, **base)] == ["tt/27C v_x"]
+    for i_a in ([1e-12, -1e-15], [-1e-15, 1e-12]):
+        assert check({"i_dev": 1e-14}, {"i_dev": 1.5e-14}, v_x=0.2, i_a=i_a) == []
+    bad = check({"i_dev": 1e-14}, {"i_dev": 1.5e-14}, v_x=0.2, i_a=[1e-15, -1e-15])
+    assert [m.split(":")[0] for m in bad] == ["tt/27C i_dev"]
+
+
+def _table_corner(noise: dict):
+    caps = {}
+    for cap, nz in noise.items():
+        caps[cap] = {"f_low_resolved": True, "f_low_hz": 0.2, "f_low_max_hz": 0.2,
+                     "gain_range_db": {"0.5": [25.0, 25.0], "5": [26.0, 26.0], "100": [26.02, 26.02]},
+                     "noise_uvrms": {"total": nz}}
+    return {"id": "tt/27C", "op": {"v_x": 0.2, "exists": True, "in_range": True, "i_dev_a": 1e-15,
+                                   "g_pr_resolved": True, "r_pr_ohm": 1e13},
+            "range": {"lo_v": 0.1, "hi_v": 0.26},
+            "pr": {"i_max_into_node_a": 3.5e-15, "i_max_out_of_node_a": 1.25e-15}, "cap": caps}
+
+
+@pytest.mark.parametrize("noise", [{"cap_typ": 9.25, "cap_bcs": 1.5, "cap_wcs": 0.5},
+                                   {"cap_typ": 0.5, "cap_bcs": 9.25, "cap_wcs": 1.5},
+                                   {"cap_typ": 1.5, "cap_bcs": 0.5, "cap_wcs": 9.25}])
+def test_table_prints_the_highest_noise_over_the_cap_corners(noise):
+    """The printed table's noise column is the highest of the CAP corners' figures,
+    wherever it stands among them; the chain's largest currents in and out are printed as
+    given (3.5 and 1.25 fA, to 0.1 fA)."""
+    line = L.table({"corners": [_table_corner(noise)]}).splitlines()[1]
+    assert line.split()[-1] == "9.25"
+    assert "   3.5f/   1.2f" in line
 
 
 # ------------------------------------------------------------ the gate (command's exit code)

@@ -12,10 +12,13 @@ specification's CI corners:
 - a short transient of a five-stage inverter ring: period within 1 %.
 
 The tolerances are stated here and are not eased to make a run pass. The
+build is reused only when it is newer than every one of its inputs (checked on
+files with set times, the inputs in both orders). The
 tighter comparison of a whole bench (production settings on this build
 against tight settings on the kit build) is in tests/test_bench_settings.py.
 """
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -158,3 +161,19 @@ def test_limited_build_differs_from_kit_file(osdi):
     kit_osdi = kit.kit_root() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
     assert osdi.is_file() and kit_osdi.is_file()
     assert not str(osdi.resolve()).startswith(str(kit.kit_root().resolve()))
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_build_is_reused_only_when_newer_than_every_input(tmp_path, order):
+    """The built model is reused only when it is newer than the newest of its inputs: with
+    one input older and one newer than the build (listed in either order) it is stale;
+    newer than both it is reused; a missing build is stale."""
+    old, new, target = tmp_path / "old.va", tmp_path / "new.va", tmp_path / "m.osdi"
+    for p, t in ((old, 1_000_000), (target, 2_000_000), (new, 3_000_000)):
+        p.write_text(p.name)
+        os.utime(p, (t, t))
+    inputs = [old, new][::order]
+    assert not models.up_to_date(target, inputs)
+    os.utime(target, (4_000_000, 4_000_000))
+    assert models.up_to_date(target, inputs)
+    assert not models.up_to_date(tmp_path / "none.osdi", inputs)

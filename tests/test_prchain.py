@@ -11,6 +11,9 @@ solution by shooting on a device table, and that solution against independent on
   middle-node table-and-Newton method (tests/cases/prchain/pair_0e3bd4c.json); and at
   ff/70C, where the currents are picoamperes and ngspice's own operating point of a
   chain converges, six pairs against ngspice's solution of the whole chain.
+* The choices at the final bracket on unequal inputs in both orders: the end nearer the
+  far end's target, the input current's tolerance (of the larger magnitude, or the floor),
+  and the far end's least and greatest reach named when no state exists.
 """
 
 import dataclasses
@@ -187,3 +190,48 @@ def test_six_pairs_against_ngspice_at_ff_70C(tmp_path):
     # ngspice's i(VX) is the current through VX from + to -, i.e. the current the chain puts INTO X
     assert sol.i_into_x == pytest.approx(i_ng, rel=0.05, abs=0)
     assert not sol.i_into_x == pytest.approx(-i_ng, rel=0.05, abs=0)
+
+
+# ------------------------------------------------------------------ selections at the bracket,
+# on unequal inputs in both orders
+
+
+def test_nearer_end_is_the_least_residual_in_both_orders():
+    """Of the final bracket's two ends, the one whose far end lies nearer its target (the
+    least |residual|, of either sign) is taken, in both orders; a tie keeps the first."""
+    a, b = (-2e-6, ["a"], 1e-15, 0), (5e-7, ["b"], 1.1e-15, 0)
+    assert prchain.nearer(a, b) is b and prchain.nearer(b, a) is b
+    c = (3e-6, ["c"], 1e-15, 0)
+    assert prchain.nearer(a, c) is a and prchain.nearer(c, a) is a
+    d = (2e-6, ["d"], 1e-15, 0)
+    assert prchain.nearer(a, d) is a and prchain.nearer(d, a) is d
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_currents_differ_relative_to_the_larger_or_the_floor(order):
+    """The input current is decided when the bracket's two ends agree within i_rel of the
+    larger magnitude or i_abs, whichever is more: 1.0 and 1.105 pA agree at i_rel 0.1
+    (0.105 pA within 0.1105, though past 0.1 of the smaller), 1.0 and 1.2 pA do not; with
+    currents near zero the floor i_abs governs (0.5 fA apart within 1 fA, 2 fA apart not);
+    each pair in both orders."""
+    def differ(a, b):
+        return prchain.currents_differ(*(a, b)[::order], 0.1, 1e-15)
+    assert not differ(1e-12, 1.105e-12)
+    assert differ(1e-12, 1.2e-12)
+    assert not differ(1e-16, 6e-16)
+    assert differ(1e-16, 2.1e-15)
+
+
+@pytest.mark.parametrize("sense", [+1, -1])
+def test_no_state_names_the_far_ends_least_and_greatest_reach(monkeypatch, sense):
+    """Where the far end cannot reach its target inside the grid, the message gives the
+    least and the greatest far-end voltage the scan reached, in that order, whether the
+    far end rises or falls with V(M0)."""
+    t = analytic_table()
+
+    def shoot(_t, _pairs, v_x, vm):
+        vn = 0.3 + sense * 0.1 * (vm - 0.2)          # 0.26 to 0.34 V over the grid -0.2..0.6 V
+        return vn, [vm], 0.0, 0
+    monkeypatch.setattr(prchain, "_shoot", shoot)
+    with pytest.raises(prchain.ChainError, match=r"far end reached 0\.2600 to 0\.3400 V"):
+        prchain.solve(t, 1, 0.2, 0.45)

@@ -8,6 +8,15 @@ values chosen here, unequal and in every rotation over the corners, so the
 expected worst is known without iftrip.spec. The failure cases each remove or
 garble one input (the garbled files this project wrote for it, a JSON file cut short and one
 that is not JSON, are in tests/cases/results/).
+
+The tests at the end work on inputs constructed in the test (and on
+tests/cases/report/lowfreq_acnet_meta.json, the low-frequency analysis' and the AC bench's
+part of the main job's results cut to two analysis corners and two AC points), not on the
+main job's outputs: each worst, least or greatest value that the results or the report
+select (the worst corner of a bench row, the least and greatest antenna-diode current, the
+shortest and longest step run, the largest device current) on unequal inputs in more than
+one order, each limit that lists an item just past and just inside it, and the sense (≤ or
+≥) of each bound the report prints.
 """
 
 from __future__ import annotations
@@ -983,3 +992,180 @@ def test_main_report_has_no_zero_hz_or_infinite_cells():
     text = (ROOT / "build" / "report.md").read_text(encoding="utf-8") if (ROOT / "build" / "report.md").is_file() \
         else pytest.fail("build/report.md is missing: run the main job first")
     assert "| 0 Hz |" not in text and "inf Ω" not in text and "n/a" not in text
+
+
+# ------------------------------------------------- worst, least and greatest values on unequal inputs
+
+def _sim(values_by_row, corners, reverse_runs=False):
+    runs = [{"corner": c, "wall_s": 10.0,
+             "figures": {KEYS[rid]: values_by_row[rid][i] for rid in KEYS}} for i, c in enumerate(corners)]
+    return {"source": "schematic", "runs": runs[::-1] if reverse_runs else runs}
+
+
+@pytest.mark.parametrize("rot", [0, 1, 2])
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("reverse_runs", [False, True])
+def test_sim_rows_worst_corner_on_unequal_figures_in_every_order(spec, rot, reverse, reverse_runs):
+    """iftrip.results.sim_rows on a constructed bench file (no build outputs): unequal figures
+    in every order over the corners and both orders of the runs; the value and worst corner of
+    each row are the least margin's (least bandwidth, greatest power, gain farthest from 26 dB)."""
+    from iftrip.results import sim_rows
+    ci = spec.corner_ids("ci_short")
+    base = {"gain": [25.9, 25.2, 26.5], "bandwidth": [900.0, 300.0, 2000.0], "power": [40.0, 10.0, 120.0]}
+    worst = {"gain": 25.2, "bandwidth": 300.0, "power": 120.0}
+    vals = {}
+    for rid, v in base.items():
+        v = v[rot:] + v[:rot]
+        vals[rid] = v[::-1] if reverse else v
+    out = sim_rows(spec, _sim(vals, ci, reverse_runs), Path("sim.json"))
+    for rid, w in worst.items():
+        assert out[rid]["value"] == w, (rid, vals[rid])
+        assert out[rid]["worst_corner"] == ci[vals[rid].index(w)]
+
+
+@pytest.mark.parametrize("perm", [(0, 1, 2), (2, 1, 0), (1, 0, 2), (2, 0, 1)])
+def test_antenna_diode_entry_names_least_and_greatest_current_in_both_orders(perm):
+    """The unmet list's antenna-diode entry (results.antenna_diode_listed, as lowfreq_meta
+    writes it) on unequal diode currents of both signs, in several orders: the least |current|
+    (0.5 pA) and the greatest (5 pA, a negative current) with their points."""
+    from iftrip.results import antenna_diode_listed, antenna_diode_span
+    pts = [{"id": "tt/27C", "i_at_op_a": -5e-12}, {"id": "ff/70C", "i_at_op_a": 2e-12},
+           {"id": "ss/0C", "i_at_op_a": -0.5e-12}]
+    ad = [pts[i] for i in perm]
+    least, greatest = antenna_diode_span(ad)
+    assert least["id"] == "ss/0C" and greatest["id"] == "tt/27C"
+    e = antenna_diode_listed(ad, ["ff/70C"], "make lowfreq")
+    assert "draws 0.5 pA (ss/0C) to 5 pA (tt/27C) at the operating point" in e["text"], e["text"]
+    assert "out of the working range at 1 of 3 corners (ff/70C)" in e["text"]
+
+
+@pytest.mark.parametrize("bound", [False, True])
+def test_noise_entry_just_past_the_limit(bound):
+    """The leakage-noise entry (results.noise_listed, as lowfreq_meta writes it): the analysis'
+    highest added noise just above the noise row's limit is listed with its figure and point,
+    marked '<=' where it is an upper bound; at the limit and just below it is not listed."""
+    from iftrip.results import noise_listed
+    spec = load_spec(SPEC)
+    row = spec.row("noise")
+    corners = [{"mos": "tt", "temp_c": 27.0, "cap": {"cap_typ": {"noise_uvrms": {"total": 1.2}, "noise_is_bound": False}}}]
+
+    def hn(v):
+        return {"noise_uvrms": v, "noise_is_bound": bound, "id": "ff/cap_bcs/70C"}
+    e = noise_listed(row, hn(row.limit * 1.002), [0.5, 100.0], corners, "make lowfreq")
+    assert e is not None and e["id"] == "noise_from_leakage"
+    assert f"add {'<= ' if bound else ''}{row.limit * 1.002:.3g} µVrms at ff/cap_bcs/70C" in e["text"], e["text"]
+    assert "least over corners 1.2 µVrms at tt/cap_typ/27C" in e["text"]
+    for v in (row.limit, row.limit * 0.998):
+        assert noise_listed(row, hn(v), [0.5, 100.0], corners, "make lowfreq") is None
+
+
+@pytest.mark.parametrize("slopes,to_zero", [([-50.0, -200.0], 0.5), ([-200.0, -50.0], 2.0)])
+def test_drift_acceptance_distance_to_zero_uses_the_last_step_s_slope(spec, slopes, to_zero):
+    """The acceptance table's 'distance to the drift's zero' is the slow state's rate over the
+    slope of the search's last step (the report's column says so), in both orders of two
+    unequal slopes."""
+    from iftrip.results import drift_acceptance
+    rows = _acc_rows({"tt": (0.1, 0.0)})
+    rows[0]["slow_state"]["steps"] = [{"slope_per_s": s} for s in slopes]
+    acc = drift_acceptance(spec, rows)
+    assert acc["corners"][0]["x_cm_to_zero_mv"] == pytest.approx(to_zero)
+
+
+@pytest.mark.parametrize("arrange", ["as_given", "reversed", "shortest_extracted", "longest_extracted"])
+def test_report_step_run_span_in_every_arrangement(arrange):
+    """The report's 'each step run covers A to B' (report.step_span_text, as render prints it):
+    the shortest and the longest step run of unequal lengths, wherever they stand."""
+    runs = {"schematic": [{"tstop_s": 4.2e-3, "corner": "tt"}, {"tstop_s": 6.1e-3, "corner": "ss"}],
+            "extracted": [{"tstop_s": 5.0e-3, "corner": "ff"}]}
+    short, long_ = ("tt", "schematic"), ("ss", "schematic")
+    if arrange == "reversed":
+        runs = {k: v[::-1] for k, v in reversed(list(runs.items()))}
+    elif arrange == "shortest_extracted":
+        runs["extracted"][0]["tstop_s"] = 3.3e-3
+        short = ("ff", "extracted")
+    elif arrange == "longest_extracted":
+        runs["extracted"][0]["tstop_s"] = 7.4e-3
+        long_ = ("ff", "extracted")
+    lo = {"tt": 4.2, "ff": 3.3}[short[0]]
+    hi = {"ss": 6.1, "ff": 7.4}[long_[0]]
+    assert report.step_span_text(runs) == f"{lo:g} ms ({short[0]}, {short[1]}) to {hi:g} ms ({long_[0]}, {long_[1]})"
+
+
+@pytest.mark.parametrize("perm", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_report_largest_device_current_in_several_orders(perm):
+    """The low-frequency table's 'largest device current' (report.largest_device): the device
+    with the largest |current| (a negative one here), whatever the order of the devices."""
+    devs = [{"name": "XMP1P", "i_a": 3e-14}, {"name": "XMN1P", "i_a": -2.8e-13}, {"name": "XMPCA", "i_a": 1e-13}]
+    assert report.largest_device([devs[i] for i in perm])["name"] == "XMN1P"
+
+
+REPORT_CASE = ROOT / "tests" / "cases" / "report" / "lowfreq_acnet_meta.json"
+
+
+def _bounds_meta(bound):
+    """The report's case (the low-frequency analysis and AC bench meta of the main job's
+    results, two analysis corners and two AC points) with every figure that may be a bound set
+    to a bound (``bound``) or to a resolved value."""
+    meta = jload(REPORT_CASE)
+    for c in meta["lowfreq"]["corners"]:
+        o, p = c["op"], c["pr"]
+        o.update(g_pr_resolved=not bound, r_pr_ohm=None if bound else 1.46e12, r_pr_min_ohm=2e12)
+        p.update(g_zero_bias_resolved=not bound, r_zero_bias_ohm=None if bound else 3.1e12,
+                 r_zero_bias_abs_min_ohm=5e12)
+        for f in c["cap"].values():
+            f.update(f_low_resolved=not bound, f_low_hz=None if bound else 0.5, f_low_max_hz=0.818,
+                     noise_is_bound=bound)
+    v = meta["lowfreq"]["verdicts"]
+    v["least_gain"]["gain_is_bound"] = bound
+    v["highest_f_low"]["f_low_resolved"] = not bound
+    v["highest_noise"]["noise_is_bound"] = bound
+    for pt in meta["acnet"]["points"]:
+        pt["feed"]["bench"].update(f_low_is_bound=bound, f_low_hz=0.25, f_low_max_hz=0.3)
+        pt["analysis"].update(f_low_resolved=not bound, f_low_hz=None if bound else 0.5, f_low_max_hz=0.818)
+    for k in ("f_low_highest_bench_hz", "f_low_highest_analysis_hz"):
+        meta["acnet"]["summary"][k]["is_bound"] = bound
+    return meta
+
+
+def _cells(line):
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+@pytest.mark.parametrize("bound", [True, False])
+def test_report_prints_each_bound_with_its_sense_and_ranges_least_first(monkeypatch, bound):
+    """The low-frequency and AC bench sections (report.lowfreq_section, acnet_section) on the
+    report's case: a resistance below the resolution is printed as a lower bound (≥), a lower
+    corner and the added noise as upper bounds (≤), the least gain as a lower bound (≥), each
+    only where the figure is a bound; the working range and the operating point's bounds are
+    printed least first."""
+    monkeypatch.setattr(report, "drift_section", lambda meta: [])
+    meta = _bounds_meta(bound)
+    out = report.lowfreq_section(meta, load_spec(SPEC))
+    text = "\n".join(out)
+    for c in meta["lowfreq"]["corners"]:
+        row = _cells(next(ln for ln in out if ln.startswith(f"| {c['id']} | ")))
+        r, b = c["range"], c["op"]["bounds"]
+        assert row[2].startswith(f"{r['lo_v'] * 1e3:.0f}–{r['hi_v'] * 1e3:.0f} mV") and r["lo_v"] < r["hi_v"]
+        assert f"[{b['lo']['v_x'] * 1e3:.0f}–{b['hi']['v_x'] * 1e3:.0f}]" in row[3]
+        assert row[9] == ("≥ 2 TΩ" if bound else "1.46 TΩ")
+        assert row[10] == ("≥ 5 TΩ (magnitude)" if bound else "3.1 TΩ")
+        for cap in c["cap"]:
+            crow = _cells(next(ln for ln in out if ln.startswith(f"| {c['mos']}/{cap}/{c['temp_c']:g}C | ")))
+            assert crow[2] == ("≤ 818 mHz" if bound else "500 mHz")
+            assert crow[6].count("≤ ") == (2 if bound else 0)
+    v = meta["lowfreq"]["verdicts"]
+    assert f"; least {'≥ ' if bound else ''}{v['least_gain']['gain_db']:.2f} dB" in text
+    assert f"Highest lower -3 dB frequency: {'≤ ' if bound else ''}{v['highest_f_low']['f_low_max_hz']:.3g} Hz" in text
+    assert f"Highest added noise: {'≤ ' if bound else ''}{v['highest_noise']['noise_uvrms']:.3g} µVrms" in text
+    assert "given as a lower bound (≥, " in text and "the lower -3 dB frequency as an upper bound (≤)" in text
+    ac = out[next(i for i, ln in enumerate(out) if ln.startswith("### The analysis checked by an AC bench")):]
+    for pt in meta["acnet"]["points"]:
+        row = _cells(next(ln for ln in ac if ln.startswith(f"| {pt['id']} | ")))
+        assert row[2] == ("≤ 300 mHz / ≤ 818 mHz" if bound else "250 mHz / 500 mHz")
+    sm = meta["acnet"]["summary"]
+    mark = "≤ " if bound else ""
+    assert (f"Highest lower corner, bench: {mark}{sm['f_low_highest_bench_hz']['value']:.4g} Hz at "
+            f"{sm['f_low_highest_bench_hz']['at']}; analysis: {mark}"
+            f"{sm['f_low_highest_analysis_hz']['value']:.4g} Hz") in text
+    if not bound:
+        assert not any(("≤" in ln or "≥" in ln) for ln in out if ln.startswith("| "))

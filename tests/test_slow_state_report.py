@@ -104,3 +104,21 @@ def test_main_report_needs_the_committed_summary(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "SLOW_STATE", tmp_path / "missing.md")
     with pytest.raises(ValueError, match="slow_state|missing"):
         report.drift_section(meta)
+
+
+@pytest.mark.parametrize("rot", [0, 1, 2])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_writer_prints_the_largest_default_gmin_change_in_every_order(rot, reverse):
+    """The summary's 'changed ... by at most X mV/ms' is the largest |change| that ngspice's
+    default gmin made: unequal changes (the largest a negative one) set on the schematic's three
+    corners of the case file in every order; the writer prints 0.03, the helper gives it too."""
+    full, sims = _full()
+    full = json.loads(json.dumps(full))
+    diffs = [0.002, -0.03, 0.01]
+    diffs = diffs[rot:] + diffs[:rot]
+    diffs = diffs[::-1] if reverse else diffs
+    for c, d in zip(full["schematic"]["corners"], diffs):
+        c["gmin_default_artifact"]["x_cm"]["diff"] = d
+    assert report.largest_default_gmin_change(full) == 0.03
+    text = report.slow_state_markdown(full, sims, load_spec(SPEC))
+    assert "drift rate by at most 0.03 mV/ms against gmin 1e-16" in text

@@ -267,12 +267,17 @@ def test_null_and_nan_figures_fail(spec, tmp_path):
 
 # value and worst_corner must be the worst of per_corner: min for max swapped fails
 
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("rid,figs", [
     ("bandwidth", {CI[0]: 900.0, CI[1]: 300.0, CI[2]: 2000.0}),   # min row: least is worst
     ("power", {CI[0]: 40.0, CI[1]: 10.0, CI[2]: 120.0}),          # max row: greatest is worst
     ("gain", {CI[0]: 26.0, CI[1]: 25.2, CI[2]: 26.4}),            # window: farthest from 26
 ])
-def test_reported_worst_must_be_the_worst(spec, tmp_path, rid, figs):
+def test_reported_worst_must_be_the_worst(spec, tmp_path, rid, figs, order):
+    """A results entry whose worst corner and value are the worst of its per-corner figures
+    passes; one naming the best entry, or the right corner with the best value, is refused;
+    the figures in both orders over the corners."""
+    figs = dict(zip(figs, list(figs.values())[::order]))
     row = spec.row(rid)
     d = passing_results(spec)
     good = measurement(spec, rid, "schematic", figs)
@@ -415,3 +420,51 @@ def test_listed_not_a_list_fails(spec, tmp_path):
     data["listed"] = {"id": "x"}
     rc, rep = check(spec, write(tmp_path, data))
     assert rc == 1
+
+
+# the figure each row prints: the worst of its corners, on unequal figures in every order
+
+def _orders(v):
+    return [tuple(v[r:] + v[:r])[::s] for r in range(len(v)) for s in (1, -1)]
+
+
+# row: (unequal figures, the worst of them, as the list prints it)
+MET = {"bandwidth": ([900.0, 300.0, 2000.0], 300.0, "300 Hz"), "power": ([40.0, 10.0, 120.0], 120.0, "120 nW"),
+       "gain": ([25.9, 25.2, 26.5], 25.2, "25.2 dB")}
+MISSED = {"bandwidth": ([900.0, 15.0, 10.0], 10.0, "10 Hz"), "power": ([600.0, 10.0, 900.0], 900.0, "900 nW"),
+          "gain": ([27.8, 26.0, 24.0], 24.0, "24 dB")}
+
+
+@pytest.mark.parametrize("k", range(6))
+def test_printed_figure_of_a_met_row_is_its_worst_in_every_order(spec, tmp_path, k):
+    """A met row's line in the list ('met: worst X at corner') names the least margin's figure
+    and corner (least bandwidth, greatest power, gain farthest from 26 dB) for unequal figures
+    in each of the six orders over the corners."""
+    d = passing_results(spec)
+    want = {}
+    for rid, (vals, w, txt) in MET.items():
+        v = _orders(vals)[k]
+        d["rows"][rid][0] = measurement(spec, rid, "schematic", dict(zip(CI, v)))
+        want[rid] = f"met: worst {txt} at {CI[v.index(w)]} [schematic]"
+    code, rep = check(spec, write(tmp_path, d))
+    assert code == 0, rep.check_failures
+    for rid, w in want.items():
+        line = next(m for m in rep.met if m.startswith(f"{rid}: "))
+        assert w in line, (w, line)
+
+
+@pytest.mark.parametrize("k", range(6))
+def test_printed_figure_of_a_missed_row_is_its_worst_in_every_order(spec, tmp_path, k):
+    """A missed row's line ('missed: X at corner') names the worst figure and its corner for
+    unequal figures in each of the six orders, two of three corners past the limit."""
+    d = passing_results(spec)
+    want = {}
+    for rid, (vals, w, txt) in MISSED.items():
+        v = _orders(vals)[k]
+        d["rows"][rid][0] = measurement(spec, rid, "schematic", dict(zip(CI, v)))
+        want[rid] = f"missed: {txt} at {CI[v.index(w)]} [schematic] (misses at 2 of 3 corners)"
+    code, rep = check(spec, write(tmp_path, d))
+    assert code == 1
+    text = unmet.render(rep, SPEC, "results.json")
+    for rid, w in want.items():
+        assert w in text, (w, [u for u in rep.unmet if f"] {rid} (" in u])

@@ -94,6 +94,12 @@ from .netlist import NetlistError, combined_summary, flatten, read_netlist
 TIMEOUT_S = 1800
 WIDTH_RTOL = 1e-6
 
+
+def widths_differ(a: float, b: float) -> bool:
+    """True when two total widths differ by more than WIDTH_RTOL of the larger."""
+    return abs(a - b) > WIDTH_RTOL * max(abs(a), abs(b))
+
+
 # The runner's log, as run_lvs.py writes it (setup_logging, emit_important_summary,
 # _emit_summary_table in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py).
 _RUNNER_LINE = re.compile(r"^\d{2}-[A-Za-z]{3}-\d{4} \d{2}:\d{2}:\d{2} \| "
@@ -489,7 +495,7 @@ def parse_lvs_run(run_dir, gds, cdl, topcell: str, declared_pins: list[str]) -> 
         for model in sorted(set(res.expected_width_um) | set(res.extracted_width_um)):
             a = res.expected_width_um.get(model, 0.0)
             b = res.extracted_width_um.get(model, 0.0)
-            if abs(a - b) > WIDTH_RTOL * max(abs(a), abs(b)):
+            if widths_differ(a, b):
                 errs.append(f"total W of {model}: layout {b:.6g} um, schematic {a:.6g} um")
         for model in sorted(set(res.expected_mult) | set(res.extracted_mult)):
             if model in exp and exp[model]["width"]:

@@ -1,5 +1,6 @@
 """LVS gate: the clean cell passes; W just past the deck's tolerance, a port swap in
-the .SUBCKT line, a Metal1 short and every garbled input fail."""
+the .SUBCKT line, a Metal1 short and every garbled input fail; the total-width
+comparison's tolerance is relative to the larger width, in both orders."""
 from __future__ import annotations
 
 import json
@@ -9,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from iftrip.signoff.lvs import main as lvs_main
-from iftrip.signoff.lvs import parse_lvs_run, run_lvs
+from iftrip.signoff.lvs import WIDTH_RTOL, parse_lvs_run, run_lvs, widths_differ
 from signoff_helpers import PINS, TOP, copy_run
 
 
@@ -54,6 +55,17 @@ def test_metal1_short_fails(lvs_short):
 
 
 # ---- garbled inputs: each must fail -----------------------------------------
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_total_widths_compared_relative_to_the_larger(order):
+    """Total widths agree within WIDTH_RTOL (1e-6) of the larger: 100 and 100.0001 um
+    (1e-4 um apart, past 1e-6 of 100, within 1e-6 of 100.0001) agree in both orders;
+    100 and 100.00011 um do not, nor does a width against none (0)."""
+    assert WIDTH_RTOL == 1e-6
+    assert not widths_differ(*(100.0, 100.0001)[::order])
+    assert widths_differ(*(100.0, 100.00011)[::order])
+    assert widths_differ(*(100.0, 0.0)[::order])
+
 
 @pytest.fixture
 def clean_copy(lvs_clean, tmp_path):
