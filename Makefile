@@ -58,8 +58,11 @@ SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 .PHONY: all help venv netlist models sim layout drc lvs pex postsim area guardring results report \
         unmet check test mc300 clean print-env lowfreq acnet drift drift-full lowfreq-long cases
 
+# a rule's description follows '## ' on its rule line; continuation lines are joined first, so a
+# description after a rule's long prerequisite list is read too
 help: ## list the targets
-	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 12
+	@awk '/\\$$/ { sub(/\\$$/, ""); buf = buf $$0; next } { print buf $$0; buf = "" }' $(MAKEFILE_LIST) \
+	    | grep -E '^[a-z0-9-]+:.*## ' | sed -E 's/:.*## /\t/' | expand -t 12
 	@echo "variables: JOBS=$(JOBS) PY=$(PY) SPEC=$(SPEC) PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE)"
 
 print-env: ## print PDK_ROOT and PYTHON_EXE as this Makefile resolves them
@@ -156,7 +159,7 @@ $(B)/sim/drift_extracted.json: $(B)/signoff/pex.json $(B)/signoff/lvs.json $(OSD
 	$(PY) -m iftrip.drift --spec $(SPEC) --netlist $(PEXNET) --source extracted --out $@ --form short \
 	    --lowfreq $(B)/lowfreq/lowfreq.json --jobs $(JOBS)
 
-# review time, not in CI (about 13 minutes per netlist with three ngspice runs at a time): the
+# review time, not in CI (its runs' wall times are in reports/slow_state.md, which it writes): the
 # full form (200 periods, the default-gmin run, the short form against the full), the search
 # for the slow steady state and the step bench from it; writes the committed summary
 # reports/slow_state.md, which the main job's report quotes with its commit and date
@@ -211,12 +214,12 @@ test: all ## the tests: pytest, the handed-over cases, then the row check on the
 	$(MAKE) --no-print-directory cases
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json --check
 
-# Cases handed over with the issues, in the shared folder beside the repository
+# Cases handed over in the shared folder beside the repository
 # (IFTRIP_SHARED overrides it). Each run.sh is run from the project's root after the main
 # job and exits 0 only when its expectation holds; a missing case fails. The list is fixed.
 SHARED  ?= $(if $(IFTRIP_SHARED),$(IFTRIP_SHARED),../shared)
 CASES   := c-drc-empty c-lowfreq-undecided c-antenna-diode-inputs
-cases: all ## run the handed-over cases (../shared/cases: $(CASES)); fails if one is missing or fails
+cases: all ## run the handed-over cases of ../shared/cases (the list CASES); fails if one is missing or fails
 	@fail=0; for c in $(CASES); do \
 	    f=$(SHARED)/cases/$$c/run.sh; \
 	    if [ ! -f "$$f" ]; then echo "cases: $$c: FAIL: $$f is missing"; fail=1; continue; fi; \

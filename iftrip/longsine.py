@@ -261,7 +261,7 @@ def choose_corner(sim, corners) -> tuple[Corner, dict]:
     why = (f"longest measured oscillation period among the CI corners ({periods[best] * 1e6:.1f} us against "
            + ", ".join(f"{k} {v * 1e6:.2f} us" for k, v in periods.items() if k != best)
            + "): the fewest time steps per simulated second, the cheapest corner for a 0.2 s-period sine")
-    return corner, {"periods_s": periods, "chosen": best, "why": why, "sim": str(sim),
+    return corner, {"periods_s": periods, "chosen": best, "why": why, "sim": provenance.repo_path(sim),
                     "sim_commit": data.get("commit"), "sim_netlist": data.get("netlist")}
 
 
@@ -335,7 +335,7 @@ def read_slow_state(lowfreq, corner: Corner) -> dict:
                 nodes.setdefault(mirror_name(k), float(v))
     return {"lowfreq_corner": c.get("id"), "v_x": float(v_x), "pr_nodes": nodes, "pr_nodes_given": pr is not None,
             "range": {"lo_v": float(lo), "hi_v": float(hi)}, "v_rm_analysis": op.get("v_rm"),
-            "lowfreq": str(lowfreq), "lowfreq_commit": lf.get("commit"), "lowfreq_netlist": lf.get("netlist")}
+            "lowfreq": provenance.repo_path(lowfreq), "lowfreq_commit": lf.get("commit"), "lowfreq_netlist": lf.get("netlist")}
 
 
 def start_state(final_state: dict, slow: dict, dx: float = 0.0) -> dict:
@@ -835,9 +835,10 @@ def run_all(spec_path, netlist, lowfreq, sim, out, report, run_root, settings_pa
         raise
     for k, p in inputs.items():
         if not p.is_file():
-            notes.append(f"{k} file {p} was removed during the runs")
+            notes.append(f"{k} file {provenance.repo_path(p)} was removed during the runs")
         elif sha256(p) != hashes0[k]:
-            notes.append(f"{k} file {p} changed during the runs (the runs used the copy and values read at the start)")
+            notes.append(f"{k} file {provenance.repo_path(p)} changed during the runs (the runs used the copy and values read "
+                         "at the start)")
     commit1 = provenance.commit()
     if commit1 != commit0:
         notes.append(f"the commit changed during the runs: {commit0} at the start, {commit1} at the end")
@@ -854,8 +855,9 @@ def run_all(spec_path, netlist, lowfreq, sim, out, report, run_root, settings_pa
         "signal": {k: v for k, v in signal.items() if k not in ("thd_row", "gain_row")} | {"vin_cm_v": ctx.st["vin_cm_v"]},
         "corner": {"id": corner.id, "name": corner.name, "mos": corner.mos, "cap": corner.cap,
                    "temp_c": corner.temp_c, "choice": choice},
-        "netlist": {"path": str(netlist), "sha256": hashes0["netlist"], "copy": str(netlist_copy)},
-        "input_sha256": hashes0, "lowfreq": str(lowfreq), "slow_state": slow,
+        "netlist": {"path": provenance.repo_path(netlist), "sha256": hashes0["netlist"],
+                    "copy": provenance.repo_path(netlist_copy)},
+        "input_sha256": hashes0, "lowfreq": provenance.repo_path(lowfreq), "slow_state": slow,
         "probe": {k: v for k, v in probe.items() if k != "state"} | {"nets": len(probe["state"])},
         "start_states": {"A": {"x_v": ic_a["XA.XP"], "what": "slow steady state (analysis op.v_x)"
                                + (", pseudo-resistor nodes from op.pr_nodes" if slow["pr_nodes"] else "")},

@@ -29,3 +29,13 @@ def commit(root: Path = ROOT) -> str:
         return h
     except (OSError, subprocess.SubprocessError):
         return "unknown"
+
+
+def repo_path(p, root: Path = ROOT) -> str:
+    """A path as a committed file may name it: relative to the repository where it lies
+    inside it (a clone elsewhere has the same relative path), else as given."""
+    q = Path(p)
+    try:
+        return q.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        return str(p)

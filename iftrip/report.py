@@ -161,7 +161,7 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               "the CI short form only (unmet list: full_corner_set); the low-frequency analysis and the AC network "
               "bench ran at every MOS corner at 0, 27 and 70 °C with every CAP corner.",
               "- The drift bench's full form, the search for the slow steady state and the step bench from "
-              "it: review time only (`make drift-full`, about 13 minutes per netlist); their summary is "
+              "it: review time only (`make drift-full`; the wall time of each of its runs is in the summary); their summary is "
               "committed and quoted above with the commit and date of its runs.",
               "- Monte Carlo: not built (unmet list).",
               "- Every row, cell, view and fault of the brief that is not built yet: see the unmet list "
@@ -405,13 +405,15 @@ def drift_section(meta: dict) -> list[str]:
     if not SLOW_STATE.is_file():
         raise ValueError(f"{SLOW_STATE} is missing: it is written by `make drift-full` and committed")
     body = SLOW_STATE.read_text(encoding="utf-8").splitlines()
-    m = re.search(r"at commit ([0-9a-f]{7,40})", "\n".join(body[:5]))
-    if not m:
-        raise ValueError(f"{SLOW_STATE}: no commit in its header")
+    # the commit of its runs (the "- schematic: `command` at commit X" lines), not of its writing
+    runs = dict(re.findall(r"^- (schematic|extracted): `[^`]*` at commit ([0-9a-f]{7,40})", "\n".join(body), re.M))
+    if set(runs) != {"schematic", "extracted"}:
+        raise ValueError(f"{SLOW_STATE}: no commit of its schematic and extracted runs")
     here = str(dr["schematic"]["commit"])
-    if not here.startswith(m.group(1)[:12]) and not m.group(1).startswith(here[:12]):
-        out += [f"**This summary was written at commit {m.group(1)}, not at this report's ({here}): its figures "
-                "are of the design of that commit (`make drift-full` was not rerun since).**", ""]
+    other = sorted({c for c in runs.values() if not here.startswith(c[:12]) and not c.startswith(here[:12])})
+    if other:
+        out += [f"**The runs of this summary were made at commit {', '.join(other)}, not at this report's ({here}): "
+                "its figures are of the design of that commit (`make drift-full` was not rerun since).**", ""]
     out += [ln.replace("# ", "#### ", 1) if ln.startswith("# ") else
             (ln.replace("## ", "#### ", 1) if ln.startswith("## ") else ln) for ln in body]
     out.append("")
@@ -423,8 +425,7 @@ def slow_state_markdown(full: dict, sims: dict, spec) -> str:
     and the step bench's results (today's figures, from the trip-point start)."""
     lines = ["# Slow steady state of the OTA inputs, and the step bench from it", "",
              f"Written by `{own_command()}` on {dt.date.today().isoformat()} at commit {commit()} from the "
-             "drift bench's full form (`make drift-full`; not run in CI: about 13 minutes per netlist "
-             "with three ngspice runs at a time):"]
+             "drift bench's full form (`make drift-full`; not run in CI; each run's wall time below):"]
     for src in ("schematic", "extracted"):
         d = full[src]
         if d.get("form") != "full" or not d.get("slow_step") or d.get("failures") or d.get("source") != src:

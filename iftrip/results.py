@@ -213,7 +213,7 @@ def collect(build: Path, spec_path=SPEC) -> dict:
     return {"schema": 1, "meta": meta, "rows": rows, "listed": listed}
 
 
-DRIFT_X_CM_MV = 5.0      # the bound on the input common mode's drift over one 5 Hz period
+DRIFT_X_CM_MV = 5.0      # the project's acceptance bound on the input common mode's drift over one 5 Hz period
 
 
 def drift_acceptance(spec, rows: list[dict]) -> dict:

@@ -1,7 +1,7 @@
 """The drift bench (iftrip/drift.py): its measurement, its checks and its gates.
 
 Fast tests on synthetic waveforms, on real ngspice raw files of a tiny linear deck
-(known drift, a few milliseconds of ngspice) and on hand-written fixtures in
+(known drift, a few milliseconds of ngspice) and on fixtures composed for these tests in
 tests/cases/drift/ (the interface of build/lowfreq/lowfreq.json, a drift result, a
 cut-down extraction):
 

@@ -84,11 +84,37 @@ def test_plain_make_runs_the_main_job(repo):
     assert not missing, f"the default goal's dry run lacks {missing}:\n{r.stdout[-3000:]}"
 
 
+def _phony_targets(makefile: Path) -> list[str]:
+    """The targets the Makefile declares .PHONY (continuation lines joined)."""
+    text = re.sub(r"\\\n", " ", makefile.read_text(encoding="utf-8"))
+    found = re.findall(r"^\.PHONY:(.*)$", text, re.M)
+    assert found, "no .PHONY line in the Makefile"
+    return [t for line in found for t in line.split()]
+
+
 def test_help_lists_the_targets(repo):
+    """`make help` lists every target the Makefile declares (each .PHONY target), also one
+    whose description follows a prerequisite list that runs over continuation lines."""
     r = make(repo, "help")
     assert r.returncode == 0, r.stderr
-    for t in ("all", "sim", "layout", "drc", "lvs", "pex", "postsim", "area", "report", "unmet", "test"):
-        assert re.search(rf"^{t}\s", r.stdout, re.M), f"make help does not list {t}"
+    targets = _phony_targets(repo / "Makefile")
+    for t in ("all", "sim", "layout", "drc", "lvs", "pex", "postsim", "area", "report", "unmet", "test",
+              "drift-full", "lowfreq-long", "cases"):
+        assert t in targets, f"{t} is not declared .PHONY"
+    for t in targets:
+        assert re.search(rf"^{re.escape(t)}\s", r.stdout, re.M), f"make help does not list {t}"
+
+
+def test_help_misses_a_target_whose_description_is_removed(repo):
+    """The check above can fail: with drift-full's description removed, help no longer
+    lists it."""
+    mk = repo / "Makefile"
+    text = mk.read_text(encoding="utf-8")
+    cut = "| $(VENV_DEP) ## drift bench, full form"
+    assert cut in text
+    mk.write_text(text.replace(cut, "| $(VENV_DEP) # drift bench, full form"), encoding="utf-8")
+    r = make(repo, "help")
+    assert r.returncode == 0 and not re.search(r"^drift-full\s", r.stdout, re.M)
 
 
 # --------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-"""The benches start from the slow steady state (issue 7, item 3).
+"""The benches start from the slow steady state (the drift bench's, see README.md, "The band the amplifier is for").
 
 * bench.slow_state_x reads the slow steady state per corner, strictly (a missing file,
   corner or state fails): from the drift bench's result (its one Newton step from the

@@ -130,7 +130,7 @@ def netlist(seed, n_devices):
     head = ["* Random netlist for the layout generator, written by",
             "* tests/cases/layout/make_random.py netlist(seed=%d, n_devices=%d):"
             % (seed, n_devices),
-            "* %d NMOS, %d PMOS and %d cap_cmim device lines.  Not a circuit; not edited by hand."
+            "* %d NMOS, %d PMOS and %d cap_cmim device lines.  Not a circuit; every line is the script's output."
             % (counts["nmos"], counts["pmos"], counts["cap"]),
             ".SUBCKT %s %s VDD VSS" % (cell, " ".join(ports))]
     return "\n".join(head + body + [".ENDS %s" % cell, ""])

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=1, n_devices=40):
-* 19 NMOS, 19 PMOS and 2 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 19 NMOS, 19 PMOS and 2 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_1 P1 P2 P3 VDD VSS
 MN1 P1 N10 N3 VSS sg13_lv_nmos W=2.38u L=13.225u
 MP1 N2 N9 N9 VDD sg13_lv_pmos W=2.555u L=2.115u

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=10, n_devices=80):
-* 37 NMOS, 41 PMOS and 2 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 37 NMOS, 41 PMOS and 2 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_10 P1 P2 P3 P4 P5 P6 VDD VSS
 MN1 VDD P3 N25 VSS sg13_lv_nmos W=0.525u L=0.285u
 MN2 N1 P6 VSS VSS sg13_lv_nmos W=5.92u L=0.435u

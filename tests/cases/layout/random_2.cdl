@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=2, n_devices=44):
-* 18 NMOS, 24 PMOS and 2 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 18 NMOS, 24 PMOS and 2 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_2 P1 P2 VDD VSS
 MN1 N1 P1 N2 VSS sg13_lv_nmos W=5.505u L=0.65u
 MN2 N6 P2 VSS VSS sg13_lv_nmos W=1.21u L=0.17u

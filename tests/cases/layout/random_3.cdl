@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=3, n_devices=48):
-* 18 NMOS, 24 PMOS and 6 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 18 NMOS, 24 PMOS and 6 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_3 P1 P2 P3 VDD VSS
 MP1 N11 N15 VDD VDD sg13_lv_pmos W=0.485u L=0.155u
 MP2 N10 N8 VDD VDD sg13_lv_pmos W=0.815u L=0.485u

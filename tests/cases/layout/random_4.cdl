@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=4, n_devices=53):
-* 23 NMOS, 26 PMOS and 4 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 23 NMOS, 26 PMOS and 4 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_4 P1 P2 P3 VDD VSS
 MN1 N5 N17 P3 VSS sg13_lv_nmos W=5.99u L=0.37u
 MP1 VSS N3 VDD VDD sg13_lv_pmos W=0.365u L=0.36u

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=5, n_devices=57):
-* 32 NMOS, 21 PMOS and 4 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 32 NMOS, 21 PMOS and 4 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_5 P1 P2 P3 P4 P5 P6 VDD VSS
 MN1 N10 P3 N18 VSS sg13_lv_nmos W=0.21u L=0.47u
 MP1 N3 P2 VDD VDD sg13_lv_pmos W=0.685u L=0.15u

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=6, n_devices=62):
-* 29 NMOS, 31 PMOS and 2 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 29 NMOS, 31 PMOS and 2 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_6 P1 P2 P3 P4 P5 P6 VDD VSS
 MN1 N14 N16 VSS VSS sg13_lv_nmos W=0.92u L=0.38u
 C1 N10 P6 cap_cmim w=10.975u l=5.475u m=5

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=7, n_devices=66):
-* 37 NMOS, 26 PMOS and 3 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 37 NMOS, 26 PMOS and 3 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_7 P1 P2 P3 P4 VDD VSS
 MN1 P1 VSS N2 VSS sg13_lv_nmos W=0.83u L=0.49u
 MN2 N18 P2 N13 VSS sg13_lv_nmos W=1.135u L=0.485u

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=8, n_devices=71):
-* 34 NMOS, 33 PMOS and 4 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 34 NMOS, 33 PMOS and 4 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_8 P1 P2 P3 VDD VSS
 MN1 N8 N22 N16 VSS sg13_lv_nmos W=7.52u L=0.255u
 MN2 N1 N13 N23 VSS sg13_lv_nmos W=0.725u L=1.625u

@@ -1,6 +1,6 @@
 * Random netlist for the layout generator, written by
 * tests/cases/layout/make_random.py netlist(seed=9, n_devices=75):
-* 44 NMOS, 24 PMOS and 7 cap_cmim device lines.  Not a circuit; not edited by hand.
+* 44 NMOS, 24 PMOS and 7 cap_cmim device lines.  Not a circuit; every line is the script's output.
 .SUBCKT random_9 P1 P2 P3 P4 P5 VDD VSS
 MP1 N22 P1 N5 VDD sg13_lv_pmos W=0.33u L=0.305u
 MN1 P3 P3 N5 VSS sg13_lv_nmos W=0.33u L=1.48u

@@ -3,7 +3,7 @@
 Run inside KLayout with the kit's PCell library on the path:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -r make_inv.py -rd out=/tmp/x/inv_mim.gds
+        klayout -zz -r make_inv.py -rd out=OUT/inv_mim.gds
 
 Content (coordinates in um):
   * sg13_lv_nmos W=0.5u L=0.13u and sg13_lv_pmos W=1u L=0.13u (kit PCells of

@@ -153,7 +153,8 @@ The step bench sees a few milliseconds from the OTA inputs at the trip point; us
 between 0.5 and 100 Hz, where the OTA inputs' DC level is set by femtoamperes. Three
 steps of the main job measure it (figures in `build/report.md`):
 
-- `make lowfreq` (`iftrip/lowfreq.py`, DC and AC runs, about 2 minutes with `JOBS=3`): at
+- `make lowfreq` (`iftrip/lowfreq.py`, DC and AC runs; 143 s with `JOBS=4` on this machine
+  kind, on the tree committed as 3f25083): at
   every MOS corner at 0, 27 and 70 °C, with each CAP corner where a capacitor enters, from
   the block's own devices at their drawn sizes: the current into the input node XP of each
   device on it (gate tunnelling; the only junction on XP is the pseudo-resistor's, counted
@@ -188,8 +189,8 @@ steps of the main job measure it (figures in `build/report.md`):
   5 Hz period) and from which the step bench then starts (`make sim` and `make postsim`
   read it). `make drift-full` (review time) runs the shooting search that this step is a
   short form of.
-- `make lowfreq-long` (`iftrip/longsine.py`, review time, not in CI, about 40 minutes on
-  three cores): a 5 Hz sine at the THD row's output level at the CI corner where it costs
+- `make lowfreq-long` (`iftrip/longsine.py`, review time, not in CI; its last run took 73
+  minutes in all with three ngspice runs at a time, as `reports/longsine.md` records): a 5 Hz sine at the THD row's output level at the CI corner where it costs
   least (the longest oscillation period), from the drift bench's slow steady state; two
   sine periods of settling, one measured; gain and THD, with the same run from a start
   moved by `benches/longsine.yaml`'s `moved_start_v` and one at tighter settings, and both

@@ -17,7 +17,7 @@ Every figure below comes from one of these runs on 18 December 2026:
   the same netlist with `pres.pairs` set to N and nothing else changed. Pairs 1 is the
   spine's pseudo-resistor. Those logs (`build/options/pairs<N>/lowfreq.log`) hold the
   tables quoted here.
-- **spine**: the closing note of the issue that measured the spine's low frequencies:
+- **spine**: the closing note of the work that measured the spine's low frequencies:
   `make lowfreq` at commit 0e3bd4c, whose pseudo-resistor solution method was replaced
   here. The pairs 1 run reproduces its figures: the gain at 5 Hz at ff/cap_bcs/70C is
   17.48 dB against 17.26 dB, and the operating points agree to 0.2 mV.
@@ -220,8 +220,8 @@ corners.
     - a start 10 mV lower gave 1.37 % and 25.86 dB;
     - tighter settings gave 1.37 % and 25.84 dB.
     - It does not gate the THD row (3 %), which needs its own bench at every corner.
-- **The gain at 0.5 Hz.** At ff/70C it is about 17.5 dB, the band's lower edge. The issue
-  asks for 5 Hz; the 0.5 Hz figure is in the report for each point.
+- **The gain at 0.5 Hz.** At ff/70C it is about 17.5 dB, the band's lower edge. The gate
+  judges 5 Hz (the THD row's frequency); the 0.5 Hz figure is in the report for each point.
 - **Mismatch.** The leakage difference between XP and XN has no DC path wherever the chain
   is saturated (hot and slow corners) or above 100 TΩ (cold corners).
   - The outputs then integrate it until the gate leakage of the output drivers' current

@@ -234,7 +234,7 @@ seeds 1 to 10, taken as they came, with 40 to 80 device lines (`netlist(seed, n)
 bulks on VSS, PMOS bulks on VDD, 2 to n/8 `cap_cmim` lines with `m` 1–6, every port
 on a device).  The files are committed; `test_random_files_match_script` keeps them
 equal to the script's output.  Each was run on 17 December 2026 with generator d5c6551,
-three cases at a time, each in its own folder `/tmp/randlay/random_<seed>`, through the
+three cases at a time, each in its own folder `DIR/random_<seed>` (a scratch folder outside the repository), through the
 wrappers of `tests/test_layout_gen.py` (`generate`, `run_drc`, `run_lvs` plus the device
 counts and port names, `ring_check`), that is:
 

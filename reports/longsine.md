@@ -8,7 +8,7 @@ Written by `python -m iftrip.longsine --spec spec/amplifier.yaml --netlist build
 
 - Signal: 5 Hz, 5.0119 mV peak differential input (the THD row's 200 mVpp differential output divided by the gain row's nominal 26 dB), half on each input in antiphase about 0.25 V.
 - Corner: ss/cap_wcs/0C (slow_cold), the longest measured oscillation period among the CI corners (300.7 us against tt/cap_typ/27C 19.68 us, ff/cap_bcs/70C 2.78 us): the fewest time steps per simulated second, the cheapest corner for a 0.2 s-period sine (`build/sim/schematic.json`).
-- Netlist: `/work/main/build/netlist/iftrip_amp.spice` (sha256 cfc45ff2d86d), copied into `/work/main/build/runs/longsine_ss_cap_wcs_0C_netlist/iftrip_amp.spice` before the probe; every run includes the copy.
+- Netlist: `build/netlist/iftrip_amp.spice` (sha256 cfc45ff2d86d), copied into `build/runs/longsine_ss_cap_wcs_0C_netlist/iftrip_amp.spice` before the probe; every run includes the copy.
 - Start: every net from the probe run's end (step bench's production settings, period 300.74 us, x_cm 223.9 mV), XP = XN set to the analysis' slow steady state 223.7 mV (ss/0C, `build/lowfreq/lowfreq.json`, commit 0e3bd4cf7673 (with uncommitted changes)); the analysis gives no `op.pr_nodes`, so the pseudo-resistor nodes keep the probe's values. Working input range 118.1-249.7 mV.
 - Run B starts with XP and XN moved together by -10 mV, to 213.7 mV.
 - Window: 2 sine period(s) of settling, then 1 whole period(s) measured (0.6 s simulated per run); gmin 1e-16; max step probe period / 250 / the settings' divisor.
@@ -45,7 +45,7 @@ Trials of the same deck (3.61 ms simulated each) before the runs: production 2.7
 
 ## Notes
 
-- lowfreq file /work/main/build/lowfreq/lowfreq.json changed during the runs (the runs used the copy and values read at the start)
-- sim file /work/main/build/sim/schematic.json changed during the runs (the runs used the copy and values read at the start)
-- spec file /work/main/spec/amplifier.yaml changed during the runs (the runs used the copy and values read at the start)
+- lowfreq file build/lowfreq/lowfreq.json changed during the runs (the runs used the copy and values read at the start)
+- sim file build/sim/schematic.json changed during the runs (the runs used the copy and values read at the start)
+- spec file spec/amplifier.yaml changed during the runs (the runs used the copy and values read at the start)
 - the commit changed during the runs: 0e3bd4cf7673 (with uncommitted changes) at the start, d82dc2951251 at the end

@@ -1,6 +1,6 @@
 # Slow steady state of the OTA inputs, and the step bench from it
 
-Written by `python -m iftrip.report --spec spec/amplifier.yaml --slow-state build/sim/drift_schematic_full.json build/sim/drift_extracted_full.json --sim build/sim/schematic.json build/sim/extracted.json --out reports/slow_state.md` on 2026-12-18 at commit 876a1328ae41 (with uncommitted changes) from the drift bench's full form (`make drift-full`; not run in CI: about 13 minutes per netlist with three ngspice runs at a time):
+Written by `python -m iftrip.report --spec spec/amplifier.yaml --slow-state tests/cases/slow_state/drift_schematic_full.json tests/cases/slow_state/drift_extracted_full.json --sim tests/cases/slow_state/schematic.json tests/cases/slow_state/extracted.json --out reports/slow_state.md` on 2026-12-18 at commit faf85d094771 (with uncommitted changes) from the drift bench's full form (`make drift-full`; not run in CI; each run's wall time below):
 - schematic: `python -m iftrip.drift --spec spec/amplifier.yaml --netlist build/netlist/iftrip_amp.spice --source schematic --out build/sim/drift_schematic_full.json --form full --slow-step --lowfreq build/lowfreq/lowfreq.json --jobs 3` at commit 876a1328ae41, 1065 s.
 - extracted: `python -m iftrip.drift --spec spec/amplifier.yaml --netlist build/signoff/pex/magic/iftrip_amp_pex.spice --source extracted --out build/sim/drift_extracted_full.json --form full --slow-step --lowfreq build/lowfreq/lowfreq.json --jobs 3` at commit 876a1328ae41, 1031 s.
 
