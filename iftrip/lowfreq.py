@@ -467,11 +467,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
     # narrowest device (0.15 um): the same currents whatever the chain's width (a ten times wider
     # device at k = 1000 drew enough current at the grid's extremes to stop the table converging)
     k = max(1, int(round(a["scale_m"] * 0.15 / chain.w_um)))
-    floor = float(a["pr_i_floor_a"])
-    if floor < ngspice_abstol(options) / k:
-        raise LowFreqError(f"pr_i_floor_a {floor:g} A claims a finer current than the device table "
-                           f"resolves: ngspice's abstol {ngspice_abstol(options):g} A over the table "
-                           f"device's multiplier {k}")
+    floor = current_floor(float(a["pr_i_floor_a"]), options, k)
     copies, fixed = device_copies(leak, avg, vdd)
     vx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["vx_step"])
     prx = dict(start=a["vx_start"], stop=a["vx_stop"], step=a["prx_step"])
@@ -625,7 +621,7 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
                 r_pr_ohm=(1 / g_pr if g_pr_ok else None), r_pr_min_ohm=1 / (g_pr if g_pr_ok else g_res),
                 g_pr_in_s=(g_pr_in if g_pr_in > 0 else None),
                 g_pr_table_s=(g_pr_table if g_pr_table > 0 else None),
-                g_pr_table_resolution_s=floor / (2 * dvo),
+                g_pr_table_resolution_s=floor / (2 * dvo), i_floor_a=floor,
                 bounds=dict(lo=op_lo, hi=op_hi)),
         pr=dict(span_v=span, **pr_extremes(i_pr[sel]),
                 # resolved where |G| is above the resolution (a negative figure is recorded as
@@ -785,6 +781,16 @@ def compare_runs(main: dict, check: dict, rel: float) -> list[str]:
 
 
 LAYOUT_JSON = ROOT / "build" / "layout" / "iftrip_amp.gds.json"
+
+
+def current_floor(setting_a: float, options: str, k: int) -> float:
+    """The finest current the device table resolves: the setting, but never finer than
+    ngspice's abstol over the table device's multiplier k (Newton stops within abstol of
+    the k devices' current; a chain of wider devices gets a smaller k and so a coarser
+    floor)."""
+    if not (k >= 1 and setting_a > 0):
+        raise LowFreqError(f"current floor: multiplier {k!r} and setting {setting_a!r} must be positive")
+    return max(setting_a, ngspice_abstol(options) / k)
 
 
 def ngspice_abstol(options: str) -> float:

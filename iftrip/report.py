@@ -277,7 +277,7 @@ def lowfreq_section(meta: dict, spec) -> list[str]:
     res_g = lf["corners"][0]["op"]["g_pr_resolution_s"]
     out += ["", f"R_pr is the chain's small-signal resistance (central differences of ±{lf['settings']['pr_dv_v'] * 1e3:g} mV "
             f"at the operating point, ±{lf['settings']['vx_step'] * 2e3:g} mV at 0 V on its I-V). A difference of the "
-            f"chain's currents within the device table's resolution ({_si(lf['settings']['pr_i_floor_a'], 'A')}, "
+            f"chain's currents within the device table's resolution ({_si(lf['corners'][0]['op']['i_floor_a'], 'A')}, "
             "benches/lowfreq.yaml says why) resolves no conductance: there the resistance is given as a lower bound "
             f"(≥, {_si(1 / res_g, 'Ω')} at the operating point), the lower -3 dB frequency as an upper bound (≤) and "
             "each gain as a range, from the bound to the ideal passband; the pseudo-resistor's noise is then taken "

@@ -40,8 +40,8 @@ and untracked-but-not-ignored files, so build/ is not copied):
   1 with its gate message, naming ss/70C as without an operating point in the working range.
   The point is the analysis': on the patched netlist at all 45 points (18 December 2026) the
   ten times wider chain's body current moved the operating point out of the range at ss/70C
-  and sf/70C and left the gain at 5 Hz in the row everywhere (a factor that fails the gain
-  was sought; with this chain widening fails the operating point instead). That the
+  and sf/70C (the test requires the operating point's verdict; the gain's is not asserted).
+  That the
   gate passes without the fault is the main job's own lowfreq.json (written only when the
   gate passes; it holds ss/70C in range).
 * CDL faults: the main job's GDS (build/layout/) is copied unchanged and LVS runs

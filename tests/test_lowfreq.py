@@ -359,7 +359,7 @@ def test_result_conductance_agrees_with_the_wider_difference():
         o = c["op"]
         if not o["g_pr_resolved"]:
             continue                   # a bound: the unresolved points have their own test
-        tol = 0.35 * o["g_pr_s"] + 2 * st["pr_i_floor_a"] / (2 * st["pr_dv_v"])
+        tol = 0.35 * o["g_pr_s"] + 2 * o["i_floor_a"] / (2 * st["pr_dv_v"])
         assert abs(o["g_pr_s"] - (o["g_pr_table_s"] or 0.0)) <= tol, c["id"]
 
 
@@ -370,7 +370,7 @@ def test_result_unresolved_figures_are_bounds_never_zero_or_infinite():
     passband; where resolved, the bound fields equal the figures."""
     data = _result()
     st = data["settings"]
-    g_res = st["pr_i_floor_a"] / (2 * st["pr_dv_v"])
+    g_res = data["corners"][0]["op"]["i_floor_a"] / (2 * st["pr_dv_v"])
     for c in data["corners"]:
         o = c["op"]
         assert o["g_pr_resolution_s"] == pytest.approx(g_res, rel=1e-12)
@@ -680,20 +680,26 @@ def test_command_fails_the_gate_and_leaves_no_file(tmp_path, monkeypatch, miss):
     assert out.is_file() == (miss == "none")
 
 
-def test_floor_finer_than_the_tables_abstol_fails(tmp_path):
-    """A current floor below ngspice's abstol over the table device's multiplier claims a
-    resolution the table does not have: the analysis refuses it before any run."""
-    from iftrip import kit
-    data, c, spec, params, leak, chain, mims = _corner_inputs()
-    a = dict(L.load_settings())
-    k = max(1, int(round(a["scale_m"] * 0.15 / chain.w_um)))
-    a["pr_i_floor_a"] = 0.9 * L.ngspice_abstol(a["options"]) / k
-    f = tmp_path / "run"
-    env = kit.prepare_run_folder(f)
-    with pytest.raises(L.LowFreqError, match="abstol"):
-        L.analyse_corner(f, "tt", 27.0, spec, params, leak, chain, mims, c["probe"]["averages"],
-                         c["v_out_cm"], a, a["options"], env)
-    assert not (f / "dc.sp").exists()
+def test_current_floor_is_never_finer_than_abstol_over_the_multiplier():
+    """The table's current floor: the setting where it is the coarser, else ngspice's
+    abstol over the table device's multiplier (a ten times wider chain device gets a ten
+    times smaller multiplier and a ten times coarser floor); in both orders of the two."""
+    assert L.current_floor(1e-15, "gmin=1e-16", 1000) == 1e-15
+    assert L.current_floor(1e-15, "gmin=1e-16", 100) == pytest.approx(1e-14, rel=1e-12)
+    assert L.current_floor(1e-13, "gmin=1e-16", 100) == 1e-13
+    assert L.current_floor(1e-16, "abstol=1e-14", 1000) == 1e-16
+    assert L.current_floor(1e-18, "abstol=1e-14", 1000) == pytest.approx(1e-17, rel=1e-12)
+    with pytest.raises(L.LowFreqError):
+        L.current_floor(0.0, "", 1000)
+
+
+def test_result_records_the_floor_it_used():
+    data = _result()
+    st = data["settings"]
+    for c in data["corners"]:
+        o = c["op"]
+        assert o["i_floor_a"] >= st["pr_i_floor_a"]
+        assert o["g_pr_resolution_s"] == pytest.approx(o["i_floor_a"] / (2 * st["pr_dv_v"]), rel=1e-12)
 
 
 def test_ngspice_abstol_read_from_options():
