@@ -73,9 +73,10 @@ def test_no_committed_file_breaks_the_rule(name):
     assert not bad, f"{name}:\n" + "\n".join(bad[:40])
 
 
+# The planted paths are put together at run time, so that this file names no machine path itself.
 @pytest.mark.parametrize("name, line", [
-    ("absolute path of a machine", "- Netlist: `/work/main/build/netlist/iftrip_amp.spice`"),
-    ("absolute path of a machine", '"run_folder": "/tmp/x/run"'),
+    ("absolute path of a machine", "- Netlist: `" + "/".join(["", "work", "main", "build/netlist/iftrip_amp.spice`"])),
+    ("absolute path of a machine", '"run_folder": "' + "/".join(["", "tmp", "x", "run"]) + '"'),
     ("says a person did the work", '"command": "written by hand for tests/test_drift.py"'),
     ("says a person did the work", "fixtures labelled manually"),
     ("cites an issue by number or as 'the issue'", "Deliberate test bug (issue 7, item 6)."),
