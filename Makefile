@@ -45,13 +45,30 @@ CDL     := $(B)/netlist/$(CELL).cdl
 OSDI    := $(B)/models/psp103_lim.osdi
 GDS     := $(B)/layout/$(CELL).gds
 PEXNET  := $(B)/signoff/pex/magic/$(CELL)_pex.spice
+# The code of each step is a prerequisite of what the step makes: the module run with
+# `python -m` and every module of the project it imports, at any depth (iftrip.provenance.code_files
+# reads the imports; tests/test_results.py checks these lists against it and against
+# iftrip/results.py's staleness table), so a result goes out of date when the code that made
+# or judged it changes.
+PKG_PY     := iftrip/__init__.py
+SPEC_PY    := iftrip/spec.py $(PKG_PY)
+NETLIST_PY := iftrip/netlist.py iftrip/kit.py $(SPEC_PY)
+MODELS_PY  := iftrip/models.py iftrip/kit.py $(PKG_PY)
+BENCH_PY   := iftrip/bench.py iftrip/measure.py iftrip/runfiles.py iftrip/prchain.py iftrip/provenance.py \
+              $(MODELS_PY) $(NETLIST_PY)
+SIGNOFF_PY := iftrip/signoff/__init__.py iftrip/signoff/_common.py $(PKG_PY)
+DRC_PY     := iftrip/signoff/drc.py $(SIGNOFF_PY)
+LVS_PY     := iftrip/signoff/lvs.py iftrip/signoff/netlist.py iftrip/signoff/drc.py $(SIGNOFF_PY)
+PEX_PY     := iftrip/signoff/pex.py iftrip/signoff/netlist.py iftrip/signoff/drc.py $(SIGNOFF_PY)
+AREA_PY    := iftrip/signoff/area.py $(SIGNOFF_PY)
+RESULTS_PY := iftrip/results.py iftrip/provenance.py $(NETLIST_PY)
+REPORT_PY  := iftrip/report.py iftrip/unmet.py iftrip/provenance.py $(SPEC_PY)
 DESIGN  := design/params.yaml design/templates/amp.spice.j2
-BENCH   := benches/settings.yaml benches/templates/step.sp.j2 benches/templates/trip.sp.j2 \
-           iftrip/bench.py iftrip/measure.py iftrip/runfiles.py iftrip/prchain.py
+BENCH   := benches/settings.yaml benches/templates/step.sp.j2 benches/templates/trip.sp.j2 $(BENCH_PY)
 LOWFREQ := benches/lowfreq.yaml benches/templates/lowfreq_dc.sp.j2 benches/templates/lowfreq_prdev.sp.j2 \
-           benches/templates/lowfreq_op.sp.j2 iftrip/lowfreq.py iftrip/prchain.py
-ACNET   := benches/acnet.yaml benches/templates/acnet.sp.j2 iftrip/acnet.py iftrip/runfiles.py
-DRIFT   := benches/drift.yaml iftrip/drift.py
+           benches/templates/lowfreq_op.sp.j2 benches/templates/lowfreq_devop.sp.j2 iftrip/lowfreq.py $(BENCH_PY)
+ACNET   := benches/acnet.yaml benches/templates/acnet.sp.j2 iftrip/acnet.py $(BENCH_PY)
+DRIFT   := benches/drift.yaml iftrip/drift.py $(BENCH_PY)
 # values of the specification, read from $(SPEC) when a recipe runs
 SPECGET  = $(PY) -m iftrip.spec $(SPEC)
 
@@ -80,15 +97,15 @@ venv: $(VENV)/.installed ## make the Python venv (.venv) from requirements.txt
 # run leaves no earlier pass behind (the .part file keeps the failed output).
 
 netlist: $(NET) $(CDL) ## render the transistor netlist (ngspice and CDL forms)
-$(NET): $(DESIGN) $(SPEC) iftrip/netlist.py | $(VENV_DEP)
+$(NET): $(DESIGN) $(SPEC) $(NETLIST_PY) | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.netlist --spec $(SPEC) --mode sim --out $@
-$(CDL): $(DESIGN) $(SPEC) iftrip/netlist.py | $(VENV_DEP)
+$(CDL): $(DESIGN) $(SPEC) $(NETLIST_PY) | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.netlist --spec $(SPEC) --mode cdl --out $@
 
 models: $(OSDI) ## build the voltage-limited PSP 103 model (numerical aid, see iftrip/models.py)
-$(OSDI): models/psp103_limit.patch iftrip/models.py | $(VENV_DEP)
+$(OSDI): models/psp103_limit.patch $(MODELS_PY) | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.models
 
@@ -107,14 +124,14 @@ $(GDS): $(CDL) layout/gen_layout.py
 	$(PYTHON_EXE) layout/gen_layout.py --netlist $(CDL) --cell $(CELL) --out $@ --no-junction-nets $(NO_JUNCTION_NETS)
 
 drc: $(B)/signoff/drc.json ## kit DRC: main, antenna and maximal rule tables (density is chip-level, not run)
-$(B)/signoff/drc.json: $(GDS) | $(VENV_DEP)
+$(B)/signoff/drc.json: $(GDS) $(DRC_PY) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
 	rm -rf $@ $@.part $(B)/signoff/drc
 	$(PY) -m iftrip.signoff.drc $(GDS) $(B)/signoff/drc > $@.part
 	mv $@.part $@
 
 lvs: $(B)/signoff/lvs.json ## kit LVS plus device count and port order
-$(B)/signoff/lvs.json: $(GDS) $(CDL) $(SPEC) | $(VENV_DEP)
+$(B)/signoff/lvs.json: $(GDS) $(CDL) $(SPEC) $(LVS_PY) $(SPEC_PY) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
 	rm -rf $@ $@.part $(B)/signoff/lvs
 	pins=$$($(SPECGET) pins); \
@@ -129,7 +146,7 @@ $(B)/signoff/guardring.txt: $(GDS) layout/check_guard_ring.py
 	mv $@.part $@
 
 pex: $(B)/signoff/pex.json ## Magic extraction (parasitic C) loaded by ngspice
-$(B)/signoff/pex.json: $(GDS) $(CDL) $(SPEC) | $(VENV_DEP)
+$(B)/signoff/pex.json: $(GDS) $(CDL) $(SPEC) $(PEX_PY) $(SPEC_PY) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
 	rm -rf $@ $@.part $(B)/signoff/pex
 	pins=$$($(SPECGET) pins); vdd=$$($(SPECGET) supply_v); \
@@ -182,7 +199,7 @@ lowfreq-long: $(NET) $(OSDI) $(B)/lowfreq/lowfreq.json $(B)/sim/schematic.json $
 	    --out $(B)/sim/longsine.json --report reports/longsine.md
 
 area: $(B)/signoff/area.json ## layout area (bounding box of every drawn shape) against the specification
-$(B)/signoff/area.json: $(GDS) $(SPEC) | $(VENV_DEP)
+$(B)/signoff/area.json: $(GDS) $(SPEC) $(AREA_PY) $(SPEC_PY) | $(VENV_DEP)
 	@mkdir -p $(dir $@)
 	rm -f $@ $@.part
 	limit=$$($(SPECGET) area_limit_mm2); \
@@ -193,12 +210,12 @@ results: $(B)/results.json ## collect the figures into one results file
 $(B)/results.json: $(B)/sim/schematic.json $(B)/sim/extracted.json $(B)/signoff/area.json \
                    $(B)/signoff/drc.json $(B)/signoff/lvs.json $(B)/signoff/pex.json \
                    $(B)/signoff/guardring.txt $(B)/lowfreq/lowfreq.json $(B)/lowfreq/acnet.json \
-                   $(B)/sim/drift_schematic.json $(B)/sim/drift_extracted.json $(SPEC) iftrip/results.py | $(VENV_DEP)
+                   $(B)/sim/drift_schematic.json $(B)/sim/drift_extracted.json $(SPEC) $(RESULTS_PY) | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.results --spec $(SPEC) --build $(B) --out $@
 
 report: $(B)/report.md ## write the report (figures, sources, corners, commands, sign-off, not run)
-$(B)/report.md: $(B)/results.json $(SPEC) iftrip/report.py | $(VENV_DEP)
+$(B)/report.md: $(B)/results.json $(SPEC) $(REPORT_PY) | $(VENV_DEP)
 	rm -f $@
 	$(PY) -m iftrip.report --spec $(SPEC) --results $(B)/results.json --out $@
 	@echo "report: $@"
@@ -210,7 +227,7 @@ unmet: | $(VENV_DEP) ## print the unmet list
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json
 
 test: all ## the tests: pytest, the handed-over cases, then the row check on the main job's results
-	$(PY) -m pytest -q -ra tests
+	$(PY) -m pytest -q -ra --durations=25 tests
 	$(MAKE) --no-print-directory cases
 	$(PY) -m iftrip.unmet --spec $(SPEC) --results $(B)/results.json --check
 
@@ -218,7 +235,7 @@ test: all ## the tests: pytest, the handed-over cases, then the row check on the
 # (IFTRIP_SHARED overrides it). Each run.sh is run from the project's root after the main
 # job and exits 0 only when its expectation holds; a missing case fails. The list is fixed.
 SHARED  ?= $(if $(IFTRIP_SHARED),$(IFTRIP_SHARED),../shared)
-CASES   := c-drc-empty c-lowfreq-undecided c-antenna-diode-inputs
+CASES   := c-drc-empty c-lowfreq-undecided c-antenna-diode-inputs c-signoff-fresh c-pex-known-cap
 cases: all ## run the handed-over cases of ../shared/cases (the list CASES); fails if one is missing or fails
 	@fail=0; for c in $(CASES); do \
 	    f=$(SHARED)/cases/$$c/run.sh; \

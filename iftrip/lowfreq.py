@@ -51,6 +51,15 @@ devices at their drawn sizes (read from the rendered netlist):
 7. **The node capacitance** for a common-mode change: Cin + Cf + the gate
    capacitance of the devices on the node at the operating point (imaginary
    part of their AC current), the number the drift bench's cross-check uses.
+8. **Two self-checks of every point** (at both option sets; recorded per corner as
+   ``checks``): (a) the operating point's balance: at the solved voltage the devices'
+   currents from the operating-point deck, summed, and the chain's current there must
+   cancel within the error of the root's linear interpolation on the sweep grid plus the
+   table's current floor (:func:`balance_check`); (b) an independent simulation: an
+   operating point of each device on the node alone, built from the netlist
+   (benches/templates/lowfreq_devop.sp.j2), gate at the solved voltage and its other nets
+   at the biases the analysis states, against each device's current and their sum in the
+   analysis' table (:func:`device_check`). A point where either fails fails the analysis.
 
 The whole analysis is repeated with ``options_check`` (another gmin); every
 figure must agree within ``check_rel``. Any failed run, unparsed line or
@@ -103,7 +112,8 @@ def load_settings(path=SETTINGS) -> dict:
     a = data["analysis"]
     need = ("options", "options_check", "check_rel", "vx_start", "vx_stop", "vx_step", "prx_step", "prdev_step",
             "pr_span_v", "pr_dv_v", "pr_i_floor_a", "dvo_v", "ac_hz", "range_k", "gain_freqs_hz",
-            "avg_share", "timeout_s", "scale_m", "antenna_diode")
+            "avg_share", "timeout_s", "scale_m", "antenna_diode", "devcheck_rel",
+            "devcheck_floors")
     missing = [k for k in need if k not in a]
     if missing:
         raise LowFreqError(f"{path}: analysis lacks {', '.join(missing)}")
@@ -563,6 +573,9 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
         dn = c["device"]
         devices.append(dict(name=dn, kind=c["kind"], w_um=c["w"], l_um=c["l"], m=c["m_block"],
                             terminals=c["terminals"], i_a=i_op,
+                            # the device's own sweep (the table the operating point was solved
+                            # from) at the operating point, for the independent check
+                            i_table_a=float(np.interp(vx_op, v, dev_avg[dn])),
                             i_lo_a=float(np.interp(vx_op, v, dev_lo[dn])),
                             i_hi_a=float(np.interp(vx_op, v, dev_hi[dn])), c_f=cg,
                             s_gate_a2_hz=nz["sigs"] + nz["sigd"],
@@ -612,7 +625,8 @@ def analyse_corner(folder: Path, mos: str, temp_c: float, spec, params, leak, ch
         # i_dev_a: the leakage the devices put into the node at the operating point, which is
         # by definition what the pseudo-resistor carries away (-i_pr_a, from the refined
         # pseudo-resistor run); i_dev_sum_a: the devices' own currents summed at that voltage
-        # (they differ by the root's interpolation on the sweep grid, a femtoampere or less)
+        # (they differ by the root's interpolation on the sweep grid, a femtoampere or less:
+        # balance_check holds them to that at every point)
         op=dict(op, i_dev_a=-i_pr_op, i_dev_sum_a=i_dev_op, i_pr_a=i_pr_op, v_pr=vx_op - v_ocm, v_rm=v_rm,
                 pr_nodes=pr_nodes, pr_far_end_residual_v=sol.v_residual,
                 # below the resolution a conductance is no figure (null) but an upper bound
@@ -671,6 +685,342 @@ def cap_figures(res: dict, mims, caps, temp_c: float, freqs, band, models_by_cap
             noise_is_bound=not ok,
         )
     return out
+
+
+# ---------------------------------------------------------------- self-checks of a corner
+#
+# Two checks of every corner's figures, each failing the analysis (no result file, exit 1)
+# at the corner where it does not hold:
+#
+# (a) the operating point's balance (balance_check): at the solved voltage the devices'
+#     currents (the operating-point deck, lowfreq_op.sp.j2, summed), the drawn antenna
+#     diode's where the layout puts one on the node, and the chain's current there
+#     (iftrip.prchain's solution) must add up to zero, within the error that the root's
+#     linear interpolation on the sweep grid allows plus the table's current floor;
+# (b) the device table against an independent simulation (device_check): an operating
+#     point of each device on the node alone (lowfreq_devop.sp.j2, built from the
+#     netlist, not from the sweep's instances), gate at the solved voltage, its other nets
+#     at the biases the analysis states; each device's current and their sum must agree
+#     with the analysis' table at that voltage (the sweep the root was solved from, and the
+#     operating-point deck the figures are reported from).
+
+def _finite(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise LowFreqError(f"{what}: {x!r} is not a finite number")
+    return float(x)
+
+
+def _curve(c: dict, key: str, where: str, n: int | None = None) -> np.ndarray:
+    try:
+        x = np.asarray(c[key], float)
+    except (KeyError, TypeError, ValueError):
+        raise LowFreqError(f"{where}: no curve {key}") from None
+    if x.ndim != 1 or len(x) < 4 or (n is not None and len(x) != n) or not np.all(np.isfinite(x)):
+        raise LowFreqError(f"{where}: curve {key} is garbled")
+    return x
+
+
+def interp_error_bound(v, f, x: float) -> float:
+    """A bound of the error of linear interpolation of the sampled curve ``f(v)`` (uniform
+    grid of step h) at ``x``. Between two grid points the chord is off by
+    f''(xi)/2 (x - v_i)(v_i+1 - x), at most |f''| h^2/8. f'' h^2 is estimated by the second
+    differences f[j-1] - 2 f[j] + f[j+1] at the four grid points around the interval
+    (j = i-1 .. i+2; fewer at the grid's ends), and their largest magnitude is taken twice
+    (a margin for f'' changing within the interval): bound = 2 max|second difference| / 8.
+    The second differences hold the sampled currents' own steps as well (ngspice resolves
+    them in steps of about 4.4e-16 A), and a step of a model inside the interval, so the
+    bound covers the chord's error on the curve as sampled, not only on a smooth one."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    if len(v) < 4 or len(f) != len(v):
+        raise LowFreqError("interpolation bound: fewer than four grid points")
+    if not (v[0] <= x <= v[-1]):
+        raise LowFreqError(f"interpolation bound: {x!r} lies outside the grid {v[0]:g}..{v[-1]:g} V")
+    i = int(min(max(np.searchsorted(v, x, side="right") - 1, 0), len(v) - 2))
+    js = [j for j in range(i - 1, i + 3) if 1 <= j <= len(v) - 2]
+    d2 = max(abs(f[j - 1] - 2 * f[j] + f[j + 1]) for j in js)
+    return 2 * d2 / 8
+
+
+def balance_check(c: dict, vdd: float) -> dict:
+    """(a) The operating point's own balance at one corner, from its record (as
+    :func:`analyse_corner` returns it).
+
+    The net current into the node at the solved voltage V_x from the runs made there:
+    the devices' currents summed (``op.i_dev_sum_a``, the operating-point deck), the drawn
+    antenna diode's (``antenna_diode.i_at_op_a``, where the layout puts it on the node) and
+    the chain's (``op.i_pr_a``, its solution at V_x). With a stable root that sum must be
+    zero: V_x is a root of the sweep's linear interpolant, so the sum differs from zero by
+    that interpolation's error (bounded by :func:`interp_error_bound` on the net current
+    sampled on the sweep grid) and by what the table resolves (``op.i_floor_a``, the chain
+    table's current floor; it also holds the operating-point deck and the sweep being two
+    ngspice runs of the same devices: their summed currents at V_x differed by at most
+    8.3e-16 A, at sf/0C, over the 15 points and both option sets of ``python -m
+    iftrip.lowfreq --spec spec/amplifier.yaml --netlist build/netlist/iftrip_amp.spice
+    --layout-json build/layout/iftrip_amp.gds.json --jobs 2``, commit b13e569 with this
+    check added, 19 December 2026). tolerance = interpolation bound + floor: 1.2 to 2.1e-15
+    A at the 15 points of that run. A factor k on the devices' summed current before the
+    root is solved leaves between |1 - k| and |1/k - 1| times the sum here: the first where
+    the chain's current is the steeper in V_x, the second where the devices' is, as in that
+    run (the chain's conductance is below the table's resolution at 14 of its 15 points).
+    Planted into copies of the analysis and run at all 15 points the same way, k = 0.5
+    failed this check at every point whose devices' sum exceeds 1.7e-15 A and at ff/27C
+    (1.3e-15 A), 11 points, and k = 2 and k = 1.5 each at every point whose sum exceeds
+    4e-15 A, 8 points; where the sum is within a few times the floor neither check resolves
+    such a factor.
+
+    Without a stable root V_x is the rail the node runs to: the net current there must have
+    the sign that drives the node to that rail and agree with the sweep's figure there within
+    the same tolerance."""
+    where = f"balance check {c.get('id', '?')}"
+    try:
+        o, ad = c["op"], c["antenna_diode"]
+        exists, on_node = o["exists"], ad["on_node"]
+        vx = _finite(o["v_x"], f"{where}: op.v_x")
+        i_sum = _finite(o["i_dev_sum_a"], f"{where}: op.i_dev_sum_a")
+        i_pr = _finite(o["i_pr_a"], f"{where}: op.i_pr_a")
+        floor = _finite(o["i_floor_a"], f"{where}: op.i_floor_a")
+        i_d = _finite(ad["i_at_op_a"], f"{where}: antenna_diode.i_at_op_a") if on_node else 0.0
+        cv = c["curve"]
+    except (KeyError, TypeError) as e:
+        raise LowFreqError(f"{where}: the corner's record lacks {e}") from None
+    if not isinstance(exists, bool) or not isinstance(on_node, bool):
+        raise LowFreqError(f"{where}: op.exists and antenna_diode.on_node must be true or false")
+    if not floor > 0:
+        raise LowFreqError(f"{where}: current floor {floor!r} is not positive")
+    v = _curve(cv, "v_x", where)
+    total = _curve(cv, "i_dev_a", where, len(v)) + _curve(cv, "i_pr_a", where, len(v))
+    if on_node:
+        total = total + _curve(ad, "i_a", where, len(v))
+    net = i_sum + i_d + i_pr
+    tol_interp = interp_error_bound(v, total, vx)
+    tol = tol_interp + floor
+    if exists:
+        expected = 0.0
+        sign_ok = True
+    else:
+        expected = float(np.interp(vx, v, total))
+        rail_up = abs(vx - vdd) < 1e-9
+        if not (rail_up or abs(vx) < 1e-9):
+            raise LowFreqError(f"{where}: no stable root, and V_x {vx!r} V is no rail")
+        sign_ok = net > 0 if rail_up else net < 0
+    residual = net - expected
+    passed = bool(abs(residual) <= tol and sign_ok)
+    scale = max(abs(i_sum), abs(i_pr))
+    return dict(v_x=vx, root=exists, i_dev_sum_a=i_sum, i_diode_a=i_d, i_pr_a=i_pr, net_a=net,
+                expected_a=expected, residual_a=residual, tol_interp_a=tol_interp, floor_a=floor, tol_a=tol,
+                ratio=abs(residual) / tol,
+                # the devices' sum over the chain's current that carries it: 1 at a balance
+                sum_over_chain=(i_sum / -(i_pr + i_d) if (i_pr + i_d) != 0 else None),
+                # the least relative change of the devices' sum this tolerance resolves
+                resolves_rel=(tol / abs(i_sum) if i_sum else None),
+                sign_ok=sign_ok, passed=passed,
+                message=("" if passed else
+                         f"operating-point balance: at V_x {vx:.6f} V the devices' summed current "
+                         f"{i_sum:.5g} A{f' and the diode {i_d:.5g} A' if on_node else ''} and the chain's "
+                         f"{i_pr:.5g} A leave {net:.4g} A"
+                         + (f" (the sweep there {expected:.4g} A)" if not exists else "")
+                         + f", beyond the tolerance {tol:.3g} A (interpolation on the sweep grid "
+                           f"{tol_interp:.3g} A plus the table's floor {floor:.3g} A)"
+                         + ("" if sign_ok else "; its sign does not drive the node to that rail")),
+                scale_a=scale)
+
+
+def device_bias(leak, averages: dict, vdd: float) -> dict:
+    """Per device on the node (netlist order): its nets' voltages, from the netlist and the
+    probe run's averages alone (rails at VSS 0 and VDD, the node's net left out):
+    {device: {net: V}}. A net without an average fails."""
+    out = {}
+    for d in leak:
+        b = {}
+        for n in d.nets:
+            if n == NODE:
+                continue
+            if n == "VDD":
+                b[n] = vdd
+            elif n == "VSS":
+                b[n] = 0.0
+            else:
+                key = n if n in ("OUTP", "OUTN") else f"XA.{n}"
+                if key not in averages:
+                    raise LowFreqError(f"independent check: no averaged voltage of net {n} (device {d.name})")
+                b[n] = _finite(averages[key], f"independent check: average of {key}")
+        out[d.name] = b
+    return out
+
+
+def stated_bias_matches(c: dict, bias: dict) -> None:
+    """The biases the corner's record states for each device (``devices[].bias``, the
+    sweep's fixed sources A_<net>) must be the probe's averages of those nets, and the
+    record must hold every device on the node, each once."""
+    where = f"independent check {c.get('id', '?')}"
+    try:
+        recs = {d["name"]: d for d in c["devices"]}
+        if len(recs) != len(c["devices"]):
+            raise LowFreqError(f"{where}: a device appears twice in the record")
+    except (KeyError, TypeError):
+        raise LowFreqError(f"{where}: the corner's record has no device table") from None
+    if set(recs) != set(bias):
+        raise LowFreqError(f"{where}: the record's devices {sorted(recs)} are not the netlist's devices on "
+                           f"{NODE} {sorted(bias)}")
+    for name, b in bias.items():
+        stated = recs[name].get("bias")
+        if not isinstance(stated, dict):
+            raise LowFreqError(f"{where}: no stated bias of {name}")
+        want = {n: v for n, v in b.items() if n not in RAILS}
+        got = {k[2:]: v for k, v in stated.items() if k.startswith("A_")}
+        if set(got) != set(want) or len(got) != len(stated):
+            raise LowFreqError(f"{where}: {name}'s stated bias names nets {sorted(stated)}, its netlist nets "
+                               f"off the rails are {sorted(want)}")
+        for n, v in want.items():
+            if abs(_finite(got[n], f"{where}: stated bias of {name} net {n}") - v) > 1e-9:
+                raise LowFreqError(f"{where}: {name}'s stated bias of net {n} is {got[n]!r} V, the probe's "
+                                   f"average {v!r} V")
+
+
+def independent_devices(folder: Path, env: dict, mos: str, temp_c: float, options: str, vdd: float, leak,
+                        v_x: float, bias: dict, timeout_s: float) -> tuple[dict, float]:
+    """One ngspice operating point of every device on the node, each alone with sources of
+    its own (benches/templates/lowfreq_devop.sp.j2, instanced from the netlist devices):
+    the node's net at ``v_x``, its other nets at ``bias[device]``. Returns ({device: current
+    INTO the node, A}, wall time)."""
+    devs = []
+    for k, d in enumerate(leak, 1):
+        srcs, nodes, node_source = {}, [], None
+        for n in d.nets:
+            if n not in srcs:
+                node = f"D{k}_{re.sub(r'[^A-Za-z0-9]', '_', n)}"
+                v = v_x if n == NODE else bias[d.name][n]
+                srcs[n] = dict(name=f"S{node}", node=node, v=f"{v:.9g}")
+                if n == NODE:
+                    node_source = srcs[n]["name"]
+            nodes.append(srcs[n]["node"])
+        if node_source is None:
+            raise LowFreqError(f"independent check: device {d.name} has no net {NODE}")
+        devs.append(dict(name=d.name, kind=d.kind, w=f"{d.w_um:.6g}", l=f"{d.l_um:.6g}", m=d.m,
+                         nets=list(d.nets), nodes=nodes, sources=list(srcs.values()), node_source=node_source))
+    deck = _render("lowfreq_devop.sp.j2", title=f"lowfreq independent device check {mos}/{temp_c:g}C",
+                   mos=mos, temp=temp_c, options=options, v_x=f"{v_x:.9g}", devices=devs)
+    (folder / "devop.sp").write_text(deck, encoding="utf-8")
+    log, wall = bench.run_ngspice(folder, "devop.sp", env, timeout_s)
+    if "lowfreq_devop: done" not in log:
+        raise LowFreqError(f"{folder}/devop.sp: the run did not reach its end")
+    if op_failed(log):
+        raise LowFreqError(f"{folder}/devop.sp: the operating point did not converge (ngspice fell back "
+                           "to stepping methods)")
+    return {d["name"]: parse_echo(log, f"devop {d['name']}", ("i",), f"{folder}/devop.sp")["i"]
+            for d in devs}, wall
+
+
+def _agree(ref: float, ind: float, rel: float, floor: float) -> dict:
+    tol = max(rel * abs(ind), floor)
+    return dict(table_a=ref, independent_a=ind, ratio=(ref / ind if ind else None), diff_a=ref - ind,
+                tol_a=tol, passed=bool(abs(ref - ind) <= tol))
+
+
+def device_check(c: dict, independent: dict, rel: float, floors: float) -> dict:
+    """(b) The device table of one corner against the independent currents
+    (``independent``: {device: current into the node at op.v_x}).
+
+    Compared, each within max(rel |independent|, floors * op.i_floor_a): every device's
+    current in the sweep the root was solved from (``devices[].i_table_a``) and in the
+    operating-point deck (``devices[].i_a``), and their sums (the sweep's summed curve
+    ``curve.i_dev_a`` at V_x, and ``op.i_dev_sum_a``). A missing device or figure fails.
+    benches/lowfreq.yaml (devcheck_rel, devcheck_floors) gives the figures the two
+    settings rest on."""
+    where = f"independent check {c.get('id', '?')}"
+    if not (isinstance(rel, (int, float)) and 0 < rel < 1):
+        raise LowFreqError(f"{where}: relative tolerance {rel!r} must lie between 0 and 1")
+    if not (isinstance(floors, (int, float)) and 1 <= floors <= 10):
+        raise LowFreqError(f"{where}: the floor's multiple {floors!r} must lie between 1 and 10")
+    try:
+        o, devs = c["op"], c["devices"]
+        vx = _finite(o["v_x"], f"{where}: op.v_x")
+        floor = _finite(o["i_floor_a"], f"{where}: op.i_floor_a")
+        names = [d["name"] for d in devs]
+    except (KeyError, TypeError) as e:
+        raise LowFreqError(f"{where}: the corner's record lacks {e}") from None
+    if not floor > 0:
+        raise LowFreqError(f"{where}: current floor {floor!r} is not positive")
+    floor = floors * floor
+    if sorted(names) != sorted(independent) or len(set(names)) != len(names):
+        raise LowFreqError(f"{where}: the record's devices {names} are not the independently simulated "
+                           f"{sorted(independent)}")
+    items = {}
+    for d in devs:
+        ind = _finite(independent[d["name"]], f"{where}: independent current of {d['name']}")
+        try:
+            sweep = _finite(d["i_table_a"], f"{where}: {d['name']} i_table_a")
+            deck = _finite(d["i_a"], f"{where}: {d['name']} i_a")
+        except KeyError as e:
+            raise LowFreqError(f"{where}: device {d['name']} lacks {e}") from None
+        items[d["name"]] = dict(sweep=_agree(sweep, ind, rel, floor), op_deck=_agree(deck, ind, rel, floor))
+    ind_sum = float(sum(_finite(independent[n], where) for n in names))
+    try:
+        cv = c["curve"]
+        v = _curve(cv, "v_x", where)
+        sweep_sum = float(np.interp(vx, v, _curve(cv, "i_dev_a", where, len(v))))
+        deck_sum = _finite(o["i_dev_sum_a"], f"{where}: op.i_dev_sum_a")
+    except (KeyError, TypeError) as e:
+        raise LowFreqError(f"{where}: the corner's record lacks {e}") from None
+    items["sum"] = dict(sweep=_agree(sweep_sum, ind_sum, rel, floor), op_deck=_agree(deck_sum, ind_sum, rel, floor))
+    bad = [f"{k} ({src}: table {x['table_a']:.5g} A, independent {x['independent_a']:.5g} A, "
+           f"tolerance {x['tol_a']:.3g} A)"
+           for k, pair in items.items() for src, x in pair.items() if not x["passed"]]
+    worst = max(((abs(x["diff_a"]) / x["tol_a"], k, src) for k, pair in items.items() for src, x in pair.items()))
+    return dict(v_x=vx, rel=rel, floors=floors, floor_a=floor, items=items, passed=not bad, worst_item=worst[1],
+                worst_source=worst[2], worst_diff_over_tol=worst[0],
+                message=("" if not bad else
+                         f"device table against an independent operating point of each device at "
+                         f"V_x {vx:.6f} V (lowfreq_devop.sp): " + "; ".join(bad)))
+
+
+def corner_checks(folder: Path, env: dict, r: dict, leak, vdd: float, a: dict) -> dict:
+    """Both checks of one corner's record ``r`` (with its probe's averages in
+    ``r['probe']['averages']``): the independent run in ``folder``, then the decisions."""
+    bias = device_bias(leak, r["probe"]["averages"], vdd)
+    stated_bias_matches(r, bias)
+    ind, wall = independent_devices(folder, env, r["mos"], r["temp_c"], r["options"], vdd, leak,
+                                    r["op"]["v_x"], bias, a["timeout_s"])
+    dev = device_check(r, ind, float(a["devcheck_rel"]), float(a["devcheck_floors"]))
+    return dict(balance=balance_check(r, vdd),
+                independent=dict(dev, deck=str(folder / "devop.sp"), bias={k: dict(v) for k, v in bias.items()},
+                                 wall_s=round(wall, 2)))
+
+
+def check_failures(records) -> list[dict]:
+    """The corners whose checks failed: ``records`` are corner records with ``checks``
+    (both option sets may be given); a record without them fails."""
+    out = []
+    for r in records:
+        cid = f"{r.get('id', '?')} ({r.get('options', '?')})"
+        ch = r.get("checks")
+        if not isinstance(ch, dict) or not all(isinstance(ch.get(k), dict) for k in ("balance", "independent")):
+            out.append(dict(corner=cid, error="the corner's self-checks are missing"))
+            continue
+        for k in ("balance", "independent"):
+            if ch[k].get("passed") is not True:
+                out.append(dict(corner=cid, error=ch[k].get("message") or f"{k} check not passed"))
+    return out
+
+
+def checks_summary(corners: list[dict]) -> dict:
+    """The worst figures of both checks over the corners (for the record and the log)."""
+    b = highest(corners, lambda c: c["checks"]["balance"]["ratio"])
+    d = highest(corners, lambda c: c["checks"]["independent"]["worst_diff_over_tol"])
+
+    def worst_rel(c):
+        # the largest relative difference among the figures above their tolerance's floor
+        return max([abs(x["ratio"] - 1) for p in c["checks"]["independent"]["items"].values() for x in p.values()
+                    if x["ratio"] is not None and abs(x["independent_a"]) * c["checks"]["independent"]["rel"]
+                    > x["tol_a"] * (1 - 1e-12)] or [0.0])
+    rel = highest(corners, worst_rel)
+    return dict(balance_worst=dict(id=b["id"], residual_a=b["checks"]["balance"]["residual_a"],
+                                   tol_a=b["checks"]["balance"]["tol_a"], ratio=b["checks"]["balance"]["ratio"]),
+                independent_worst=dict(id=d["id"], item=d["checks"]["independent"]["worst_item"],
+                                       source=d["checks"]["independent"]["worst_source"],
+                                       diff_over_tol=d["checks"]["independent"]["worst_diff_over_tol"]),
+                independent_worst_rel=dict(id=rel["id"], rel=worst_rel(rel)),
+                n_corners=len(corners))
 
 
 # ---------------------------------------------------------------- worst values
@@ -860,6 +1210,7 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
     freqs = [float(f) for f in a["gain_freqs_hz"]]
     osdi = models.build()
     run_root = Path(run_root)
+    vdd = float(spec.block["supply_v"])
 
     def one(mt):
         mos, temp = mt
@@ -884,13 +1235,17 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
                 r["probe"]["averages"] = {k: round(v, 6) for k, v in pr_run["averages"].items()}
                 r["cap"] = cap_figures(r, mims, spec.cap, temp, freqs, band, models_by_cap)
                 r["c_node_f"] = {cap: f["c_node_f"] for cap, f in r["cap"].items()}
+                # the corner's self-checks (balance_check, device_check); judged in run()
+                r["checks"] = corner_checks(f, env, r, leak, vdd, a)
                 res[which] = r
         except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
             bench.progress(f"end lowfreq {mos}/{temp:g}C: FAIL after {time.time() - t0:.0f} s: {str(e)[:300]}")
             raise
         o = res["main"]["op"]
-        bench.progress(f"end lowfreq {mos}/{temp:g}C: pass after {time.time() - t0:.0f} s (V_x {o['v_x']:.3f} V, "
-                       f"in range {o['in_range']}, R_pr {fmt_r(o)} ohm)")
+        ok = not check_failures(res.values())
+        bench.progress(f"end lowfreq {mos}/{temp:g}C: {'pass' if ok else 'FAIL (self-checks)'} after "
+                       f"{time.time() - t0:.0f} s (V_x {o['v_x']:.3f} V, in range {o['in_range']}, "
+                       f"R_pr {fmt_r(o)} ohm)")
         return res
 
     results, failures = {}, []
@@ -902,6 +1257,10 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
                 results[mt] = f.result()
             except (LowFreqError, bench.BenchError, measure.MeasureError, kit.KitError) as e:
                 failures.append({"corner": f"{mt[0]}/{mt[1]:g}C", "error": str(e)})
+    # the self-checks of every corner run (both option sets): a failed one fails the analysis
+    for mt in points:
+        if mt in results:
+            failures.extend(check_failures([results[mt]["main"], results[mt]["check"]]))
     data = dict(spec=str(spec_path), netlist=str(netlist_path), commit=provenance.commit(),
                 command=command_line(), settings=a, node=NODE,
                 devices_on_node=[dict(name=d.name, kind=d.kind, w_um=d.w_um, l_um=d.l_um, m=d.m,
@@ -916,6 +1275,8 @@ def run(spec_path, netlist_path, out, run_root, jobs=1, settings_path=SETTINGS, 
         return data
     data["corners"] = [results[mt]["main"] for mt in points]
     check = dict(corners=[results[mt]["check"] for mt in points])
+    data["self_checks"] = dict(main=checks_summary(data["corners"]), option_check=checks_summary(check["corners"]),
+                               devcheck_rel=a["devcheck_rel"], devcheck_floors=a["devcheck_floors"])
     bad = compare_runs(data, check, float(a["check_rel"]))
     data["option_check"] = dict(options=a["options_check"], rel=a["check_rel"], differences=bad,
                                 corners=[dict(id=c["id"], v_x=c["op"]["v_x"], g_pr_s=c["op"]["g_pr_s"],
@@ -984,6 +1345,15 @@ def main(argv=None) -> int:
         print(f"lowfreq: no result file written ({x.out})", file=sys.stderr)
         return 1
     print(table(data))
+    for k, sc in data["self_checks"].items():
+        if k.startswith("devcheck_"):
+            continue
+        b, d, r = sc["balance_worst"], sc["independent_worst"], sc["independent_worst_rel"]
+        print(f"lowfreq: self-checks passed at {sc['n_corners']} points ({k.replace('_', ' ')} options): balance "
+              f"worst {b['residual_a']:.3g} A against {b['tol_a']:.3g} A at {b['id']}; independent device "
+              f"operating points worst {d['diff_over_tol']:.2f} of the tolerance ({d['item']}, {d['source']}) at "
+              f"{d['id']}, largest relative difference where the relative limit applies {r['rel'] * 100:.2f} % "
+              f"at {r['id']}")
     if NODE in data["layout_antenna_diodes"]:
         print(f"lowfreq: the layout draws an antenna diode on {', '.join(data['layout_antenna_diodes'])} "
               f"({x.layout_json}): its current is part of every figure above (the block as drawn)")

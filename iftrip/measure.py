@@ -40,9 +40,13 @@ A bench that is not settled is undecided and raises :class:`MeasureError`:
   17 December 2026: 21.7 to 23.5 nW and 1.60 to 1.68 nW).
 
 Where the ACM and CUB waveforms are given, their means over the last pre-step
-power window are recorded in ``settle`` (how much the common-mode loop acts);
-they gate nothing: the loop acts every period on the schematic and in bursts
-on the extracted netlist.
+power window are recorded in ``settle`` (how much the common-mode loop acts).
+They are not judged: nothing here fails a run whose common-mode loop is idle
+before the step. The loop acts every period on the schematic and in bursts on
+the extracted netlist, and a pre-step power window of the extracted netlist
+can hold no burst; the pre-step power is then that of the state without the
+loop acting, and the power figure (the greater of the pre- and post-step
+windows) is taken as it is.
 """
 
 from __future__ import annotations

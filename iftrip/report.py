@@ -103,7 +103,8 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
               "state: output drift before / after the step (share of the step response), power drift "
               "before / after (share of the power, over windows of the settings' n_power periods), and "
               "the mean of ACM over the last power window before the step (how much the common-mode "
-              "loop acts).", "",
+              "loop acts; recorded, not judged: near zero, the loop did not fire in that window and the "
+              "pre-step power is that of the state without it).", "",
               "| source | corner | f0 measured | f0 estimate | points | wall time | power before / after step "
               "| output drift | power drift | mean ACM before step |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -115,7 +116,7 @@ def render(results: dict, spec_path=SPEC, results_path="build/results.json") -> 
                          f"| {r['points']} | {r['wall_s']:.0f} s | {f['power_pre_nw']:.2f} / "
                          f"{f['power_post_nw']:.2f} nW | {st['pre_drift']:.2%} / {st['post_drift']:.2%} "
                          f"| {st['power_pre_drift']:.2%} / {st['power_post_drift']:.2%} "
-                         f"| {st['acm_mean_pre_v'] * 1e3:.1f} mV |")
+                         f"| {st['acm_mean_pre_v'] * 1e3:.3g} mV |")
     lines += ["", "Settings of every run: " + (meta["runs"]["schematic"][0]["options"] if meta["runs"].get("schematic") else "")
               + f", model build `{meta['runs']['schematic'][0]['model']}` (benches/settings.yaml). "
               "The wall times are the baseline that later speed work is measured against.", ""]

@@ -41,6 +41,7 @@ import os
 import sys
 from pathlib import Path
 
+from .provenance import code_files
 from .spec import SpecError, load_spec, worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,42 +112,52 @@ def sim_rows(spec, sim: dict, path: Path, expect_source: str | None = None) -> d
 def dependencies(build: Path, spec_path, cell: str, root: Path = ROOT) -> dict[Path, list[Path]]:
     """Each file the results are made from, and the files it is made from: the
     Makefile's prerequisites of those targets (tests/test_results.py compares
-    the two)."""
+    the two). The code of each step is among them: the module run with
+    ``python -m`` and every module of the project it imports
+    (iftrip.provenance.code_files), with iftrip.spec's where the Makefile's
+    recipe reads the specification through it, so a verdict made by code
+    older than the code on disk is refused like one made from older inputs."""
     b, r, spec = Path(build), Path(root), Path(spec_path)
+
+    def code(*modules):
+        out = []
+        for m in modules:
+            out += [f for f in code_files(m, r) if f not in out]
+        return out
+
     net = b / "netlist" / f"{cell}.spice"
     cdl = b / "netlist" / f"{cell}.cdl"
     gds = b / "layout" / f"{cell}.gds"
     osdi = b / "models" / "psp103_lim.osdi"
     design = [r / "design" / "params.yaml", r / "design" / "templates" / "amp.spice.j2", spec,
-              r / "iftrip" / "netlist.py"]
+              *code("iftrip.netlist")]
     bench = [r / "benches" / "settings.yaml", r / "benches" / "templates" / "step.sp.j2",
-             r / "benches" / "templates" / "trip.sp.j2", r / "iftrip" / "bench.py",
-             r / "iftrip" / "measure.py", r / "iftrip" / "runfiles.py", r / "iftrip" / "prchain.py"]
+             r / "benches" / "templates" / "trip.sp.j2", *code("iftrip.bench")]
     lowfreq = [r / "benches" / "lowfreq.yaml", *(r / "benches" / "templates" / f"lowfreq_{k}.sp.j2"
-                                                 for k in ("dc", "prdev", "op")),
-               r / "iftrip" / "lowfreq.py", r / "iftrip" / "prchain.py"]
-    acnet = [r / "benches" / "acnet.yaml", r / "benches" / "templates" / "acnet.sp.j2", r / "iftrip" / "acnet.py",
-             r / "iftrip" / "runfiles.py"]
-    drift = [r / "benches" / "drift.yaml", r / "iftrip" / "drift.py"]
-    return {
+                                                 for k in ("dc", "prdev", "op", "devop")),
+               *code("iftrip.lowfreq")]
+    acnet = [r / "benches" / "acnet.yaml", r / "benches" / "templates" / "acnet.sp.j2", *code("iftrip.acnet")]
+    drift = [r / "benches" / "drift.yaml", *code("iftrip.drift")]
+    deps = {
         net: design,
         cdl: design,
-        osdi: [r / "models" / "psp103_limit.patch", r / "iftrip" / "models.py"],
+        osdi: [r / "models" / "psp103_limit.patch", *code("iftrip.models")],
         gds: [cdl, r / "layout" / "gen_layout.py"],
         b / "sim" / "schematic.json": [net, osdi, spec, *bench, b / "sim" / "drift_schematic.json"],
-        b / "signoff" / "drc.json": [gds],
-        b / "signoff" / "lvs.json": [gds, cdl, spec],
+        b / "signoff" / "drc.json": [gds, *code("iftrip.signoff.drc")],
+        b / "signoff" / "lvs.json": [gds, cdl, spec, *code("iftrip.signoff.lvs", "iftrip.spec")],
         b / "signoff" / "guardring.txt": [gds, r / "layout" / "check_guard_ring.py"],
-        b / "signoff" / "pex.json": [gds, cdl, spec],
+        b / "signoff" / "pex.json": [gds, cdl, spec, *code("iftrip.signoff.pex", "iftrip.spec")],
         b / "sim" / "extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
                                        spec, *bench, b / "sim" / "drift_extracted.json"],
-        b / "signoff" / "area.json": [gds, spec],
+        b / "signoff" / "area.json": [gds, spec, *code("iftrip.signoff.area", "iftrip.spec")],
         b / "lowfreq" / "lowfreq.json": [net, osdi, gds, spec, *lowfreq, *bench],
         b / "lowfreq" / "acnet.json": [b / "lowfreq" / "lowfreq.json", spec, *acnet],
         b / "sim" / "drift_schematic.json": [net, osdi, spec, b / "lowfreq" / "lowfreq.json", *bench, *drift],
         b / "sim" / "drift_extracted.json": [b / "signoff" / "pex.json", b / "signoff" / "lvs.json", osdi,
                                              spec, b / "lowfreq" / "lowfreq.json", *bench, *drift],
     }
+    return {t: list(dict.fromkeys(srcs)) for t, srcs in deps.items()}
 
 
 def stale_inputs(deps: dict[Path, list[Path]]) -> list[str]:

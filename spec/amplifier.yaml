@@ -388,7 +388,7 @@ not_built:
     kind: fault
     item: planted fault "output pull-up weakened" must fail the bandwidth and THD rows (tests/faults/pullup_weakened.patch, run by tests/test_faults.py)
     brief: Acceptance
-    reason: bandwidth half planted, and it does not fail the bandwidth row (a listed miss of tests/test_faults.py); the differential step is then carried by the other output's pull-down, so the bandwidth only halves and the output common mode falls instead; at ss/cap_wcs/0C on the schematic, the least-margin corner, the bandwidth fell from 370 Hz to 208 Hz with the patch (pytest tests/test_faults.py on 17 December 2026, on commit d2de14f with the uncommitted step bench that starts from the held common mode, committed next), and in earlier runs of the same day with the spine's bench (commit 6197d12 plus the patch, 30 to 600 periods after the step) from 729 Hz to 359 Hz with the pull-up current divided by 99 and to 353 Hz with the pull-up devices switched off, against the specification's 20 Hz; with the benches started from the slow steady state (the six-pair pseudo-resistor's design) it fell only from 270 Hz to 219 Hz there (pytest tests/test_faults.py on 18 December 2026, on the uncommitted tree of that design); the fault cannot fail this row without weakening the pull-down as well, which is not the brief's fault; the THD half needs the THD bench
+    reason: bandwidth half planted, and it does not fail the bandwidth row (a listed miss of tests/test_faults.py); the differential step is then carried by the other output's pull-down, so the bandwidth falls by less than a fifth and the output common mode falls instead; at ss/cap_wcs/0C on the schematic, the least-margin corner, with the pull-up current divided by 135.7 at the bench's bias, the bandwidth fell from 291.6 Hz to 237.9 Hz against the specification's 20 Hz (pytest -s tests/test_faults.py -k pullup on 19 December 2026, on the tree committed as b13e569 with uncommitted edits that left the netlist and the step bench's computations as they were; the benches start from the slow steady state); with the spine's benches, which started from the trip point, it halved (from 729 Hz to 359 Hz, commit 6197d12 plus the patch, 17 December 2026); the fault cannot fail this row without weakening the pull-down as well, which is not the brief's fault; the THD half needs the THD bench
     planned: later
   - id: fault_sequencer_sense
     kind: fault

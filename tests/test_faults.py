@@ -20,6 +20,14 @@ the commit.
                                                                  kit's deck says match)
   pr_widened              pseudo-resistor PMOS W 0.15 -> 1.5 um  low-frequency gate (the inputs'
                           (params; ten times wider)              operating point at ss/70C)
+  lowfreq_sum_halved      devices' summed current into XP and    low-frequency analysis: its
+                          its bounds x 0.5 before the operating  balance check at the point
+                          point is solved (iftrip/lowfreq.py)    (LOWFREQ_FAULT_POINT)
+  lowfreq_table_halved    every device's current into XP x 0.5   low-frequency analysis: its
+                          in the sweep and the operating-point   independent check at the point
+                          deck (iftrip/lowfreq.py)               (the balance check holds)
+  pex_cap_scaled          every parasitic C of Magic's netlist   extraction gate (capacitance
+                          x 0.1 before the gate reads it (pex)   calibration on the reference cell)
 
 How each runs (all in a copy made from ``git ls-files`` of this repository, tracked
 and untracked-but-not-ignored files, so build/ is not copied):
@@ -44,6 +52,17 @@ and untracked-but-not-ignored files, so build/ is not copied):
   That the
   gate passes without the fault is the main job's own lowfreq.json (written only when the
   gate passes; it holds ss/70C in range).
+* lowfreq_sum_halved and lowfreq_table_halved: the same run of the analysis at one point
+  (LOWFREQ_FAULT_POINT) on the patched copy; it must exit 1 with no result file, naming the
+  point with the check that must catch the fault: the operating point's balance for the
+  halved sum, the comparison with an independent operating point of each device
+  (lowfreq_devop.sp) for the halved device table, whose balance still holds and must not be
+  what fails. That both checks pass without the fault is the main job's own lowfreq.json
+  (written only when every point's checks pass; the test reads them at the point).
+* pex_cap_scaled: the CDL is rendered in the copy and the patched extraction gate runs on the
+  main job's GDS; it must exit 1 with its calibration message (the reference cell's sums
+  against the kit's extraction table). That the gate passes without the fault is the main
+  job's build/signoff/pex.json, written by the unpatched gate on the same GDS.
 * CDL faults: the main job's GDS (build/layout/) is copied unchanged and LVS runs
   against the CDL rendered from the patched copy. The ports-swapped CDL is refused
   by the netlist writer's own pin check (iftrip.netlist.write); that refusal is
@@ -61,8 +80,8 @@ longest L. The job runs the step bench at the corner where the main job's schema
 bandwidth has least margin, measures the pull-up device's drain current in the main and
 the faulted netlist (an operating point of that device alone at the bench's bias), and runs
 the check as for cf_doubled. The bandwidth row does not fail: the differential step is
-then carried by the other output's pull-down, so the bandwidth only halves and the output
-common mode falls instead. That test is a listed miss (xfail on an assertion only; a job
+then carried by the other output's pull-down, so the bandwidth falls by less than the 30 %
+that test_pullup_weakened_lowers_the_bandwidth asks and the output common mode falls instead. That test is a listed miss (xfail on an assertion only; a job
 that cannot run still fails), and the fault stands in the unmet list. The THD half waits
 for the THD bench.
 
@@ -103,6 +122,9 @@ FAULTS = (
     "lvs_ports_swapped",
     "guard_ring_deleted",
     "pr_widened",
+    "lowfreq_sum_halved",
+    "lowfreq_table_halved",
+    "pex_cap_scaled",
 )
 
 # PDK_ROOT and PYTHON_EXE come from the environment (tests/conftest.py fills them from the
@@ -110,7 +132,7 @@ FAULTS = (
 KIT_ENV = {"PDK": "ihp-sg13g2"}
 
 TIMEOUT = {"netlist": 120, "gen": 300, "bench": 1800, "unmet": 120, "drc": 1800,
-           "lvs": 900, "guardring": 300, "lowfreq": 900}
+           "lvs": 900, "guardring": 300, "lowfreq": 900, "pex": 600}
 POOL_WAIT_S = 3600
 
 
@@ -268,11 +290,14 @@ def run_gate(gate: str, copy: Path, gds: Path, cdl: Path | None, env: dict, time
                "--pins", ",".join(declared_pins(copy, env))]
     elif gate == "guardring":
         cmd = [env["PYTHON_EXE"], "layout/check_guard_ring.py", str(gds), "--net", "VSS"]
+    elif gate == "pex":
+        cmd = [sys.executable, "-m", "iftrip.signoff.pex", str(gds), str(run_dir), "--cdl", str(cdl),
+               "--pins", ",".join(declared_pins(copy, env))]
     else:
         raise FaultError(f"unknown gate {gate!r}")
     rc, text, stdout = run(cmd, copy, TIMEOUT[gate], env, times, gate)
     res = {"gate": gate, "exit_code": rc, "output": text}
-    if gate in ("drc", "lvs"):
+    if gate in ("drc", "lvs", "pex"):
         res["verdict"] = read_json(stdout, f"{gate} gate output")
     return res
 
@@ -461,6 +486,13 @@ def _job_lvs_w(copy: Path, env: dict, times: dict) -> dict:
     return res
 
 
+def _job_pex(copy: Path, env: dict, times: dict) -> dict:
+    """The extraction gate run from the patched copy on the main job's layout and a CDL
+    rendered in the copy."""
+    cdl = render_netlist(copy, "cdl", env, times)
+    return run_gate("pex", copy, main_gds_in_copy(copy), cdl, env, times)
+
+
 def _job_lvs_ports(copy: Path, env: dict, times: dict) -> dict:
     cdl = copy / "build" / "netlist" / f"{CELL}.cdl"
     # the netlist writer's own pin check refuses the swapped .SUBCKT line
@@ -485,12 +517,25 @@ def _job_lvs_ports(copy: Path, env: dict, times: dict) -> dict:
 
 
 PR_WIDENED_POINT = "ss/70C"       # where the analysis of the patched netlist put the op out of range
+# where the two planted faults of the analysis' device currents are run: a hot point, not the
+# one the fault was first seen at, whose devices' summed current (-1.44e-13 A at fs/70C in
+# `python -m iftrip.lowfreq --spec spec/amplifier.yaml --netlist build/netlist/iftrip_amp.spice
+# --layout-json build/layout/iftrip_amp.gds.json --jobs 2`, commit b13e569 with the checks
+# added, 19 December 2026) is over a hundred times the balance check's tolerance there (1.35e-15 A)
+LOWFREQ_FAULT_POINT = "fs/70C"
 
 
-def _job_pr_widened(copy: Path, env: dict, times: dict) -> dict:
+def main_lowfreq_corner(point: str) -> dict:
     lf_main = read_json(need_main("lowfreq/lowfreq.json"), "main job lowfreq.json")
-    point = PR_WIDENED_POINT
-    (main_c,) = [c for c in lf_main["corners"] if c["id"] == point]
+    found = [c for c in lf_main.get("corners", []) if c.get("id") == point]
+    if len(found) != 1:
+        raise FaultError(f"main job lowfreq.json holds {len(found)} records of {point}")
+    return found[0]
+
+
+def lowfreq_in_copy(copy: Path, env: dict, times: dict, point: str) -> tuple[int, str, str, Path]:
+    """The low-frequency analysis at one point on the copy's netlist, its run folders and
+    result file inside the copy: (exit code, output, stdout, result file)."""
     net = render_netlist(copy, "sim", env, times)
     osdi = MAIN_BUILD / "models" / "psp103_lim.osdi"
     if osdi.is_file():
@@ -502,6 +547,13 @@ def _job_pr_widened(copy: Path, env: dict, times: dict) -> dict:
                             "--out", str(out), "--run-root", str(copy / "build" / "runs"), "--only", point,
                             "--jobs", "1", "--layout-json", str(need_main("layout/iftrip_amp.gds.json"))],
                            copy, TIMEOUT["lowfreq"], env, times, f"lowfreq {point}")
+    return rc, text, stdout, out
+
+
+def _job_pr_widened(copy: Path, env: dict, times: dict) -> dict:
+    point = PR_WIDENED_POINT
+    main_c = main_lowfreq_corner(point)
+    rc, text, stdout, out = lowfreq_in_copy(copy, env, times, point)
     m = re.findall(r"^lowfreq: gain at (\S+) Hz outside the gain row at (\d+) of (\d+) points; least (?:>= )?(\S+) dB "
                    r"at (\S+)$", stdout, re.M)
     o = re.findall(r"^lowfreq: operating point outside the working range or missing at: (.*)$", stdout, re.M)
@@ -515,9 +567,25 @@ def _job_pr_widened(copy: Path, env: dict, times: dict) -> dict:
             "main_in_range": bool(main_c["op"]["exists"] and main_c["op"]["in_range"])}
 
 
+def _job_lowfreq_check(copy: Path, env: dict, times: dict) -> dict:
+    point = LOWFREQ_FAULT_POINT
+    main_c = main_lowfreq_corner(point)
+    rc, text, _, out = lowfreq_in_copy(copy, env, times, point)
+    # the analysis' failure lines: "lowfreq: <point> (<options>): FAILED: <message>"
+    failed = re.findall(r"^lowfreq: (\S+) \(([^)]*)\): FAILED: (.*)$", text, re.M)
+    main_checks = main_c.get("checks")
+    if not isinstance(main_checks, dict):
+        raise FaultError(f"main job lowfreq.json records no self-checks at {point}")
+    return {"point": point, "exit": rc, "output": text[-4000:], "result_file_left": out.is_file(),
+            "failed": [{"point": p, "options": o, "message": m} for p, o, m in failed],
+            "main_checks_passed": {k: main_checks[k].get("passed") for k in ("balance", "independent")}}
+
+
 JOBS = {
     "cf_doubled": _job_cf_doubled,
     "pr_widened": _job_pr_widened,
+    "lowfreq_sum_halved": _job_lowfreq_check,
+    "lowfreq_table_halved": _job_lowfreq_check,
     "pullup_weakened": _job_pullup_weakened,
     "drc_spacing_cut": _job_layout("drc"),
     "lvs_out_short": _job_layout("lvs"),
@@ -525,6 +593,7 @@ JOBS = {
     "guard_ring_deleted": _job_layout("guardring"),
     "lvs_w_past_tolerance": _job_lvs_w,
     "lvs_ports_swapped": _job_lvs_ports,
+    "pex_cap_scaled": _job_pex,
 }
 
 
@@ -664,7 +733,7 @@ def test_cf_doubled_fails_the_gain_row(fault_runs):
 
 PULLUP_MISS = ("listed miss: with the pull-up current devices of both outputs at the model's "
                "smallest W/L, the differential step is carried by the other output's pull-down; "
-               "the bandwidth falls (halves from the trip point; by a fifth from the slow steady state) "
+               "the bandwidth falls (it halved from the trip point; by less than a fifth from the slow steady state) "
                "and stays above the specification's limit (unmet list: fault_pullup_weakened)")
 
 
@@ -678,8 +747,10 @@ def test_pullup_weakened_is_the_stated_factor(fault_runs):
 
 PULLUP_LOWERS_MISS = ("listed miss: from the slow steady state (the benches' start since the six-pair "
                       "pseudo-resistor) the weakened pull-up lowered the bandwidth at ss/cap_wcs/0C only "
-                      "from 270 Hz to 219 Hz on the schematic (pytest on 18 December 2026), less than the "
-                      "30 % this test asks (from the trip point it halved it)")
+                      "from 291.6 Hz to 237.9 Hz on the schematic (pytest -s tests/test_faults.py -k pullup, "
+                      "19 December 2026, tree of b13e569 with uncommitted edits that left the netlist and the "
+                      "step bench's computations as they were), less than the 30 % this test asks (from the "
+                      "trip point it halved it)")
 
 
 @pytest.mark.xfail(strict=False, raises=AssertionError, reason=PULLUP_LOWERS_MISS)
@@ -710,6 +781,50 @@ def test_pr_widened_fails_the_low_frequency_gate(fault_runs):
     assert res["exit"] == 1 and res["gate_failed"] and not res["result_file_left"]
     assert res["no_op"] == [PR_WIDENED_POINT]
     assert res["main_in_range"]                    # the unfaulted design holds the operating point there
+
+
+BALANCE_MSG = "operating-point balance:"
+INDEPENDENT_MSG = "device table against an independent operating point of each device"
+
+
+def _lowfreq_failures(res: dict) -> dict:
+    """Per option set of the point: the failure messages of the analysis on the patched copy."""
+    assert res["exit"] == 1 and not res["result_file_left"], res["output"]
+    by_opts: dict = {}
+    for f in res["failed"]:
+        assert f["point"] == LOWFREQ_FAULT_POINT, f
+        by_opts.setdefault(f["options"], []).append(f["message"])
+    # the analysis runs at two option sets (options, options_check): both must fail
+    assert len(by_opts) == 2, res["output"]
+    return by_opts
+
+
+def test_lowfreq_sum_halved_fails_the_balance_check(fault_runs):
+    res = result_of(fault_runs, "lowfreq_sum_halved")
+    for opts, msgs in _lowfreq_failures(res).items():
+        assert any(m.startswith(BALANCE_MSG) for m in msgs), (opts, msgs)
+    # without the fault both checks pass there (the main job's record)
+    assert res["main_checks_passed"] == {"balance": True, "independent": True}
+
+
+def test_lowfreq_table_halved_fails_the_independent_check_only(fault_runs):
+    res = result_of(fault_runs, "lowfreq_table_halved")
+    for opts, msgs in _lowfreq_failures(res).items():
+        assert any(m.startswith(INDEPENDENT_MSG) for m in msgs), (opts, msgs)
+        # the halved table is consistent with itself: the balance holds
+        assert not any(m.startswith(BALANCE_MSG) for m in msgs), (opts, msgs)
+    assert res["main_checks_passed"] == {"balance": True, "independent": True}
+
+
+def test_pex_cap_scaled_fails_the_extraction_calibration(fault_runs):
+    """Every parasitic capacitance a tenth of its value: the extraction gate fails on its
+    reference cell's sums, against the kit's extraction table; the main job's gate, from the
+    unpatched code, passed on the same layout."""
+    res = result_of(fault_runs, "pex_cap_scaled")
+    v = res["verdict"]
+    assert res["exit_code"] == 1 and v["passed"] is False, res["output"][-2000:]
+    assert any(e.startswith("extraction calibration: A-B:") for e in v["errors"]), v["errors"]
+    assert read_json(need_main("signoff/pex.json"), "main job pex.json")["passed"] is True
 
 
 def test_drc_spacing_cut_fails_drc_on_m1b(fault_runs):

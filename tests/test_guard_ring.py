@@ -17,7 +17,7 @@ term's reason text and no other term's; the clean case must exit 0 with PASS; in
 cannot be read (missing, garbled, empty or truncated GDS) must exit 2 with a FAIL line.
 A missing PYTHON_EXE or script fails the test; nothing here is skipped.
 
-IFTRIP_GUARD_RING_SCRIPT (for a manual mutation run only, unset in the project's runs):
+IFTRIP_GUARD_RING_SCRIPT (for a mutation run only, unset in the project's runs):
 path of a damaged scratch copy of the script to run instead of layout/check_guard_ring.py,
 to see that these tests fail when a term's check is taken out.
 """

@@ -2,7 +2,9 @@
 
 - no absolute path of a machine (a folder under /work, /tmp, /root or /home): a clone
   elsewhere has none of them, so a committed file names paths relative to the repository;
-- no sentence that says a person did the work ("by hand", "manually", "hand-written"):
+- no sentence that says a person did the work ("by hand", "manually", "hand drawn",
+  "hand-written", "a manual run" and their kin; "hand analysis", the brief's name for an
+  analysis written as code, and a "manual" that is a document are allowed):
   a file says how it was made (by which script or command);
 - no issue number and no "the issue's" / "the issue asked": a project file cites a
   document by title and section.
@@ -24,8 +26,13 @@ SELF = Path(__file__).resolve().relative_to(ROOT).as_posix()
 
 CHECKS = {
     "absolute path of a machine": re.compile(r"(^|[^A-Za-z0-9_.])/(work|tmp|root|home)/"),
-    "says a person did the work": re.compile(r"\bby hand\b|\bmanually\b|\bhand-?written\b|\bhand-?made\b",
-                                             re.I),
+    "says a person did the work": re.compile(
+        r"\bby (hand|eye)\b|\bmanually\b"
+        r"|\bmanual\s+(runs?|steps?|edits?|checks?|mutations?|labell?ing|counts?|fix(es)?|work|review"
+        r"|inspection|tuning|placement|routing|entry)\b"
+        r"|\bhand[- ]?(drawn|made|written|labell?ed|tuned|placed|routed|edited|checked|counted|typed|picked"
+        r"|crafted|coded|sized|traced|built|computed|calculated|entered|copied|fitted|derived|adjusted|set"
+        r"|tweaked|optimi[sz]ed|drew|wrote)\b", re.I),
     "cites an issue by number or as 'the issue'": re.compile(r"\bissues?\s+#?\d+|\bthe issue('s)?\b", re.I),
 }
 SKIP_PREFIX = ("tests/fixtures/",)
@@ -79,6 +86,10 @@ def test_no_committed_file_breaks_the_rule(name):
     ("absolute path of a machine", '"run_folder": "' + "/".join(["", "tmp", "x", "run"]) + '"'),
     ("says a person did the work", '"command": "written by hand for tests/test_drift.py"'),
     ("says a person did the work", "fixtures labelled manually"),
+    ("says a person did the work", "# nets). They are hand drawn, extracted as no device"),
+    ("says a person did the work", "a hand-tuned start for the probe"),
+    ("says a person did the work", "IFTRIP_X (for a manual mutation run only)"),
+    ("says a person did the work", "the wave was checked by eye"),
     ("cites an issue by number or as 'the issue'", "Deliberate test bug (issue 7, item 6)."),
     ("cites an issue by number or as 'the issue'", "# the issue's bounds, extrapolated"),
 ])
@@ -88,7 +99,9 @@ def test_each_check_finds_a_planted_line(name, line):
 
 @pytest.mark.parametrize("line", ["paths relative to the repository: build/netlist/x.spice",
                                   "PDK_ROOT=/opt/pdk", "its first lines say it is a deliberate test bug",
-                                  "the unmet list names the issues of the layout"])
+                                  "the unmet list names the issues of the layout",
+                                  "the hand analysis of requirement 1", "the kit's manual, section 3",
+                                  "the manual in the flow's docs folder"])
 def test_checks_pass_an_allowed_line(line):
     for name, pattern in CHECKS.items():
         assert not finds(line, pattern), (name, line)

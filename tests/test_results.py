@@ -346,7 +346,7 @@ def test_dependencies_are_the_makefile_s_prerequisites():
         assert str(t) in rules, f"the Makefile has no rule for {t}"
         got = rules[str(t)]
         assert want <= got, f"{t}: the Makefile's prerequisites {sorted(got)} lack {sorted(want - got)}"
-        extra = {g for g in got - want if not g.startswith("iftrip/signoff") and g != "iftrip/results.py"}
+        extra = got - want
         assert not extra, f"{t}: the Makefile lists {sorted(extra)}, the staleness table does not"
 
 

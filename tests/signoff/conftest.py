@@ -128,8 +128,8 @@ def lvs_short(inv_gds, inv_cdl, work):
 @pytest.fixture(scope="session")
 def pex_clean(inv_gds, inv_cdl, work):
     from iftrip.signoff.pex import run_pex
-    return timed("PEX clean cell (Magic + ngspice)", run_pex, inv_gds, work / "pex_clean", cdl=inv_cdl,
-                 declared_pins=PINS, port_voltages={"VDD": 0.5, "VSS": 0.0, "A": 0.25})
+    return timed("PEX clean cell (Magic + ngspice, and the reference cell)", run_pex, inv_gds, work / "pex_clean",
+                 cdl=inv_cdl, declared_pins=PINS, port_voltages={"VDD": 0.5, "VSS": 0.0, "A": 0.25})
 
 
 def pytest_terminal_summary(terminalreporter):

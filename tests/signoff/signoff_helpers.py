@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -50,3 +51,45 @@ def gds_edit(src: Path, dst: Path, edit) -> Path:
 def copy_run(src: Path, dst: Path) -> Path:
     shutil.copytree(src, dst)
     return dst
+
+
+# ---- planted faults: a patch applied to a copy of the repository ------------
+
+FAULT_HEADER_WORDS = "deliberate test bug"
+
+
+def copy_repo_files(dest: Path, root: Path = REPO) -> Path:
+    """Copy the repository's files (``git ls-files``: tracked, and untracked files that are
+    not ignored; so no build/ and no .venv/) into the new folder ``dest`` (the approach of
+    tests/test_faults.py). Raises AssertionError when it cannot: a test then fails."""
+    assert shutil.which("git"), "git is not on PATH: cannot list the repository's files"
+    r = subprocess.run(["git", "-C", str(root), "ls-files", "-z", "--cached", "--others",
+                        "--exclude-standard"], capture_output=True, timeout=120)
+    assert r.returncode == 0, f"git ls-files failed: {r.stderr.decode(errors='replace')}"
+    files = sorted({f for f in r.stdout.decode().split("\0") if f})
+    assert files, f"git ls-files lists no file in {root}"
+    dest = Path(dest)
+    assert not (dest.exists() and any(dest.iterdir())), f"copy folder {dest} is not empty"
+    for f in files:
+        src = root / f
+        if src.is_file():          # tracked but deleted in the working tree: left out
+            out = dest / f
+            out.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, out)
+    return dest
+
+
+def apply_fault_patch(copy: Path, patch: Path) -> str:
+    """``patch -p1`` at the copy's root, every hunk exactly (no fuzz); the patch's first
+    lines must say that it is a deliberate test bug."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    text = Path(patch).read_text(encoding="utf-8")
+    head = text.split("\n--- ", 1)[0]
+    assert FAULT_HEADER_WORDS in "\n".join(head.strip().splitlines()[:2]).lower(), \
+        f"{Path(patch).name}: its first lines do not say it is a {FAULT_HEADER_WORDS}"
+    r = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+                        "--reject-file=-", "-i", str(patch)], cwd=copy, capture_output=True, text=True,
+                       timeout=60)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "patching file" in out, f"{Path(patch).name} did not apply:\n{out}"
+    return out

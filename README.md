@@ -32,7 +32,11 @@ stronger DC path: `design/lowfreq-fix.md` weighs the chain's length against it).
 The small, untrimmed
 form of the amplifier runs end to end: netlist from a template, short-form benches, layout, DRC, LVS,
 extraction, re-simulation, area, report. Every step removes its earlier result before it
-runs, `python -m iftrip.results` refuses an input older than its sources, and every step
+runs; its sources include its code (the module it runs and every project module that one
+imports, `iftrip/provenance.py`'s `code_files`), so `make` remakes a result, the sign-off
+verdicts included, whose code is newer, and `python -m iftrip.results` refuses an input older
+than any of its sources (`tests/test_code_prereqs.py` runs GNU make's `-W` on each step's
+code files); and every step
 that reads limits, corners, supply or pins takes the one specification path the Makefile
 passes (`make ... SPEC=file`). Trim, the sequencer, auto-zero, Monte Carlo, THD, the full
 corner set, RC extraction, the stretch rows and the hand-over views are not built yet:
@@ -47,7 +51,9 @@ make test     # the tests (runs the main job first where its outputs are missing
 
 `make` is the main job (`all` is the default goal); each bench run and each sign-off tool
 prints a line when it starts and when it ends (corner, source, wall time, pass or fail).
-`make help` lists every target. `bash .ci/run` is what CI runs: it installs what is
+`make help` lists every target. `make test` runs pytest, then the cases handed over in the
+shared folder's `cases/` (`make cases`, the Makefile's fixed list `CASES`), then the row check on
+the main job's results. `bash .ci/run` is what CI runs: it installs what is
 missing (apt packages, the venv), runs `make test` and prints the unmet list; it needs
 `../shared` beside the repository (or `IFTRIP_SHARED`), whose copy of the brief the
 tests compare with `tests/fixtures/`.
@@ -131,9 +137,23 @@ step bench (`iftrip/bench.py`) runs, per corner:
 Gain, the -3 dB frequency (from the transform of the step response) and supply power are
 measured over whole oscillation periods. A run fails, and no result file is written, if
 ngspice stops early, if a run does not start from its initial state (ngspice's silent
-"Transient op" fallback), if the output or the power has not settled (the last two
-4-period windows of each state), if the common-mode loop is idle before the step (the
-power would not be the steady state's), or if a file cannot be read.
+"Transient op" fallback), if the output has not settled (the last two 4-period windows of
+each state), if the power has not settled (the last two power windows of each state, of
+`n_power` periods, `n_power_longer` in the longer run), or if a file cannot be read.
+Whether the common-mode loop acts before the step is recorded, not judged: the mean of ACM
+(the "both outputs high" gate) over the last pre-step power window is printed in
+`build/report.md`, and nothing fails a run whose loop is idle there. On the schematic the
+loop acts every period; on the extracted netlist it acts in bursts, and a power window can
+hold none, so that run's pre-step power is that of the state without the loop acting. It
+happened in each main job of 19 December 2026 (`make`, CI corners, no random draw):
+tt/cap_typ/27C extracted in a clean clone of b13e569 (mean ACM 23 µV, against 76 to 91 mV
+where the loop acted); ss/cap_wcs/0C extracted (0.08 µV) in a checkout of b13e569 whose uncommitted edits left
+the step bench's computations as they were; and
+tt/cap_typ/27C and ss/cap_wcs/0C extracted (0.34 and 0.08 µV) on that tree with this
+README's change to the checks, uncommitted. The extracted netlist's capacitances come out
+in another order in each clone, and the runs with them. The power row is judged on the
+greater of the pre- and post-step windows as measured; its worst corner, ff/cap_bcs/70C,
+had the loop acting in all three jobs.
 
 Simulator settings (`benches/settings.yaml`): gear-2, reltol 1e-3, abstol 1e-14,
 chgtol 1e-18, max step = period / 250, with a voltage-limited build of the kit's PSP 103
@@ -144,8 +164,22 @@ settings with a reference run (the kit's build, reltol 2e-4, abstol 1e-15, chgto
 max step 2.5 times smaller) of the same bench, with the tolerances stated there.
 
 Figures, per-run wall times and the sign-off results are in `build/report.md`, written
-by `make` with the command, corner set and commit of the run; this README quotes none of
+by `make` with the command, corner set and commit of the run; this section quotes none of
 them so that none goes stale.
+
+The extraction gate (`make pex`, `iftrip/signoff/pex.py`) checks capacitance values as well
+as Magic's run, the netlist's syntax, the ports, the device count and ngspice's load of the
+netlist. On every run it draws a reference cell (a Metal1/Metal2 and a Metal2/Metal3 pair of
+stacked plates, two small Metal1 plates, a transistor whose drain is a port only in the
+layout, a MIM capacitor and a substrate tie) and takes it through the same Magic script, the
+same reading and the same rewriting of the ports as the block. The gate fails unless each of
+eight capacitance sums in the netlist it hands on lies within 5 % of the value computed from
+the kit's Magic extraction table, read when the gate runs (for the Metal1/Metal2 pair,
+100 × 100 µm: 67.225 aF/µm² × 10,000 µm² = 672.25 fF between the plates). Expected and found
+values are in `build/signoff/pex.json` (`reference`). A slip in how the project reads or
+rewrites Magic's output therefore fails the gate (`tests/faults/pex_cap_scaled.patch`, every
+parasitic capacitance a tenth of its value, is one of the planted faults). A slip that touches
+only the block's netlist and not the reference cell's would not be seen.
 
 ## The band the amplifier is for: leakage, pseudo-resistor, slow drift
 
@@ -164,6 +198,25 @@ steps of the main job measure it (figures in `build/report.md`):
   range (defined in `benches/lowfreq.yaml`); the input node's DC operating point; the lower
   -3 dB frequency, the network's gain at 0.5, 5 and 100 Hz and the noise that the leakage
   and the pseudo-resistor add. The analysis is repeated at a second gmin and must agree.
+  At every point and both gmin values it checks its own figures twice, and a point where
+  either check fails fails the analysis (exit 1, no result file, the point named): at the
+  solved operating point, the devices' currents there and the chain's current must add up
+  to zero within the error of the root's linear interpolation on the sweep grid plus the
+  table's current floor; and an operating point of each device on XP alone
+  (`benches/templates/lowfreq_devop.sp.j2`, instanced from the netlist, gate at the solved
+  voltage, other terminals at the biases the analysis records) must give each device's
+  current, and their sum, in the analysis' table within 10 % or three table floors
+  (3e-15 A), whichever is larger. In `python -m iftrip.lowfreq --spec spec/amplifier.yaml
+  --netlist build/netlist/iftrip_amp.spice --layout-json build/layout/iftrip_amp.gds.json
+  --jobs 2` at all 15 points and both gmin values (the tree of b13e569 with these checks
+  added, uncommitted, 19 December 2026) the balance was off by at most 8.1e-16 A against a
+  tolerance of 1.6e-15 A (sf/70C), and the table differed from the independent run by at
+  most 0.72 of its tolerance (the devices' sum at sf/0C). A factor on the devices' current
+  is seen only where the current stands above the floor: copies of the analysis with the
+  devices' summed current halved failed at 11 of the 15 points, doubled at 8; at tt/0C,
+  ss/0C and fs/0C the devices' sum lies below 1e-15 A and neither check can resolve such a
+  factor (`tests/faults/lowfreq_sum_halved.patch` and `lowfreq_table_halved.patch` are
+  planted faults).
   Its device table resolves a current only to 1e-15 A (ngspice's abstol over the table
   device's multiplier; `benches/lowfreq.yaml` says how that was measured): where the chain's
   conductance lies below what that resolves, it is stored and printed as a bound (R ≥,
@@ -242,8 +295,12 @@ fill are chip-level and are not run on this block.
 
 The brief's "output pull-up weakened" fault is planted (`tests/faults/pullup_weakened.patch`)
 and does not fail the bandwidth row: with the pull-up current of both outputs divided by
-about a hundred, the differential step is carried by the other output's pull-down, so
-the bandwidth at the least-margin corner only falls by about half and the output common
-mode falls instead (runs and figures in the unmet list's entry fault_pullup_weakened). Its test is a listed miss in `tests/test_faults.py`, and the fault
+about 140 (135.7 at the bench's bias), the differential step is carried by the other
+output's pull-down, so the bandwidth at the least-margin corner falls by less than a fifth
+and the output common mode falls instead: at ss/cap_wcs/0C on the schematic, 237.9 Hz
+against the main job's 291.6 Hz, against the specification's 20 Hz (`pytest -s
+tests/test_faults.py -k pullup` on the tree committed as b13e569 with this change's
+uncommitted edits, which left the netlist and the step bench's computations as they were;
+the test that asks for a 30 % fall is a listed miss). Its test is a listed miss in `tests/test_faults.py`, and the fault
 stands in the unmet list with the figures measured; its THD half waits for the THD
 bench.
