@@ -80,7 +80,7 @@ def test_code_files_of_a_leaf_and_of_a_missing_module(tmp_path):
 
 
 def test_code_files_of_the_sign_off_gates():
-    """What the issue of stale sign-off verdicts named: each gate and the shared helpers."""
+    """The four sign-off gates: each one's own module and the helpers they share."""
     for gate in ("drc", "lvs", "pex", "area"):
         got = {p.relative_to(ROOT).as_posix() for p in code_files(f"iftrip.signoff.{gate}")}
         assert {f"iftrip/signoff/{gate}.py", "iftrip/signoff/_common.py", "iftrip/signoff/__init__.py",

@@ -284,10 +284,18 @@ def test_copied_inputs_are_not_stale(b):
 
 
 def _targets_and_sources():
+    """Every (file, source) pair, except that a code file (a .py of the project, listed for
+    every step that imports it) is taken once, at the first file that lists it: the
+    staleness rule is the same for each, and tests/test_code_prereqs.py checks that each
+    step lists all its code."""
     from iftrip.results import dependencies
-    out = []
+    out, code_seen = [], set()
     for t, srcs in dependencies(Path("/B"), SPEC, "iftrip_amp").items():
-        for i, _ in enumerate(srcs):
+        for i, src in enumerate(srcs):
+            if src.suffix == ".py":
+                if src in code_seen:
+                    continue
+                code_seen.add(src)
             out.append(pytest.param(str(t.relative_to("/B")), i, id=f"{t.name}<-{i}"))
     return out
 
