@@ -47,9 +47,9 @@ GDS     := $(B)/layout/$(CELL).gds
 PEXNET  := $(B)/signoff/pex/magic/$(CELL)_pex.spice
 # The code of each step is a prerequisite of what the step makes: the module run with
 # `python -m` and every module of the project it imports, at any depth (iftrip.provenance.code_files
-# reads the imports; tests/test_results.py checks these lists against it and against
-# iftrip/results.py's staleness table), so a result goes out of date when the code that made
-# or judged it changes.
+# reads the imports; tests/test_code_prereqs.py checks these lists against it and runs make's -W
+# on them, tests/test_results.py checks them against iftrip/results.py's staleness table), so a
+# result goes out of date when the code that made or judged it changes.
 PKG_PY     := iftrip/__init__.py
 SPEC_PY    := iftrip/spec.py $(PKG_PY)
 NETLIST_PY := iftrip/netlist.py iftrip/kit.py $(SPEC_PY)

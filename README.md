@@ -297,10 +297,10 @@ The brief's "output pull-up weakened" fault is planted (`tests/faults/pullup_wea
 and does not fail the bandwidth row: with the pull-up current of both outputs divided by
 about 140 (135.7 at the bench's bias), the differential step is carried by the other
 output's pull-down, so the bandwidth at the least-margin corner falls by less than a fifth
-and the output common mode falls instead: at ss/cap_wcs/0C on the schematic, 237.9 Hz
-against the main job's 291.6 Hz, against the specification's 20 Hz (`pytest -s
+and the output common mode falls instead: at ss/cap_wcs/0C on the schematic, 237.9 Hz with
+the fault and 291.6 Hz in the main job, where the specification's limit is 20 Hz (`pytest -s
 tests/test_faults.py -k pullup` on the tree committed as b13e569 with this change's
-uncommitted edits, which left the netlist and the step bench's computations as they were;
-the test that asks for a 30 % fall is a listed miss). Its test is a listed miss in `tests/test_faults.py`, and the fault
+uncommitted edits, which left the netlist and the step bench's computations as they were).
+Its tests (the row's failure, and a fall of 30 %) are listed misses in `tests/test_faults.py`, and the fault
 stands in the unmet list with the figures measured; its THD half waits for the THD
 bench.
