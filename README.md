@@ -284,10 +284,10 @@ passed and listed misses), so that no figure here goes stale. The brief's limit 
 minutes on this machine kind's two cores; the main job runs with `JOBS=2` there.
 
 That limit is not held on every host of this kind, and this is not mended. A clean clone of
-687c4ea pinned to two cores of a 2.0 GHz host (20 December 2026) spent 51 minutes in the
+b938352 pinned to two cores of a 2.0 GHz host (20 December 2026) spent 51 minutes in the
 main job alone: its ngspice runs, as each logs its wall time, add up to about 5,150
 CPU-seconds (drift bench about 2,700, step benches about 1,560, low-frequency analysis
-about 810), then pytest took more than 35 minutes. The same main job at b13e569 on that host
+about 810), then pytest took more than 40 minutes. The same main job at b13e569 on that host
 logged as much (about 5,800 CPU-seconds with six jobs). The landing CI of b13e569 passed in
 2709 s. What would shorten it (fewer secant steps of the drift bench, the independent sine
 and power runs of `tests/test_figures.py` two at a time) has not been tried.
